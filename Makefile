@@ -1,0 +1,32 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ota_core bias tgate clkgen
+PYTHON ?= python3
+
+# xschem wants a writable ~/.xschem, which a clean HOME lacks
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+
+.PHONY: all netlists test step signoff clean
+all: netlists
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+step: netlists
+	signoff sim signoff/baoslew.toml step --corner tt
+
+signoff: netlists
+	signoff run signoff/baoslew.toml
+
+clean:
+	rm -rf build
+
+-include mk/*.mk

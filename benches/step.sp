@@ -1,0 +1,48 @@
+* step: 1.0 V output steps into the ADC stand-in, tail boost, quiescent current, offset
+.include spice/baoslew.spice
+.include benches/bench_common.spice
+
+xdut vdd vdd_tail 0 ibias en clk vin vref vcm out track valid baoslew
+
+* enable and clock through 500 ohm with 0.5 ns edges
+ven en_src 0 pwl(0 0 0.2u 0 0.2005u {vdd})
+ren en_src en 500
+vclk clk_src 0 pwl(0 0
++ 1.0000u 0 1.0005u {vdd} 1.4000u {vdd} 1.4005u 0
++ 2.0000u 0 2.0005u {vdd} 2.4000u {vdd} 2.4005u 0
++ 3.0000u 0 3.0005u {vdd} 3.4000u {vdd} 3.4005u 0
++ 4.0000u 0 4.0005u {vdd} 4.4000u {vdd} 4.4005u 0
++ 5.0000u 0 5.0005u {vdd} 5.4000u {vdd} 5.4005u 0
++ 6.0000u 0 6.0005u {vdd} 6.4000u {vdd} 6.4005u 0
++ 7.0000u 0 7.0005u {vdd} 7.4000u {vdd} 7.4005u 0
++ 8.0000u 0 8.0005u {vdd} 8.4000u {vdd} 8.4005u 0
++ 9.0000u 0 9.0005u {vdd} 9.4000u {vdd} 9.4005u 0
++ 10.0000u 0 10.0005u {vdd} 11.5000u {vdd} 11.5005u 0
++ 12.1000u 0 12.1005u {vdd} 13.6000u {vdd} 13.6005u 0)
+rclk clk_src clk 500
+
+* midscale for eight frames, then 0.4 V, a rising step to 1.4 V and a falling step to 0.4 V
+vvin vin_src 0 pwl(0 0.9 8.5u 0.9 8.505u 0.65 9.5u 0.65 9.505u 1.15 11.6u 1.15 11.605u 0.65)
+rvin vin_src vin 1k
+vvref vref_src 0 0.9
+rvref vref_src vref 100
+
+* adc stand-in
+xadc out adc track vdd 0 adc_standin
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(track) v(adc) v(vin) v(vref) i(vtail) i(vsup)
+tran 0.2n 13.8u 0 0.5n
+let itail = -i(vtail)
+let isupply = -i(vsup) - i(vtail)
+let clk = v(clk)
+let track = v(track)
+let adc = v(adc)
+let vin = v(vin)
+let vref = v(vref)
+wrdata step.txt clk track adc vin vref itail isupply
+.endc
+.end

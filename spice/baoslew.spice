@@ -1,0 +1,48 @@
+* baoslew: switched-capacitor gain-of-two stage
+
+.subckt baoslew vdd vdd_tail vss ibias en clk vin vref vcm out track valid
+xnetwork vdd vss ibias en clk vin vref out track valid x vbp vbn baoslew_network
+xota vcm x out vbp vbn vdd vdd_tail vss ota_core
+.ends baoslew
+
+* everything around the amplifier, kept apart so that the loop bench can break the amplifier's output
+.subckt baoslew_network vdd vss ibias en clk vin vref out track valid x vbp vbn
+
+* bias and clocks
+xbias ibias en vbp vbn vdd vss bias
+xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
+
+* s1 and s2 sample vin on the bottom plates
+xs1a vin b1 phi1 phi1_b vdd vss tgate
+xs2a vin b2 phi1 phi1_b vdd vss tgate
+
+* s3 takes vref to cs, s4 closes cf around the amplifier
+xs3a vref b1 phi2 phi2_b vdd vss tgate
+xs3b vref b1 phi2 phi2_b vdd vss tgate
+xs4a out b2 phi2 phi2_b vdd vss tgate
+xs4b out b2 phi2 phi2_b vdd vss tgate
+
+* s5 resets x to the output, opens first
+xs5a x out phi1e phi1e_b vdd vss tgate
+xs5b x out phi1e phi1e_b vdd vss tgate
+xs5c x out phi1e phi1e_b vdd vss tgate
+xs5d x out phi1e phi1e_b vdd vss tgate
+
+* cs and cf, 1 pF each, top plates on x
+xcs x b1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf x b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* valid follows en until the sequencer exists
+xvi1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvi2 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvo1 valid en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvo2 valid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* wire load and bottom-plate estimates
+* the kit's mim model has no plate parasitic, so about 3.5% of each capacitor is put on its bottom plate
+cw_x x vss 30f
+cw_out out vss 40f
+cw_b1 b1 vss 35f
+cw_b2 b2 vss 35f
+
+.ends baoslew_network

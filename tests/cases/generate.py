@@ -1,0 +1,312 @@
+import math
+import os
+
+import numpy as np
+
+VDD = 1.8
+EDGE = 0.5e-9
+TRACK_DELAY = 3e-9
+TRACK_LEAD = 2e-9
+LOW_TIME = 600e-9
+TAIL = 35e-6
+
+
+def write(path, columns, table):
+    data = np.column_stack([table[name] for name in columns])
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
+
+
+def pwl(grid, breaks):
+    times, values = zip(*breaks)
+    return np.interp(grid, times, values)
+
+
+def ramp_breaks(events, initial, ramp):
+    # events are (centre time, new value); each change is a linear ramp centred on its time
+    breaks = [(0.0, initial)]
+    level = initial
+    for when, value in events:
+        breaks += [(when - ramp / 2, level), (when + ramp / 2, value)]
+        level = value
+    return breaks
+
+
+class Clocked:
+    def __init__(self, highs, first_rise=1e-6, tail=100e-9, dense=0.25e-9, coarse=1e-9):
+        self.rises, self.falls = [], []
+        now = first_rise
+        for high in highs:
+            self.rises.append(now)
+            self.falls.append(now + high)
+            now += high + LOW_TIME
+        self.end = self.falls[-1] + tail
+        self.track_rises = [rise + TRACK_DELAY for rise in self.rises]
+        self.track_falls = [fall - TRACK_LEAD for fall in self.falls]
+
+        pieces = [np.arange(0.0, self.end, coarse), [self.end]]
+        for rise, fall in zip(self.rises, self.falls):
+            pieces.append(np.arange(rise, fall + 5e-9, dense))
+        self.extra = []
+        for edge in self.rises + self.falls + self.track_rises + self.track_falls:
+            self.extra += [edge - EDGE / 2, edge, edge + EDGE / 2]
+        self.pieces = pieces
+
+    def build(self, more=()):
+        grid = np.unique(np.concatenate(self.pieces + [self.extra, list(more)]))
+        self.grid = grid[(grid >= 0) & (grid <= self.end)]
+        edges = sorted([(t, VDD) for t in self.rises] + [(t, 0.0) for t in self.falls])
+        self.clk = pwl(self.grid, ramp_breaks(edges, 0.0, EDGE))
+        edges = sorted([(t, VDD) for t in self.track_rises] + [(t, 0.0) for t in self.track_falls])
+        self.track = pwl(self.grid, ramp_breaks(edges, 0.0, EDGE))
+        return self.grid
+
+    def inputs(self, values, initial):
+        # inputs change halfway through the sample phase ahead of each frame
+        events = [(rise - 300e-9, value) for rise, value in zip(self.rises, values)]
+        return pwl(self.grid, ramp_breaks(events, initial, 1e-9))
+
+    def adc(self, response, initial):
+        # response(k, seconds after the clock edge, start) gives the array voltage while track is high
+        adc = np.full_like(self.grid, initial)
+        held = initial
+        for k, (rise, on, off) in enumerate(zip(self.rises, self.track_rises, self.track_falls)):
+            later = self.grid >= on
+            adc[later] = held
+            during = later & (self.grid <= off)
+            adc[during] = response(k, self.grid[during] - rise, held)
+            held = float(response(k, np.array([off - rise]), held)[0])
+            adc[self.grid > off] = held
+        return adc
+
+
+def settling(final, delay, tau, bumps=()):
+    # bumps are (seconds after the clock edge, height in the direction of the step, sigma)
+    def response(elapsed, start):
+        direction = math.copysign(1.0, final - start)
+        value = np.where(elapsed < delay, start,
+                         final + (start - final) * np.exp(-np.clip(elapsed - delay, 0, None) / tau))
+        for centre, height, sigma in bumps:
+            value = value + direction * height * np.exp(-0.5 * ((elapsed - centre) / sigma) ** 2)
+        return value
+    return response
+
+
+# midscale frames, a frame to 0.4 V, a stepped rise to 1.4 V and a stepped fall to 0.4 V;
+# spikes are (start, width, height in units of the design tail current) added to itail
+def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=((), ()),
+              offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6):
+    vins = [0.9] * midscale_frames + [0.65, 1.15, 0.65]
+    highs = [400e-9] * (midscale_frames + 1) + [1.5e-6, 1.5e-6]
+    clocked = Clocked(highs)
+    stepped = {midscale_frames + 1: 0, midscale_frames + 2: 1}
+    spike_breaks = [t for when, width, height in spikes for t in (when, when + 0.05e-9,
+                                                                    when + width - 0.05e-9, when + width)]
+    grid = clocked.build(spike_breaks)
+    targets = [2 * vin - 0.9 for vin in vins]
+
+    def response(k, elapsed, start):
+        if fault in ("track_low", "adc_hold"):
+            return np.full_like(elapsed, 0.4)
+        if fault == "bias_off":
+            return np.full_like(elapsed, 0.9)
+        if fault == "swapped":
+            return settling(VDD, delay, 5e-9)(elapsed, start)
+        which = stepped.get(k, 0 if targets[k] >= (targets[k - 1] if k else 0.9) else 1)
+        return settling(targets[k] + offset, delay, tau[which],
+                        bumps[which] if k in stepped else ())(elapsed, start)
+
+    initial = {"track_low": 0.4, "adc_hold": 0.4, "bias_off": 0.9}.get(fault, 0.9 + offset)
+    adc = clocked.adc(response, initial)
+
+    if fault == "bias_off":
+        tail = 1e-9
+    itail = np.full_like(grid, tail)
+    for k, rise in enumerate(clocked.rises):
+        change = abs(targets[k] - (targets[k - 1] if k else 0.9))
+        if change < 0.1 or fault == "bias_off":
+            continue
+        height = (boost[stepped.get(k, 0)] - 1) * tail
+        start = rise + delay
+        itail += pwl(grid, [(0, 0), (start, 0), (start + 2e-9, height), (start + 22e-9, height),
+                            (start + 42e-9, 0), (grid[-1] + 1, 0)])
+    for when, width, height in spikes:
+        itail += pwl(grid, [(0, 0), (when, 0), (when + 0.05e-9, height * TAIL),
+                            (when + width - 0.05e-9, height * TAIL), (when + width, 0),
+                            (grid[-1] + 1, 0)])
+    clock_supply = 12e-6 if fault == "bias_off" else 50e-6
+    base = 0.0 if fault == "bias_off" else 115e-6
+    isupply = base + itail + clock_supply * clocked.clk / VDD
+
+    track = np.zeros_like(grid) if fault == "track_low" else clocked.track
+    table = {"time": grid, "clk": clocked.clk, "track": track, "adc": adc,
+             "vin": clocked.inputs(vins, 0.9), "vref": np.full_like(grid, 0.9),
+             "itail": itail, "isupply": isupply}
+    write(os.path.join(folder, "step.txt"), list(table), table)
+    return clocked
+
+
+# bottom plate stepped down at 300 ns and back up at 900 ns, slopes in V/us; with lead_in the
+# bottom plate starts just under 0.9 V and the output near vcm, as before the first clock edge
+def slew_case(folder, rise_slopes=(50.0, 80.0), fall_slopes=(60.0, 45.0), swing=1.0,
+              bottom_step=1.0, kick=True, lead_in=True):
+    edges = (300e-9, 900e-9)
+    low, high = 0.4, 0.4 + swing
+
+    def output(edge, start, stop, slopes):
+        direction = 1.0 if stop > start else -1.0
+        size = abs(stop - start)
+        breaks = [(edge - 1e-9, start)]
+        if kick:
+            breaks += [(edge + 0.5e-9, start - direction * 0.03), (edge + 3e-9, start),
+                       (edge + 3.25e-9, start + direction * 0.1 * size)]
+            level, now = start + direction * 0.1 * size, edge + 3.25e-9
+        else:
+            breaks += [(edge + 3e-9, start)]
+            level, now = start, edge + 3e-9
+        for slope, share in zip(slopes, (0.5, 0.95)):
+            target = start + direction * share * size
+            now += abs(target - level) / (slope * 1e6)
+            breaks.append((now, target))
+            level = target
+        return breaks, now, level
+
+    rise_breaks, rise_end, rise_level = output(edges[0], low, high, rise_slopes)
+    fall_breaks, fall_end, fall_level = output(edges[1], high, low, fall_slopes)
+    grid = np.unique(np.concatenate((np.arange(0, 1.5e-6, 1e-9), np.arange(290e-9, 400e-9, 0.1e-9),
+                                     np.arange(890e-9, 1000e-9, 0.1e-9), [1.5e-6],
+                                     [t for t, _ in rise_breaks + fall_breaks])))
+    out = np.full_like(grid, low)
+    segment = (grid >= edges[0] - 1e-9) & (grid < edges[1] - 1e-9)
+    out[segment] = pwl(grid[segment], rise_breaks + [(rise_end + 1, rise_level)])
+    tail = grid >= rise_end
+    out[segment & tail] = high + (rise_level - high) * np.exp(-(grid[segment & tail] - rise_end) / 5e-9)
+    segment = grid >= edges[1] - 1e-9
+    out[segment] = pwl(grid[segment], fall_breaks + [(fall_end + 1, fall_level)])
+    tail = grid >= fall_end
+    out[segment & tail] = low + (fall_level - low) * np.exp(-(grid[segment & tail] - fall_end) / 5e-9)
+
+    events = [(edges[0], 1.4 - bottom_step), (edges[1], 1.4)]
+    if lead_in:
+        out[grid < 150e-9] = 0.6
+        settling = (grid >= 150e-9) & (grid < edges[0] - 1e-9)
+        out[settling] = low + 0.2 * np.exp(-(grid[settling] - 150e-9) / 5e-9)
+        events.insert(0, (150e-9, 1.4))
+    bottom = pwl(grid, ramp_breaks(events, 0.89 if lead_in else 1.4, 0.4e-9))
+    write(os.path.join(folder, "slew.txt"), ["time", "bottom", "out"],
+          {"time": grid, "bottom": bottom, "out": out})
+
+
+def loop_gain(frequency, gain, poles):
+    s = 2j * np.pi * frequency
+    value = gain * np.ones_like(s)
+    for pole in poles:
+        value = value / (1 + s / (2 * np.pi * pole))
+    return value
+
+
+# double injection on a two-pole loop whose source resistance is loaded by an RC network
+def loop_case(folder, phase, gain=1000.0, poles=(10e3, 20e6), fmin=1.0, fmax=10e9):
+    frequency = np.logspace(math.log10(fmin), math.log10(fmax), int(20 * math.log10(fmax / fmin)) + 1)
+    s = 2j * np.pi * frequency
+    source = 2e3
+    load = 1 / (1 / 50e3 + s * 2e-12)
+    loop = loop_gain(frequency, gain, poles)
+
+    # with amplifier gain a, source resistance zo and load zi the return ratio is a*zi/(zi+zo)
+    amplifier = loop * (load + source) / load
+    voltage_ratio = amplifier + source / load
+    current_ratio = (amplifier + 1) * load / source
+    vfwd = 1 / (1 + voltage_ratio)
+    ifwd = 1 / (1 + current_ratio)
+    table = {"frequency": frequency,
+             "vfwd_re": vfwd.real, "vfwd_im": vfwd.imag,
+             "vret_re": (-voltage_ratio * vfwd).real, "vret_im": (-voltage_ratio * vfwd).imag,
+             "ifwd_re": ifwd.real, "ifwd_im": ifwd.imag,
+             "iret_re": (-current_ratio * ifwd).real, "iret_im": (-current_ratio * ifwd).imag}
+    write(os.path.join(folder, f"loop_{phase}.txt"), list(table), table)
+    return loop, voltage_ratio, current_ratio
+
+
+def two_pole_margin(gain, poles):
+    # |T| = 1 is a quadratic in w^2 for two real poles
+    a, b = (2 * math.pi * pole for pole in poles)
+    x = (-(a * a + b * b) + math.sqrt((a * a + b * b) ** 2 + 4 * a * a * b * b * (gain ** 2 - 1))) / 2
+    unity = math.sqrt(x)
+    margin = 180 - math.degrees(math.atan(unity / a) + math.atan(unity / b))
+    return unity / (2 * math.pi), margin
+
+
+def sampled_case(folder, name, vins, samples, extra=None, breaks=(), initial=0.0):
+    clocked = Clocked([400e-9] * len(vins), coarse=2e-9, dense=1e-9)
+    grid = clocked.build([t + shift for t in breaks for shift in (-EDGE / 2, 0, EDGE / 2)])
+    values = list(samples)
+
+    def response(k, elapsed, start):
+        return values[k] + (start - values[k]) * np.exp(-np.clip(elapsed - 5e-9, 0, None) / 10e-9)
+
+    table = {"time": grid, "clk": clocked.clk, "track": clocked.track,
+             "adc": clocked.adc(response, initial), "vin": clocked.inputs(vins, vins[0]),
+             "vref": np.full_like(grid, 0.9)}
+    if extra:
+        table.update({key: function(grid) for key, function in extra.items()})
+    write(os.path.join(folder, f"{name}.txt"), list(table), table)
+    return clocked
+
+
+# cosine input, and each sample carries the given amplitude of each harmonic order of the output
+def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None):
+    harmonics = harmonics or {}
+    theta = 2 * np.pi * cycles * np.arange(warmup + frames) / 64
+    vins = 0.9 + amplitude * np.cos(theta)
+    samples = 2 * vins - 0.9 + dc
+    for order, height in harmonics.items():
+        samples = samples + height * np.cos(order * theta)
+    if error is not None:
+        samples[error[0]] += error[1]
+    return sampled_case(folder, "thd", vins, samples)
+
+
+# each density is given as (rms over all frequencies, corner frequency)
+def noise_case(folder, reset=(150e-6, 50e6), amplify=(90e-6, 20e6), top=10e9,
+               params=(125.0, 1e-12, 1e-12, 0.2e-12), rolloff=2):
+    frequency = np.logspace(4, math.log10(top), int(20 * math.log10(top / 1e4)) + 1)
+    expected = {}
+    for name, (rms, corner) in (("reset", reset), ("amplify", amplify)):
+        x = frequency / corner
+        if rolloff == 2:
+            level = rms ** 2 / (corner * math.pi / 4)
+            density = np.sqrt(level / (1 + x ** 2) ** 2)
+            primitive = lambda u: u / (2 * (1 + u ** 2)) + np.arctan(u) / 2
+        else:
+            level = rms ** 2 / top
+            density = np.full_like(frequency, math.sqrt(level))
+            primitive = lambda u: u
+        expected[name] = math.sqrt(level * corner * (primitive(x[-1]) - primitive(x[0])))
+        write(os.path.join(folder, f"noise_{name}.txt"), ["frequency", "onoise"],
+              {"frequency": frequency, "onoise": density})
+    temp, cs, cf, cp = params
+    with open(os.path.join(folder, "noise_params.txt"), "w") as handle:
+        handle.write("vdd temp_c cs cf cp\n")
+        handle.write(f"1.71 {temp:.6e} {cs:.6e} {cf:.6e} {cp:.6e}\n")
+    kelvin = temp + 273.15
+    expected["floor"] = math.sqrt(1.380649e-23 * kelvin * (cs + cf + cp)) / cf
+    return expected
+
+
+# clock from 1 us, en in the second frame, a constant input, then eight inputs
+def function_case(folder, gain=1.994, offset=1.2e-3, enable=2.3e-6, valid=6.9e-6,
+                  startup_frames=14, decay=1.5, glitch=None,
+                  inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86), startup_vin=1.1):
+    before = 2
+    vins = [startup_vin] * (before + startup_frames) + list(inputs)
+    settled = lambda vin: gain * vin - (gain - 1) * 0.9 + offset
+    samples = [0.0] * before
+    samples += [settled(startup_vin) + 50e-3 * math.exp(-decay * j) for j in range(startup_frames)]
+    samples += [settled(vin) for vin in inputs]
+    if glitch is not None:
+        samples[before + glitch[0]] += glitch[1]
+    edge = lambda when: (lambda grid: pwl(grid, ramp_breaks([(when, VDD)], 0.0, EDGE))
+                         if when is not None else np.zeros_like(grid))
+    return sampled_case(folder, "function", vins, samples,
+                        extra={"en": edge(enable), "valid": edge(valid)},
+                        breaks=[t for t in (enable, valid) if t is not None])

@@ -1,0 +1,124 @@
+import math
+
+import pytest
+
+import generate
+from conftest import assert_failed, corrupt
+
+STEP_FIGURES = ["settle_rise_ns", "settle_fine_rise_ns", "overshoot_rise_pct", "tail_boost_rise",
+                "settle_fall_ns", "settle_fine_fall_ns", "overshoot_fall_pct", "tail_boost_fall"]
+DELAY = 10.0
+
+
+def exponential_settle(tau_ns, band):
+    return DELAY + tau_ns * math.log(1.0 / band)
+
+
+@pytest.mark.parametrize("tau, boost", [((15e-9, 20e-9), (5.5, 4.5)), ((20e-9, 15e-9), (4.5, 5.5))])
+def test_exponential_steps(bench, tmp_path, tau, boost):
+    generate.step_case(tmp_path, tau=tau, boost=boost)
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.notes == []
+    figures = result.figures
+    for direction, tau_s in zip(("rise", "fall"), tau):
+        assert figures[f"settle_{direction}_ns"] == pytest.approx(exponential_settle(1e9 * tau_s, 0.5e-3), abs=0.3)
+        assert figures[f"settle_fine_{direction}_ns"] == pytest.approx(exponential_settle(1e9 * tau_s, 0.25e-3), abs=0.3)
+        assert figures[f"overshoot_{direction}_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["tail_boost_rise"] == pytest.approx(boost[0], abs=0.01)
+    assert figures["tail_boost_fall"] == pytest.approx(boost[1], abs=0.01)
+
+    # 115 uA of base, 35 uA of tail and 50 uA for 40% of the frame, on rows denser in the amplify phase
+    assert figures["iq_ua"] == pytest.approx(170.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(1.7, abs=0.01)
+
+
+def test_negative_offset(bench, tmp_path):
+    generate.step_case(tmp_path, offset=-2.3e-3)
+    result = bench("step", tmp_path)
+    assert result.status == 0
+    assert result.figures["offset_mv"] == pytest.approx(-2.3, abs=0.01)
+
+
+def bump_settle(centre_ns, height):
+    return centre_ns + 5.0 * math.sqrt(2 * math.log(height / 0.5e-3))
+
+
+@pytest.mark.parametrize("heights", [(30e-3, 12e-3), (12e-3, 30e-3)])
+def test_two_excursions(bench, tmp_path, heights):
+    rise = ((150e-9, heights[0], 5e-9), (260e-9, heights[1], 5e-9))
+    fall = ((240e-9, heights[1] * 0.5, 5e-9), (340e-9, heights[0] * 0.5, 5e-9))
+    generate.step_case(tmp_path, bumps=(rise, fall))
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    figures = result.figures
+    assert figures["overshoot_rise_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["overshoot_fall_pct"] == pytest.approx(1.5, abs=0.01)
+    assert figures["settle_rise_ns"] == pytest.approx(bump_settle(260, heights[1]), abs=0.3)
+    assert figures["settle_fall_ns"] == pytest.approx(bump_settle(340, heights[0] * 0.5), abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(4.5, 5.0), (5.0, 4.5)])
+def test_two_boost_pulses(bench, tmp_path, first, second):
+    # the first pulse is the generated one, the second a 20 ns pulse 90 ns later
+    clocked = generate.Clocked([400e-9] * 7 + [1.5e-6, 1.5e-6])
+    later = clocked.rises[7] + 100e-9
+    generate.step_case(tmp_path, boost=(first, 5.5), spikes=[(later, 20e-9, second - 1)])
+    result = bench("step", tmp_path)
+    assert result.status == 0
+    assert result.figures["tail_boost_rise"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fault", ["track_low", "adc_hold", "bias_off", "swapped"])
+def test_no_step_figures_from_a_dead_stage(bench, tmp_path, fault):
+    generate.step_case(tmp_path, fault=fault)
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures == {}
+    for name in STEP_FIGURES + ["iq_ua", "offset_mv"]:
+        assert result.skipped(name)
+
+
+def test_dead_tail_gives_no_boost(bench, tmp_path):
+    generate.step_case(tmp_path, tail=10e-9)
+    result = bench("step", tmp_path)
+    assert result.status == 0
+    assert "tail_boost_rise" not in result.figures and result.skipped("tail_boost_rise")
+    assert "tail_boost_fall" not in result.figures and result.skipped("tail_boost_fall")
+    assert "settle_rise_ns" in result.figures
+
+
+def spike_times(where):
+    clocked = generate.Clocked([400e-9] * 7 + [1.5e-6, 1.5e-6])
+    if where == "peak":
+        return [clocked.rises[7] + 20e-9, clocked.rises[8] + 20e-9]
+    if where == "rise":
+        return [clocked.rises[7], clocked.rises[8]]
+    return [clocked.falls[7] - 0.25e-9, clocked.falls[8] - 0.25e-9]
+
+
+@pytest.mark.parametrize("where, height, expected", [
+    ("peak", 0.4, 3.7), ("rise", 0.4, 3.6), ("fall", 0.4, 3.6), ("fall", 6.0, 3.6)])
+def test_displacement_spike(bench, tmp_path, where, height, expected):
+    spikes = [(when, 0.5e-9, height) for when in spike_times(where)]
+    generate.step_case(tmp_path, boost=(3.6, 3.6), spikes=spikes)
+    result = bench("step", tmp_path)
+    assert result.status == 0
+    for direction in ("rise", "fall"):
+        assert result.figures[f"tail_boost_{direction}"] == pytest.approx(expected, abs=0.02)
+        assert result.figures[f"tail_boost_{direction}"] < 4
+
+
+def test_missing_file(bench, tmp_path):
+    assert_failed(bench("step", tmp_path))
+
+
+@pytest.mark.parametrize("row, text", [
+    (500, "1.0e-6 0 0 abc 0.9 0.9 3.5e-5 1.7e-4"),
+    (500, "1.0e-6 0 0 0.9 0.9 0.9"),
+    (500, "1.0e-6 0 0 nan 0.9 0.9 3.5e-5 1.7e-4"),
+    (0, "time clk track adc vin vref isupply itail_missing")])
+def test_garbled_file(bench, tmp_path, row, text):
+    generate.step_case(tmp_path)
+    corrupt(tmp_path / "step.txt", row, text)
+    assert_failed(bench("step", tmp_path))

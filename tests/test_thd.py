@@ -1,0 +1,47 @@
+import math
+
+import pytest
+
+import generate
+from conftest import assert_failed, corrupt
+
+
+def expected_thd(harmonics):
+    return 10 * math.log10(sum(height ** 2 for height in harmonics) / 0.6 ** 2)
+
+
+@pytest.mark.parametrize("harmonics, counted", [
+    ({2: 1e-3, 3: 0.5e-3, 5: 0.3e-3}, [1e-3, 0.5e-3, 0.3e-3]),
+    ({9: 0.2e-3}, [0.2e-3]),
+    ({3: 0.4e-3, 4 / 7: 2e-3, 11: 1e-3}, [0.4e-3])])
+def test_known_harmonics(bench, tmp_path, harmonics, counted):
+    # harmonic 9 folds to bin 1; bin 4 and harmonic 11 are not harmonics 2 to 9
+    generate.thd_case(tmp_path, harmonics=harmonics)
+    result = bench("thd", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["thd_db"] == pytest.approx(expected_thd(counted), abs=0.02)
+    assert result.figures["amplitude_v"] == pytest.approx(0.6, abs=1e-5)
+
+
+@pytest.mark.parametrize("options", [
+    {"error": (40, 25e-3)},
+    {"amplitude": 0.2},
+    {"cycles": 6},
+    {"frames": 40}])
+def test_record_not_usable(bench, tmp_path, options):
+    generate.thd_case(tmp_path, harmonics={2: 1e-3}, **options)
+    result = bench("thd", tmp_path)
+    assert result.status == 0
+    assert result.figures == {}
+    assert result.skipped("thd_db") and result.skipped("amplitude_v")
+
+
+def test_missing_file(bench, tmp_path):
+    assert_failed(bench("thd", tmp_path))
+
+
+@pytest.mark.parametrize("row, text", [(100, "1e-7 0 0 0.9 0.9 ?"), (0, "time clk adc vin vref")])
+def test_garbled_file(bench, tmp_path, row, text):
+    generate.thd_case(tmp_path)
+    corrupt(tmp_path / "thd.txt", row, text)
+    assert_failed(bench("thd", tmp_path))
