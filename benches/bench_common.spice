@@ -12,7 +12,12 @@ rvcm vcm_src vcm 1k
 .subckt adc_standin out adc track vdd vss
 xs1 out adc track track_b vdd vss tgate
 xs2 out adc track track_b vdd vss tgate
-xinvn track_b track vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvp track_b track vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3 out adc track track_b vdd vss tgate
+xs4 out adc track track_b vdd vss tgate
+* half-width dummies with both ends on the array take back the channel charge of the switch
+xd1 adc adc track_b track vdd vss tgate
+xd2 adc adc track_b track vdd vss tgate
+xinvn track_b track vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinvp track_b track vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xarray adc vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .ends adc_standin

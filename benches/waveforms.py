@@ -155,7 +155,12 @@ def frames(table):
         limit = end if end is not None else time[-1]
         fall = falls[(falls > rise) & (falls <= limit)]
         sample = track_falls[(track_falls > rise) & (track_falls <= limit)]
+        # the window closes at the clock's fall or at track's, whichever comes first: track
+        # normally follows the clock by a gate delay, and the charge kicked onto the array as
+        # the adc switch opens belongs to the adc, not to the stage's settling
         sample_time = float(sample[0]) if len(sample) else None
+        if sample_time is not None and len(fall):
+            sample_time = min(sample_time, float(fall[0]))
         result.append(Frame(
             rise=float(rise),
             fall=float(fall[0]) if len(fall) else None,

@@ -14,19 +14,24 @@ xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
 
 * s1 and s2 sample vin on the bottom plates
 xs1a vin b1 phi1 phi1_b vdd vss tgate
+xs1b vin b1 phi1 phi1_b vdd vss tgate
 xs2a vin b2 phi1 phi1_b vdd vss tgate
+xs2b vin b2 phi1 phi1_b vdd vss tgate
 
 * s3 takes vref to cs, s4 closes cf around the amplifier
 xs3a vref b1 phi2 phi2_b vdd vss tgate
 xs3b vref b1 phi2 phi2_b vdd vss tgate
+xs3c vref b1 phi2 phi2_b vdd vss tgate
 xs4a out b2 phi2 phi2_b vdd vss tgate
 xs4b out b2 phi2 phi2_b vdd vss tgate
+xs4c out b2 phi2 phi2_b vdd vss tgate
+xs4d out b2 phi2 phi2_b vdd vss tgate
 
 * s5 resets x to the output, opens first
 xs5a x out phi1e phi1e_b vdd vss tgate
 xs5b x out phi1e phi1e_b vdd vss tgate
-xs5c x out phi1e phi1e_b vdd vss tgate
-xs5d x out phi1e phi1e_b vdd vss tgate
+* half-width dummy on x takes back the channel charge that s5 leaves there
+xs5dummy x x phi1e_b phi1e vdd vss tgate
 
 * cs and cf, 1 pF each, top plates on x
 xcs x b1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -100 100 -100 {}
+L 4 -100 100 100 100 {}
+L 4 -100 -100 -100 100 {}
+L 4 100 -100 100 100 {}
+L 4 -120 -60 -100 -60 {}
+L 4 -120 -20 -100 -20 {}
+L 4 100 0 120 0 {}
+L 4 -120 20 -100 20 {}
+L 4 -120 60 -100 60 {}
+L 4 -40 -120 -40 -100 {}
+L 4 40 -120 40 -100 {}
+L 4 0 100 0 120 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=inp dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=inn dir=in}
+B 5 117.5 -2.5 122.5 2.5 {name=out dir=out}
+B 5 -122.5 17.5 -117.5 22.5 {name=vbp dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=vbn dir=in}
+B 5 -42.5 -122.5 -37.5 -117.5 {name=vdd dir=inout}
+B 5 37.5 -122.5 42.5 -117.5 {name=vdd_tail dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+P 4 4 -60 -70 -60 70 60 0 -60 -70 {}
+T {@symname} -45 75 0 0 0.25 0.25 {}
+T {@name} 105 -115 0 0 0.2 0.2 {}
+T {+} -55 -70 0 0 0.2 0.2 {}
+T {-} -55 -30 0 0 0.2 0.2 {}
+T {vbp} -95 15 0 0 0.15 0.15 {}
+T {vbn} -95 55 0 0 0.15 0.15 {}
+T {vdd} -55 -95 0 0 0.15 0.15 {}
+T {vdd_tail} 25 -95 0 0 0.15 0.15 {}
+T {vss} 5 85 0 0 0.15 0.15 {}
