@@ -70,7 +70,7 @@ def measure_stepped(table, frame, previous, idle_tail):
     if settle is None or settle_fine is None:
         return None, "adc never leaves the band around its final value"
     direction = np.sign(final - start)
-    excursion = max(float(np.max(direction * (samples - final))), 0.0)
+    excursion = max(float(np.max(direction * (samples - final))), 0.0) + 0.0
 
     boost = None
     if idle_tail is not None:

@@ -33,6 +33,16 @@ def test_exponential_steps(bench, tmp_path, tau, boost):
     assert figures["offset_mv"] == pytest.approx(1.7, abs=0.01)
 
 
+def test_window_closes_at_clock_fall(bench, tmp_path):
+    # track falls 0.6 ns after the clock and its switch kicks the array by 3 mV on the way
+    generate.step_case(tmp_path, track_lag=0.6e-9, kick=3e-3)
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    for direction, tau_ns in (("rise", 15.0), ("fall", 20.0)):
+        assert result.figures[f"settle_{direction}_ns"] == pytest.approx(exponential_settle(tau_ns, 0.5e-3), abs=0.3)
+    assert result.figures["offset_mv"] == pytest.approx(1.7, abs=0.01)
+
+
 def test_negative_offset(bench, tmp_path):
     generate.step_case(tmp_path, offset=-2.3e-3)
     result = bench("step", tmp_path)

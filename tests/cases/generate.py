@@ -32,7 +32,7 @@ def ramp_breaks(events, initial, ramp):
 
 
 class Clocked:
-    def __init__(self, highs, first_rise=1e-6, tail=100e-9, dense=0.25e-9, coarse=1e-9):
+    def __init__(self, highs, first_rise=1e-6, tail=100e-9, dense=0.25e-9, coarse=1e-9, track_lag=None):
         self.rises, self.falls = [], []
         now = first_rise
         for high in highs:
@@ -41,7 +41,9 @@ class Clocked:
             now += high + LOW_TIME
         self.end = self.falls[-1] + tail
         self.track_rises = [rise + TRACK_DELAY for rise in self.rises]
-        self.track_falls = [fall - TRACK_LEAD for fall in self.falls]
+        # track_lag: track falls that long after the clock, as the clock generator drives it
+        lag = -TRACK_LEAD if track_lag is None else track_lag
+        self.track_falls = [fall + lag for fall in self.falls]
 
         pieces = [np.arange(0.0, self.end, coarse), [self.end]]
         for rise, fall in zip(self.rises, self.falls):
@@ -94,10 +96,11 @@ def settling(final, delay, tau, bumps=()):
 # midscale frames, a frame to 0.4 V, a stepped rise to 1.4 V and a stepped fall to 0.4 V;
 # spikes are (start, width, height in units of the design tail current) added to itail
 def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=((), ()),
-              offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6):
+              offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6, track_lag=None,
+              kick=0.0):
     vins = [0.9] * midscale_frames + [0.65, 1.15, 0.65]
     highs = [400e-9] * (midscale_frames + 1) + [1.5e-6, 1.5e-6]
-    clocked = Clocked(highs)
+    clocked = Clocked(highs, track_lag=track_lag)
     stepped = {midscale_frames + 1: 0, midscale_frames + 2: 1}
     spike_breaks = [t for when, width, height in spikes for t in (when, when + 0.05e-9,
                                                                     when + width - 0.05e-9, when + width)]
@@ -117,6 +120,12 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=(
 
     initial = {"track_low": 0.4, "adc_hold": 0.4, "bias_off": 0.9}.get(fault, 0.9 + offset)
     adc = clocked.adc(response, initial)
+
+    # the adc switch's own charge, kicked onto the array over the fall of track and then held
+    reconnects = clocked.track_rises[1:] + [grid[-1] + 1]
+    for off, on in zip(clocked.track_falls, reconnects):
+        adc += pwl(grid, [(0, 0), (off - 0.3e-9, 0), (off + 0.3e-9, kick), (on, kick),
+                          (on + 0.1e-9, 0), (grid[-1] + 2, 0)])
 
     if fault == "bias_off":
         tail = 1e-9
