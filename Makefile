@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all netlists test step signoff clean
+.PHONY: all setup netlists test step signoff clean
 all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -17,13 +17,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+setup:
+	$(PYTHON) -m pip install -q numpy scipy pytest
+
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-step: netlists
-	signoff sim signoff/baoslew.toml step --corner tt
+step: setup netlists
+	signoff sim signoff/baoslew.toml step --corner tt --samples 0
 
-signoff: netlists
+signoff: setup netlists
 	signoff run signoff/baoslew.toml
 
 clean:

@@ -4,8 +4,8 @@ ota_core
 ota_core is the amplifier of the stage. It contains a two-stage Miller OTA
 (cell ota) and an adaptive-bias cell (cell abias) that raises the first-stage
 tail and the second-stage source current while the input pair is unbalanced.
-At balance the adaptive-bias cell adds no current, so the amplifier is class A
-in its final linear settling.
+At balance the adaptive-bias cell carries no boost current, so the amplifier
+is class A in its final linear settling.
 
 Ports
 -----
@@ -17,7 +17,7 @@ inp       input      non-inverting input, at vcm (0.6 V) in the stage
 inn       input      inverting input, node x
 out       output     stage output, 0.3 V to 1.5 V
 vbp       input      PMOS bias line, 5 uA per pfet_01v8 W4 L1 unit
-vbn       input      NMOS bias line, not used by this cell
+vbn       input      NMOS bias line, 5 uA per nfet_01v8 W2 L1 unit
 vdd       supply     everything except the first-stage tail
 vdd_tail  supply     first-stage fixed and boost tail devices only
 vss       ground
@@ -32,121 +32,119 @@ Amplifier
 
 The first stage is a pfet_01v8_lvt pair (W120 L0.75, 24 fingers) with each
 body on the common source node, an NMOS current-mirror load and a fixed tail
-of seven vbp units (35 uA). The pair's drain on the inn side is the diode of
-the mirror, so the first-stage output o1 rises when inn rises and out falls.
-The second stage is an NMOS common-source device driven from o1, with a
-current source of twelve vbp units (60 uA).
+of seven vbp units (35 uA). The drain of the pair on the inn side is the
+diode of the mirror, so the first-stage output o1 rises when inn rises and
+out falls.
 
-The mirror devices work in weak inversion, so o1 sits near 0.66 V at typical
-and the pair keeps about 0.35 V from source to drain. The driver is 3.44
-times as wide as each mirror device for 3.43 times the current, which cancels
-the systematic offset. Compensation is Cc of 2.2 pF (cap_mim_m3_1, W33 L33)
-in series with Rz (res_high_po_0p35, L2), about 2.9 kohm at typical. Rz puts
-the zero near the second pole, gm6/CL, estimated at about 55 MHz at typical.
+The mirror devices are W8 L1 (W/L of 8), in moderate inversion. A mirror in
+stronger inversion has less noise, but it must also take the whole boosted
+tail with the pair still saturated. A W5 L2 mirror was tried. On a rising
+step its gate voltage reached 1.22 V at 123 uA, both pair devices went into
+triode, the imbalance on x could no longer be corrected, and the boost held
+itself on with the output stuck at 1.03 V.
+
+The second stage is an NMOS common-source device M6 (W40 L1) driven from o1.
+It is five times M3 and carries five times its current, so o1 sits at zero
+systematic offset. gm6 is near 1 mS at typical. Its current source M7 (W160
+L1) is biased locally rather than from vbp. A diode Mb7 of one sixteenth of
+M7 takes one vbn unit (about 5.5 uA), so M7 carries about 88 uA at an
+overdrive near 0.1 V and stays saturated at an output of 1.5 V. Rf
+(res_high_po_0p35, L150, about 140 kohm) runs from the diode to the gate of
+M7. With that gate's own capacitance it filters the noise of the bias lines
+above about 1 MHz, so the bias block no longer appears among the main
+contributors.
+
+Compensation is Cc of 2.5 pF (cap_mim_m3_1, W35 L35) in series with Rz
+(res_high_po_0p35, L2, about 2.9 kohm at typical).
 
 Adaptive bias
 -------------
 
-A replica pair (pfet_01v8_lvt W8 L1) with a tail of one vbp unit (5 uA) has
-its gates on inp and inn. Each replica drain current is copied four times
-larger by an NMOS mirror into a rectifier node (y for the inn side, z for the
-inp side). Each rectifier node is also fed by a fixed source of 13 uA (2.6
-vbp units) and by a diode-connected pfet_01v8. At balance each sink carries
-10 uA, less than its fixed source, so the node rests near vdd and every boost
-device is off. When the replica switches, the sink rises to 20 uA and the
-diode carries up to 7 uA, which the boost devices mirror:
+A replica pair (pfet_01v8_lvt W16 L0.5) with a tail of two vbp units (10 uA)
+has its gates on inp and inn. Each replica drain current is copied four
+times larger by an NMOS mirror (L1) into a rectifier node (y for the inn
+side, z for the inp side). Each rectifier node is also fed by a fixed source
+of five vbp units (25 uA) and by a diode-connected pfet_01v8 of minimum
+length. At balance each sink carries 20 uA, 5 uA less than its fixed source,
+so the node rests near vdd and every boost device is off. A fully switched
+replica sinks 40 uA, so the node falls with up to 15 uA. The boost devices
+mirror the diode:
 
-- Mty and Mtz (34 times the diode) source current from vdd_tail into the
-  first-stage tail, for about six times the quiescent tail at typical.
-- Msy (60 times the diode) sources current from vdd into out on the y side
-  only, which is active when the output rises.
+- Mty (25 times Mdy) sources current from vdd_tail into the first-stage tail
+  on a rising output.
+- Mtz (40 times Mdz) does the same on a falling output. It is the stronger
+  of the two because the falling step leaves the pair unbalanced for only a
+  few nanoseconds.
+- Msy (40 times Mdy) sources current from vdd into out on the y side only.
+  A falling output needs no extra source current, because M6 sinks it.
 
-The second-stage boost is larger than the tail boost because the rising
-output drives about 4.7 pF against 2.2 pF of Cc. With less current than the
-boosted tail asks for, the driver cuts off, o1 runs low and the output
-overshoots by about 10% at typical. A falling output needs no extra source
-current, because the driver sinks it.
+The diodes and boost devices are drawn at L 0.15 with 1 um fingers, which
+gives the least gate charge per microampere of boost on the rectifier nodes.
 
-The 3 uA dead band keeps the quiescent boost at zero over mismatch. With a 2
-uA dead band and a smaller replica (W4 L0.5), one of ten mismatch samples at
-typical drew 36 uA of extra tail current at rest. The boost devices and
-their diodes are drawn with 1 um fingers (L 0.25) so that the ratio holds
-across corners, and the short length keeps the rectifier nodes fast.
+Note that the 5 uA dead band is set by mismatch. With a 3 uA dead band and
+replica mirrors of L 0.5, four of ten mismatch samples at typical rested with
+a boost device on, drew an idle tail of 70 uA to 92 uA and up to 398 uA of
+supply current. A clamp that held y and z just above the turn-on of their
+diodes was also tried. It made the rectifier respond within 2 ns, but its
+standing diode current turned the replica, rectifier and Msy into a linear
+path in parallel with the main amplifier, which raised the reset-phase
+crossover to 94 MHz and the noise at typical to 1.2 mV.
 
 Wire loads of 5 fF to 20 fF are placed on out, o1, the tail and the
 rectifier nodes.
 
-Figures from scratch benches
-----------------------------
+Results
+-------
 
-The figures below came from scratch benches around the netlist that xschem
-writes for ota_core. Those benches use an ideal 5 uA reference into one
-diode-connected bias unit for vbp and vbn, and resistors in place of the
-switches. They are not the project's benches and they hold no limit.
+The figures below are from the project's benches on the schematic, run with
+``make netlists`` and then ``signoff sim signoff/baoslew.toml BENCH --corner
+CORNER --samples 0`` for BENCH in step, slew, loop, noise and function and
+for each corner (noise at ss_hot only). Figures in bold miss their row.
 
-- Loop: Tian's double injection at out, in an amplify network (Cs and Cf of
-  cap_mim_m3_1, 0.15 pF on x, 1 kohm switches, 2 pF behind 1 kohm, 50 fF on
-  out) and in a reset network (out to x through 300 ohm, Cs and Cf through
-  2 kohm to vin behind 1 kohm), at an output of 0.9 V.
-- Gain: slope of out against the differential input in a DC sweep of the
-  amplify network, with 1 Gohm resistors setting the operating point.
-- Step: the amplify network held static with 2 pF on out and the bottom
-  plate of Cs stepped by -1 V and then +1 V through 1.1 kohm, so that out
-  steps from 0.4 V to 1.4 V and back. The boost is the peak of a 2 ns
-  running mean of the vdd_tail current over its value at rest. Slew rate is
-  the steepest 100 mV of the output between 20% and 80% of the step.
-  Settling is counted from the input edge to the last time out is 0.5 mV
-  away from its final value.
+==============================  =========  =========  =========  =========
+Figure                          tt         ss_hot     ss_cold    ff_cold
+==============================  =========  =========  =========  =========
+settle rise / fall (ns)         161 / 113  242 / 133  158 / 131  120 / 87
+fine settle rise / fall (ns)    169 / 125  258 / 272  166 / 144  126 / 96
+overshoot rise / fall (%)       0.02 / 0   0 / 0.03   0.02 / 0   0.02 / 0
+tail boost, rising              7.29       8.08       5.50       6.61
+tail boost, falling             **3.82**   5.72       **2.60**   **3.59**
+slew rise / fall (V/us)         214 / 328  210 / 316  116 / 326  237 / 327
+phase margin amplify (deg)      94.0       94.1       99.5       93.9
+phase margin reset (deg)        100.0      101.6      110.7      100.4
+iq (uA)                         209        209        203        213
+offset (mV)                     1.29       0.73       0.94       1.90
+gain                            1.9986     1.9977     1.9988     1.9987
+start-up (us)                   1.2        1.2        1.2        1.2
+noise, estimate (uV)                       **370**
+==============================  =========  =========  =========  =========
 
-==============================  ========  ========  ========  ========
-Figure                          tt        ss_hot    ss_cold   ff_cold
-==============================  ========  ========  ========  ========
-tail current at rest (uA)       34.5      34.8      34.1      34.2
-vdd current at rest (uA)        85.7      86.3      85.9      85.0
-gm1 (uS)                        269       239       313       308
-gm6 (uS)                        986       824       1130      1132
-gain at out 0.3 V (dB)          66.3      63.7      68.3      67.5
-gain at out 0.9 V (dB)          70.2      68.5      71.3      70.7
-gain at out 1.5 V (dB)          64.3      48.7      59.5      68.4
-phase margin, amplify (deg)     89.8      90.4      95.4      88.3
-crossover, amplify (MHz)        8.0       6.4       8.8       10.2
-phase margin, reset (deg)       90.8      90.8      100.6     89.3
-crossover, reset (MHz)          17.6      13.9      19.7      22.4
-tail boost, rising out          5.07      5.66      4.51      4.72
-tail boost, falling out         5.01      5.36      4.66      4.70
-slew rate, rising (V/us)        74        87        63        67
-slew rate, falling (V/us)       143       143       143       133
-settling, rising (ns)           150       200       144       101
-settling, falling (ns)          129       157       142       96
-overshoot, rising (%)           0.03      0.02      0.12      3.1
-overshoot, falling (%)          0         0         0         0
-==============================  ========  ========  ========  ========
+At ss_hot the noise estimate is made of 304 uV from the reset phase and 210
+uV from the amplify phase, against a kT/C floor of 105 uV.
 
-The vdd current holds the second stage (60 uA) and the sensing branches (25
-uA), so ota_core draws about 120 uA at rest at typical.
+Ten mismatch samples, from ``signoff sim signoff/baoslew.toml step --corner
+tt --samples 10``, gave a rising tail boost of 6.21 to 8.45, a falling tail
+boost of **2.63** to 5.54 (two samples below 4), settling within 215 ns
+rising and 125 ns falling, iq of 195 uA to 223 uA and an offset of -2.1 mV to
+3.7 mV.
 
-Ten mismatch samples of the step at typical (seeds 1 to 10) gave a rest tail
-current of 33.0 uA to 37.0 uA, a tail boost of 4.04 to 6.07 (rising) and
-4.51 to 5.93 (falling), a slew rate of at least 57 V/us rising and 100 V/us
-falling, and settling within 228 ns.
+The thd bench was not run for this revision.
 
 Open items
 ----------
 
-- The tail boost is 4.5 to 5.7 at the corners and 4.04 in the worst mismatch
-  sample, short of the design value of six. It meets the specification's
-  floor of four with little margin at ss_cold and in mismatch. The boost is
-  limited by how fast the rectifier nodes fall, so a faster rectifier is the
-  next step.
-- The gain at an output of 1.5 V is 48.7 dB at ss_hot, because the
-  second-stage source leaves saturation. With 5 uA per vbp unit its vdsat is
-  0.215 V at ss_hot against the 0.21 V it keeps at 1.71 V. A local PMOS bias
-  of lower current density would fix this and was not tried.
-- The first stage gives only about 27 dB, so the gain at midscale is 68.5 dB
-  to 71.3 dB rather than 70 dB everywhere. THD was not simulated.
-- The rising overshoot at ff_cold is 3.1% in the static network, close to the
-  specification's 5%.
-- The sensing branches draw 25 uA, above the 20 uA planned for them.
-- No .noise run was made, so the noise of Rz in .noise is not checked.
-- The phase margins came from resistor switches and ideal bias. Margins near
-  90 degrees leave room to reduce gm6 or the boost device sizes later.
+- The falling tail boost misses the specification's floor of four at tt,
+  ss_cold and ff_cold and in two mismatch samples. On a falling step x sits
+  only 20 mV to 60 mV above vcm after its first few nanoseconds, which is
+  close to the 5 uA dead band referred to the replica's input. A dead band
+  of 3 uA gave 5.2 at typical but failed in mismatch, as described above.
+- The noise estimate at ss_hot is 370 uV against the specification's 250 uV.
+  A scratch .noise run at typical of the variant with the 3 uA dead band
+  put the mirror devices M3 and M4 (about 145 uV and 135 uV in the reset
+  term), M6 (about 100 uV) and the replica mirror through Msy at the top. A lower gm3/gm1 needs a mirror in stronger
+  inversion, which must then take the boosted tail without pushing the pair
+  into triode.
+- The phase margins are 94 to 111 degrees, so the loop is over-damped and
+  gm6 or Rz can be traded for speed.
+- The gain across 0.3 V to 1.5 V was not measured for this revision, and
+  the thd bench was not run.

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {vbn is not used by this cut; it stays in the port list of the bias interface.} 60 -140 0 0 0.2 0.2 {}
 C {ipin.sym} 60 -700 0 0 {name=p1 lab=inp}
 C {ipin.sym} 60 -670 0 0 {name=p2 lab=inn}
 C {opin.sym} 200 -700 0 0 {name=p3 lab=out}
@@ -19,6 +18,7 @@ C {lab_pin.sym} 280 -420 0 0 {name=l2 lab=inn}
 C {lab_pin.sym} 520 -420 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 520 -380 0 0 {name=l4 lab=tail}
 C {lab_pin.sym} 280 -380 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 280 -340 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 360 -520 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 440 -520 0 0 {name=l7 lab=vdd_tail}
 C {lab_pin.sym} 400 -280 0 0 {name=l8 lab=vss}

@@ -1,0 +1,102 @@
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+GEOM = '''mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0'''
+HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.n = 0
+    def lab(self, x, y, net, flip=0):
+        self.n += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.n} lab={net}}}")
+    def text(self, x, y, s, size=0.2):
+        self.lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
+    def mos(self, kind, name, x, y, w, l, nf, d, g, s, b, note):
+        model = {"p": "pfet_01v8", "n": "nfet_01v8", "l": "pfet_01v8_lvt"}[kind]
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={l}\nW={w}\nnf={nf}\n{GEOM}\nmodel={model}\nspiceprefix=X\n}}")
+        top, bottom = (s, d) if kind in "pl" else (d, s)
+        self.lab(x + 20, y - 30, top, 1)
+        self.lab(x - 20, y, g)
+        self.lab(x + 20, y + 30, bottom, 1)
+        self.lab(x + 20, y, b, 1)
+        self.text(x + 60, y + 40, note)
+    def res(self, name, x, y, l, a, bnode, body, note):
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name}\nL={l}\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1}}")
+        self.lab(x, y - 30, a, 1)
+        self.lab(x, y + 30, bnode, 1)
+        self.lab(x - 20, y, body)
+        self.text(x + 20, y - 20, note)
+    def cap(self, name, x, y, w, l, top, bottom, note):
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X}}")
+        self.lab(x, y - 30, top, 1)
+        self.lab(x, y + 30, bottom, 1)
+        self.text(x + 20, y - 20, note)
+    def wire(self, name, x, y, value, net, note="wire load"):
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
+        self.lab(x, y - 30, net, 1)
+        self.lab(x, y + 30, "vss", 1)
+        self.text(x + 20, y - 10, note)
+    def pins(self, pins):
+        for i, (kind, net) in enumerate(pins):
+            sym = {"i": "ipin.sym", "o": "opin.sym", "io": "iopin.sym"}[kind]
+            x = 60 if kind == "i" else 200
+            self.lines.append(f"C {{{sym}}} {x} {-1000 + 30 * i} 0 0 {{name=p{i + 1} lab={net}}}")
+    def write(self, path):
+        self.text(60, -1120, "typed out by xschem/ota_sheets.py, which is the source to edit", 0.3)
+        open(path, "w").write(HEAD + "\n".join(self.lines) + "\n")
+
+# ota
+o = Sheet()
+o.pins([("i", "inp"), ("i", "inn"), ("o", "out"), ("io", "tail"), ("i", "vbp"), ("i", "vbn"), ("io", "vdd"), ("io", "vdd_tail"), ("io", "vss")])
+o.text(260, -760, "first stage", 0.3)
+o.text(900, -760, "second stage", 0.3)
+o.text(1500, -760, "compensation", 0.3)
+o.mos("p", "Mt", 440, -640, 28, 1, 7, "tail", "vbp", "vdd_tail", "vdd_tail", "7 vbp units: 35 uA quiescent tail")
+o.mos("l", "M1", 300, -500, 120, 0.75, 24, "o1", "inp", "tail", "tail", "vsg 0.83 V with the whole boosted tail at ss_cold; L 0.75 for first-stage gain")
+o.mos("l", "M2", 640, -500, 120, 0.75, 24, "d2", "inn", "tail", "tail", "matches M1")
+o.mos("n", "M4", 300, -360, 8, 1, 2, "o1", "d2", "vss", "vss", "matches M3")
+o.mos("n", "M3", 640, -360, 8, 1, 2, "d2", "d2", "vss", "vss", "W/L 8: moderate inversion for less noise than W/L 16, yet it takes the whole boosted tail with the pair in saturation")
+o.mos("p", "M7", 1000, -640, 160, 1, 32, "out", "g7", "vdd", "vdd", "16 times Mb7: 88 uA at about 0.1 V overdrive, so it stays saturated at 1.5 V out")
+o.mos("p", "Mb7", 1300, -640, 10, 1, 2, "g7b", "g7b", "vdd", "vdd", "local diode of low current density for M7")
+o.mos("n", "Mc7", 1300, -460, 2, 1, 1, "g7b", "vbn", "vss", "vss", "one vbn unit: about 5.5 uA into Mb7")
+o.res("Rf", 1100, -460, 150, "g7b", "g7", "vss", "about 140 kohm: with the gate of M7 it filters the bias noise above about 1 MHz")
+o.mos("n", "M6", 1000, -300, 40, 1, 10, "out", "o1", "vss", "vss", "5 times M3 at 5 times its current: no systematic offset; gm6 near 1 mS")
+o.res("Rz", 1600, -560, 2, "o1", "cz", "vss", "about 2.9 kohm: zero near the second pole")
+o.cap("Cc", 1600, -420, 35, 35, "cz", "out", "2.5 pF: the most that the noise budget lets the slew rate afford; bottom plate (c1) on out")
+o.wire("Cwout", 1800, -560, "20f", "out")
+o.wire("Cwo1", 1800, -420, "5f", "o1")
+o.wire("Cwtail", 1800, -280, "10f", "tail")
+o.write(os.path.join(HERE, "ota.sch"))
+
+# abias
+a = Sheet()
+a.pins([("i", "inp"), ("i", "inn"), ("o", "tail"), ("o", "out"), ("i", "vbp"), ("io", "vdd"), ("io", "vdd_tail"), ("io", "vss")])
+a.text(160, -760, "replica pair", 0.3)
+a.text(700, -760, "rectifier, inn side (rising output)", 0.3)
+a.text(1700, -760, "rectifier, inp side (falling output)", 0.3)
+a.text(700, -200, "At balance each rectifier node rests near vdd because its 25 uA source exceeds the 20 uA sink, so every boost device is off and the cell adds no small-signal path.")
+a.mos("p", "Mrt", 200, -640, 8, 1, 2, "rtail", "vbp", "vdd", "vdd", "two vbp units: 10 uA, so a switched replica slews y or z with up to 17 uA")
+a.mos("l", "Mr1", 200, -500, 16, 0.5, 4, "ra", "inp", "rtail", "rtail", "weak inversion for the most current per mV; 8 um2 keeps its offset inside the dead band")
+a.mos("l", "Mr2", 460, -500, 16, 0.5, 4, "rb", "inn", "rtail", "rtail", "matches Mr1")
+a.mos("n", "Mna", 200, -360, 4, 1, 1, "ra", "ra", "vss", "vss", "L 1 for matching; ra still settles in about 2 ns")
+a.mos("n", "Mnb", 460, -360, 4, 1, 1, "rb", "rb", "vss", "vss", "matches Mna")
+a.mos("n", "Mny", 760, -360, 16, 1, 4, "y", "rb", "vss", "vss", "4x Mnb: 20 uA at balance, 40 uA fully switched")
+a.mos("p", "Mry", 760, -640, 20, 1, 4, "y", "vbp", "vdd", "vdd", "5 vbp units: 25 uA, a 5 uA dead band that covers the mismatch of the sink")
+a.mos("p", "Mdy", 1000, -640, 1, 0.15, 1, "y", "y", "vdd", "vdd", "minimum length: least gate charge per uA on y")
+a.mos("p", "Mty", 1240, -640, 25, 0.15, 25, "tail", "y", "vdd_tail", "vdd_tail", "25x Mdy: about seven times the tail on a rising step")
+a.mos("p", "Msy", 1480, -640, 40, 0.15, 40, "out", "y", "vdd", "vdd", "40x Mdy: the rising output must outrun the boosted tail")
+a.mos("n", "Mnz", 1760, -360, 16, 1, 4, "z", "ra", "vss", "vss", "matches Mny")
+a.mos("p", "Mrz", 1760, -640, 20, 1, 4, "z", "vbp", "vdd", "vdd", "matches Mry")
+a.mos("p", "Mdz", 2000, -640, 1, 0.15, 1, "z", "z", "vdd", "vdd", "matches Mdy")
+a.mos("p", "Mtz", 2240, -640, 40, 0.15, 40, "tail", "z", "vdd_tail", "vdd_tail", "40x Mdz: the falling step's imbalance is short, so this side is the stronger")
+a.wire("Cwy", 1000, -440, "5f", "y")
+a.wire("Cwz", 2000, -440, "5f", "z")
+a.write(os.path.join(HERE, "abias.sch"))

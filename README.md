@@ -1,0 +1,88 @@
+# baoslew
+
+baoslew is a switched-capacitor gain-of-two stage for the sky130 process. It buffers cell-voltage
+and current-sense samples into the 12-bit SAR ADC of a power-management chip at 1 MS/s. Its
+two-stage Miller OTA is class A at rest, and an adaptive-bias cell raises the first-stage tail and
+the second-stage source while the input pair is unbalanced, so a 1.0 V output step slews several
+times faster than the quiescent current alone allows and settles to 0.5 mV inside the 400 ns
+amplify phase.
+
+The stage samples vin on Cs and Cf (1 pF MIM capacitors each) with bottom-plate switching while
+S5 holds the amplifier in unity gain, then connects Cs to vref and flips Cf around the amplifier,
+so that the output settles to 2 vin - vref with the amplifier's offset cancelled.
+
+```
+          clk   en                        vdd  vdd_tail  vss  ibias
+           |     |                         |      |       |     |
+      +----v-----v----+ phi1 phi1e    +----v------+-------v-----v----+
+      |    clkgen     |-------------->|        bias (cascoded)       |
+      | non-overlap,  | phi2 track    +---------------+--------------+
+      | switch drivers|                               | vbp vbn
+      +-------+-------+                               v
+              | gates of S1 to S5       +---------------------------+
+ vin --[S1]--+-- Cs --+                 | ota_core: ota + abias     |
+ vref --[S3]-+        +---- x --------->| inn                   out |--+--> out --[ADC switch]-- 2 pF
+ vin --[S2]--+-- Cf --+                 | inp = vcm                 |  |
+ out --[S4]--+        +---[S5, phi1e]---------------------------------+--+
+```
+
+## Results
+
+Schematic transistors with the kit's junction areas and estimated wire loads. Every figure comes
+from the run named beside it; the full sign-off run is `signoff run signoff/baoslew.toml`.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which
+CI prints. The drawn and extracted amplifier core, the real-number model, the control logic with
+its flow, the planted faults and the datasheet follow.
+
+## Ports
+
+| Pin | Direction | Range | Use |
+|---|---|---|---|
+| vdd | supply | 1.71 to 1.89 V | everything but the first-stage tail |
+| vdd_tail | supply | equal to vdd | first-stage tail devices only, joined to vdd at the chip |
+| vss | ground | 0 V | |
+| ibias | input | 10 uA into the pin | bias reference |
+| en | input | CMOS 1.8 V | enable, active high, asynchronous |
+| clk | input | 1 MHz | frame clock, high for the 400 ns amplify phase |
+| vin | input | 0.6 to 1.2 V | signal |
+| vref | input | 0.9 V | output midscale |
+| vcm | input | 0.6 V | amplifier input common mode |
+| out | output | 0.3 to 1.5 V | valid while track is high, near vcm in the sample phase |
+| track | output | CMOS 1.8 V | sampling clock for the ADC's input switch |
+| valid | output | CMOS 1.8 V | high once the samples are good |
+
+en must be held low while vdd ramps and until vdd is within its range, and must not be tied
+high. The control logic that will drive valid is reset only by en low, so a stage powered up with
+en high could assert valid before its bias has settled. Until that logic exists valid follows en.
+
+## Blocks
+
+| Cell | Source | Contents |
+|---|---|---|
+| ota_core | xschem/ota_core.sch, with ota.sch and abias.sch | two-stage Miller OTA and the replica-sensing adaptive-bias cell |
+| bias | xschem/bias.sch | cascoded bias distribution from 10 uA, off and shunting ibias when en is low |
+| tgate | xschem/tgate.sch | low-threshold transmission-gate unit, repeated in parallel per switch |
+| clkgen | xschem/clkgen.sch | non-overlapping phases and switch drivers |
+| baoslew | spice/baoslew.spice | the stage, composed by hand from the cells above |
+
+The notes in doc/ give each block's design, the design review table (doc/design_review.rst) and
+the design failures met so far with their causes and fixes (doc/failures/).
+
+## Running it
+
+The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
+and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
+
+On a fresh machine, these two commands do all the set-up themselves:
+
+- `make step` runs the main job, the 1.0 V output step at typical, and prints its figures.
+- `make test` builds the netlists from the schematics and passes the measurement scripts' tests.
+  CI runs it, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+`make sweep-pair`, `make sweep-switches` and `make sweep-clkgen` repeat the block sweeps behind
+the sizing notes.
