@@ -36,8 +36,10 @@ of seven vbp units (35 uA). The drain of the pair on the inn side is the
 diode of the mirror, so the first-stage output o1 rises when inn rises and
 out falls.
 
-The mirror devices are W8 L1 (W/L of 8), in moderate inversion. A mirror in
-stronger inversion has less noise, but it must also take the whole boosted
+The mirror devices are nfet_01v8_lvt W8 L1 (W/L of 8), in moderate
+inversion. At the same size the lvt device makes less channel noise than
+nfet_01v8 in this role, and its lower threshold leaves more headroom under
+the boosted tail. A mirror in stronger inversion has less noise, but it must also take the whole boosted
 tail with the pair still saturated. A W5 L2 mirror was tried. On a rising
 step its gate voltage reached 1.22 V at 123 uA, both pair devices went into
 triode, the imbalance on x could no longer be corrected, and the boost held
@@ -61,25 +63,40 @@ Adaptive bias
 -------------
 
 A replica pair (pfet_01v8_lvt W16 L0.5) with a tail of two vbp units (10 uA)
-has its gates on inp and inn. Each replica drain current is copied four
-times larger by an NMOS mirror (L1) into a rectifier node (y for the inn
-side, z for the inp side). Each rectifier node is also fed by a fixed source
-of five vbp units (25 uA) and by a diode-connected pfet_01v8 of minimum
-length. At balance each sink carries 20 uA, 5 uA less than its fixed source,
-so the node rests near vdd and every boost device is off. A fully switched
-replica sinks 40 uA, so the node falls with up to 15 uA. The boost devices
-mirror the diode:
+has its gates on inp and inn. Each replica drain current is copied by an
+NMOS mirror (L1) into a rectifier node (y for the inn side, z for the inp
+side). Each rectifier node is also fed by a fixed source and by a
+diode-connected PMOS. At balance the sink is smaller than the fixed source,
+so the node rests near vdd and every boost device is off.
+
+========  ============  ============  =========  ===========================
+Node      Sink          Fixed source  Dead band  Diode
+========  ============  ============  =========  ===========================
+y         4x, 20 uA     25 uA         5 uA       pfet_01v8 W1 L0.15
+z         6x, 30 uA     37.5 uA       7.5 uA     pfet_01v8_lvt W1 L0.5
+========  ============  ============  =========  ===========================
+
+A fully switched replica sinks twice the balanced current, so y falls with
+up to 15 uA and z with up to 22.5 uA. The boost devices mirror the diode:
 
 - Mty (25 times Mdy) sources current from vdd_tail into the first-stage tail
   on a rising output.
-- Mtz (40 times Mdz) does the same on a falling output. It is the stronger
-  of the two because the falling step leaves the pair unbalanced for only a
-  few nanoseconds.
+- Mtz (60 times Mdz, pfet_01v8_lvt L0.5) does the same on a falling
+  output. It is the stronger of the two because the falling step leaves
+  the pair unbalanced for only a few nanoseconds.
 - Msy (40 times Mdy) sources current from vdd into out on the y side only.
   A falling output needs no extra source current, because M6 sinks it.
 
-The diodes and boost devices are drawn at L 0.15 with 1 um fingers, which
-gives the least gate charge per microampere of boost on the rectifier nodes.
+On the y side the diode and boost devices are drawn at L 0.15 with 1 um
+fingers, which gives the least gate charge per microampere of boost. The z
+side uses low-threshold devices instead. A pfet_01v8 diode of L 0.15 needs
+a source-gate voltage of 0.78 V for 0.1 uA at ss_cold, so z had to fall by
+about 0.6 V before Mtz conducted, and the boost arrived some 10 ns after the
+imbalance, when x was already within 30 mV of vcm. The lvt diode at L 0.5
+needs 0.54 V. Its leakage at rest adds about 1 uA to the idle tail at
+typical (37 uA instead of 36 uA). Only z gets this treatment, because Mtz
+feeds the tail, which the mirror rejects as common mode, while y also drives
+Msy into out.
 
 Note that the 5 uA dead band is set by mismatch. With a 3 uA dead band and
 replica mirrors of L 0.5, four of ten mismatch samples at typical rested with
@@ -97,54 +114,92 @@ Results
 -------
 
 The figures below are from the project's benches on the schematic, run with
-``make netlists`` and then ``signoff sim signoff/baoslew.toml BENCH --corner
-CORNER --samples 0`` for BENCH in step, slew, loop, noise and function and
-for each corner (noise at ss_hot only). Figures in bold miss their row.
+``python3 xschem/ota_sheets.py``, ``make netlists`` and then ``signoff sim
+signoff/baoslew.toml BENCH --corner CORNER --samples 0 --out
+build/signoff/try.BENCH.CORNER`` for BENCH in step, slew, loop and function
+at each corner, and noise at ss_hot only. Figures in bold miss their row.
 
 ==============================  =========  =========  =========  =========
 Figure                          tt         ss_hot     ss_cold    ff_cold
 ==============================  =========  =========  =========  =========
-settle rise / fall (ns)         161 / 113  242 / 133  158 / 131  120 / 87
-fine settle rise / fall (ns)    169 / 125  258 / 272  166 / 144  126 / 96
-overshoot rise / fall (%)       0.02 / 0   0 / 0.03   0.02 / 0   0.02 / 0
-tail boost, rising              7.29       8.08       5.50       6.61
-tail boost, falling             **3.82**   5.72       **2.60**   **3.59**
-slew rise / fall (V/us)         214 / 328  210 / 316  116 / 326  237 / 327
-phase margin amplify (deg)      94.0       94.1       99.5       93.9
-phase margin reset (deg)        100.0      101.6      110.7      100.4
-iq (uA)                         209        209        203        213
-offset (mV)                     1.29       0.73       0.94       1.90
-gain                            1.9986     1.9977     1.9988     1.9987
+settle rise / fall (ns)         152 / 106  194 / 120  158 / 102  115 / 90
+fine settle rise / fall (ns)    159 / 126  209 / 236  167 / 115  121 / 104
+overshoot rise / fall (%)       0.02 / 1.7 0 / 1.5    0.02 / 0   0.02 / 2.4
+tail boost, rising              7.27       7.11       5.34       6.62
+tail boost, falling             5.87       5.47       4.87       6.43
+slew rise / fall (V/us)         216 / 305  213 / 243  115 / 342  244 / 377
+phase margin amplify (deg)      93.7       93.5       99.6       92.5
+phase margin reset (deg)        100.5      102.5      110.9      100.2
+iq (uA)                         222        227        216        226
+offset (mV)                     1.29       0.72       0.91       1.95
+gain                            1.9985     1.9979     1.9987     1.9986
 start-up (us)                   1.2        1.2        1.2        1.2
-noise, estimate (uV)                       **370**
+noise, estimate (uV)                       **330**
 ==============================  =========  =========  =========  =========
 
-At ss_hot the noise estimate is made of 304 uV from the reset phase and 210
+At ss_hot the noise estimate is made of 272 uV from the reset phase and 186
 uV from the amplify phase, against a kT/C floor of 105 uV.
 
 Ten mismatch samples, from ``signoff sim signoff/baoslew.toml step --corner
-tt --samples 10``, gave a rising tail boost of 6.21 to 8.45, a falling tail
-boost of **2.63** to 5.54 (two samples below 4), settling within 215 ns
-rising and 125 ns falling, iq of 195 uA to 223 uA and an offset of -2.1 mV to
-3.7 mV.
+tt --samples 10``, gave a rising tail boost of 6.44 to 8.05, a falling tail
+boost of 4.27 to 6.86, settling within 179 ns rising and 100 ns falling, a
+falling overshoot of up to 2.8%, iq of 210 uA to 237 uA and an idle tail of
+35.4 uA to 41.4 uA.
 
 The thd bench was not run for this revision.
+
+Attempts
+--------
+
+Each row below is one variant of the previous revision, with the step
+bench at ss_cold (the worst corner for the falling boost) and the noise
+bench at ss_hot, both with ``--samples 0``. The design above combines the
+lvt mirror with the last z-side variant.
+
+============================================  ============  ===========
+Variant                                       falling boost noise (uV)
+============================================  ============  ===========
+previous revision                             2.60          370
+Mtz 80 times Mdz                              2.90
+clamp on z (pfet_01v8_lvt, gate on vbp)       2.72
+z sink 6x, source 35 uA                       3.30
+z diode and Mtz lvt L0.35 (40x)               3.92
+same with z sink 6x, source 35 uA             4.88 (a)
+mirror nfet_01v8 W16 L2                                     352
+mirror nfet_01v8_lvt W8 L1                    2.93          324
+mirror nfet_01v8_lvt W16 L2                                 330
+mirror nfet_01v8_lvt W8 L2                                  3480 (b)
+lvt mirror, z lvt L0.35, source 37.5 uA       5.07          342 (c)
+lvt mirror, z lvt L0.5, source 37.5 uA        4.33          326
+lvt mirror, z lvt L0.5 (60x), source 37.5 uA  4.87          330
+============================================  ============  ===========
+
+(a) With the lvt mirror added, ten mismatch samples at tt gave a falling
+boost of 5.05 to 6.56, but the leakage of Mtz at rest raised the idle tail
+to 54 uA and 56 uA in two samples, and the noise at ss_hot to 380 uV.
+
+(b) The amplify-phase term alone, 3.47 mV. The cause was not found.
+
+(c) Ten mismatch samples at tt gave a falling boost of 4.88 to 6.31 and an
+idle tail of 37.6 uA to 46.9 uA. The standing Mtz current at ss_hot
+carries the noise of the replica mirror (Mna) into the tail, which is why
+the longer diode was kept.
 
 Open items
 ----------
 
-- The falling tail boost misses the specification's floor of four at tt,
-  ss_cold and ff_cold and in two mismatch samples. On a falling step x sits
-  only 20 mV to 60 mV above vcm after its first few nanoseconds, which is
-  close to the 5 uA dead band referred to the replica's input. A dead band
-  of 3 uA gave 5.2 at typical but failed in mismatch, as described above.
-- The noise estimate at ss_hot is 370 uV against the specification's 250 uV.
-  A scratch .noise run at typical of the variant with the 3 uA dead band
-  put the mirror devices M3 and M4 (about 145 uV and 135 uV in the reset
-  term), M6 (about 100 uV) and the replica mirror through Msy at the top. A lower gm3/gm1 needs a mirror in stronger
-  inversion, which must then take the boosted tail without pushing the pair
-  into triode.
-- The phase margins are 94 to 111 degrees, so the loop is over-damped and
+- The noise estimate at ss_hot is 330 uV against the specification's 250
+  uV. A per-device .noise run of the variant with the L 0.35 z diode put
+  the mirror (M4 113 uV, M3 104 uV, almost all thermal), M6 (98 uV), the
+  pair (80 uV and 75 uV), Rz (74 uV and 41 uV) and the 1 kohm vin source
+  (70 uV) at the top of the reset term. The flicker noise of the lvt mirror
+  is about 12 uV per device, so a larger mirror area gives nothing. The
+  remaining lever is a lower gm3/gm1, which needs the mirror in stronger
+  inversion under the boosted tail without pushing the pair into triode.
+- The smallest falling tail boost over mismatch is 4.27 (the specification
+  asks for at least four), and the falling overshoot has risen from 0% to
+  up to 2.8%.
+- The phase margins are 92 to 111 degrees, so the loop is over-damped and
   gm6 or Rz can be traded for speed.
 - The gain across 0.3 V to 1.5 V was not measured for this revision, and
   the thd bench was not run.

@@ -15,7 +15,7 @@ C {iopin.sym} 200 -790 0 0 {name=p8 lab=vss}
 T {replica pair} 160 -760 0 0 0.3 0.3 {}
 T {rectifier, inn side (rising output)} 700 -760 0 0 0.3 0.3 {}
 T {rectifier, inp side (falling output)} 1700 -760 0 0 0.3 0.3 {}
-T {At balance each rectifier node rests near vdd because its 25 uA source exceeds the 20 uA sink, so every boost device is off and the cell adds no small-signal path.} 700 -200 0 0 0.2 0.2 {}
+T {At balance each rectifier node rests near vdd because its source exceeds its sink (by 5 uA on y, 7.5 uA on z), so every boost device is off and the cell adds no small-signal path.} 700 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=Mrt
 L=1
 W=8
@@ -208,8 +208,8 @@ C {lab_pin.sym} 1500 -640 0 1 {name=l40 lab=vdd}
 T {40x Mdy: the rising output must outrun the boosted tail} 1540 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 -360 0 0 {name=Mnz
 L=1
-W=16
-nf=4
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,11 +224,11 @@ C {lab_pin.sym} 1780 -390 0 1 {name=l41 lab=z}
 C {lab_pin.sym} 1740 -360 0 0 {name=l42 lab=ra}
 C {lab_pin.sym} 1780 -330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1780 -360 0 1 {name=l44 lab=vss}
-T {matches Mny} 1820 -320 0 0 0.2 0.2 {}
+T {6x Mna: 30 uA at balance, 60 uA fully switched, so z falls fast} 1820 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -640 0 0 {name=Mrz
 L=1
-W=20
-nf=4
+W=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -243,9 +243,9 @@ C {lab_pin.sym} 1780 -670 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1740 -640 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1780 -610 0 1 {name=l47 lab=z}
 C {lab_pin.sym} 1780 -640 0 1 {name=l48 lab=vdd}
-T {matches Mry} 1820 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -640 0 0 {name=Mdz
-L=0.15
+T {7.5 vbp units: 37.5 uA, a 7.5 uA dead band that keeps Mtz off over mismatch} 1820 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -640 0 0 {name=Mdz
+L=0.5
 W=1
 nf=1
 mult=1
@@ -255,18 +255,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 -670 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1980 -640 0 0 {name=l50 lab=z}
 C {lab_pin.sym} 2020 -610 0 1 {name=l51 lab=z}
 C {lab_pin.sym} 2020 -640 0 1 {name=l52 lab=vdd}
-T {matches Mdy} 2060 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -640 0 0 {name=Mtz
-L=0.15
-W=40
-nf=40
+T {lvt turns on about 0.25 V nearer vdd than pfet_01v8 at ss_cold; L 0.5 keeps Mtz leakage at rest to about 1 uA} 2060 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -640 0 0 {name=Mtz
+L=0.5
+W=60
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,14 +274,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2260 -670 0 1 {name=l53 lab=vdd_tail}
 C {lab_pin.sym} 2220 -640 0 0 {name=l54 lab=z}
 C {lab_pin.sym} 2260 -610 0 1 {name=l55 lab=tail}
 C {lab_pin.sym} 2260 -640 0 1 {name=l56 lab=vdd_tail}
-T {40x Mdz: the falling step's imbalance is short, so this side is the stronger} 2300 -600 0 0 0.2 0.2 {}
+T {60x Mdz: the falling step's imbalance is short, so this side is the stronger} 2300 -600 0 0 0.2 0.2 {}
 C {capa.sym} 1000 -440 0 0 {name=Cwy value=5f m=1}
 C {lab_pin.sym} 1000 -470 0 1 {name=l57 lab=y}
 C {lab_pin.sym} 1000 -410 0 1 {name=l58 lab=vss}

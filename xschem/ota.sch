@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 -500 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 660 -470 0 1 {name=l11 lab=d2}
 C {lab_pin.sym} 660 -500 0 1 {name=l12 lab=tail}
 T {matches M1} 700 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -360 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=M4
 L=1
 W=8
 nf=2
@@ -84,7 +84,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 320 -390 0 1 {name=l13 lab=o1}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 280 -360 0 0 {name=l14 lab=d2}
 C {lab_pin.sym} 320 -330 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -360 0 1 {name=l16 lab=vss}
 T {matches M3} 360 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 0 {name=M3
 L=1
 W=8
 nf=2
@@ -103,14 +103,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -390 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 620 -360 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 660 -360 0 1 {name=l20 lab=vss}
-T {W/L 8: moderate inversion for less noise than W/L 16, yet it takes the whole boosted tail with the pair in saturation} 700 -320 0 0 0.2 0.2 {}
+T {W/L 8 in moderate inversion takes the whole boosted tail with the pair saturated; lvt makes less channel noise per gm here than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=M7
 L=1
 W=160

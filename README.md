@@ -62,14 +62,14 @@ en high could assert valid before its bias has settled. Until that logic exists 
 
 | Cell | Source | Contents |
 |---|---|---|
-| ota_core | xschem/ota_core.sch, with ota.sch and abias.sch | two-stage Miller OTA and the replica-sensing adaptive-bias cell |
+| ota_core | xschem/ota_core.sch, with ota.sch and abias.sch typed out by xschem/ota_sheets.py | two-stage Miller OTA and the replica-sensing adaptive-bias cell |
 | bias | xschem/bias.sch | cascoded bias distribution from 10 uA, off and shunting ibias when en is low |
 | tgate | xschem/tgate.sch | low-threshold transmission-gate unit, repeated in parallel per switch |
 | clkgen | xschem/clkgen.sch | non-overlapping phases and switch drivers |
 | baoslew | spice/baoslew.spice | the stage, composed by hand from the cells above |
 
-The notes in doc/ give each block's design, the design review table (doc/design_review.rst) and
-the design failures met so far with their causes and fixes (doc/failures/).
+The notes under doc/ give each block's design, the design review table and the design failures
+met so far with their causes and fixes.
 
 ## Running it
 
