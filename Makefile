@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all setup netlists test step signoff clean
+.PHONY: all setup netlists sheets test step signoff plots clean
 all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -16,6 +16,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# ota.sch and abias.sch are typed out by this script
+sheets:
+	$(PYTHON) xschem/ota_sheets.py
 
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest
@@ -28,6 +32,11 @@ step: setup netlists
 
 signoff: setup netlists
 	signoff run signoff/baoslew.toml
+
+# the step plot of the datasheet, from a finished step run at tt
+STEP_RUN ?= build/signoff/baoslew/spec/step/tt
+plots:
+	$(PYTHON) doc/plots/plot_step.py $(STEP_RUN) doc/plots/step_tt.png
 
 clean:
 	rm -rf build
