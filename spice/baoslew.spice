@@ -12,13 +12,14 @@ xota vcm x out vbp vbn vdd vdd_tail vss ota_core
 xbias ibias en vbp vbn vdd vss bias
 xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
 
-* s1 and s2 sample vin on the bottom plates
+* s1 and s2 sample vin on the bottom plates, two units each for 1.53 kohm at ss_cold (2 kohm allowed)
 xs1a vin b1 phi1 phi1_b vdd vss tgate
 xs1b vin b1 phi1 phi1_b vdd vss tgate
 xs2a vin b2 phi1 phi1_b vdd vss tgate
 xs2b vin b2 phi1 phi1_b vdd vss tgate
 
-* s3 takes vref to cs, s4 closes cf around the amplifier
+* s3 takes vref to cs, three units for 0.70 kohm; s4 closes cf around the amplifier, four units for
+* 0.77 kohm over 0.3 to 1.5 V (1 kohm allowed for each at ss_cold)
 xs3a vref b1 phi2 phi2_b vdd vss tgate
 xs3b vref b1 phi2 phi2_b vdd vss tgate
 xs3c vref b1 phi2 phi2_b vdd vss tgate
@@ -27,17 +28,17 @@ xs4b out b2 phi2 phi2_b vdd vss tgate
 xs4c out b2 phi2 phi2_b vdd vss tgate
 xs4d out b2 phi2 phi2_b vdd vss tgate
 
-* s5 resets x to the output, opens first
+* s5 resets x to the output and opens first, two units for 207 ohm at ss_cold (300 ohm allowed)
 xs5a x out phi1e phi1e_b vdd vss tgate
 xs5b x out phi1e phi1e_b vdd vss tgate
 * half-width dummy on x takes back the channel charge that s5 leaves there
 xs5dummy x x phi1e_b phi1e vdd vss tgate
 
-* cs and cf, 1 pF each, top plates on x
+* cs and cf, 1 pF each at 2 fF/um2, top plates on x so that the bottom plates face the switches
 xcs x b1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcf x b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* valid follows en until the sequencer exists
+* valid follows en until the sequencer exists; minimum inverters, since valid drives one logic input
 xvi1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvi2 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvo1 valid en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -49,5 +50,14 @@ cw_x x vss 30f
 cw_out out vss 40f
 cw_b1 b1 vss 35f
 cw_b2 b2 vss 35f
+cw_phi1 phi1 vss 20f
+cw_phi1_b phi1_b vss 20f
+cw_phi2 phi2 vss 20f
+cw_phi2_b phi2_b vss 20f
+cw_phi1e phi1e vss 15f
+cw_phi1e_b phi1e_b vss 15f
+cw_track track vss 30f
+cw_vbp vbp vss 20f
+cw_vbn vbn vss 20f
 
 .ends baoslew_network

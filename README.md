@@ -28,10 +28,44 @@ so that the output settles to 2 vin - vref with the amplifier's offset cancelled
 
 ## Results
 
-Schematic transistors with the kit's junction areas and estimated wire loads. Every figure comes
-from the run named beside it; the full sign-off run is `signoff run signoff/baoslew.toml`.
+Every figure below is on schematic transistors with the kit's junction areas and estimated wire
+loads, from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean
+clone of commit 29e586c, whose circuits and benches are those described here. The table was
+typed out from that run's spec/values.csv by `doc/results_table.py`. The whole of `.ci/run`
+took 211 s of wall time on 8 cores.
 
-RESULTS_TABLE
+| Figure | Limit | Typical (tt) | Worst corner | Unit | Netlist | Run |
+|---|---|---|---|---|---|---|
+| settling, rising 1.0 V step, 0.5 mV | at most 400 | 151.6 | 194.5 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
+| settling, falling 1.0 V step, 0.5 mV | at most 400 | 105.8 | 120 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
+| settling, rising step, 0.25 mV (stretch) | at most 400 | 159.4 | 208.8 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
+| settling, falling step, 0.25 mV (stretch) | at most 400 | 126 | 235.9 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
+| slew rate, rising | at least 40 | 215.7 | 114.6 (ss_cold) | V/us | schematic | CI sign-off, 29e586c |
+| slew rate, falling | at least 40 | 305.1 | 242.5 (ss_hot) | V/us | schematic | CI sign-off, 29e586c |
+| overshoot, rising step | at most 5 | 0.0187 | 0.0187 (tt) | % | schematic | CI sign-off, 29e586c |
+| overshoot, falling step | at most 5 | 1.749 | 2.378 (ff_cold) | % | schematic | CI sign-off, 29e586c |
+| peak over quiescent tail, rising step | at least 4 | 7.266 | 5.345 (ss_cold) |  | schematic | CI sign-off, 29e586c |
+| peak over quiescent tail, falling step | at least 4 | 5.875 | 4.87 (ss_cold) |  | schematic | CI sign-off, 29e586c |
+| quiescent supply current | at most 280 | 222.3 | 222.3 (tt) | uA | schematic | CI sign-off, 29e586c |
+| phase margin, amplify phase | at least 55 | 93.72 | 92.48 (ff_cold) | deg | schematic | CI sign-off, 29e586c |
+| phase margin, reset phase | at least 55 | 100.5 | 100.2 (ff_cold) | deg | schematic | CI sign-off, 29e586c |
+| THD, 1.2 Vpp output, 64 samples | at most -66 | -74.76 | -67.86 (ss_cold) | dB | schematic | CI sign-off, 29e586c |
+| output noise at ss_hot (estimate) | at most 250 | not run at tt | 329.9 (ss_hot) | uV | schematic | CI sign-off, 29e586c |
+| gain from sampled outputs | 1.98 to 2.02 | 1.998 | 1.998 (ss_hot) |  | schematic | CI sign-off, 29e586c |
+| start-up, en to first good sample | at most 10 | 1.2 | 1.2 (tt) | us | schematic | CI sign-off, 29e586c |
+| settle_rise_mismatch, ten samples at tt | as above | 132.5 to 179.2 | | | schematic | CI sign-off, 29e586c |
+| settle_fall_mismatch, ten samples at tt | as above | 80.09 to 99.94 | | | schematic | CI sign-off, 29e586c |
+| tail_boost_rise_mismatch, ten samples at tt | as above | 6.44 to 8.046 | | | schematic | CI sign-off, 29e586c |
+| tail_boost_fall_mismatch, ten samples at tt | as above | 4.267 to 6.864 | | | schematic | CI sign-off, 29e586c |
+| iq_mismatch, ten samples at tt | as above | 210.4 to 237.2 | | | schematic | CI sign-off, 29e586c |
+
+The noise row is missed: its estimate at ss_hot is 330 uV against 250 uV after three recorded
+attempts, and it stays on the pending list. Every other binding row is met on the schematic.
+
+![Rising and falling 1.0 V steps at tt, with the tail current](doc/plots/step_tt.png)
+
+The plot is drawn by `doc/plots/plot_step.py` (`make plots`) from the step run at tt of the same
+sign-off run.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which
 CI prints. The drawn and extracted amplifier core, the real-number model, the control logic with
