@@ -30,37 +30,38 @@ so that the output settles to 2 vin - vref with the amplifier's offset cancelled
 
 Every figure below is on schematic transistors with the kit's junction areas and estimated wire
 loads, from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean
-clone of commit 29e586c, whose circuits and benches are those described here. The table was
+clone of commit c4012e5, whose circuits and benches are those described here. The table was
 typed out from that run's spec/values.csv by `doc/results_table.py`. The whole of `.ci/run`
-took 211 s of wall time on 8 cores.
+took 229 s of wall time on 8 cores.
 
 | Figure | Limit | Typical (tt) | Worst corner | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| settling, rising 1.0 V step, 0.5 mV | at most 400 | 151.6 | 194.5 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
-| settling, falling 1.0 V step, 0.5 mV | at most 400 | 105.8 | 120 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
-| settling, rising step, 0.25 mV (stretch) | at most 400 | 159.4 | 208.8 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
-| settling, falling step, 0.25 mV (stretch) | at most 400 | 126 | 235.9 (ss_hot) | ns | schematic | CI sign-off, 29e586c |
-| slew rate, rising | at least 40 | 215.7 | 114.6 (ss_cold) | V/us | schematic | CI sign-off, 29e586c |
-| slew rate, falling | at least 40 | 305.1 | 242.5 (ss_hot) | V/us | schematic | CI sign-off, 29e586c |
-| overshoot, rising step | at most 5 | 0.0187 | 0.0187 (tt) | % | schematic | CI sign-off, 29e586c |
-| overshoot, falling step | at most 5 | 1.749 | 2.378 (ff_cold) | % | schematic | CI sign-off, 29e586c |
-| peak over quiescent tail, rising step | at least 4 | 7.266 | 5.345 (ss_cold) |  | schematic | CI sign-off, 29e586c |
-| peak over quiescent tail, falling step | at least 4 | 5.875 | 4.87 (ss_cold) |  | schematic | CI sign-off, 29e586c |
-| quiescent supply current | at most 280 | 222.3 | 222.3 (tt) | uA | schematic | CI sign-off, 29e586c |
-| phase margin, amplify phase | at least 55 | 93.72 | 92.48 (ff_cold) | deg | schematic | CI sign-off, 29e586c |
-| phase margin, reset phase | at least 55 | 100.5 | 100.2 (ff_cold) | deg | schematic | CI sign-off, 29e586c |
-| THD, 1.2 Vpp output, 64 samples | at most -66 | -74.76 | -67.86 (ss_cold) | dB | schematic | CI sign-off, 29e586c |
-| output noise at ss_hot (estimate) | at most 250 | not run at tt | 329.9 (ss_hot) | uV | schematic | CI sign-off, 29e586c |
-| gain from sampled outputs | 1.98 to 2.02 | 1.998 | 1.998 (ss_hot) |  | schematic | CI sign-off, 29e586c |
-| start-up, en to first good sample | at most 10 | 1.2 | 1.2 (tt) | us | schematic | CI sign-off, 29e586c |
-| settle_rise_mismatch, ten samples at tt | as above | 132.5 to 179.2 | | | schematic | CI sign-off, 29e586c |
-| settle_fall_mismatch, ten samples at tt | as above | 80.09 to 99.94 | | | schematic | CI sign-off, 29e586c |
-| tail_boost_rise_mismatch, ten samples at tt | as above | 6.44 to 8.046 | | | schematic | CI sign-off, 29e586c |
-| tail_boost_fall_mismatch, ten samples at tt | as above | 4.267 to 6.864 | | | schematic | CI sign-off, 29e586c |
-| iq_mismatch, ten samples at tt | as above | 210.4 to 237.2 | | | schematic | CI sign-off, 29e586c |
+| settling, rising 1.0 V step, 0.5 mV | at most 400 | 151.9 | 194.9 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
+| settling, falling 1.0 V step, 0.5 mV | at most 400 | 106.1 | 120.3 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
+| settling, rising step, 0.25 mV (stretch) | at most 400 | 159.8 | 209.1 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
+| settling, falling step, 0.25 mV (stretch) | at most 400 | 126.3 | 235.8 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
+| slew rate, rising | at least 40 | 215.9 | 114.8 (ss_cold) | V/us | schematic | CI sign-off, c4012e5 |
+| slew rate, falling | at least 40 | 304.8 | 242.4 (ss_hot) | V/us | schematic | CI sign-off, c4012e5 |
+| overshoot, rising step | at most 5 | 0.0187 | 0.0187 (tt) | % | schematic | CI sign-off, c4012e5 |
+| overshoot, falling step | at most 5 | 1.756 | 2.389 (ff_cold) | % | schematic | CI sign-off, c4012e5 |
+| peak over quiescent tail, rising step | at least 4 | 7.285 | 5.354 (ss_cold) |  | schematic | CI sign-off, c4012e5 |
+| peak over quiescent tail, falling step | at least 4 | 5.898 | 4.912 (ss_cold) |  | schematic | CI sign-off, c4012e5 |
+| quiescent supply current | at most 280 | 222.6 | 222.6 (tt) | uA | schematic | CI sign-off, c4012e5 |
+| phase margin, amplify phase | at least 55 | 93.71 | 92.47 (ff_cold) | deg | schematic | CI sign-off, c4012e5 |
+| phase margin, reset phase | at least 55 | 100.5 | 100.2 (ff_cold) | deg | schematic | CI sign-off, c4012e5 |
+| THD, 1.2 Vpp output, 64 samples | at most -66 | -74.92 | -67.64 (ss_cold) | dB | schematic | CI sign-off, c4012e5 |
+| output noise at ss_hot (estimate) | at most 250 | not run at tt | 329.8 (ss_hot) | uV | schematic | CI sign-off, c4012e5 |
+| gain from sampled outputs | 1.98 to 2.02 | 1.998 | 1.998 (ss_hot) |  | schematic | CI sign-off, c4012e5 |
+| start-up, en to first good sample | at most 10 | 1.2 | 1.2 (tt) | us | schematic | CI sign-off, c4012e5 |
+| settle_rise_mismatch, ten samples at tt | as above | 132.8 to 179.5 | | | schematic | CI sign-off, c4012e5 |
+| settle_fall_mismatch, ten samples at tt | as above | 80.62 to 100.3 | | | schematic | CI sign-off, c4012e5 |
+| tail_boost_rise_mismatch, ten samples at tt | as above | 6.461 to 8.064 | | | schematic | CI sign-off, c4012e5 |
+| tail_boost_fall_mismatch, ten samples at tt | as above | 4.288 to 6.88 | | | schematic | CI sign-off, c4012e5 |
+| iq_mismatch, ten samples at tt | as above | 210.7 to 237.4 | | | schematic | CI sign-off, c4012e5 |
 
 The noise row is missed: its estimate at ss_hot is 330 uV against 250 uV after three recorded
-attempts, and it stays on the pending list. Every other binding row is met on the schematic.
+attempts, and it stays on the pending list. Every other row that runs on transistors is met on
+the schematic. The rows of the model, the control logic and its flow are not built yet.
 
 ![Rising and falling 1.0 V steps at tt, with the tail current](doc/plots/step_tt.png)
 
