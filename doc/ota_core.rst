@@ -146,7 +146,12 @@ boost of 4.27 to 6.86, settling within 179 ns rising and 100 ns falling, a
 falling overshoot of up to 2.8%, iq of 210 uA to 237 uA and an idle tail of
 35.4 uA to 41.4 uA.
 
-The thd bench was not run for this revision.
+The thd bench was run in the sign-off run that ``.ci/run`` made of commit
+c4012e5, which adds only wire loads on the stage's phase and bias lines. It
+gave -74.9 dB at tt, -70.4 dB at ss_hot, -67.6 dB at ss_cold and -80.4 dB at
+ff_cold, against the specification's -66 dB. The open-loop gain over the
+0.3 V to 1.5 V swing was not measured for this revision, and ss_cold, with
+1.6 dB of margin, is the corner to watch.
 
 Attempts
 --------
@@ -201,5 +206,5 @@ Open items
   up to 2.8%.
 - The phase margins are 92 to 111 degrees, so the loop is over-damped and
   gm6 or Rz can be traded for speed.
-- The gain across 0.3 V to 1.5 V was not measured for this revision, and
-  the thd bench was not run.
+- The gain across 0.3 V to 1.5 V was not measured for this revision. THD
+  meets its row at every corner, with the least margin at ss_cold.
