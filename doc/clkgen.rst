@@ -40,21 +40,21 @@ Times are taken at half the supply on the true outputs, in the frame whose clock
 ===============================  ======  ======  =======  =======  ========
 Interval (ns)                    tt      ss_hot  ss_cold  ff_cold  Required
 ===============================  ======  ======  =======  =======  ========
-phi1 fall to phi2 rise           3.07    4.43    3.58     2.18     2 to 5
+phi1 fall to phi2 rise           3.07    4.45    3.58     2.21     2 to 5
 phi2 fall to phi1 rise           3.11    4.51    3.65     2.23     2 to 5
-phi1_b rise to phi2_b fall       3.07    4.45    3.58     2.16     > 0
-phi2_b rise to phi1_b fall       2.99    4.38    3.53     2.11     > 0
-phi1e fall ahead of phi1         1.49    1.93    1.82     1.11     1 to 2
+phi1_b rise to phi2_b fall       3.07    4.46    3.59     2.17     > 0
+phi2_b rise to phi1_b fall       2.99    4.38    3.53     2.10     > 0
+phi1e fall ahead of phi1         1.46    1.89    1.78     1.08     1 to 2
 track fall ahead of phi2         1.45    1.87    1.77     1.09     1 to 2
 clk rise to track fall           400.6   400.8   400.8    400.5
-supply current (uA)              0.95    0.97    0.83     0.98     <= 10
+supply current (uA)              0.96    0.98    0.84     1.00     <= 10
 ===============================  ======  ======  =======  =======  ========
 
 At every corner ``en`` falling inside an amplify phase returned the block to the sample state, which held over the next clock edge and released when ``en`` rose.
 
-The leads have little margin at the ends of the range (1.93 ns at ss_hot and 1.09 ns at ff_cold), because gate delays spread by a factor of about 1.8 over the corners and the window allows 2. Mismatch, the crossings of the specification's ranges and the wiring of the real stage have not been run. A lead that leaves its window there is corrected by the length of the L = 1.4 um inverters.
+The leads have little margin at the ends of the range (1.89 ns at ss_hot and 1.08 ns at ff_cold), because gate delays spread by a factor of about 1.8 over the corners and the window allows 2. Mismatch, the crossings of the specification's ranges and the wiring of the real stage have not been run. A lead that leaves its window there is corrected by the length of the L = 1.4 um inverters.
 
 Testbench
 ---------
 
-``benches/sweeps/clkgen_timing.sp`` drives ``clk`` and ``en`` through 500 Ohm with 0.5 ns edges. Each output is loaded by the gates of the tgate units it drives in the stage (4 on ``phi1``, 2 on ``phi1e``, 7 on ``phi2``, 4 on ``track``) and by 20 fF of estimated wire load. The deck fails when a gap, a lead, the enable check or the current budget is missed. ``make sweep-clkgen`` runs it at tt, ss_hot, ss_cold and ff_cold, each in its own folder under ``build/sweeps/clkgen_timing/``.
+``benches/sweeps/clkgen_timing.sp`` drives ``clk`` and ``en`` through 500 Ohm with 0.5 ns edges. Each output is loaded by the gates of the tgate units it drives in the stage (4 on ``phi1``, 2 on ``phi1e`` with the half-width dummy of S5 on the complementary pair, 7 on ``phi2``, 4 on ``track``) and by 20 fF of estimated wire load. The deck fails when a gap, a lead, the enable check or the current budget is missed. ``make sweep-clkgen`` runs it at tt, ss_hot, ss_cold and ff_cold, each in its own folder under ``build/sweeps/clkgen_timing/``.

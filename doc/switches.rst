@@ -54,6 +54,14 @@ ADC stand-in      4      0.3 to 1.5 V    767 Ohm     1 kOhm
 
 Every role meets its budget with low-threshold devices, so no switch needs a bootstrapped gate. S5 is counted over 0.5 to 0.7 V because it conducts only in the reset phase, where x and the output both sit at vcm plus the amplifier offset. While S5 is open, x swings by up to 0.5 V about 0.6 V and stays above vss, so no junction of S5 is forward biased.
 
+Charge injection
+----------------
+
+S5 opens with x at vcm, where the pfet of the gate barely conducts, so the nfet's channel charge
+lands on x unbalanced. A half-width dummy, one unit with both ends on x driven by ``phi1e_b`` and
+``phi1e``, takes it back. The ADC stand-in of the benches carries two such dummy units on its
+array for the same reason. The failure notes give the offsets and pedestals before and after.
+
 Verification
 ------------
 

@@ -23,6 +23,8 @@ xs2_1 mid mid phi1 phi1_b vload vss tgate
 xs2_2 mid mid phi1 phi1_b vload vss tgate
 xs5_1 mid mid phi1e phi1e_b vload vss tgate
 xs5_2 mid mid phi1e phi1e_b vload vss tgate
+* half-width dummy of s5, on the complementary phases
+xs5_dummy mid mid phi1e_b phi1e vload vss tgate
 xs3_1 mid mid phi2 phi2_b vload vss tgate
 xs3_2 mid mid phi2 phi2_b vload vss tgate
 xs3_3 mid mid phi2 phi2_b vload vss tgate
