@@ -34,7 +34,7 @@ C {lab_pin.sym} 220 -670 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -640 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 -610 0 1 {name=l3 lab=rtail}
 C {lab_pin.sym} 220 -640 0 1 {name=l4 lab=vdd}
-T {two vbp units: 10 uA, so a switched replica slews y or z with up to 17 uA} 260 -600 0 0 0.2 0.2 {}
+T {two vbp units: 10 uA, so a switched replica pulls y down with up to 15 uA and z with up to 22.5 uA} 260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=Mr1
 L=0.5
 W=16

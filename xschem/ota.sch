@@ -208,7 +208,7 @@ T {about 2.9 kohm: zero near the second pole} 1620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -450 0 1 {name=l43 lab=cz}
 C {lab_pin.sym} 1600 -390 0 1 {name=l44 lab=out}
-T {2.5 pF: the most that the noise budget lets the slew rate afford; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
+T {2.5 pF: top of the 2 to 2.5 pF range, for the least frozen noise; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -560 0 0 {name=Cwout value=20f m=1}
 C {lab_pin.sym} 1800 -590 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 1800 -530 0 1 {name=l46 lab=vss}

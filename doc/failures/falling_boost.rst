@@ -16,7 +16,9 @@ so the boost came tens of nanoseconds after the imbalance had gone.
 
 Fix
 ---
-Three attempts were recorded, each with the step bench at the four corners.
+Three attempts were recorded, each with the step bench at the four corners
+(``signoff sim signoff/baoslew.toml step --samples 0``, and ``--corner tt --samples 10`` for
+the mismatch samples of the last one).
 
 ============================================  ===========================
 Attempt                                       tail_boost_fall
@@ -30,4 +32,5 @@ side, 6x sink against 37.5 uA                 4.27 to 6.86 over ten samples
 The last one keeps the falling side's own rectifier, which drives only the tail, with a
 low-threshold diode of L 0.5 um that conducts about 0.25 V nearer vdd than the standard device
 at ss_cold, so the node has less distance to fall. The idle tail stays between 35 and 41 uA over
-mismatch. The design note of ota_core lists every variant that was run.
+mismatch. The sign-off run of commit c4012e5, which adds wire loads on the phase lines, gives
+5.90 at tt, 4.91 at ss_cold and 4.29 to 6.88 over the ten samples. The design note of ota_core lists every variant that was run.

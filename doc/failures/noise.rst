@@ -17,6 +17,9 @@ assumed an amplifier whose frozen noise is about 2kT/Cc, which this mirror does 
 Attempts
 --------
 
+Each figure is from the noise bench at ss_hot (``signoff sim signoff/baoslew.toml noise --corner
+ss_hot``) on that revision; the last one is also the sign-off run of commit c4012e5 (329.8 uV).
+
 =====================================================  ==============================
 Attempt                                                noise_uv at ss_hot (estimate)
 =====================================================  ==============================

@@ -16,5 +16,6 @@ capacitors and is not the cause.
 Fix
 ---
 A half-width dummy transmission gate with both ends on x is driven by phi1e_b and phi1e. The
-output offset fell to between 0.8 and 2.0 mV over the four corners (step bench,
-``signoff sim signoff/baoslew.toml step --samples 0``). The offset is reported untrimmed.
+output offset fell to between 0.8 and 2.0 mV over the four corners with the first-cut amplifier
+(step bench, ``signoff sim signoff/baoslew.toml step --samples 0``). The sign-off run of commit
+c4012e5 gives 1.31 to 1.71 mV as mean plus and minus three sigma over ten samples at tt. The offset is reported untrimmed.
