@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ota_core bias tgate clkgen
+CELLS := ota_core bias tgate nswitch clkgen
 PYTHON ?= python3
 
 # xschem wants a writable ~/.xschem, which a clean HOME lacks

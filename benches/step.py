@@ -13,7 +13,7 @@ STRETCHED = 1.0e-6
 FINAL_WINDOW = 50e-9
 BOOST_WINDOW = 2e-9
 # design current of the first-stage tail; the idle tail must lie within a factor of two of it
-TAIL_DESIGN = 35e-6
+TAIL_DESIGN = 45e-6
 
 
 def stepped_figures(direction):

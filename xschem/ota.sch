@@ -18,8 +18,8 @@ T {second stage} 900 -760 0 0 0.3 0.3 {}
 T {compensation} 1500 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -640 0 0 {name=Mt
 L=1
-W=28
-nf=7
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -34,7 +34,7 @@ C {lab_pin.sym} 460 -670 0 1 {name=l1 lab=vdd_tail}
 C {lab_pin.sym} 420 -640 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 460 -610 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 460 -640 0 1 {name=l4 lab=vdd_tail}
-T {7 vbp units: 35 uA quiescent tail} 500 -600 0 0 0.2 0.2 {}
+T {9 vbp units: 45 uA quiescent tail, sized with Cc from the settling budget} 500 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=M1
 L=0.75
 W=120
@@ -205,10 +205,10 @@ C {lab_pin.sym} 1600 -590 0 1 {name=l40 lab=o1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l41 lab=cz}
 C {lab_pin.sym} 1580 -560 0 0 {name=l42 lab=vss}
 T {about 2.9 kohm: zero near the second pole} 1620 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -450 0 1 {name=l43 lab=cz}
 C {lab_pin.sym} 1600 -390 0 1 {name=l44 lab=out}
-T {2.5 pF: top of the 2 to 2.5 pF range, for the least frozen noise; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
+T {4 pF: the mirror and pair noise held on x falls with Cc; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -560 0 0 {name=Cwout value=20f m=1}
 C {lab_pin.sym} 1800 -590 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 1800 -530 0 1 {name=l46 lab=vss}
