@@ -2,8 +2,8 @@
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
-xnetwork vdd 0 ibias en clk vin vref out track valid x vbp vbn baoslew_network
-xota vcm x out vbp vbn vdd vdd_tail 0 ota_core
+xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn baoslew_network
+xota vcm x out cz vbp vbn vdd vdd_tail 0 ota_core
 
 ven en_src 0 {vdd}
 ren en_src en 500

@@ -1,12 +1,12 @@
 * baoslew: switched-capacitor gain-of-two stage
 
 .subckt baoslew vdd vdd_tail vss ibias en clk vin vref vcm out track valid
-xnetwork vdd vss ibias en clk vin vref out track valid x vbp vbn baoslew_network
-xota vcm x out vbp vbn vdd vdd_tail vss ota_core
+xnetwork vdd vss ibias en clk vin vref out track valid x cz vbp vbn baoslew_network
+xota vcm x out cz vbp vbn vdd vdd_tail vss ota_core
 .ends baoslew
 
 * everything around the amplifier, kept apart so that the loop bench can break the amplifier's output
-.subckt baoslew_network vdd vss ibias en clk vin vref out track valid x vbp vbn
+.subckt baoslew_network vdd vss ibias en clk vin vref out track valid x cz vbp vbn
 
 * bias and clocks
 xbias ibias en vbp vbn vdd vss bias

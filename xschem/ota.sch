@@ -8,11 +8,12 @@ C {ipin.sym} 60 -1000 0 0 {name=p1 lab=inp}
 C {ipin.sym} 60 -970 0 0 {name=p2 lab=inn}
 C {opin.sym} 200 -940 0 0 {name=p3 lab=out}
 C {iopin.sym} 200 -910 0 0 {name=p4 lab=tail}
-C {ipin.sym} 60 -880 0 0 {name=p5 lab=vbp}
-C {ipin.sym} 60 -850 0 0 {name=p6 lab=vbn}
-C {iopin.sym} 200 -820 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 200 -790 0 0 {name=p8 lab=vdd_tail}
-C {iopin.sym} 200 -760 0 0 {name=p9 lab=vss}
+C {iopin.sym} 200 -880 0 0 {name=p5 lab=cz}
+C {ipin.sym} 60 -850 0 0 {name=p6 lab=vbp}
+C {ipin.sym} 60 -820 0 0 {name=p7 lab=vbn}
+C {iopin.sym} 200 -790 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 200 -760 0 0 {name=p9 lab=vdd_tail}
+C {iopin.sym} 200 -730 0 0 {name=p10 lab=vss}
 T {first stage} 260 -760 0 0 0.3 0.3 {}
 T {second stage} 900 -760 0 0 0.3 0.3 {}
 T {compensation} 1500 -760 0 0 0.3 0.3 {}

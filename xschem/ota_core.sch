@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} 60 -700 0 0 {name=p1 lab=inp}
 C {ipin.sym} 60 -670 0 0 {name=p2 lab=inn}
 C {opin.sym} 200 -700 0 0 {name=p3 lab=out}
+C {iopin.sym} 200 -730 0 0 {name=p9 lab=cz}
 C {ipin.sym} 60 -640 0 0 {name=p4 lab=vbp}
 C {ipin.sym} 60 -610 0 0 {name=p5 lab=vbn}
 C {iopin.sym} 200 -670 0 0 {name=p6 lab=vdd}
@@ -17,6 +18,7 @@ C {lab_pin.sym} 280 -460 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 280 -420 0 0 {name=l2 lab=inn}
 C {lab_pin.sym} 520 -420 0 0 {name=l3 lab=out}
 C {lab_pin.sym} 520 -380 0 0 {name=l4 lab=tail}
+C {lab_pin.sym} 520 -340 0 0 {name=l22 lab=cz}
 C {lab_pin.sym} 280 -380 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 280 -340 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 360 -520 0 0 {name=l6 lab=vdd}

@@ -14,6 +14,7 @@ L 4 100 -100 100 100 {}
 L 4 -120 -60 -100 -60 {}
 L 4 -120 -20 -100 -20 {}
 L 4 100 0 120 0 {}
+L 4 100 40 120 40 {}
 L 4 -120 20 -100 20 {}
 L 4 -120 60 -100 60 {}
 L 4 -40 -120 -40 -100 {}
@@ -22,6 +23,7 @@ L 4 0 100 0 120 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=inp dir=in}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=inn dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=out dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=cz dir=inout}
 B 5 -122.5 17.5 -117.5 22.5 {name=vbp dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=vbn dir=in}
 B 5 -42.5 -122.5 -37.5 -117.5 {name=vdd dir=inout}
@@ -37,3 +39,4 @@ T {vbn} -95 55 0 0 0.15 0.15 {}
 T {vdd} -55 -95 0 0 0.15 0.15 {}
 T {vdd_tail} 25 -95 0 0 0.15 0.15 {}
 T {vss} 5 85 0 0 0.15 0.15 {}
+T {cz} 95 35 0 1 0.15 0.15 {}

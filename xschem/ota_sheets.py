@@ -55,7 +55,7 @@ class Sheet:
 
 # ota
 o = Sheet()
-o.pins([("i", "inp"), ("i", "inn"), ("o", "out"), ("io", "tail"), ("i", "vbp"), ("i", "vbn"), ("io", "vdd"), ("io", "vdd_tail"), ("io", "vss")])
+o.pins([("i", "inp"), ("i", "inn"), ("o", "out"), ("io", "tail"), ("io", "cz"), ("i", "vbp"), ("i", "vbn"), ("io", "vdd"), ("io", "vdd_tail"), ("io", "vss")])
 o.text(260, -760, "first stage", 0.3)
 o.text(900, -760, "second stage", 0.3)
 o.text(1500, -760, "compensation", 0.3)
