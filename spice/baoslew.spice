@@ -28,11 +28,15 @@ xs4b out b2 phi2 phi2_b vdd vss tgate
 xs4c out b2 phi2 phi2_b vdd vss tgate
 xs4d out b2 phi2 phi2_b vdd vss tgate
 
-* s5 resets x to the output and opens first, two units for 207 ohm at ss_cold (300 ohm allowed)
-xs5a x out phi1e phi1e_b vdd vss tgate
-xs5b x out phi1e phi1e_b vdd vss tgate
+* s5 resets x to the output and opens first. It passes only voltages near vcm while on, so it is
+* nmos only; a pfet here leaked from out into x at ff_hot with out near vdd. W10 gives 217 ohm at
+* 0.7 V at ss_cold (300 ohm allowed), and its two fingers share one drain stripe on x
+xs5 x phi1e out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * half-width dummy on x takes back the channel charge that s5 leaves there
-xs5dummy x x phi1e_b phi1e vdd vss tgate
+xs5dummy x phi1e_b x vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the n+ stripes on x leak about 170 pA to vss at 125 C, which moves the held output by 0.17 mV/us;
+* this p+ pair in the vdd well puts about the same back, so x holds within 30 pA at ff_hot
+xs5leak x vdd x vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cs and cf, 1 pF each at 2 fF/um2, top plates on x so that the bottom plates face the switches
 xcs x b1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
