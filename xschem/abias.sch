@@ -15,10 +15,10 @@ C {iopin.sym} 200 -790 0 0 {name=p8 lab=vss}
 T {replica pair} 160 -760 0 0 0.3 0.3 {}
 T {rectifier, inn side (rising output)} 700 -760 0 0 0.3 0.3 {}
 T {rectifier, inp side (falling output)} 1700 -760 0 0 0.3 0.3 {}
-T {At balance each rectifier node rests near vdd because its source exceeds its sink (by 5 uA on y, 7.5 uA on z), so every boost device is off and the cell adds no small-signal path.} 700 -200 0 0 0.2 0.2 {}
+T {At balance each source exceeds its sink, so y and z rest near vdd and the boost devices are off. z rests in the knee of Mrz, 0.16 to 0.19 V below vdd, where the lvt Mtz leaks at ff_hot.} 700 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=Mrt
 L=1
-W=8
+W=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,11 +34,11 @@ C {lab_pin.sym} 220 -670 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -640 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 -610 0 1 {name=l3 lab=rtail}
 C {lab_pin.sym} 220 -640 0 1 {name=l4 lab=vdd}
-T {two vbp units: 10 uA, so a switched replica pulls y down with up to 15 uA and z with up to 22.5 uA} 260 -600 0 0 0.2 0.2 {}
+T {2.5 vbp units: 12.5 uA, scaled with the main tail (45/35)} 260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=Mr1
 L=0.5
-W=16
-nf=4
+W=20
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,11 +53,11 @@ C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=rtail}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=ra}
 C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=rtail}
-T {weak inversion for the most current per mV; 8 um2 keeps its offset inside the dead band} 260 -460 0 0 0.2 0.2 {}
+T {weak inversion for the most current per mV; 10 um2 keeps its offset inside the dead band} 260 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=Mr2
 L=0.5
-W=16
-nf=4
+W=20
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,7 +75,7 @@ C {lab_pin.sym} 480 -500 0 1 {name=l12 lab=rtail}
 T {matches Mr1} 520 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=Mna
 L=1
-W=4
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,7 +94,7 @@ C {lab_pin.sym} 220 -360 0 1 {name=l16 lab=vss}
 T {L 1 for matching; ra still settles in about 2 ns} 260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -360 0 0 {name=Mnb
 L=1
-W=4
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,8 +113,8 @@ C {lab_pin.sym} 480 -360 0 1 {name=l20 lab=vss}
 T {matches Mna} 520 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -360 0 0 {name=Mny
 L=1
-W=16
-nf=4
+W=25
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,11 +129,11 @@ C {lab_pin.sym} 780 -390 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 740 -360 0 0 {name=l22 lab=rb}
 C {lab_pin.sym} 780 -330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 780 -360 0 1 {name=l24 lab=vss}
-T {4x Mnb: 20 uA at balance, 40 uA fully switched} 820 -320 0 0 0.2 0.2 {}
+T {5x Mnb: 31 uA at balance, 62 uA fully switched} 820 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=Mry
 L=1
-W=20
-nf=4
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,9 +148,9 @@ C {lab_pin.sym} 780 -670 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 740 -640 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 780 -610 0 1 {name=l27 lab=y}
 C {lab_pin.sym} 780 -640 0 1 {name=l28 lab=vdd}
-T {5 vbp units: 25 uA, a 5 uA dead band that covers the mismatch of the sink} 820 -600 0 0 0.2 0.2 {}
+T {9 vbp units: 45 uA against 34 uA of sink with its drain near vdd, so y rests 0.09 to 0.12 V below vdd} 820 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=Mdy
-L=0.15
+L=0.18
 W=1
 nf=1
 mult=1
@@ -167,11 +167,11 @@ C {lab_pin.sym} 1020 -670 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 980 -640 0 0 {name=l30 lab=y}
 C {lab_pin.sym} 1020 -610 0 1 {name=l31 lab=y}
 C {lab_pin.sym} 1020 -640 0 1 {name=l32 lab=vdd}
-T {minimum length: least gate charge per uA on y} 1060 -600 0 0 0.2 0.2 {}
+T {L 0.18: a seventh of the leakage of L 0.15 at ff_hot for 0.6 of its current at ss_cold} 1060 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=Mty
-L=0.15
-W=25
-nf=25
+L=0.18
+W=40
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,11 +186,11 @@ C {lab_pin.sym} 1260 -670 0 1 {name=l33 lab=vdd_tail}
 C {lab_pin.sym} 1220 -640 0 0 {name=l34 lab=y}
 C {lab_pin.sym} 1260 -610 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 1260 -640 0 1 {name=l36 lab=vdd_tail}
-T {25x Mdy: about seven times the tail on a rising step} 1300 -600 0 0 0.2 0.2 {}
+T {40x Mdy: a rising boost of five at ss_cold} 1300 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -640 0 0 {name=Msy
-L=0.15
-W=40
-nf=40
+L=0.18
+W=60
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,10 +205,10 @@ C {lab_pin.sym} 1500 -670 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1460 -640 0 0 {name=l38 lab=y}
 C {lab_pin.sym} 1500 -610 0 1 {name=l39 lab=out}
 C {lab_pin.sym} 1500 -640 0 1 {name=l40 lab=vdd}
-T {40x Mdy: the rising output must outrun the boosted tail} 1540 -600 0 0 0.2 0.2 {}
+T {60x Mdy: the rising output must outrun the boosted tail} 1540 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 -360 0 0 {name=Mnz
 L=1
-W=24
+W=30
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,10 +224,10 @@ C {lab_pin.sym} 1780 -390 0 1 {name=l41 lab=z}
 C {lab_pin.sym} 1740 -360 0 0 {name=l42 lab=ra}
 C {lab_pin.sym} 1780 -330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1780 -360 0 1 {name=l44 lab=vss}
-T {6x Mna: 30 uA at balance, 60 uA fully switched, so z falls fast} 1820 -320 0 0 0.2 0.2 {}
+T {6x Mna: 37.5 uA at balance, 75 uA fully switched, so z falls fast} 1820 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -640 0 0 {name=Mrz
 L=1
-W=30
+W=37.5
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1780 -670 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1740 -640 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1780 -610 0 1 {name=l47 lab=z}
 C {lab_pin.sym} 1780 -640 0 1 {name=l48 lab=vdd}
-T {7.5 vbp units: 37.5 uA, a 7.5 uA dead band that keeps Mtz off over mismatch} 1820 -600 0 0 0.2 0.2 {}
+T {7.5 vbp units: 47 uA; a larger source restores the dead band but loses the falling boost} 1820 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -640 0 0 {name=Mdz
 L=0.5
 W=1
@@ -262,7 +262,7 @@ C {lab_pin.sym} 2020 -670 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1980 -640 0 0 {name=l50 lab=z}
 C {lab_pin.sym} 2020 -610 0 1 {name=l51 lab=z}
 C {lab_pin.sym} 2020 -640 0 1 {name=l52 lab=vdd}
-T {lvt turns on about 0.25 V nearer vdd than pfet_01v8 at ss_cold; L 0.5 keeps Mtz leakage at rest to about 1 uA} 2060 -600 0 0 0.2 0.2 {}
+T {lvt: z must reach conduction within the short imbalance of a falling step} 2060 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -640 0 0 {name=Mtz
 L=0.5
 W=60
