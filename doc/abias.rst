@@ -86,6 +86,29 @@ At ff_hot the idle tail is more than twice its design value, because Mtz conduct
 rest, so the step script prints no tail_boost there. The drift at tt, ss_hot and ss_cold comes
 after the rising step and is the slow return of y and of the OTA's own bias, not leakage.
 
+Ten mismatch samples at tt, from ``signoff sim signoff/baoslew.toml step --corner tt --samples
+10``, gave the figures below. The idle tail is read from each sample's ``step.txt`` as above.
+
+======  ==========  ==========  ========  ==============
+Sample  boost rise  boost fall  iq (uA)   idle tail (uA)
+======  ==========  ==========  ========  ==============
+1       **3.33**    4.24        **301.7** **91.2**
+2       5.26        5.01        259.0     48.6
+3       6.30        **3.73**    249.7     47.7
+4       5.83        5.52        244.9     52.8
+5       5.62        6.17        238.1     43.9
+6       6.33        **4.66**    256.3     49.4
+7       6.43        5.56        253.1     47.1
+8       5.04        5.45        258.2     51.3
+9       5.80        **4.99**    252.5     47.0
+10      6.09        **3.84**    249.1     46.3
+======  ==========  ==========  ========  ==============
+
+Settling over the ten samples was 196 to 221 ns rising and 47 to 157 ns falling, overshoot at
+most 0.76% rising and 2.33% falling, and offset 1.65 to 1.87 mV. In sample 1 a boost device
+conducts at rest and doubles the idle tail, which is the falling side resting at the edge of
+conduction of Mdz. The falling boost misses four in two samples.
+
 Leakage at ff_hot
 -----------------
 
@@ -100,4 +123,9 @@ Open items
   ff_hot and 5.9 uA at ss_hot. The idle tail at ff_hot is 97.5 uA against 45 uA within 20%.
 - The rising boost at ss_cold is 4.98 and the falling boost 4.51, under the design target of
   five (the specification asks for four).
-- iq is 251.8 uA at tt against a target of 250 uA (the specification allows 280 uA).
+- iq is 251.8 uA at tt against a target of 250 uA. Over mismatch at tt it reaches 301.7 uA,
+  above the specification's 280 uA, in the sample whose idle tail is doubled.
+- Over mismatch at tt the rising boost falls to 3.33 and the falling boost to 3.73, under the
+  specification's four. The falling side needs a rest point that is set by a current rather
+  than by the knee of Mrz, so that it stays near conduction at ss_cold and off at ff_hot and
+  under mismatch. That has not been designed.
