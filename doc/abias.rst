@@ -106,8 +106,8 @@ Sample  boost rise  boost fall  iq (uA)   idle tail (uA)
 
 Settling over the ten samples was 196 to 221 ns rising and 47 to 157 ns falling, overshoot at
 most 0.76% rising and 2.33% falling, and offset 1.65 to 1.87 mV. In sample 1 a boost device
-conducts at rest and doubles the idle tail, which is the falling side resting at the edge of
-conduction of Mdz. The falling boost misses four in two samples.
+conducts at rest and doubles the idle tail. Which side conducts was not separated. The falling
+boost misses four in two samples.
 
 Leakage at ff_hot
 -----------------
