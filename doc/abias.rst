@@ -109,6 +109,25 @@ most 0.76% rising and 2.33% falling, and offset 1.65 to 1.87 mV. In sample 1 a b
 conducts at rest and doubles the idle tail. Which side conducts was not separated. The falling
 boost misses four in two samples.
 
+At ss_cold (``--corner ss_cold --samples 10``) the same samples gave:
+
+======  ==========  ==========  ========  ==============
+Sample  boost rise  boost fall  iq (uA)   idle tail (uA)
+======  ==========  ==========  ========  ==============
+1       **3.14**    4.59        **280.5** **71.4**
+2       4.07        **3.98**    253.6     47.4
+3       4.86        **2.69**    244.2     47.3
+4       5.26        5.21        231.0     44.7
+5       4.50        5.16        229.0     41.5
+6       4.96        **3.54**    251.3     49.0
+7       5.05        4.38        246.9     46.1
+8       4.13        4.65        249.9     47.5
+9       4.51        **3.88**    246.8     46.1
+10      4.67        **2.85**    243.2     45.6
+======  ==========  ==========  ========  ==============
+
+Settling was 208 to 235 ns rising and 38 to 187 ns falling, and overshoot at most 0.75%.
+
 Leakage at ff_hot
 -----------------
 
