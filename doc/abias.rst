@@ -128,6 +128,10 @@ Sample  boost rise  boost fall  iq (uA)   idle tail (uA)
 
 Settling was 208 to 235 ns rising and 38 to 187 ns falling, and overshoot at most 0.75%.
 
+At ss_hot (``--corner ss_hot --samples 10``) the rising boost was 4.68 to 7.03, the falling boost
+4.07 to 5.45, iq 242.1 to 283.8 uA (sample 1, whose idle tail is 75.9 uA), settling 230 to 276
+ns rising and 80 to 191 ns falling, and overshoot at most 2.29%.
+
 Leakage at ff_hot
 -----------------
 
