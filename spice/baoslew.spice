@@ -34,6 +34,17 @@ xs5b x out phi1e phi1e_b vdd vss tgate
 * half-width dummy on x takes back the channel charge that s5 leaves there
 xs5dummy x x phi1e_b phi1e vdd vss tgate
 
+* reset-only compensation: 8 pF across cc and 8 pF on out while phi1 is high; released by phi1
+* after s5 has opened, so neither their noise nor their switch charge reaches x
+xcr cz cr sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+xcl lr vss sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+* nmos-only switches: both ends sit near vcm while they conduct, and in the amplify phase
+* the gate at vss is at least 0.3 V below either end, so they stay off with little leakage
+xs6a cr out phi1 vss nswitch
+xs6b cr out phi1 vss nswitch
+xs7a lr out phi1 vss nswitch
+xs7b lr out phi1 vss nswitch
+
 * cs and cf, 1 pF each at 2 fF/um2, top plates on x so that the bottom plates face the switches
 xcs x b1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcf x b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -50,6 +61,8 @@ cw_x x vss 30f
 cw_out out vss 40f
 cw_b1 b1 vss 35f
 cw_b2 b2 vss 35f
+cw_cr cr vss 280f
+cw_lr lr vss 60f
 cw_phi1 phi1 vss 20f
 cw_phi1_b phi1_b vss 20f
 cw_phi2 phi2 vss 20f

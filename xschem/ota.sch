@@ -170,7 +170,7 @@ C {lab_pin.sym} 1320 -430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1320 -460 0 1 {name=l32 lab=vss}
 T {one vbn unit: about 5.5 uA into Mb7} 1360 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -460 0 0 {name=Rf
-L=150
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -178,6 +178,10 @@ C {lab_pin.sym} 1100 -490 0 1 {name=l33 lab=g7b}
 C {lab_pin.sym} 1100 -430 0 1 {name=l34 lab=g7}
 C {lab_pin.sym} 1080 -460 0 0 {name=l35 lab=vss}
 T {about 140 kohm: with the gate of M7 it filters the bias noise above about 1 MHz} 1120 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cg7 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -330 0 1 {name=l36 lab=g7}
+C {lab_pin.sym} 1300 -270 0 1 {name=l37 lab=vdd}
+T {2 pF: takes the noise of Rf below the loop crossover; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M6
 L=1
 W=40
@@ -192,34 +196,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -330 0 1 {name=l36 lab=out}
-C {lab_pin.sym} 980 -300 0 0 {name=l37 lab=o1}
-C {lab_pin.sym} 1020 -270 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 1020 -300 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1020 -330 0 1 {name=l38 lab=out}
+C {lab_pin.sym} 980 -300 0 0 {name=l39 lab=o1}
+C {lab_pin.sym} 1020 -270 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 1020 -300 0 1 {name=l41 lab=vss}
 T {5 times M3 at 5 times its current: no systematic offset; gm6 near 1 mS} 1060 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -560 0 0 {name=Rz
-L=2
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 -560 0 0 {name=Rz
+L=1
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 -590 0 1 {name=l40 lab=o1}
-C {lab_pin.sym} 1600 -530 0 1 {name=l41 lab=cz}
-C {lab_pin.sym} 1580 -560 0 0 {name=l42 lab=vss}
-T {about 2.9 kohm: zero near the second pole} 1620 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -590 0 1 {name=l42 lab=o1}
+C {lab_pin.sym} 1600 -530 0 1 {name=l43 lab=cz}
+C {lab_pin.sym} 1580 -560 0 0 {name=l44 lab=vss}
+T {about 1.15 kohm at ss_hot, near 1/gm6} 1620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -450 0 1 {name=l43 lab=cz}
-C {lab_pin.sym} 1600 -390 0 1 {name=l44 lab=out}
+C {lab_pin.sym} 1600 -450 0 1 {name=l45 lab=cz}
+C {lab_pin.sym} 1600 -390 0 1 {name=l46 lab=out}
 T {4 pF: the mirror and pair noise held on x falls with Cc; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -560 0 0 {name=Cwout value=20f m=1}
-C {lab_pin.sym} 1800 -590 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 1800 -530 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1800 -590 0 1 {name=l47 lab=out}
+C {lab_pin.sym} 1800 -530 0 1 {name=l48 lab=vss}
 T {wire load} 1820 -570 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -420 0 0 {name=Cwo1 value=5f m=1}
-C {lab_pin.sym} 1800 -450 0 1 {name=l47 lab=o1}
-C {lab_pin.sym} 1800 -390 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1800 -450 0 1 {name=l49 lab=o1}
+C {lab_pin.sym} 1800 -390 0 1 {name=l50 lab=vss}
 T {wire load} 1820 -430 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -280 0 0 {name=Cwtail value=10f m=1}
-C {lab_pin.sym} 1800 -310 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 1800 -250 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1800 -310 0 1 {name=l51 lab=tail}
+C {lab_pin.sym} 1800 -250 0 1 {name=l52 lab=vss}
 T {wire load} 1820 -290 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}

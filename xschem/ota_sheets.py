@@ -28,8 +28,8 @@ class Sheet:
         self.lab(x + 20, y + 30, bottom, 1)
         self.lab(x + 20, y, b, 1)
         self.text(x + 60, y + 40, note)
-    def res(self, name, x, y, l, a, bnode, body, note):
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name}\nL={l}\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1}}")
+    def res(self, name, x, y, l, a, bnode, body, note, model="res_high_po_0p35"):
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={l}\nmodel={model}\nspiceprefix=X\nmult=1}}")
         self.lab(x, y - 30, a, 1)
         self.lab(x, y + 30, bnode, 1)
         self.lab(x - 20, y, body)
@@ -67,9 +67,10 @@ o.mos("nl", "M3", 640, -360, 8, 1, 2, "d2", "d2", "vss", "vss", "W/L 8 in modera
 o.mos("p", "M7", 1000, -640, 160, 1, 32, "out", "g7", "vdd", "vdd", "16 times Mb7: 88 uA at about 0.1 V overdrive, so it stays saturated at 1.5 V out")
 o.mos("p", "Mb7", 1300, -640, 10, 1, 2, "g7b", "g7b", "vdd", "vdd", "local diode of low current density for M7")
 o.mos("n", "Mc7", 1300, -460, 2, 1, 1, "g7b", "vbn", "vss", "vss", "one vbn unit: about 5.5 uA into Mb7")
-o.res("Rf", 1100, -460, 150, "g7b", "g7", "vss", "about 140 kohm: with the gate of M7 it filters the bias noise above about 1 MHz")
+o.res("Rf", 1100, -460, 30, "g7b", "g7", "vss", "about 140 kohm: with the gate of M7 it filters the bias noise above about 1 MHz")
+o.cap("Cg7", 1300, -300, 31.6, 31.6, "g7", "vdd", "2 pF: takes the noise of Rf below the loop crossover; bottom plate (c1) on vdd")
 o.mos("n", "M6", 1000, -300, 40, 1, 10, "out", "o1", "vss", "vss", "5 times M3 at 5 times its current: no systematic offset; gm6 near 1 mS")
-o.res("Rz", 1600, -560, 2, "o1", "cz", "vss", "about 2.9 kohm: zero near the second pole")
+o.res("Rz", 1600, -560, 1, "o1", "cz", "vss", "about 1.15 kohm at ss_hot, near 1/gm6", "res_high_po_0p69")
 o.cap("Cc", 1600, -420, 44.6, 44.6, "cz", "out", "4 pF: the mirror and pair noise held on x falls with Cc; bottom plate (c1) on out")
 o.wire("Cwout", 1800, -560, "20f", "out")
 o.wire("Cwo1", 1800, -420, "5f", "o1")
