@@ -19,10 +19,11 @@ rvref vref_src vref 100
 
 xadc out adc track vdd 0 adc_standin
 
-* x floats in the amplify phase, so two 10 Gohm resistors give it a dc point with out near 0.9 V;
-* their impedance is six decades above that of x near the crossover
-rdc1 out x 10g
-rdc2 x xdc 10g
+* x floats in the amplify phase, so two 10 Mohm resistors give it a dc point with out near 0.9 V.
+* they must hold x against about 100 pA of leakage at ss_hot, and near the crossover they still
+* lie more than two decades above the impedance of cf
+rdc1 out x 10meg
+rdc2 x xdc 10meg
 vxdc xdc 0 0.3
 
 .control

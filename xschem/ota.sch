@@ -184,8 +184,8 @@ C {lab_pin.sym} 1300 -270 0 1 {name=l37 lab=vdd}
 T {2 pF: takes the noise of Rf below the loop crossover; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M6
 L=1
-W=40
-nf=10
+W=80
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

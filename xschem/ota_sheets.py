@@ -69,7 +69,7 @@ o.mos("p", "Mb7", 1300, -640, 10, 1, 2, "g7b", "g7b", "vdd", "vdd", "local diode
 o.mos("n", "Mc7", 1300, -460, 2, 1, 1, "g7b", "vbn", "vss", "vss", "one vbn unit: about 5.5 uA into Mb7")
 o.res("Rf", 1100, -460, 30, "g7b", "g7", "vss", "about 140 kohm: with the gate of M7 it filters the bias noise above about 1 MHz")
 o.cap("Cg7", 1300, -300, 31.6, 31.6, "g7", "vdd", "2 pF: takes the noise of Rf below the loop crossover; bottom plate (c1) on vdd")
-o.mos("n", "M6", 1000, -300, 40, 1, 10, "out", "o1", "vss", "vss", "5 times M3 at 5 times its current: no systematic offset; gm6 near 1 mS")
+o.mos("n", "M6", 1000, -300, 80, 1, 20, "out", "o1", "vss", "vss", "5 times M3 at 5 times its current: no systematic offset; gm6 near 1 mS")
 o.res("Rz", 1600, -560, 1, "o1", "cz", "vss", "about 1.15 kohm at ss_hot, near 1/gm6", "res_high_po_0p69")
 o.cap("Cc", 1600, -420, 44.6, 44.6, "cz", "out", "4 pF: the mirror and pair noise held on x falls with Cc; bottom plate (c1) on out")
 o.wire("Cwout", 1800, -560, "20f", "out")
