@@ -1,13 +1,14 @@
-* noise: reset-phase charge and amplify-phase output noise, an estimate from .noise and kT/C
+* noise: the stage's own noise on the held charge and on the adc array, an estimate from .noise and kT/C
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
 xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn baoslew_network
 xota vcm x out cz vbp vbn vdd vdd_tail 0 ota_core
 
+* the source resistors stay noisy here so that their share can be printed; the script takes it out
 ven en_src 0 {vdd}
 ren en_src en 500
-vclk clk_src 0 0
+vclk clk_src 0 {vdd}
 rclk clk_src clk 500
 vvin vin_src 0 dc 0.9 ac 1
 rvin vin_src vin 1k
@@ -16,46 +17,65 @@ rvref vref_src vref 100
 
 xadc out adc track vdd 0 adc_standin
 
-* dc point for x in the amplify phase, kept out of the noise
-rdc1 out x 10g noisy=0
-rdc2 x xdc 10g noisy=0
+* noiseless dc path for x in the amplify phase, which puts out at 0.9 V with x at 0.6 V
+.param rdc = 10meg
+rdc1 out x {rdc} noisy=0
+rdc2 x xdc {rdc} noisy=0
 vxdc xdc 0 0.3
 
-* charge held when s5 opens, referred to the output; a measurement node that loads nothing
-.param cmim = {sw_cap_mim_ca*(22.21 + sw_cap_mim_dw*1e6)**2}
-* cparasitic: about half the gate capacitance of the main pair, the replica pair, s5 and wiring
-.param cparasitic = 0.3p
-bcharge charge 0 v = (cmim*v(x, xnetwork.b1) + cmim*v(x, xnetwork.b2) + cparasitic*v(x))/cmim
+* charge held when s5 opens, referred to the output; the capacitances are set from the operating point
+.param cs_value = 1p cf_value = 1p cp_value = 0.3p
 btemp temp_node 0 v = temper
-bcs cs_node 0 v = cmim
-bcp cp_node 0 v = cparasitic
+bcharge charge 0 v = ({cs_value}*v(x, xnetwork.b1) + {cf_value}*v(x, xnetwork.b2) + {cp_value}*v(x))/{cf_value}
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* reset phase: clock held low, s1, s2 and s5 on
+* held state: clock high, so s5 is open and x holds its charge
 op
+let cs = @c.xnetwork.xcs.c1[capacitance]
+let cf = @c.xnetwork.xcf.c1[capacitance]
+* every other capacitance on x: the gates of the main and replica pairs, s5's x side and the wire
+let cp = @m.xota.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xota.xabias.xmr2.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let cp = cp + @m.xnetwork.xs5a.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs5b.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let cp = cp + @m.xnetwork.xs5a.xm2.msky130_fd_pr__pfet_01v8_lvt[capbs] + @m.xnetwork.xs5b.xm2.msky130_fd_pr__pfet_01v8_lvt[capbs]
+let cp = cp + @c.xnetwork.cw_x[capacitance]
 let temp_c = v(temp_node)
-let cs = v(cs_node)
-let cf = v(cs_node)
-let cp = v(cp_node)
-let supply = v(vdd)
-wrdata noise_params.txt temp_c cs cf cp
-noise v(charge) vvin dec 20 10k 100g
-setplot noise1
-let onoise = onoise_spectrum
-wrdata noise_reset.txt onoise
+set cs = $&cs
+set cf = $&cf
+set cp = $&cp
+set temp_c = $&temp_c
+alterparam cs_value = $cs
+alterparam cf_value = $cf
+alterparam cp_value = $cp
+reset
 
-* amplify phase: clock held high, s3 and s4 on; read on the array, since the fast noise at out
-* on its few tens of femtofarads never reaches the sampled charge
-setplot op1
-alter vclk dc = $&supply
+* amplify phase on the array, from a decade above the corner of the dc path with cf
 op
-noise v(adc) vvref dec 20 10k 100g
-setplot noise3
+let cs = $cs
+let cf = $cf
+let cp = $cp
+let temp_c = $temp_c
+let rdc = @rdc1[resistance]
+let fstart = 10/(2*pi*rdc*cf)
+let vout_amplify = v(out)
+wrdata noise_params.txt temp_c cs cf cp rdc fstart vout_amplify
+noise v(adc) vvref dec 20 $&fstart 100g 1
+print all > noise_amplify_devices.txt
+setplot previous
 let onoise = onoise_spectrum
-wrdata noise_amplify.txt onoise
+let sources = sqrt(onoise_rvin^2 + onoise_rvref^2 + onoise_rvcm^2 + onoise_ren^2 + onoise_rclk^2)
+wrdata noise_amplify.txt onoise sources
+
+* reset phase: clock low, s1, s2 and s5 on
+alter vclk dc = 0
+op
+noise v(charge) vvin dec 20 10k 100g 1
+print all > noise_reset_devices.txt
+setplot previous
+let onoise = onoise_spectrum
+let sources = sqrt(onoise_rvin^2 + onoise_rvref^2 + onoise_rvcm^2 + onoise_ren^2 + onoise_rclk^2)
+wrdata noise_reset.txt onoise sources
 .endc
 .end

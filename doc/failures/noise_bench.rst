@@ -23,3 +23,37 @@ The sources carry ``ac 1``, the deck returns to the operating-point plot before 
 supply value, both analyses run to 100 GHz, and the amplify-phase term is read on
 the array, which is the charge that the ADC samples. The reset term is the held charge of the
 design review's second round. Both terms then roll off within the band.
+
+Second fault: wrong operating point and the bench's own resistors
+-----------------------------------------------------------------
+
+Symptom
+~~~~~~~
+At ss_hot the amplify term was computed with out at 1.45 V instead of midscale, the source
+resistors on vin, vref and vcm made about a tenth of the reset term, the parasitic capacitance
+on x was a written 0.3 pF, and cf was read from the cs node, so a test with cs equal to cf could
+not tell them apart.
+
+Cause
+~~~~~
+The 10 GΩ DC path on x could not hold the 85 pA that the switches and gates leak at 125 °C, and
+the deck took its capacitances from constants rather than from the circuit.
+
+Fix
+~~~
+The DC path is two noiseless 10 MΩ resistors (out to x, x to 0.3 V), which put out at 0.908 V in
+the amplify phase at ss_hot, and the amplify sweep starts a decade above that path's corner with
+cf. The script refuses the amplify term when out lies more than 10 mV from 0.9 V or the sweep
+starts too low. Cs, cf and cp are read from the held state (clock high, S5 open): the MIM
+instances, the gate capacitance of the main and replica pairs, the junctions of S5 on x and the
+wire. The source resistors stay in the circuit, so they shape the bandwidth, and their density is
+taken out of each term in power and printed apart as noise_sources_uv. The script lists the flicker
+and thermal parts of every device that makes 2% or more of a term.
+
+With these changes the reset density still held 1.16% of its power in its top decade at 100 GHz
+(signoff sim noise at ss_hot, schematic), and to 10 THz it still fell only as about f^-0.5. The
+common-mode input of the pair had no capacitance of its own, since the bench feeds vcm through
+1 kΩ alone, so the pair's gate and the tail node above it were bounded by nothing but gate
+capacitance. A 1 pF MIM capacitor on the common-mode input inside ota_core bounds it: the same
+run then gives reset 244.4 µV, amplify 164.9 µV, 294.8 µV in all, and 87.9 µV from the bench's
+sources, against 253.9, 165.5 and 303.0 µV from the old bench.

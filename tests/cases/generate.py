@@ -276,30 +276,64 @@ def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=6
 
 
 # each density is given as (rms over all frequencies, corner frequency)
+# each term is (rms of the stage's own noise, corner); the bench's sources add a flat density of
+# source_share times the term's rms, spread to the top of the sweep
 def noise_case(folder, reset=(150e-6, 50e6), amplify=(90e-6, 20e6), top=10e9,
-               params=(125.0, 1e-12, 1e-12, 0.2e-12), rolloff=2):
-    frequency = np.logspace(4, math.log10(top), int(20 * math.log10(top / 1e4)) + 1)
+               params=(125.0, 1e-12, 1e-12, 0.2e-12), rolloff=2, source_share=0.3, rdc=10e6,
+               fstart=None, vout_amplify=0.905, devices=None):
+    temp, cs, cf, cp = params
+    corner = 1 / (2 * math.pi * rdc * cf)
+    fstart = 10 * corner if fstart is None else fstart
     expected = {}
-    for name, (rms, corner) in (("reset", reset), ("amplify", amplify)):
-        x = frequency / corner
+    sources = {}
+    for name, (rms, pole), start in (("reset", reset, 1e4), ("amplify", amplify, fstart)):
+        frequency = np.logspace(math.log10(start), math.log10(top), int(20 * math.log10(top / start)) + 1)
+        x = frequency / pole
         if rolloff == 2:
-            level = rms ** 2 / (corner * math.pi / 4)
+            level = rms ** 2 / (pole * math.pi / 4)
             density = np.sqrt(level / (1 + x ** 2) ** 2)
             primitive = lambda u: u / (2 * (1 + u ** 2)) + np.arctan(u) / 2
         else:
             level = rms ** 2 / top
             density = np.full_like(frequency, math.sqrt(level))
             primitive = lambda u: u
-        expected[name] = math.sqrt(level * corner * (primitive(x[-1]) - primitive(x[0])))
-        write(os.path.join(folder, f"noise_{name}.txt"), ["frequency", "onoise"],
-              {"frequency": frequency, "onoise": density})
-    temp, cs, cf, cp = params
+        expected[name] = math.sqrt(level * pole * (primitive(x[-1]) - primitive(x[0])))
+        source = np.full_like(frequency, source_share * rms / math.sqrt(top - start))
+        sources[name] = source_share * rms * math.sqrt((frequency[-1] - frequency[0]) / (top - start))
+        write(os.path.join(folder, f"noise_{name}.txt"), ["frequency", "onoise", "sources"],
+              {"frequency": frequency, "onoise": np.sqrt(density ** 2 + source ** 2), "sources": source})
+        write_devices(os.path.join(folder, f"noise_{name}_devices.txt"),
+                      devices if devices is not None else default_devices(rms, sources[name]))
     with open(os.path.join(folder, "noise_params.txt"), "w") as handle:
-        handle.write("vdd temp_c cs cf cp\n")
-        handle.write(f"1.71 {temp:.6e} {cs:.6e} {cf:.6e} {cp:.6e}\n")
+        handle.write("vdd temp_c cs cf cp rdc fstart vout_amplify\n")
+        handle.write(f"1.71 {temp:.6e} {cs:.6e} {cf:.6e} {cp:.6e} {rdc:.6e} {fstart:.6e} {vout_amplify:.6e}\n")
     kelvin = temp + 273.15
     expected["floor"] = math.sqrt(1.380649e-23 * kelvin * (cs + cf + cp)) / cf
+    expected["sources"] = math.hypot(sources["reset"], sources["amplify"])
     return expected
+
+
+# integrated noise by device and part, as ngspice prints its summary; the mirror has 64% of the power
+def default_devices(rms, source):
+    return [("m.xota.xota.xm4.msky130_fd_pr__nfet_01v8_lvt", "1overf", 0.6 * rms),
+            ("m.xota.xota.xm4.msky130_fd_pr__nfet_01v8_lvt", "id", 0.2 * math.sqrt(5) * rms),
+            ("m.xota.xota.xm4.msky130_fd_pr__nfet_01v8_lvt", "rbdb", 0.0),
+            ("r.xota.xota.xrz.x0.rbody", "thermal", 0.6 * rms),
+            ("r.xota.xota.xrz.x0.rbody", "1overf", 0.0),
+            ("rvin", "thermal", source)]
+
+
+def write_devices(path, devices):
+    lines = ["inoise_total = 1.0e-02", "onoise_total = 1.0e-04"]
+    for device, part, value in devices:
+        if device.startswith("m."):
+            lines.append(f"onoise_total.{device} = {value:.10e}")
+            lines.append(f"onoise_total.{device}.{part} = {value:.10e}")
+        else:
+            lines.append(f"onoise_total_{device} = {value:.10e}")
+            lines.append(f"onoise_total_{device}_{part} = {value:.10e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 # clock from 1 us, en in the second frame, a constant input, then eight inputs
