@@ -8,17 +8,28 @@ import waveforms  # noqa: E402
 
 COLUMNS = ["time", "clk", "track", "adc", "vin", "vref"]
 POINTS = 64
-CYCLES = 7
 HARMONICS = range(2, 10)
 
 
-def folded_bin(harmonic):
-    position = (harmonic * CYCLES) % POINTS
+def folded_bin(harmonic, cycles):
+    position = (harmonic * cycles) % POINTS
     return POINTS - position if position > POINTS // 2 else position
+
+
+def input_cycles(folder):
+    params = waveforms.read_table(folder, "thd_params.txt", ["cycles"], min_rows=1)
+    value = params["cycles"][0]
+    cycles = int(round(value))
+    # an odd count below half the record makes every sample a new phase of the input
+    if len(params["cycles"]) != 1 or abs(value - cycles) > 1e-6 or cycles % 2 == 0 \
+            or not 0 < cycles < POINTS // 2:
+        raise waveforms.InputError(f"thd_params.txt: {value} is not an odd number of cycles below {POINTS // 2}")
+    return cycles
 
 
 def measure(folder):
     table = waveforms.read_table(folder, "thd.txt", COLUMNS, min_rows=10)
+    cycles = input_cycles(folder)
     report = waveforms.Report()
     names = ["thd_db", "amplitude_v"]
 
@@ -38,18 +49,18 @@ def measure(folder):
     amplitude = 2 * np.abs(spectrum)
     amplitude[POINTS // 2] /= 2
     fundamental = int(np.argmax(amplitude[1:])) + 1
-    if fundamental != CYCLES:
-        report.skip(names, f"largest bin is {fundamental}, not {CYCLES}, so the record is not coherent")
+    if fundamental != cycles:
+        report.skip(names, f"largest bin is {fundamental}, not {cycles}, so the record is not coherent")
         return report
-    if not 0.55 <= amplitude[CYCLES] <= 0.65:
-        report.skip(names, f"fundamental amplitude is {amplitude[CYCLES]:.4f} V")
+    if not 0.55 <= amplitude[cycles] <= 0.65:
+        report.skip(names, f"fundamental amplitude is {amplitude[cycles]:.4f} V")
         return report
-    distortion = sum(amplitude[folded_bin(h)] ** 2 for h in HARMONICS)
+    distortion = sum(amplitude[folded_bin(h, cycles)] ** 2 for h in HARMONICS)
     if distortion == 0:
         report.skip("thd_db", "harmonic power is exactly zero")
     else:
-        report.figure("thd_db", 10 * np.log10(distortion / amplitude[CYCLES] ** 2))
-    report.figure("amplitude_v", amplitude[CYCLES])
+        report.figure("thd_db", 10 * np.log10(distortion / amplitude[cycles] ** 2))
+    report.figure("amplitude_v", amplitude[cycles])
     return report
 
 

@@ -1,4 +1,6 @@
-.PHONY: sweep-switches sweep-clkgen
+.PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency
+
+SWEEP := $(PYTHON) benches/sweeps/sweep.py
 
 SWEEP_KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
 
@@ -40,9 +42,17 @@ sweep-switches: build/xschem/tgate.spice
 	@$(call sweep_verdict,switch_unit)
 	@$(call sweep_verdict,switch_roles)
 
-sweep-clkgen: build/xschem/tgate.spice build/xschem/clkgen.spice
-	@for corner in tt ss_hot ss_cold ff_cold; do \
-	  echo "corner $$corner"; \
-	  $(call sweep_run,clkgen_timing,$$corner,build/xschem/tgate.spice build/xschem/clkgen.spice); \
-	done
-	@$(call sweep_verdict,clkgen_timing)
+# five corners, each nominal and with five mismatch seeds
+sweep-clkgen: netlists
+	@mkdir -p build/sweeps
+	$(SWEEP) clkgen --seeds 5 | tee build/sweeps/clkgen_timing.txt
+
+# passives against transistors: each block's shortest bench at the crossings
+sweep-crossings: netlists
+	@mkdir -p build/sweeps
+	$(SWEEP) crossings | tee build/sweeps/crossings.txt
+
+# THD against input frequency up to 31/64 MHz at every corner
+sweep-thd-frequency: netlists
+	@mkdir -p build/sweeps
+	$(SWEEP) thd-frequency | tee build/sweeps/thd_frequency.txt

@@ -26,7 +26,8 @@ def test_known_harmonics(bench, tmp_path, harmonics, counted):
 @pytest.mark.parametrize("options", [
     {"error": (40, 25e-3)},
     {"amplitude": 0.2},
-    {"cycles": 6},
+    {"cycles": 6, "claimed": 7},
+    {"cycles": 7, "claimed": 15},
     {"frames": 40}])
 def test_record_not_usable(bench, tmp_path, options):
     generate.thd_case(tmp_path, harmonics={2: 1e-3}, **options)
@@ -36,7 +37,26 @@ def test_record_not_usable(bench, tmp_path, options):
     assert result.skipped("thd_db") and result.skipped("amplitude_v")
 
 
-def test_missing_file(bench, tmp_path):
+@pytest.mark.parametrize("cycles, harmonic, position", [(15, 2, 30), (31, 3, 29), (23, 5, 13)])
+def test_other_input_frequency(bench, tmp_path, cycles, harmonic, position):
+    # 31/64 MHz puts harmonic 3 at bin 93, which folds to 29
+    generate.thd_case(tmp_path, harmonics={harmonic: 1e-3}, cycles=cycles)
+    result = bench("thd", tmp_path)
+    assert result.figures["thd_db"] == pytest.approx(expected_thd([1e-3]), abs=0.02)
+    from thd import folded_bin
+    assert folded_bin(harmonic, cycles) == position
+
+
+@pytest.mark.parametrize("claimed", [8, 33, 7.5])
+def test_cycles_refused(bench, tmp_path, claimed):
+    generate.thd_case(tmp_path, claimed=claimed)
+    assert_failed(bench("thd", tmp_path))
+
+
+@pytest.mark.parametrize("name", ["thd.txt", "thd_params.txt"])
+def test_missing_file(bench, tmp_path, name):
+    generate.thd_case(tmp_path)
+    (tmp_path / name).unlink()
     assert_failed(bench("thd", tmp_path))
 
 

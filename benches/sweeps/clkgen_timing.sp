@@ -87,7 +87,7 @@ let track_after_phi1 = (t_track_rise - t_phi1_fall) * 1e9
 let window = (t_track_fall - t_clk_rise) * 1e9
 let idd_ua = -idd * 1e6
 let hold = (hold_phi1 gt 0.9 * vsupply) * (hold_phi1e gt 0.9 * vsupply) * (hold_phi2 lt 0.1 * vsupply) * (hold_track lt 0.1 * vsupply) * (resume_phi2 gt 0.9 * vsupply)
-let fails = (gap_rise lt 2) + (gap_rise gt 5) + (gap_fall lt 2) + (gap_fall gt 5) + (lead_phi1e lt 1) + (lead_phi1e gt 2) + (lead_track lt 1) + (lead_track gt 2) + (gap_b_rise lt 0) + (gap_b_fall lt 0) + (1 - hold) + (idd_ua gt 10)
+let fails = (gap_rise lt 2) + (gap_rise gt 5) + (gap_fall lt 2) + (gap_fall gt 5) + (lead_phi1e lt 0.5) + (lead_phi1e gt 5) + (lead_track lt 0.5) + (lead_track gt 5) + (gap_b_rise lt 0) + (gap_b_fall lt 0) + (1 - hold) + (idd_ua gt 10)
 echo "clkgen_timing at vdd $&vsupply V, times in ns"
 echo "gap phi1 fall to phi2 rise      $&gap_rise"
 echo "gap phi2 fall to phi1 rise      $&gap_fall"

@@ -263,8 +263,12 @@ def sampled_case(folder, name, vins, samples, extra=None, breaks=(), initial=0.0
 
 
 # cosine input, and each sample carries the given amplitude of each harmonic order of the output
-def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None):
+# cycles is what the input does and claimed what the deck says it did
+def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None,
+             claimed=None):
     harmonics = harmonics or {}
+    with open(os.path.join(folder, "thd_params.txt"), "w") as handle:
+        handle.write(f"time cycles\n0 {cycles if claimed is None else claimed}\n")
     theta = 2 * np.pi * cycles * np.arange(warmup + frames) / 64
     vins = 0.9 + amplitude * np.cos(theta)
     samples = 2 * vins - 0.9 + dc

@@ -1,0 +1,225 @@
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# process, resistors and capacitors, temperature, supply
+CORNERS = {
+    "tt": ("tt", "nom", 27, 1.8),
+    "ss_hot": ("ss", "high", 125, 1.71),
+    "ss_cold": ("ss", "high", -40, 1.71),
+    "ff_cold": ("ff", "low", -40, 1.89),
+    "ff_hot": ("ff", "low", 125, 1.71),
+    # passives against transistors, which the signed-off corners leave out
+    "ss_cold_low_rc": ("ss", "low", -40, 1.71),
+    "ss_hot_low_rc": ("ss", "low", 125, 1.71),
+    "ff_cold_high_rc": ("ff", "high", -40, 1.89),
+    "ff_hot_high_rc": ("ff", "high", 125, 1.71),
+}
+CROSSINGS = ["ss_cold_low_rc", "ss_hot_low_rc", "ff_cold_high_rc", "ff_hot_high_rc"]
+STAGE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\nset numdgt=10\n"
+
+
+def header(corner, seed=0):
+    process, passives, temp, vdd = CORNERS[corner]
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[passives]
+    lines = [f"* {corner}: {process}, resistors and capacitors {passives}, {temp} C, {vdd} V"
+             + (f", mismatch seed {seed}" if seed else "")]
+    for name, value in (("MC_MM_SWITCH", 1 if seed else 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                        ("process_mc_factor", 1), ("mismatch_factor", 1)):
+        lines.append(f".param {name}={value}")
+    for part in (f"continuous/parameters_fet_{process}", f"continuous/parameters_res_{passives}",
+                 f"continuous/parameters_cap_{passives}", "continuous/models_global", "continuous/models_fet",
+                 "continuous/models_bjt", "continuous/models_diodes", "continuous/models_resistors",
+                 "continuous/models_capacitors", f"corners/{process}", f"corners/{process}/specialized_cells",
+                 f"rescap/{rescap}", f"rescap/{rescap}__lin"):
+        lines.append(f".include {KIT}/{part}.spice")
+    lines += [f".option seed={max(seed, 1)} reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def inline(path):
+    # the project's own includes are pasted in, so a run folder holds its whole deck
+    text = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]) \
+                    and os.path.exists(os.path.join(ROOT, words[1])):
+                text.append(inline(os.path.join(ROOT, words[1])))
+            else:
+                text.append(line)
+    return "".join(text)
+
+
+def run_deck(name, deck, corner, folder, seed=0, params=None, post=None, cells=None, files=()):
+    os.makedirs(folder, exist_ok=True)
+    for stale in glob.glob(os.path.join(folder, "*")):
+        os.remove(stale)
+    body = inline(os.path.join(ROOT, deck))
+    title, rest = body.split("\n", 1)
+    for key, value in (params or {}).items():
+        rest, count = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value}", rest, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"{deck}: no single '.param {key} =' line to set")
+    with open(os.path.join(folder, "corner.spice"), "w") as handle:
+        handle.write(header(corner, seed))
+    for path in files:
+        with open(os.path.join(ROOT, path)) as source, \
+                open(os.path.join(folder, os.path.basename(path)), "w") as copy:
+            copy.write(source.read())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(title + "\n")
+        if cells is not None:
+            handle.write(header(corner, seed))
+            for cell in cells:
+                handle.write(inline(os.path.join(ROOT, "build", "xschem", f"{cell}.spice")))
+        handle.write(rest)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=1800).returncode
+    figures, notes = {}, []
+    if status != 0:
+        notes.append(f"ngspice exited with {status}, see {os.path.relpath(folder, ROOT)}/run.log")
+        return name, corner, seed, figures, notes
+    if post is None:
+        return name, corner, seed, figures, notes
+    process = subprocess.run([sys.executable, os.path.join(ROOT, post), folder], cwd=ROOT,
+                             capture_output=True, text=True, timeout=600)
+    if process.returncode != 0:
+        notes.append(f"{post} failed: {process.stderr.strip()}")
+    for line in process.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif line.startswith("note: "):
+            notes.append(line[6:])
+        else:
+            notes.append(f"unread line from {post}: {line}")
+    return name, corner, seed, figures, notes
+
+
+def limits():
+    rows = {}
+    for path in ("signoff/baoslew.limits.toml", "signoff/ota_core.limits.toml"):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec.get("stretch") or spec.get("samples"):
+                    continue
+                bench, figure = spec["figure"].split(".", 1)
+                rows.setdefault((bench, figure), []).append(spec)
+    return rows
+
+
+def verdicts(bench, figures):
+    out = []
+    for figure, value in sorted(figures.items()):
+        for spec in limits().get((bench, figure), []):
+            low, high = spec.get("min"), spec.get("max")
+            met = (low is None or value >= low) and (high is None or value <= high)
+            bound = f">= {low}" if low is not None else f"<= {high}"
+            out.append(f"{spec['name']} {value:.4g} ({bound}): {'met' if met else 'MISSED'}")
+    return out
+
+
+def stage_cells():
+    with open(os.path.join(ROOT, "signoff", "baoslew.toml"), "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def crossings(jobs):
+    cells = stage_cells()
+    work = [(bench, "benches/{}.sp".format(bench), f"benches/{bench}.py", cells) for bench in ("step", "slew", "loop")]
+    work.append(("core", "benches/core.sp", "benches/slew.py", ["ota_core"]))
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for corner in CROSSINGS:
+            for bench, deck, post, used in work:
+                folder = os.path.join(ROOT, "build", "sweeps", "crossings", bench, corner)
+                tasks.append(pool.submit(run_deck, bench, deck, corner, folder, post=post, cells=used))
+        results = [task.result() for task in tasks]
+    missed = False
+    for bench, corner, seed, figures, notes in results:
+        print(f"{bench} at {corner}: " + ", ".join(f"{key}={value:.5g}" for key, value in figures.items()))
+        for note in notes:
+            print(f"  note: {note}")
+        for line in verdicts(bench, figures):
+            print(f"  {line}")
+            missed |= "MISSED" in line
+        missed |= not figures
+    return 1 if missed else 0
+
+
+def thd_frequency(jobs, corners):
+    cells = stage_cells()
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for corner in corners:
+            for cycles in (7, 15, 23, 31):
+                folder = os.path.join(ROOT, "build", "sweeps", "thd_frequency", f"{corner}_{cycles}")
+                tasks.append(pool.submit(run_deck, f"thd {cycles}/64 MHz", "benches/thd.sp", corner, folder,
+                                         params={"cycles": cycles}, post="benches/thd.py", cells=cells))
+        results = [task.result() for task in tasks]
+    failed = False
+    for name, corner, seed, figures, notes in results:
+        value = figures.get("thd_db")
+        print(f"{name} at {corner}: thd_db = {value:.2f}" if value is not None else f"{name} at {corner}: no value")
+        for note in notes:
+            print(f"  note: {note}")
+        failed |= value is None
+    return 1 if failed else 0
+
+
+def clkgen(jobs, seeds):
+    files = ["build/xschem/tgate.spice", "build/xschem/nswitch.spice", "build/xschem/clkgen.spice"]
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for corner in STAGE_CORNERS:
+            for seed in range(seeds + 1):
+                folder = os.path.join(ROOT, "build", "sweeps", "clkgen_timing", f"{corner}_{seed}")
+                tasks.append(pool.submit(run_deck, "clkgen_timing", "benches/sweeps/clkgen_timing.sp", corner,
+                                         folder, seed=seed, files=files))
+        results = [task.result() for task in tasks]
+    failed = False
+    for name, corner, seed, figures, notes in results:
+        folder = os.path.join(ROOT, "build", "sweeps", "clkgen_timing", f"{corner}_{seed}")
+        with open(os.path.join(folder, "run.log")) as handle:
+            lines = [line.rstrip() for line in handle if line.startswith(
+                ("gap ", "phi1e fall", "track fall", "phi1 fall", "clk rise", "en low", "supply", "checks"))]
+        label = "nominal" if seed == 0 else f"mismatch seed {seed}"
+        print(f"clkgen_timing at {corner}, {label}")
+        for line in lines:
+            print(f"  {line}")
+        for note in notes:
+            print(f"  note: {note}")
+        failed |= bool(notes) or not any(line.startswith("checks failed: 0") for line in lines)
+    return 1 if failed else 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sweep", choices=["crossings", "thd-frequency", "clkgen"])
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--seeds", type=int, default=5)
+    parser.add_argument("--corners", default=",".join(STAGE_CORNERS))
+    arguments = parser.parse_args()
+    if arguments.sweep == "crossings":
+        sys.exit(crossings(arguments.jobs))
+    if arguments.sweep == "thd-frequency":
+        sys.exit(thd_frequency(arguments.jobs, arguments.corners.split(",")))
+    sys.exit(clkgen(arguments.jobs, arguments.seeds))
+
+
+if __name__ == "__main__":
+    main()
