@@ -17,13 +17,22 @@ def folded_bin(harmonic, cycles):
 
 
 def input_cycles(folder):
-    params = waveforms.read_table(folder, "thd_params.txt", ["cycles"], min_rows=1)
-    value = params["cycles"][0]
+    path = os.path.join(folder, "thd_params.txt")
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise waveforms.InputError(f"{path}: {error.strerror}")
+    if len(words) != 3 or words[:2] != ["cycles", "="]:
+        raise waveforms.InputError(f"{path}: no line 'cycles = number'")
+    try:
+        value = float(words[2])
+    except ValueError:
+        raise waveforms.InputError(f"{path}: {words[2]} is not a number")
     cycles = int(round(value))
     # an odd count below half the record makes every sample a new phase of the input
-    if len(params["cycles"]) != 1 or abs(value - cycles) > 1e-6 or cycles % 2 == 0 \
-            or not 0 < cycles < POINTS // 2:
-        raise waveforms.InputError(f"thd_params.txt: {value} is not an odd number of cycles below {POINTS // 2}")
+    if abs(value - cycles) > 1e-6 or cycles % 2 == 0 or not 0 < cycles < POINTS // 2:
+        raise waveforms.InputError(f"{path}: {value} is not an odd number of cycles below {POINTS // 2}")
     return cycles
 
 

@@ -27,6 +27,6 @@ save v(clk) v(track) v(adc) v(vin) v(vref) v(cycles_node)
 tran 0.2n 68.6u 0 1n
 wrdata thd.txt clk track adc vin vref
 let cycles = v(cycles_node)[0]
-wrdata thd_params.txt cycles
+print cycles > thd_params.txt
 .endc
 .end

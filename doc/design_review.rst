@@ -116,6 +116,124 @@ Second review
      - en must be held low until vdd is in range (port table of the README and the datasheet).
      - not yet: the sequencer and its reset test are not built
 
+Review of the first transistor-level cut
+----------------------------------------
+
+The landed stage was read as netlists, waveforms, benches and scripts, and stimuli that the
+project did not use were run on a copy (the step bench at ff and 125 C, THD at several corners and
+frequencies, random samples and full-scale steps). A second review then worked the revised plan by
+arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At ff, 1.71 V and 125 C the idle tail was 92 uA instead of 35 uA, the supply current
+       286 uA, no tail_boost was printed, and the held output drifted by about 2 mV/us after a
+       rising step, so settle_rise read 1317 ns.
+     - serious
+     - S5 is an NMOS switch, and the adaptive-bias cell has its dead bands back (see the
+       adaptive-bias note and the leakage failure note). The idle tail must stay within 20% of
+       45 uA and the held output must move less than 0.1 mV between 0.4 and 1.5 us.
+     - the corner ff_hot on every row; idle_tail_ua and drift_rise_mv, drift_fall_mv of the step
+       bench
+   * - 12
+     - The noise row missed at 330 uV with no margin in sight from Cc alone, because the second
+       stage and Rz do not fall with Cc in the reset term.
+     - serious
+     - The plan's noise means in order: Cc of 4 pF with a 45 uA tail, Rz near 1/gm6, capacitance
+       switched in during phi1 across Cc and on out, a decoupled gate on the second-stage source,
+       a falling boost device off at rest, and less mirror gm. Target 225 uV.
+     - noise row at ss_hot; per-device summary before and after in the noise failure note
+   * - 13
+     - The noise bench read the amplify term with out at 1.45 V (its 10 GOhm DC path could not
+       hold the leakage), counted the bench's source resistors, used a written Cp and read cf
+       from the cs node.
+     - serious
+     - Two noiseless 10 MOhm resistors put out at 0.9 V, checked by the script, and the sweep
+       starts a decade above their corner. The source resistors' density is taken out and printed
+       apart. Cs, Cf and Cp come from the operating point of the held state.
+     - noise script tests (cs not equal to cf, out off midscale, sources as large as the stage);
+       noise row
+   * - 14
+     - Six mismatch samples at ss_cold gave a falling boost of 4.30 at worst, with mismatch run at
+       tt only.
+     - serious
+     - The boost is designed for at least 5 at every corner and sample.
+     - tail_boost mismatch rows at tt, ss_hot and ss_cold
+   * - 15
+     - THD was -67.6 dB at ss_cold at 7/64 MHz and fell to -55 dB near 29/64 MHz, following the
+       tracking error of the sampling switches.
+     - serious
+     - S1 and S2 of four units each. THD against input frequency is recorded.
+     - thd row at every corner with 3 dB of margin; ``make sweep-thd-frequency``
+   * - 16
+     - Swapping max for min in step.py or slew.py, or removing the slew script's sign check, left
+       every test passing.
+     - serious
+     - Cases with two unequal frames or steps per direction in both orders, and a non-inverting
+       output case.
+     - step, slew and results-table tests
+   * - 17
+     - en rose 0.8 us before the first clock edge, so 1.2 us was the only value that startup_us
+       could take.
+     - serious
+     - en rises at several offsets from the clock, one a few ns before a rising edge, and every
+       later sample must lie within 0.5 mV of its own target.
+     - startup row; function script tests
+   * - 18
+     - A clean PATH gives the system python3, which has no pytest and refuses pip.
+     - serious
+     - .ci/run makes its own virtual environment and puts it first on PATH, so the post scripts of
+       the sign-off use it too.
+     - .ci/run in a clean clone with an empty HOME and a plain PATH
+   * - 19
+     - The phase leads sat at 1.89 ns at ss_hot and 1.08 ns at ff_cold against a window of 1 to
+       2 ns that nothing derived, with no mismatch run.
+     - minor
+     - The window is 0.5 to 5 ns, derived in the clock generator note from what each lead
+       protects.
+     - ``make sweep-clkgen`` at five corners with mismatch, recorded in the clock generator note
+   * - 20
+     - Raising Cc to 5 pF while keeping the time constant needs a 70 uA tail and 258 uA, and with
+       the replica cell unscaled the boost falls to 2.6 to 3.0.
+     - serious
+     - Cc of about 4 pF with a 45 uA tail sized from the settling budget, replica tail and boost
+       mirrors scaled with it.
+     - tail_boost rows and their mismatch rows; iq row
+   * - 21
+     - With Cc as the main means, the reset parts that do not fall with Cc already make 172 uV.
+     - serious
+     - Compensation switched in during phi1 as a planned means, gate area against flicker,
+       flicker and thermal parts printed per device.
+     - noise row; the per-device summary of the noise failure note
+   * - 22
+     - A phi1 load on x traps kT/C of its own when its switch opens, about 80 uV at the output
+       against 35 uV saved; on out alone it halves the reset loop's second pole.
+     - serious
+     - Capacitance only on out and across Cc, released with phi1 after phi1e, paired with
+       compensation, and included in the reset noise run.
+     - pm_reset row; noise row
+   * - 23
+     - The final value of the settling figure is taken 1.1 us after the 400 ns sample, so a drift
+       of 0.25 mV/us moves it by half the band.
+     - serious
+     - Drift below 0.1 mV between 0.4 and 1.5 us at ff_hot, about 90 pA into x.
+     - settle rows at ff_hot; drift figures of the step bench
+   * - 24
+     - In a bench that runs only the amplify phase, x has no DC path: the core slew bench leaves
+       it to gmin, and the amplify noise run leaves out near 0.6 V.
+     - serious
+     - The core bench resets x through a tgate and releases it before stepping. The amplify noise
+       run has a noiseless DC path on x and starts a decade above its corner.
+     - core slew rows of signoff/ota_core.toml; noise row
+
 Found in simulation
 -------------------
 

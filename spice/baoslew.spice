@@ -12,11 +12,16 @@ xota vcm x out cz vbp vbn vdd vdd_tail vss ota_core
 xbias ibias en vbp vbn vdd vss bias
 xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
 
-* s1 and s2 sample vin on the bottom plates, two units each for 1.53 kohm at ss_cold (2 kohm allowed)
+* s1 and s2 sample vin on the bottom plates, four units each for 0.77 kohm at ss_cold: their
+* signal-dependent tracking lag set THD at ss_cold with two units
 xs1a vin b1 phi1 phi1_b vdd vss tgate
 xs1b vin b1 phi1 phi1_b vdd vss tgate
+xs1c vin b1 phi1 phi1_b vdd vss tgate
+xs1d vin b1 phi1 phi1_b vdd vss tgate
 xs2a vin b2 phi1 phi1_b vdd vss tgate
 xs2b vin b2 phi1 phi1_b vdd vss tgate
+xs2c vin b2 phi1 phi1_b vdd vss tgate
+xs2d vin b2 phi1 phi1_b vdd vss tgate
 
 * s3 takes vref to cs, three units for 0.70 kohm; s4 closes cf around the amplifier, four units for
 * 0.77 kohm over 0.3 to 1.5 V (1 kohm allowed for each at ss_cold)

@@ -47,7 +47,7 @@ def test_other_input_frequency(bench, tmp_path, cycles, harmonic, position):
     assert folded_bin(harmonic, cycles) == position
 
 
-@pytest.mark.parametrize("claimed", [8, 33, 7.5])
+@pytest.mark.parametrize("claimed", [8, 33, 7.5, "seven"])
 def test_cycles_refused(bench, tmp_path, claimed):
     generate.thd_case(tmp_path, claimed=claimed)
     assert_failed(bench("thd", tmp_path))

@@ -19,8 +19,12 @@ xclk clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
 * switch gates: S1 and S2 on phi1, S5 on phi1e, S3 and S4 on phi2, the ADC switch on track
 xs1_1 mid mid phi1 phi1_b vload vss tgate
 xs1_2 mid mid phi1 phi1_b vload vss tgate
+xs1_3 mid mid phi1 phi1_b vload vss tgate
+xs1_4 mid mid phi1 phi1_b vload vss tgate
 xs2_1 mid mid phi1 phi1_b vload vss tgate
 xs2_2 mid mid phi1 phi1_b vload vss tgate
+xs2_3 mid mid phi1 phi1_b vload vss tgate
+xs2_4 mid mid phi1 phi1_b vload vss tgate
 xs5_1 mid mid phi1e phi1e_b vload vss tgate
 xs5_2 mid mid phi1e phi1e_b vload vss tgate
 * half-width dummy of s5, on the complementary phases

@@ -268,7 +268,7 @@ def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=6
              claimed=None):
     harmonics = harmonics or {}
     with open(os.path.join(folder, "thd_params.txt"), "w") as handle:
-        handle.write(f"time cycles\n0 {cycles if claimed is None else claimed}\n")
+        handle.write(f"cycles = {cycles if claimed is None else claimed}\n")
     theta = 2 * np.pi * cycles * np.arange(warmup + frames) / 64
     vins = 0.9 + amplitude * np.cos(theta)
     samples = 2 * vins - 0.9 + dc
