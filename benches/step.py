@@ -12,13 +12,27 @@ MIDSCALE = 0.9
 STRETCHED = 1.0e-6
 FINAL_WINDOW = 50e-9
 BOOST_WINDOW = 2e-9
+# held-output window, from the clock's rise
+DRIFT_START = 0.4e-6
+DRIFT_STOP = 1.5e-6
+# track can lead the clock's fall by up to 5 ns
+DRIFT_SLACK = 10e-9
 # design current of the first-stage tail; the idle tail must lie within a factor of two of it
 TAIL_DESIGN = 45e-6
 
 
 def stepped_figures(direction):
     return [f"settle_{direction}_ns", f"settle_fine_{direction}_ns",
-            f"overshoot_{direction}_pct", f"tail_boost_{direction}"]
+            f"overshoot_{direction}_pct", f"tail_boost_{direction}", f"drift_{direction}_mv"]
+
+
+def held_drift(time, adc, frame):
+    # peak to peak, so that a held output that wanders and comes back still counts
+    stop = min(frame.rise + DRIFT_STOP, frame.sample_time)
+    if stop < frame.rise + DRIFT_STOP - DRIFT_SLACK:
+        return None
+    points, samples = waveforms.window(time, adc, frame.rise + DRIFT_START, stop)
+    return float(samples.max() - samples.min())
 
 
 def settle_time(points, samples, final, band):
@@ -76,8 +90,10 @@ def measure_stepped(table, frame, previous, idle_tail):
     if idle_tail is not None:
         peak = peak_running_mean(time, table["itail"], frame.rise, frame.sample_time)
         boost = None if peak is None else peak / idle_tail
+    drift = held_drift(time, adc, frame)
     return {"settle": settle * 1e9, "settle_fine": settle_fine * 1e9,
-            "overshoot": 100.0 * excursion / abs(final - start), "boost": boost}, None
+            "overshoot": 100.0 * excursion / abs(final - start), "boost": boost,
+            "drift": None if drift is None else drift * 1e3}, None
 
 
 def idle_tail_current(table, frame_list, first_stepped):
@@ -87,16 +103,20 @@ def idle_tail_current(table, frame_list, first_stepped):
         high = frame.high_time
         if high is None or high > STRETCHED or frame.sample_time is None:
             continue
-        if abs(frame.target - frame_list[k - 1].target) <= 10e-3:
+        if abs(frame.target - frame_list[k - 1].target) <= 10e-3 \
+                and abs(frame.sample - frame.target) <= 10e-3:
             idle = frame
     if idle is None:
-        return None, "no idle frame ahead of the first stepped frame"
-    current = waveforms.mean(table["time"], table["itail"],
-                             idle.sample_time - FINAL_WINDOW, idle.sample_time)
-    if not 0.5 * TAIL_DESIGN <= current <= 2.0 * TAIL_DESIGN:
-        return None, (f"idle tail current {1e6 * current:.4g} uA is not within a factor of two "
-                      f"of {1e6 * TAIL_DESIGN:.0f} uA")
-    return current, None
+        return None, "no idle frame sampled within 10 mV of its target ahead of the first stepped frame"
+    return waveforms.mean(table["time"], table["itail"],
+                          idle.sample_time - FINAL_WINDOW, idle.sample_time), None
+
+
+def boost_base(idle_tail):
+    if not 0.5 * TAIL_DESIGN <= idle_tail <= 2.0 * TAIL_DESIGN:
+        return (f"idle tail current {1e6 * idle_tail:.4g} uA is not within a factor of two "
+                f"of {1e6 * TAIL_DESIGN:.0f} uA")
+    return None
 
 
 def measure_steps(table, frame_list, report):
@@ -105,9 +125,13 @@ def measure_steps(table, frame_list, report):
     if not stepped:
         for direction in ("rise", "fall"):
             report.skip(stepped_figures(direction), "no frame has a stretched amplify phase")
+        report.skip("idle_tail_ua", "no frame has a stretched amplify phase")
         return
 
     idle_tail, idle_reason = idle_tail_current(table, frame_list, stepped[0])
+    if idle_tail is not None:
+        idle_reason = boost_base(idle_tail)
+    divisor = idle_tail if idle_reason is None else None
 
     groups = {"rise": [], "fall": []}
     for k in stepped:
@@ -119,6 +143,7 @@ def measure_steps(table, frame_list, report):
         elif change < 0:
             groups["fall"].append(k)
 
+    stepping = False
     for direction, members in groups.items():
         names = stepped_figures(direction)
         if not members:
@@ -127,7 +152,7 @@ def measure_steps(table, frame_list, report):
         results = []
         reason = None
         for k in members:
-            result, reason = measure_stepped(table, frame_list[k], frame_list[k - 1], idle_tail)
+            result, reason = measure_stepped(table, frame_list[k], frame_list[k - 1], divisor)
             if result is None:
                 reason = f"frame at {1e6 * frame_list[k].rise:.3f} us: {reason}"
                 break
@@ -135,6 +160,7 @@ def measure_steps(table, frame_list, report):
         if reason is not None:
             report.skip(names, reason)
             continue
+        stepping = True
 
         # several stepped frames in one direction give the worst of them
         report.figure(names[0], max(result["settle"] for result in results))
@@ -147,6 +173,19 @@ def measure_steps(table, frame_list, report):
             report.skip(names[3], "stepped frame shorter than the 2 ns running mean")
         else:
             report.figure(names[3], min(boosts))
+        drifts = [result["drift"] for result in results]
+        if any(drift is None for drift in drifts):
+            report.skip(names[4], f"amplify phase shorter than {1e6 * DRIFT_STOP:.1f} us")
+        else:
+            report.figure(names[4], max(drifts))
+
+    # the idle tail means something only in a stage that is seen to step
+    if idle_tail is None:
+        report.skip("idle_tail_ua", idle_reason)
+    elif not stepping:
+        report.skip("idle_tail_ua", "no stepped frame shows the stage amplifying")
+    else:
+        report.figure("idle_tail_ua", 1e6 * idle_tail)
 
 
 def midscale(frame):
@@ -198,8 +237,8 @@ def measure(folder):
     frame_list = waveforms.frames(table)
     report = waveforms.Report()
     if not frame_list:
-        report.skip(stepped_figures("rise") + stepped_figures("fall") + ["iq_ua", "offset_mv"],
-                    "clk never rises")
+        report.skip(stepped_figures("rise") + stepped_figures("fall")
+                    + ["idle_tail_ua", "iq_ua", "offset_mv"], "clk never rises")
         return report
     measure_steps(table, frame_list, report)
     measure_quiescent(table, frame_list, report)

@@ -93,15 +93,20 @@ def settling(final, delay, tau, bumps=()):
     return response
 
 
-# midscale frames, a frame to 0.4 V, a stepped rise to 1.4 V and a stepped fall to 0.4 V;
-# spikes are (start, width, height in units of the design tail current) added to itail
-def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=((), ()),
+# midscale frames, a frame to 0.4 V, then stretched frames that step to 1.4 V and back to 0.4 V in
+# turn, the first a rise. tau, boost, bumps and drift (a ramp in V/s from the clock edge) hold one
+# entry per stretched frame. Spikes are (start, width, height in units of the design tail current)
+# added to itail.
+def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=None, drift=None,
               offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6, track_lag=None,
-              kick=0.0):
-    vins = [0.9] * midscale_frames + [0.65, 1.15, 0.65]
-    highs = [400e-9] * (midscale_frames + 1) + [1.5e-6, 1.5e-6]
+              kick=0.0, stretch=1.5e-6):
+    count = len(tau)
+    bumps = bumps or ((),) * count
+    drift = drift or (0.0,) * count
+    vins = [0.9] * midscale_frames + [0.65] + [(1.15, 0.65)[j % 2] for j in range(count)]
+    highs = [400e-9] * (midscale_frames + 1) + [stretch] * count
     clocked = Clocked(highs, track_lag=track_lag)
-    stepped = {midscale_frames + 1: 0, midscale_frames + 2: 1}
+    stepped = {midscale_frames + 1 + j: j for j in range(count)}
     spike_breaks = [t for when, width, height in spikes for t in (when, when + 0.05e-9,
                                                                     when + width - 0.05e-9, when + width)]
     grid = clocked.build(spike_breaks)
@@ -114,9 +119,11 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=(
             return np.full_like(elapsed, 0.9)
         if fault == "swapped":
             return settling(VDD, delay, 5e-9)(elapsed, start)
-        which = stepped.get(k, 0 if targets[k] >= (targets[k - 1] if k else 0.9) else 1)
-        return settling(targets[k] + offset, delay, tau[which],
-                        bumps[which] if k in stepped else ())(elapsed, start)
+        if k in stepped:
+            j = stepped[k]
+            return settling(targets[k] + offset, delay, tau[j], bumps[j])(elapsed, start) + drift[j] * elapsed
+        which = 0 if targets[k] >= (targets[k - 1] if k else 0.9) else 1
+        return settling(targets[k] + offset, delay, tau[which])(elapsed, start)
 
     initial = {"track_low": 0.4, "adc_hold": 0.4, "bias_off": 0.9}.get(fault, 0.9 + offset)
     adc = clocked.adc(response, initial)
