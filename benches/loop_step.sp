@@ -1,0 +1,38 @@
+* loop_step: 10 mV steps in the reset and amplify loops, whose overshoot is read beside the phase margins
+.include spice/baoslew.spice
+.include benches/bench_common.spice
+
+* the stage's common-mode input sits behind a series step source, after the bench's 1 kohm
+xdut vdd vdd_tail 0 ibias en clk vin vref inp out track valid baoslew
+vstep inp vcm pwl(0 0 1.0u 0 1.0005u 10m)
+
+ven en_src 0 pwl(0 0 0.1u 0 0.1005u {vdd})
+ren en_src en 500
+
+* reset until 2.5 us, then the clock stays high: s3 and s4 on, s5 open. the reset step gets
+* 1.5 us because a slow part of its response lasts about 0.5 us
+vclk clk_src 0 pwl(0 0 2.5u 0 2.5005u {vdd})
+rclk clk_src clk 500
+vvin vin_src 0 0.9
+rvin vin_src vin 1k
+
+* vref reaches the bottom plate of cs through s3, so a 10 mV fall lifts out by 10 mV
+vvref vref_src 0 pwl(0 0.9 3.3u 0.9 3.3005u 0.89)
+rvref vref_src vref 100
+
+xadc out adc track vdd 0 adc_standin
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(vcm) v(vref_src) v(out)
+tran 0.1n 4u 0 0.2n
+* the step sources themselves, since the nodes behind them carry switch kicks
+let clk = v(clk)
+let reset_step = v(inp) - v(vcm)
+let amplify_step = v(vref_src)
+let out = v(out)
+wrdata loop_step.txt clk reset_step amplify_step out
+.endc
+.end
