@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(inp) v(vcm) v(vref_src) v(out)
-tran 0.1n 4u 0 0.2n
+tran 0.1n 3.9u
 * the step sources themselves, since the nodes behind them carry switch kicks
 let clk = v(clk)
 let reset_step = v(inp) - v(vcm)
