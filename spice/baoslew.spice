@@ -39,12 +39,13 @@ xs5b x out phi1e phi1e_b vdd vss tgate
 * half-width dummy on x takes back the channel charge that s5 leaves there
 xs5dummy x x phi1e_b phi1e vdd vss tgate
 
-* reset-only compensation: 8 pF across cc and 8 pF on out while phi1 is high; released by phi1
-* after s5 has opened, so neither their noise nor their switch charge reaches x
+* reset-only compensation: 8 pF across cc (cz to out) and 8 pF on out, both in only while phi1 is
+* high. phi1 releases them after s5 has opened, so neither their noise nor their switch charge
+* reaches the charge held on x
 xcr cz cr sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 xcl lr vss sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
-* nmos-only switches: both ends sit near vcm while they conduct, and in the amplify phase
-* the gate at vss is at least 0.3 V below either end, so they stay off with little leakage
+* nmos-only switches, two units each: both ends sit near vcm while they conduct, and in the
+* amplify phase the gate at vss lies at least 0.3 V below either end, so they stay off
 xs6a cr out phi1 vss nswitch
 xs6b cr out phi1 vss nswitch
 xs7a lr out phi1 vss nswitch

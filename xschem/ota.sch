@@ -111,7 +111,7 @@ C {lab_pin.sym} 660 -390 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 620 -360 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 660 -360 0 1 {name=l20 lab=vss}
-T {W/L 8 in moderate inversion takes the whole boosted tail with the pair saturated; lvt makes less channel noise per gm here than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
+T {W/L 8 takes the whole boosted tail with the pair saturated (W/L 4, gm half the pair's, latched); lvt makes less channel noise per gm here than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=M7
 L=1
 W=160
@@ -177,11 +177,11 @@ mult=1}
 C {lab_pin.sym} 1100 -490 0 1 {name=l33 lab=g7b}
 C {lab_pin.sym} 1100 -430 0 1 {name=l34 lab=g7}
 C {lab_pin.sym} 1080 -460 0 0 {name=l35 lab=vss}
-T {about 140 kohm: with the gate of M7 it filters the bias noise above about 1 MHz} 1120 -480 0 0 0.2 0.2 {}
+T {about 31 kohm (36 at ss_hot): with Cg7 a corner near 2 MHz, and the gate recovers within the amplify phase} 1120 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cg7 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l36 lab=g7}
 C {lab_pin.sym} 1300 -270 0 1 {name=l37 lab=vdd}
-T {2 pF: takes the noise of Rf below the loop crossover; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
+T {2 pF: puts the noise of Rf and the bias below the reset crossover; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M6
 L=1
 W=80
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 980 -300 0 0 {name=l39 lab=o1}
 C {lab_pin.sym} 1020 -270 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1020 -300 0 1 {name=l41 lab=vss}
-T {5 times M3 at 5 times its current: no systematic offset; gm6 near 1 mS} 1060 -260 0 0 0.2 0.2 {}
+T {W80: gm6 1.2 mS at ss_hot against 0.9 mS of M7, so M7 and M6 add less at out} 1060 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 -560 0 0 {name=Rz
 L=1
 model=res_high_po_0p69
@@ -209,7 +209,7 @@ mult=1}
 C {lab_pin.sym} 1600 -590 0 1 {name=l42 lab=o1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l43 lab=cz}
 C {lab_pin.sym} 1580 -560 0 0 {name=l44 lab=vss}
-T {about 1.15 kohm at ss_hot, near 1/gm6} 1620 -580 0 0 0.2 0.2 {}
+T {about 1.0 kohm (1.15 at ss_hot), near 1/gm6: less noise than 2.9 kohm, zero near the second pole} 1620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -450 0 1 {name=l45 lab=cz}
 C {lab_pin.sym} 1600 -390 0 1 {name=l46 lab=out}
