@@ -16,6 +16,8 @@ Pin       Direction  Use
 inp       input      non-inverting input, at vcm (0.6 V) in the stage
 inn       input      inverting input, node x
 out       output     stage output, 0.3 V to 1.5 V
+cz        inout      junction of Cc and Rz, for compensation that the
+                     stage switches in during the sample phase
 vbp       input      PMOS bias line, 5 uA per pfet_01v8 W4 L1 unit
 vbn       input      NMOS bias line, 5 uA per nfet_01v8 W2 L1 unit
 vdd       supply     everything except the first-stage tail
@@ -23,41 +25,68 @@ vdd_tail  supply     first-stage fixed and boost tail devices only
 vss       ground
 ========  =========  ===================================================
 
-The subcircuit line is ``.subckt ota_core inp inn out vbp vbn vdd vdd_tail
-vss``. The replica pair's tail and the second-stage source current come from
-vdd, so the vdd_tail current is the first-stage tail alone.
+The subcircuit line is ``.subckt ota_core inp inn out cz vbp vbn vdd
+vdd_tail vss``. The replica pair's tail and the second-stage source current
+come from vdd, so the vdd_tail current is the first-stage tail alone. A 1 pF
+MIM capacitor on inp gives the pair's common-mode gate a capacitance of its
+own.
 
 Amplifier
 ---------
 
 The first stage is a pfet_01v8_lvt pair (W120 L0.75, 24 fingers) with each
 body on the common source node, an NMOS current-mirror load and a fixed tail
-of seven vbp units (35 uA). The drain of the pair on the inn side is the
-diode of the mirror, so the first-stage output o1 rises when inn rises and
-out falls.
+of nine vbp units (45 uA). The tail and Cc are sized together from the
+settling budget. The drain of the pair on the inn side is the diode of the
+mirror, so the first-stage output o1 rises when inn rises and out falls.
 
 The mirror devices are nfet_01v8_lvt W8 L1 (W/L of 8), in moderate
-inversion. At the same size the lvt device makes less channel noise than
-nfet_01v8 in this role, and its lower threshold leaves more headroom under
-the boosted tail. A mirror in stronger inversion has less noise, but it must also take the whole boosted
-tail with the pair still saturated. A W5 L2 mirror was tried. On a rising
-step its gate voltage reached 1.22 V at 123 uA, both pair devices went into
-triode, the imbalance on x could no longer be corrected, and the boost held
-itself on with the output stuck at 1.03 V.
+inversion. At ss_hot gm3 is 252 uS against 338 uS for each pair device.
+A mirror with less gm per ampere makes less noise, but it must also take the
+whole boosted tail with the pair still saturated. A W4 L1 mirror (gm3 of
+0.54 times gm1) has a second operating point in which the boost holds itself
+on with the pair in triode, and a W6 L1 mirror slowed the rising step at
+ss_hot by 30 ns. The failure note on the mirror at half the pair's gm gives
+the runs.
 
-The second stage is an NMOS common-source device M6 (W40 L1) driven from o1.
-It is five times M3 and carries five times its current, so o1 sits at zero
-systematic offset. gm6 is near 1 mS at typical. Its current source M7 (W160
-L1) is biased locally rather than from vbp. A diode Mb7 of one sixteenth of
-M7 takes one vbn unit (about 5.5 uA), so M7 carries about 88 uA at an
-overdrive near 0.1 V and stays saturated at an output of 1.5 V. Rf
-(res_high_po_0p35, L150, about 140 kohm) runs from the diode to the gate of
-M7. With that gate's own capacitance it filters the noise of the bias lines
-above about 1 MHz, so the bias block no longer appears among the main
-contributors.
+The second stage is an NMOS common-source device M6 (nfet_01v8 W80 L1)
+driven from o1. Its width sets gm6 to 1.18 mS at ss_hot against 0.90 mS for
+its current source M7, so the channel noise of both devices reaches out
+through a lower impedance than with W40. M7 (W160 L1) is biased locally
+rather than from vbp. A diode Mb7 of one sixteenth of M7 takes one vbn unit
+(about 5.5 uA), so M7 carries about 88 uA at an overdrive near 0.1 V and
+stays saturated at an output of 1.5 V. Rf (res_high_po_0p35, L30, 31 kohm
+at typical and 36 kohm at ss_hot) runs from the diode to the gate of M7, and
+Cg7 (cap_mim_m3_1, 2 pF, W31.6 L31.6) holds that gate to vdd. The filter
+corner lies near 2 MHz, below the reset-phase crossover of 14 MHz to 24 MHz,
+so neither Rf nor the bias line reaches out in the reset phase. With Rf of
+150 kohm and Cg7 in place the gate recovered too slowly from the kick of a
+step, and rising settling to 0.25 mV at ss_hot took 323 ns against 255 ns
+with L30.
 
-Compensation is Cc of 2.5 pF (cap_mim_m3_1, W35 L35) in series with Rz
-(res_high_po_0p35, L2, about 2.9 kohm at typical).
+Compensation
+------------
+
+Cc is 4 pF (cap_mim_m3_1, W44.6 L44.6) with its bottom plate on out. Rz is
+res_high_po_0p69 of L1, 1.0 kohm at typical and 1.15 kohm at ss_hot, near
+1/gm6. It replaces a res_high_po_0p35 of 2.9 kohm, whose noise did not fall
+with Cc.
+
+The stage adds compensation that is present only in the sample phase. An
+8 pF MIM capacitor runs from cz to out and another 8 pF from out to vss,
+each through two nswitch units driven by phi1 (S6 for the first, S7 for the second). Both nodes sit near vcm while
+the switches conduct, so NMOS switches suffice. phi1 falls after phi1e, so
+S5 has opened and x holds its charge before the capacitors are released.
+Their noise and their switch charge therefore never reach the held charge.
+Nothing is added on x. At ss_hot they take the reset noise term from
+226.3 uV to 156.4 uV (both integrated to 100 GHz from the noise bench's
+own density). These capacitors and switches are in the stage netlist
+(baoslew_network), so the loop, loop_step and noise benches include them in
+the reset phase. Note that the loop bench breaks the loop at out on the
+amplifier's side of these switches, so its reset-phase return ratio also
+contains the path from out through 8 pF to cz. Its reset crossover (14 MHz
+at ss_hot) is therefore that of the combined node, and it is higher than
+without the capacitors (11.2 MHz in the same run without them).
 
 Adaptive bias
 -------------
@@ -113,45 +142,80 @@ rectifier nodes.
 Results
 -------
 
-The figures below are from the project's benches on the schematic, run with
-``python3 xschem/ota_sheets.py``, ``make netlists`` and then ``signoff sim
-signoff/baoslew.toml BENCH --corner CORNER --samples 0 --out
-build/signoff/try.BENCH.CORNER`` for BENCH in step, slew, loop and function
-at each corner, and noise at ss_hot only. Figures in bold miss their row.
+The figures below are from the project's benches on the schematic, run from
+the stage's root with ``make sheets netlists`` and then ``signoff sim
+signoff/baoslew.toml BENCH --corner CORNER --samples 0`` for BENCH in loop,
+loop_step, step and slew at each corner, and noise at ss_hot. Figures in
+bold miss a row or the design target (300 ns of settling at the worst
+corner on the schematic).
 
-==============================  =========  =========  =========  =========
-Figure                          tt         ss_hot     ss_cold    ff_cold
-==============================  =========  =========  =========  =========
-settle rise / fall (ns)         152 / 106  194 / 120  158 / 102  115 / 90
-fine settle rise / fall (ns)    159 / 126  209 / 236  167 / 115  121 / 104
-overshoot rise / fall (%)       0.02 / 1.7 0 / 1.5    0.02 / 0   0.02 / 2.4
-tail boost, rising              7.27       7.11       5.34       6.62
-tail boost, falling             5.87       5.47       4.87       6.43
-slew rise / fall (V/us)         216 / 305  213 / 243  115 / 342  244 / 377
-phase margin amplify (deg)      93.7       93.5       99.6       92.5
-phase margin reset (deg)        100.5      102.5      110.9      100.2
-iq (uA)                         222        227        216        226
-offset (mV)                     1.29       0.72       0.91       1.95
-gain                            1.9985     1.9979     1.9987     1.9986
-start-up (us)                   1.2        1.2        1.2        1.2
-noise, estimate (uV)                       **330**
-==============================  =========  =========  =========  =========
+==============================  ===========  ===========  ===========  ===========  ===========
+Figure                          tt           ss_hot       ss_cold      ff_cold      ff_hot
+==============================  ===========  ===========  ===========  ===========  ===========
+settle rise / fall (ns)         183 / 140    245 / 177    179 / 96     137 / 114    **1332** / --
+fine settle rise / fall (ns)    195 / 159    269 / 244    192 / 116    146 / 129    **1403** / --
+overshoot rise / fall (%)       0.01 / 3.76  0.00 / 3.53  0.01 / 0.59  0.01 / 4.44  0.47 / --
+tail boost rise / fall          6.26 / 7.05  6.39 / 5.87  4.76 / 6.16  5.75 / 7.91  -- / --
+slew rise / fall (V/us)         185 / 174    175 / 147    99 / 151     207 / 200    154 / 142
+phase margin amplify (deg)      85.4         84.9         88.0         85.3         82.6
+phase margin reset (deg)        86.7         85.3         88.9         86.2         76.8
+crossover amplify / reset (MHz) 6.0 / 17.2   5.4 / 14.0   6.3 / 19.0   7.7 / 22.6   10.0 / 24.3
+step overshoot reset (%)        0.39         2.15         0.59         0.04         0.06
+step overshoot amplify (%)      0.02         0.04         0.01         0.02         0.05
+idle tail (uA)                  47.2         52.8         46.1         46.8         **97.1**
+iq (uA)                         236          241          229          240          298
+offset (mV)                     2.13         1.77         1.50         2.67         2.68
+==============================  ===========  ===========  ===========  ===========  ===========
 
-At ss_hot the noise estimate is made of 272 uV from the reset phase and 186
-uV from the amplify phase, against a kT/C floor of 105 uV.
+At ff_hot the rising step does not settle within the stretched frame, its
+held output drifts by 4.0 mV, the idle tail is twice its design value, so
+no boost is printed, and the falling frame ends 4.9 mV from its target, so
+none of its figures is printed. The first two come from the leakage of S5
+and of the rectifier's boost devices at rest, which the first cut shows as
+well (1315 ns and 3.5 mV from the same run of the design before this
+revision). The falling frame's end error is new: the same run without the
+two 8 pF capacitors and their switches prints settle_fall of 120 ns. A copy
+of this design merged with the adaptive-bias rework that makes S5 an NMOS
+switch settled in 128 ns rising and 87 ns falling at ff_hot, with a falling
+overshoot of 8.2%. That copy was not committed.
 
-Ten mismatch samples, from ``signoff sim signoff/baoslew.toml step --corner
-tt --samples 10``, gave a rising tail boost of 6.44 to 8.05, a falling tail
-boost of 4.27 to 6.86, settling within 179 ns rising and 100 ns falling, a
-falling overshoot of up to 2.8%, iq of 210 uA to 237 uA and an idle tail of
-35.4 uA to 41.4 uA.
+The noise bench at ss_hot prints an amplify term of 142.9 uV and 79.4 uV
+from the bench's source resistors. It prints no reset term and no total,
+because the reset density keeps 2.19% of its power between 10 GHz and
+100 GHz. Integrated to 100 GHz, the stage's own reset term is 156.4 uV,
+which gives 211.8 uV in all. The failure note on noise gives the
+per-device summaries and the reason for the missing figure.
 
-The thd bench was run in the sign-off run that ``.ci/run`` made of commit
-c4012e5, which adds only wire loads on the stage's phase and bias lines. It
-gave -74.9 dB at tt, -70.4 dB at ss_hot, -67.6 dB at ss_cold and -80.4 dB at
-ff_cold, against the specification's -66 dB. The open-loop gain over the
-0.3 V to 1.5 V swing was not measured for this revision, and ss_cold, with
-1.6 dB of margin, is the corner to watch.
+Loop step check
+---------------
+
+The loop_step bench holds the stage in the sample phase, steps the
+common-mode input by 10 mV behind its 1 kohm source, and reads the
+overshoot of out with S5 closing the unity-gain loop. It then holds the
+clock high, so S3 and S4 are on and S5 is open, steps vref (the bottom plate
+of Cs) down by 10 mV and reads the overshoot of the 10 mV rise of out. A
+second-order loop with 55 degrees of margin overshoots by about 13%, with
+65 degrees by about 5% and with 75 degrees by about 1%.
+
+==========  ==============  =================  ==============  ==================  =========
+Corner      PM reset (deg)  Step reset (%)     PM amplify      Step amplify (%)    Agree
+==========  ==============  =================  ==============  ==================  =========
+tt          86.7            0.39               85.4            0.02                yes
+ss_hot      85.3            2.15               84.9            0.04                no, reset
+ss_cold     88.9            0.59               88.0            0.01                yes
+ff_cold     86.2            0.04               85.3            0.02                yes
+ff_hot      76.8            0.06               82.6            0.05                yes
+==========  ==============  =================  ==============  ==================  =========
+
+The amplify-phase steps are monotonic within 0.05%, as margins above 80
+degrees predict. The reset-phase step at ss_hot is not a second-order
+overshoot. Out rises to 9.38 mV at about 200 ns and then falls to 9.19 mV
+over about 0.5 us, which a copy of the deck held in the sample phase for
+3 us also shows. The loop bench gives a reset-phase loop gain of 2143 at
+low frequency, so the 8% shortfall of the final value is a change of the
+stored offset with the common-mode input, not loop error, and the 2.15% is
+that slow part. Its cause was not found. At the other corners the reset
+overshoot lies below 1%, in line with margins of 77 to 89 degrees.
 
 Attempts
 --------
@@ -193,18 +257,13 @@ the longer diode was kept.
 Open items
 ----------
 
-- The noise estimate at ss_hot is 330 uV against the specification's 250
-  uV. A per-device .noise run of the variant with the L 0.35 z diode put
-  the mirror (M4 113 uV, M3 104 uV, almost all thermal), M6 (98 uV), the
-  pair (80 uV and 75 uV), Rz (74 uV and 41 uV) and the 1 kohm vin source
-  (70 uV) at the top of the reset term. The flicker noise of the lvt mirror
-  is about 12 uV per device, so a larger mirror area gives nothing. The
-  remaining lever is a lower gm3/gm1, which needs the mirror in stronger
-  inversion under the boosted tail without pushing the pair into triode.
-- The smallest falling tail boost over mismatch is 4.27 (the specification
-  asks for at least four), and the falling overshoot has risen from 0% to
-  up to 2.8%.
-- The phase margins are 92 to 111 degrees, so the loop is over-damped and
-  gm6 or Rz can be traded for speed.
-- The gain across 0.3 V to 1.5 V was not measured for this revision. THD
-  meets its row at every corner, with the least margin at ss_cold.
+- ff_hot misses the settling, drift and idle-tail figures (table above).
+  The leakage causes belong to S5 and the adaptive-bias cell. The falling
+  frame's end error at ff_hot appears with the sample-phase capacitors and
+  has not been traced.
+- The noise bench refuses the reset term at ss_hot (2.19% of its power
+  above 10 GHz), so the noise row prints no figure. The amplify term,
+  142.9 uV, is above its 140 uV target.
+- The falling overshoot is 3.5% to 4.4% at tt, ss_hot and ff_cold against
+  the specification's 5%. It is set by the falling-side boost.
+- Mismatch, THD and the function bench were not run on this revision.
