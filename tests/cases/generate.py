@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -161,11 +162,14 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=N
     return clocked
 
 
-# bottom plate stepped down at 300 ns and back up at 900 ns, slopes in V/us; with lead_in the
-# bottom plate starts just under 0.9 V and the output near vcm, as before the first clock edge
+# bottom plate stepped down at 300 ns and back up at 900 ns, slopes in V/us. Each pair of
+# (rise, fall) slopes in cycles repeats this 1.2 us later. With lead_in the bottom plate starts
+# just under 0.9 V and the output near vcm, as before the first clock edge. With inverting false
+# the bottom plate moves with the output instead of against it.
 def slew_case(folder, rise_slopes=(50.0, 80.0), fall_slopes=(60.0, 45.0), swing=1.0,
-              bottom_step=1.0, kick=True, lead_in=True):
-    edges = (300e-9, 900e-9)
+              bottom_step=1.0, kick=True, lead_in=True, cycles=(), inverting=True):
+    period = 1.2e-6
+    pairs = [(rise_slopes, fall_slopes)] + list(cycles)
     low, high = 0.4, 0.4 + swing
 
     def output(edge, start, stop, slopes):
@@ -186,28 +190,32 @@ def slew_case(folder, rise_slopes=(50.0, 80.0), fall_slopes=(60.0, 45.0), swing=
             level = target
         return breaks, now, level
 
-    rise_breaks, rise_end, rise_level = output(edges[0], low, high, rise_slopes)
-    fall_breaks, fall_end, fall_level = output(edges[1], high, low, fall_slopes)
-    grid = np.unique(np.concatenate((np.arange(0, 1.5e-6, 1e-9), np.arange(290e-9, 400e-9, 0.1e-9),
-                                     np.arange(890e-9, 1000e-9, 0.1e-9), [1.5e-6],
-                                     [t for t, _ in rise_breaks + fall_breaks])))
+    edges, moves = [], []
+    for j, (rise, fall) in enumerate(pairs):
+        edges += [300e-9 + j * period, 900e-9 + j * period]
+        moves += [(low, high, rise), (high, low, fall)]
+    stop = 1.5e-6 + (len(pairs) - 1) * period
+    shapes = [output(edge, *move) for edge, move in zip(edges, moves)]
+    dense = [np.arange(edge - 10e-9, edge + 100e-9, 0.1e-9) for edge in edges]
+    grid = np.unique(np.concatenate([np.arange(0, stop, 1e-9), [stop]] + dense
+                                    + [[t for t, _ in breaks] for breaks, _, _ in shapes]))
     out = np.full_like(grid, low)
-    segment = (grid >= edges[0] - 1e-9) & (grid < edges[1] - 1e-9)
-    out[segment] = pwl(grid[segment], rise_breaks + [(rise_end + 1, rise_level)])
-    tail = grid >= rise_end
-    out[segment & tail] = high + (rise_level - high) * np.exp(-(grid[segment & tail] - rise_end) / 5e-9)
-    segment = grid >= edges[1] - 1e-9
-    out[segment] = pwl(grid[segment], fall_breaks + [(fall_end + 1, fall_level)])
-    tail = grid >= fall_end
-    out[segment & tail] = low + (fall_level - low) * np.exp(-(grid[segment & tail] - fall_end) / 5e-9)
+    for k, (edge, (start, final, slopes), (breaks, end, level)) in enumerate(zip(edges, moves, shapes)):
+        following = edges[k + 1] - 1e-9 if k + 1 < len(edges) else stop + 1
+        segment = (grid >= edge - 1e-9) & (grid < following)
+        out[segment] = pwl(grid[segment], breaks + [(end + 1, level)])
+        tail = segment & (grid >= end)
+        out[tail] = final + (level - final) * np.exp(-(grid[tail] - end) / 5e-9)
 
-    events = [(edges[0], 1.4 - bottom_step), (edges[1], 1.4)]
+    sense = 1.0 if inverting else -1.0
+    bottom_low, bottom_high = 0.9 - sense * (bottom_step - 0.5), 0.9 + sense * 0.5
+    events = [(edge, bottom_low if k % 2 == 0 else bottom_high) for k, edge in enumerate(edges)]
     if lead_in:
         out[grid < 150e-9] = 0.6
         settling = (grid >= 150e-9) & (grid < edges[0] - 1e-9)
         out[settling] = low + 0.2 * np.exp(-(grid[settling] - 150e-9) / 5e-9)
-        events.insert(0, (150e-9, 1.4))
-    bottom = pwl(grid, ramp_breaks(events, 0.89 if lead_in else 1.4, 0.4e-9))
+        events.insert(0, (150e-9, bottom_high))
+    bottom = pwl(grid, ramp_breaks(events, 0.89 if lead_in else bottom_high, 0.4e-9))
     write(os.path.join(folder, "slew.txt"), ["time", "bottom", "out"],
           {"time": grid, "bottom": bottom, "out": out})
 
@@ -326,3 +334,25 @@ def function_case(folder, gain=1.994, offset=1.2e-3, enable=2.3e-6, valid=6.9e-6
     return sampled_case(folder, "function", vins, samples,
                         extra={"en": edge(enable), "valid": edge(valid)},
                         breaks=[t for t in (enable, valid) if t is not None])
+
+
+# a signoff run folder with spec/values.csv; rows maps a row to its (where, value) pairs, and
+# statuses maps a row to its status in report.json, which is written only when statuses is given
+def results_case(folder, rows, statuses=None, name="baoslew", verdict="OPEN", netlist="schematic"):
+    os.makedirs(os.path.join(folder, "spec"), exist_ok=True)
+    with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for row, pairs in rows.items():
+            for where, value in pairs:
+                handle.write(f'{row},"{where}",{value},,{netlist}\n')
+    if statuses is not None:
+        items = []
+        for row, status in statuses.items():
+            item = {"name": row, "status": "fail" if status == "pending" else status, "text": ""}
+            if status == "pending":
+                item["pending"] = "a reason"
+            items.append(item)
+        report = {"version": "1", "name": name, "verdict": verdict, "figures": {},
+                  "checks": {"spec": {"status": "open", "items": items}}}
+        with open(os.path.join(folder, "report.json"), "w") as handle:
+            json.dump(report, handle)
