@@ -113,31 +113,13 @@ rectifier nodes.
 Results
 -------
 
-The figures below are from the project's benches on the schematic, run with
-``python3 xschem/ota_sheets.py``, ``make netlists`` and then ``signoff sim
-signoff/baoslew.toml BENCH --corner CORNER --samples 0 --out
-build/signoff/try.BENCH.CORNER`` for BENCH in step, slew, loop and function
-at each corner, and noise at ss_hot only. Figures in bold miss their row.
+The stage's figures at every corner are in the results table of the
+README, which ``doc/results_table.py`` types out from the values of one whole
+sign-off run and which names that run. The figures below are from single
+benches, each with the run that made it.
 
-==============================  =========  =========  =========  =========
-Figure                          tt         ss_hot     ss_cold    ff_cold
-==============================  =========  =========  =========  =========
-settle rise / fall (ns)         152 / 106  194 / 120  158 / 102  115 / 90
-fine settle rise / fall (ns)    159 / 126  209 / 236  167 / 115  121 / 104
-overshoot rise / fall (%)       0.02 / 1.7 0 / 1.5    0.02 / 0   0.02 / 2.4
-tail boost, rising              7.27       7.11       5.34       6.62
-tail boost, falling             5.87       5.47       4.87       6.43
-slew rise / fall (V/us)         216 / 305  213 / 243  115 / 342  244 / 377
-phase margin amplify (deg)      93.7       93.5       99.6       92.5
-phase margin reset (deg)        100.5      102.5      110.9      100.2
-iq (uA)                         222        227        216        226
-offset (mV)                     1.29       0.72       0.91       1.95
-gain                            1.9985     1.9979     1.9987     1.9986
-start-up (us)                   1.2        1.2        1.2        1.2
-noise, estimate (uV)                       **330**
-==============================  =========  =========  =========  =========
-
-At ss_hot the noise estimate is made of 272 uV from the reset phase and 186
+In ``signoff sim signoff/baoslew.toml noise --corner ss_hot --samples 0``
+the noise estimate is made of 272 uV from the reset phase and 186
 uV from the amplify phase, against a kT/C floor of 105 uV.
 
 Ten mismatch samples, from ``signoff sim signoff/baoslew.toml step --corner

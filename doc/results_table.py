@@ -1,7 +1,11 @@
+import argparse
 import csv
+import json
+import math
+import os
 import sys
 
-# rows of the results table: row name, figure label, limit, unit, the better direction
+# row, label, limit, unit, the better direction
 ROWS = [
     ("settle_rise", "settling, rising 1.0 V step, 0.5 mV", "at most 400", "ns", "low"),
     ("settle_fall", "settling, falling 1.0 V step, 0.5 mV", "at most 400", "ns", "low"),
@@ -18,42 +22,142 @@ ROWS = [
     ("pm_reset", "phase margin, reset phase", "at least 55", "deg", "high"),
     ("thd", "THD, 1.2 Vpp output, 64 samples", "at most -66", "dB", "low"),
     ("noise", "output noise at ss_hot (estimate)", "at most 250", "uV", "low"),
-    ("function", "gain from sampled outputs", "1.98 to 2.02", "", None),
+    ("function", "gain from sampled outputs", "1.98 to 2.02", "", "centre"),
     ("startup", "start-up, en to first good sample", "at most 10", "us", "low"),
+    ("settle_rise_mismatch", "settling, rising step, mismatch", "at most 400", "ns", "low"),
+    ("settle_fall_mismatch", "settling, falling step, mismatch", "at most 400", "ns", "low"),
+    ("tail_boost_rise_mismatch", "peak over quiescent tail, rising step, mismatch", "at least 4", "", "high"),
+    ("tail_boost_fall_mismatch", "peak over quiescent tail, falling step, mismatch", "at least 4", "", "high"),
+    ("iq_mismatch", "quiescent supply current, mismatch", "at most 280", "uA", "low"),
 ]
-MISMATCH = ["settle_rise_mismatch", "settle_fall_mismatch", "tail_boost_rise_mismatch",
-            "tail_boost_fall_mismatch", "iq_mismatch"]
+GAIN_CENTRE = 2.0
+FIELDS = ["row", "where", "value", "unit", "netlist"]
 
 
-def main(path, run):
-    values = {}
-    with open(path) as handle:
-        for line in csv.DictReader(handle):
-            values.setdefault(line["row"], []).append((line["where"], float(line["value"]), line["netlist"]))
+class TableError(Exception):
+    pass
 
-    print("| Figure | Limit | Typical (tt) | Worst corner | Unit | Netlist | Run |")
-    print("|---|---|---|---|---|---|---|")
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = [field for field in FIELDS if field not in (reader.fieldnames or [])]
+            if missing:
+                raise TableError(f"{path}: no column {', '.join(missing)}")
+            values = {}
+            for number, line in enumerate(reader, 2):
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise TableError(f"{path}:{number}: value {line['value']!r} is not a number")
+                if not math.isfinite(value):
+                    raise TableError(f"{path}:{number}: value {line['value']!r} is not finite")
+                if not line["row"] or not line["where"]:
+                    raise TableError(f"{path}:{number}: empty row or where")
+                values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}")
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def read_report(folder):
+    # a whole run leaves report.json beside spec/, a signoff sim run only spec/
+    path = os.path.join(folder, "report.json")
+    if not os.path.exists(path):
+        return None
+    try:
+        with open(path) as handle:
+            content = json.load(handle)
+        items = content["checks"]["spec"]["items"] if "spec" in content["checks"] else []
+        return {"name": content["name"], "verdict": content["verdict"],
+                "status": {item["name"]: (item["status"], "pending" in item) for item in items}}
+    except (OSError, ValueError, KeyError, TypeError):
+        raise TableError(f"{path}: not a signoff report")
+
+
+def run_name(folder, report):
+    if report is not None:
+        return f"signoff run of {report['name']}, {report['verdict']}"
+    base = os.path.basename(os.path.normpath(folder))
+    if ".sim." in base:
+        return f"signoff sim {base.split('.sim.', 1)[1]}"
+    return base
+
+
+def status(report, row):
+    if report is None:
+        return None
+    if row not in report["status"]:
+        return "not judged"
+    passed, pending = report["status"][row]
+    if passed == "pass":
+        return "met"
+    return "missed, pending" if pending else "missed"
+
+
+def worst(found, better):
+    if better == "low":
+        return max(found, key=lambda item: item[1])
+    if better == "high":
+        return min(found, key=lambda item: item[1])
+    return max(found, key=lambda item: abs(item[1] - GAIN_CENTRE))
+
+
+def corner(where):
+    return where.split()[0].rstrip(",")
+
+
+def table(values, run, report=None):
+    header = "| Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run |"
+    if report is not None:
+        header += " Status |"
+    lines = [header, "|---" * header.count(" |") + "|"]
     for row, label, limit, unit, better in ROWS:
         found = values.get(row)
         if not found:
-            sys.exit(f"no values for row {row} in {path}")
-        typical = [value for where, value, _ in found if where == "tt"]
-        if better == "low":
-            where, worst, netlist = max(found, key=lambda item: item[1])
-        elif better == "high":
-            where, worst, netlist = min(found, key=lambda item: item[1])
+            line = f"| {label} | {limit} | no value | no value | {unit} | | {run} |"
         else:
-            where, worst, netlist = max(found, key=lambda item: abs(item[1] - 2.0))
-        shown = f"{typical[0]:.4g}" if typical else "not run at tt"
-        print(f"| {label} | {limit} | {shown} | {worst:.4g} ({where}) | {unit} | {netlist} | {run} |")
-    for row in MISMATCH:
-        found = values.get(row)
-        if not found:
-            sys.exit(f"no values for row {row} in {path}")
-        least = min(value for _, value, _ in found)
-        most = max(value for _, value, _ in found)
-        print(f"| {row}, ten samples at tt | as above | {least:.4g} to {most:.4g} | | | {found[0][2]} | {run} |")
+            typical = [value for where, value, _ in found if corner(where) == "tt"]
+            if not typical:
+                shown = "not run at tt"
+            elif len(typical) == 1:
+                shown = f"{typical[0]:.4g}"
+            else:
+                shown = f"{min(typical):.4g} to {max(typical):.4g}"
+            where, value, netlist = worst(found, better)
+            line = f"| {label} | {limit} | {shown} | {value:.4g} ({where}) | {unit} | {netlist} | {run} |"
+        if report is not None:
+            line += f" {status(report, row)} |"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="results table of a signoff run, in Markdown")
+    parser.add_argument("run", help="run folder (build/signoff/baoslew) or its spec/values.csv")
+    parser.add_argument("--name", help="name of the run in the table, by default taken from the run folder")
+    options = parser.parse_args(arguments)
+    try:
+        if options.run.endswith(".csv"):
+            path = options.run
+            folder = os.path.dirname(os.path.dirname(os.path.abspath(path)))
+        else:
+            path = os.path.join(options.run, "spec", "values.csv")
+            folder = options.run
+        values = read_values(path)
+        if not any(row in values for row, *_ in ROWS):
+            raise TableError(f"{path}: no row of the stage's table")
+        report = read_report(folder)
+        name = options.name or run_name(folder, report)
+    except TableError as error:
+        print(f"results_table.py: {error}", file=sys.stderr)
+        return 2
+    print(table(values, name, report))
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    sys.exit(main(sys.argv[1:]))
