@@ -7,83 +7,132 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveforms  # noqa: E402
 
 COLUMNS = ["time", "clk", "track", "adc", "vin", "vref", "en", "valid"]
+# the first run also carries the gain frames; every run starts the stage from en
+RUNS = ["function.txt", "startup_1.txt", "startup_2.txt", "startup_3.txt"]
 GAIN_FRAMES = 8
-MIN_STARTUP_FRAMES = 4
 SETTLED_BAND = 0.5e-3
+MIN_LATER_SAMPLES = 3
+# one run must raise en this close ahead of a clock rise, and no two runs share an offset
+NEAR_EDGE = 10e-9
+MIN_SPREAD = 100e-9
 
 
-def measure_startup(table, frame_list, report):
-    time = table["time"]
-    enables = waveforms.logic_edges(time, table["en"], +1)
-    if not len(enables):
-        report.skip("startup_us", "en never rises")
-        return
-    enabled = float(enables[0])
-
-    after = [frame for frame in frame_list if frame.rise > enabled]
-    run = []
-    for frame in after:
-        if abs(frame.vin - after[0].vin) > 1e-3:
-            break
-        run.append(frame)
-    if len(run) < MIN_STARTUP_FRAMES or run[-1].sample is None:
-        report.skip("startup_us", f"{len(run)} frames at constant input after en, "
-                    f"at least {MIN_STARTUP_FRAMES} ending in a sample needed")
-        return
-    reference = run[-1].sample
-    if abs(reference - run[-1].target) > 0.01 * abs(run[-1].target):
-        report.skip("startup_us", f"last start-up sample {reference:.4f} V is more than 1% "
-                    f"from its target {run[-1].target:.4f} V")
-        return
-
-    valid = table["valid"]
-    first = next((k for k, frame in enumerate(run) if frame.sample is not None
-                  and waveforms.logic_high(time, valid, frame.sample_time)), None)
-    if first is None:
-        report.skip("startup_us", "valid is never high at a sample of the start-up run")
-        return
-    for frame in run[first:]:
-        if frame.sample is None:
-            report.skip("startup_us", f"no sample in the frame at {1e6 * frame.rise:.3f} us")
-            return
-        if abs(frame.sample - reference) > SETTLED_BAND:
-            report.skip("startup_us", f"sample at {1e6 * frame.sample_time:.3f} us lies "
-                        f"{1e3 * (frame.sample - reference):+.3f} mV from the settled value")
-            return
-    report.figure("startup_us", 1e6 * (run[first].sample_time - enabled))
-
-
-def measure_gain(frame_list, report):
+def gain_frames(frame_list):
     last = waveforms.complete(frame_list)[-GAIN_FRAMES:]
     if len(last) < GAIN_FRAMES or any(frame.sample is None for frame in last):
-        report.skip("gain", f"fewer than {GAIN_FRAMES} sampled frames at the end of the run")
-        return
+        return None, f"fewer than {GAIN_FRAMES} sampled frames at the end of the run"
     inputs = np.array([frame.vin for frame in last])
     samples = np.array([frame.sample for frame in last])
     targets = np.array([frame.target for frame in last])
 
     ordered = np.sort(inputs)
     if np.any(np.diff(ordered) <= 1e-3):
-        report.skip("gain", "the last eight inputs are not distinct")
-        return
+        return None, "the last eight inputs are not distinct"
     if ordered[-1] - ordered[0] < 0.3:
-        report.skip("gain", f"the last eight inputs span only {ordered[-1] - ordered[0]:.3f} V")
-        return
+        return None, f"the last eight inputs span only {ordered[-1] - ordered[0]:.3f} V"
     errors = np.abs(samples - targets) - 0.01 * np.abs(targets)
     worst = int(np.argmax(errors))
     if errors[worst] > 0:
-        report.skip("gain", f"sample at vin = {inputs[worst]:.3f} V reads {samples[worst]:.4f} V "
-                    f"against a target of {targets[worst]:.4f} V")
+        return None, (f"sample at vin = {inputs[worst]:.3f} V reads {samples[worst]:.4f} V "
+                      f"against a target of {targets[worst]:.4f} V")
+    return last, None
+
+
+def en_offset(frame_list, enabled):
+    # how long ahead of the next clock rise en rises
+    later = [frame.rise for frame in frame_list if frame.rise >= enabled]
+    return later[0] - enabled if later else None
+
+
+def startup_time(table, frame_list, enabled, settled):
+    # settled maps an input to the sample that the stage settles to for it
+    time, valid = table["time"], table["valid"]
+    sampled = [frame for frame in frame_list
+               if frame.sample_time is not None and frame.sample_time > enabled]
+    first = next((k for k, frame in enumerate(sampled)
+                  if waveforms.logic_high(time, valid, frame.sample_time)), None)
+    if first is None:
+        return None, "valid is never high at a sample after en"
+
+    # every frame from the first valid sample to the end of the start-up input
+    start = sampled[first]
+    run = [frame for frame in frame_list if frame.rise >= start.rise]
+    run = run[:next((k for k, frame in enumerate(run) if abs(frame.vin - start.vin) > 1e-3), len(run))]
+    if len(run) < 1 + MIN_LATER_SAMPLES:
+        return None, (f"{len(run) - 1} frames at the start-up input after the first valid sample, "
+                      f"at least {MIN_LATER_SAMPLES} needed")
+    target = settled(start.vin)
+    if target is None:
+        return None, f"no settled sample at vin = {start.vin:.3f} V among the gain frames"
+    for frame in run:
+        if frame.sample is None:
+            return None, f"no sample in the frame at {1e6 * frame.rise:.3f} us"
+        if abs(frame.sample - target) > SETTLED_BAND:
+            return None, (f"sample at {1e6 * frame.sample_time:.3f} us lies "
+                          f"{1e3 * (frame.sample - target):+.3f} mV from its settled value")
+    return start.sample_time - enabled, None
+
+
+def measure_startup(runs, gain_list, gain_reason, report):
+    if gain_list is None:
+        report.skip("startup_us", f"no settled samples to compare with: {gain_reason}")
         return
-    report.figure("gain", np.polyfit(inputs, samples, 1)[0])
+
+    def settled(vin):
+        match = [frame.sample for frame in gain_list if abs(frame.vin - vin) <= 1e-3]
+        return match[0] if match else None
+
+    times, offsets, reasons = [], [], []
+    for name, (table, frame_list) in runs.items():
+        enables = waveforms.logic_edges(table["time"], table["en"], +1)
+        if len(enables) != 1:
+            reasons.append(f"{name}: en rises {len(enables)} times, once expected")
+            continue
+        enabled = float(enables[0])
+        offset = en_offset(frame_list, enabled)
+        if offset is None:
+            reasons.append(f"{name}: no clock rise after en")
+            continue
+        offsets.append(offset)
+        where = f"{name}, en {1e9 * offset:.0f} ns ahead of a clock rise"
+        elapsed, reason = startup_time(table, frame_list, enabled, settled)
+        if elapsed is None:
+            reasons.append(f"{where}: {reason}")
+        else:
+            times.append(elapsed)
+            report.remark(f"{where}: start-up {1e6 * elapsed:.3f} us")
+
+    if offsets and min(offsets) > NEAR_EDGE:
+        reasons.append(f"no run raises en within {1e9 * NEAR_EDGE:.0f} ns ahead of a clock rise")
+    # offsets near both ends of the frame are close too
+    ordered = sorted(offsets)
+    period = float(np.median(np.diff([frame.rise for frame in runs[RUNS[0]][1]])))
+    gaps = [later - earlier for earlier, later in zip(ordered, ordered[1:])]
+    if ordered:
+        gaps.append(ordered[0] + period - ordered[-1])
+    if len(ordered) > 1 and min(gaps) < MIN_SPREAD:
+        reasons.append(f"en offsets {', '.join(f'{1e9 * offset:.0f}' for offset in offsets)} ns "
+                       f"are not {1e9 * MIN_SPREAD:.0f} ns apart")
+    if reasons:
+        report.skip("startup_us", "; ".join(reasons))
+    else:
+        report.figure("startup_us", 1e6 * max(times))
 
 
 def measure(folder):
-    table = waveforms.read_table(folder, "function.txt", COLUMNS, min_rows=10)
-    frame_list = waveforms.frames(table)
+    runs = {}
+    for name in RUNS:
+        table = waveforms.read_table(folder, name, COLUMNS, min_rows=10)
+        runs[name] = (table, waveforms.frames(table))
     report = waveforms.Report()
-    measure_startup(table, frame_list, report)
-    measure_gain(frame_list, report)
+
+    gain_list, gain_reason = gain_frames(runs[RUNS[0]][1])
+    measure_startup(runs, gain_list, gain_reason, report)
+    if gain_list is None:
+        report.skip("gain", gain_reason)
+    else:
+        report.figure("gain", np.polyfit([frame.vin for frame in gain_list],
+                                         [frame.sample for frame in gain_list], 1)[0])
     return report
 
 

@@ -1,21 +1,21 @@
-* function: start-up from en and gain from eight sampled outputs
+* function: start-up from en at several offsets from the clock, and gain from eight sampled outputs
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
 xdut vdd vdd_tail 0 ibias en clk vin vref vcm out track valid baoslew
 
-
-* en rises with the clock already running
-ven en_src 0 pwl(0 0 0.2u 0 0.2005u {vdd})
+* en rises at en_at with the clock already running; each run of the control block moves it
+.param en_at=1.997u
+ven en_src 0 pwl(0 0 {en_at} 0 {en_at+0.5n} {vdd})
 ren en_src en 500
 vclk clk_src 0 pulse(0 {vdd} 1u 0.5n 0.5n 399.5n 1u)
 rclk clk_src clk 500
 
-* 1.1 V for fourteen frames of start-up, then eight inputs in shuffled order
+* 1.1 V through start-up, then eight inputs in shuffled order, which only the first run reaches
 vvin vin_src 0 pwl(0 1.1
-+ 14.5u 1.1 14.505u 0.94 15.5u 0.94 15.505u 0.62 16.5u 0.62 16.505u 1.18
-+ 17.5u 1.18 17.505u 0.70 18.5u 0.70 18.505u 1.10 19.5u 1.10 19.505u 0.78
-+ 20.5u 0.78 20.505u 1.02 21.5u 1.02 21.505u 0.86)
++ 7.5u 1.1 7.505u 0.94 8.5u 0.94 8.505u 0.62 9.5u 0.62 9.505u 1.18
++ 10.5u 1.18 10.505u 0.70 11.5u 0.70 11.505u 1.10 12.5u 1.10 12.505u 0.78
++ 13.5u 0.78 13.505u 1.02 14.5u 1.02 14.505u 0.86)
 rvin vin_src vin 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 100
@@ -23,12 +23,32 @@ rvref vref_src vref 100
 * adc stand-in
 xadc out adc track vdd 0 adc_standin
 
+* en 3 ns before the clock's rise at 2 us, then 300 ns before it, 200 ns after it and 450 ns
+* after it, just past the clock's fall
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(track) v(adc) v(vin) v(vref) v(en) v(valid)
-tran 0.2n 22.6u 0 1n
+tran 0.2n 15.6u 0 1n
 wrdata function.txt clk track adc vin vref en valid
+
+alterparam en_at=1.7u
+reset
+save v(clk) v(track) v(adc) v(vin) v(vref) v(en) v(valid)
+tran 0.2n 7.45u 0 1n
+wrdata startup_1.txt clk track adc vin vref en valid
+
+alterparam en_at=2.2u
+reset
+save v(clk) v(track) v(adc) v(vin) v(vref) v(en) v(valid)
+tran 0.2n 7.45u 0 1n
+wrdata startup_2.txt clk track adc vin vref en valid
+
+alterparam en_at=2.45u
+reset
+save v(clk) v(track) v(adc) v(vin) v(vref) v(en) v(valid)
+tran 0.2n 7.45u 0 1n
+wrdata startup_3.txt clk track adc vin vref en valid
 .endc
 .end

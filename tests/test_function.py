@@ -3,8 +3,10 @@ import pytest
 import generate
 from conftest import assert_failed, corrupt
 
-# en at 2.3 us, frames from 1 us with samples 398 ns after each clock edge, valid at 6.9 us
-STARTUP_US = 7.398 - 2.3
+# samples 398 ns after each clock rise, valid 1.5 us after en; en at 1.997, 1.7, 2.2 and 2.45 us
+# gives its first valid sample at 4.398, 3.398, 4.398 and 4.398 us
+STARTUP_US = 4.398 - 1.997
+ENABLES = (1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6)
 
 
 @pytest.mark.parametrize("gain, offset", [(1.994, 1.2e-3), (2.008, -1.5e-3)])
@@ -12,19 +14,47 @@ def test_startup_and_gain(bench, tmp_path, gain, offset):
     generate.function_case(tmp_path, gain=gain, offset=offset)
     result = bench("function", tmp_path)
     assert result.status == 0, result.stderr
-    assert result.notes == []
+    assert len(result.notes) == 4 and not result.skipped("startup_us")
     assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
     assert result.figures["gain"] == pytest.approx(gain, abs=1e-4)
 
 
+@pytest.mark.parametrize("enables", [ENABLES, ENABLES[::-1]])
+def test_startup_is_the_worst_run(bench, tmp_path, enables):
+    generate.function_case(tmp_path, enables=enables)
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
+
+
+@pytest.mark.parametrize("delays", [(1.5e-6, 2.1e-6, 1.5e-6, 1.5e-6), (1.5e-6, 1.5e-6, 1.5e-6, 2.1e-6)])
+def test_startup_worst_of_unequal_valid(bench, tmp_path, delays):
+    # valid 2.1 us after en at 1.7 us gives its first sample at 4.398 us, after en at 2.45 us at 5.398 us
+    generate.function_case(tmp_path, valid_delay=delays, startup_frames=8)
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    expected = 4.398 - 1.7 if delays[1] > 1.5e-6 else 5.398 - 2.45
+    assert result.figures["startup_us"] == pytest.approx(max(expected, STARTUP_US), abs=1e-3)
+
+
+def test_settled_target_is_the_stage_own(bench, tmp_path):
+    # at vin = 1.1 V the settled value lies 2.4 mV under 2 vin - vref
+    generate.function_case(tmp_path, offset=-1.2e-3)
+    result = bench("function", tmp_path)
+    assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
+
+
 @pytest.mark.parametrize("options", [
-    {"valid": 4.9e-6},
-    {"valid": None},
-    {"enable": None},
-    {"glitch": (10, 0.8e-3)},
-    {"glitch": (10, -0.8e-3)},
-    {"glitch": (13, 0.8e-3)},
-    {"startup_frames": 3}])
+    {"valid_delay": (1.5e-6, 0.3e-6, 1.5e-6, 1.5e-6)},
+    {"valid_delay": (0.3e-6, 1.5e-6, 1.5e-6, 1.5e-6)},
+    {"valid_delay": (1.5e-6, 1.5e-6, 1.5e-6, None)},
+    {"enables": (1.997e-6, 1.7e-6, None, 2.45e-6)},
+    {"glitch": (1, 5, 0.8e-3)},
+    {"glitch": (2, 5, -0.8e-3)},
+    {"glitch": (0, 6, 0.8e-3)},
+    {"settled_shift": 0.8e-3},
+    {"settled_shift": -0.8e-3},
+    {"startup_frames": 4}])
 def test_startup_not_settled(bench, tmp_path, options):
     generate.function_case(tmp_path, **options)
     result = bench("function", tmp_path)
@@ -33,10 +63,33 @@ def test_startup_not_settled(bench, tmp_path, options):
     assert result.skipped("startup_us")
 
 
-def test_early_valid_names_the_sample(bench, tmp_path):
-    generate.function_case(tmp_path, valid=4.9e-6)
+@pytest.mark.parametrize("glitch", [(1, 5, 0.4e-3), (3, 6, -0.4e-3)])
+def test_startup_within_band(bench, tmp_path, glitch):
+    generate.function_case(tmp_path, glitch=glitch)
     result = bench("function", tmp_path)
-    assert "sample at 5.398 us" in result.stdout
+    assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
+
+
+def test_early_valid_names_the_sample(bench, tmp_path):
+    # en at 1.7 us with valid at 2.0 us gives its first valid sample at 2.398 us, 3.1 mV off
+    generate.function_case(tmp_path, valid_delay=(1.5e-6, 0.3e-6, 1.5e-6, 1.5e-6))
+    result = bench("function", tmp_path)
+    assert "startup_1.txt, en 300 ns ahead of a clock rise: sample at 2.398 us lies +3.0" in result.stdout
+
+
+@pytest.mark.parametrize("enables", [
+    (1.7e-6, 2.7e-6, 3.7e-6, 4.7e-6),
+    (1.97e-6, 1.7e-6, 2.2e-6, 2.45e-6),
+    (1.997e-6, 1.94e-6, 2.2e-6, 2.45e-6),
+    (1.997e-6, 1.7e-6, 2.2e-6, 2.04e-6)])
+def test_en_offsets_must_cover_the_frame(bench, tmp_path, enables):
+    # the same offset four times, none near a clock rise, two within 100 ns, and 3 ns ahead of a
+    # rise against 40 ns after one
+    generate.function_case(tmp_path, enables=enables, startup_frames=8)
+    result = bench("function", tmp_path)
+    assert result.status == 0
+    assert set(result.figures) == {"gain"}
+    assert result.skipped("startup_us")
 
 
 @pytest.mark.parametrize("options", [
@@ -47,16 +100,29 @@ def test_gain_not_computed(bench, tmp_path, options):
     generate.function_case(tmp_path, **options)
     result = bench("function", tmp_path)
     assert result.status == 0
-    assert "gain" not in result.figures
-    assert result.skipped("gain")
+    assert result.figures == {}
+    assert result.skipped("gain") and result.skipped("startup_us")
 
 
-def test_missing_file(bench, tmp_path):
+def test_no_settled_sample_at_the_startup_input(bench, tmp_path):
+    generate.function_case(tmp_path, inputs=(0.94, 0.66, 1.18, 0.70, 1.14, 0.78, 1.02, 0.86))
+    result = bench("function", tmp_path)
+    assert set(result.figures) == {"gain"}
+    assert result.skipped("startup_us")
+
+
+@pytest.mark.parametrize("missing", ["function.txt", "startup_2.txt"])
+def test_missing_file(bench, tmp_path, missing):
+    generate.function_case(tmp_path)
+    (tmp_path / missing).unlink()
     assert_failed(bench("function", tmp_path))
 
 
-@pytest.mark.parametrize("row, text", [(300, "6e-7 0 0 0 1.1 0.9 0 x"), (0, "time clk track adc vin vref en")])
-def test_garbled_file(bench, tmp_path, row, text):
+@pytest.mark.parametrize("name, row, text", [
+    ("function.txt", 300, "6e-7 0 0 0 1.1 0.9 0 x"),
+    ("function.txt", 0, "time clk track adc vin vref en"),
+    ("startup_3.txt", 200, "6e-7 0 0 0 1.1 0.9 0")])
+def test_garbled_file(bench, tmp_path, name, row, text):
     generate.function_case(tmp_path)
-    corrupt(tmp_path / "function.txt", row, text)
+    corrupt(tmp_path / name, row, text)
     assert_failed(bench("function", tmp_path))

@@ -317,23 +317,35 @@ def noise_case(folder, reset=(150e-6, 50e6), amplify=(90e-6, 20e6), top=10e9,
     return expected
 
 
-# clock from 1 us, en in the second frame, a constant input, then eight inputs
-def function_case(folder, gain=1.994, offset=1.2e-3, enable=2.3e-6, valid=6.9e-6,
-                  startup_frames=14, decay=1.5, glitch=None,
-                  inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86), startup_vin=1.1):
-    before = 2
-    vins = [startup_vin] * (before + startup_frames) + list(inputs)
+# one run per entry of enables, clock from 1 us with samples 2 ns before each clock fall. The first
+# run, function.txt, goes on to the eight gain inputs. valid rises valid_delay after en (one entry
+# per run, or None for never), and each sample after en misses its settled value by error0 decaying
+# with decay_time from en. settled_shift moves the start-up runs' settled value away from the gain
+# frames' own. glitch is (run, frame, height).
+def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6),
+                  valid_delay=(1.5e-6,) * 4, error0=50e-3, decay_time=0.25e-6, startup_frames=6,
+                  glitch=None, settled_shift=0.0, inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86),
+                  startup_vin=1.1, names=("function", "startup_1", "startup_2", "startup_3")):
     settled = lambda vin: gain * vin - (gain - 1) * 0.9 + offset
-    samples = [0.0] * before
-    samples += [settled(startup_vin) + 50e-3 * math.exp(-decay * j) for j in range(startup_frames)]
-    samples += [settled(vin) for vin in inputs]
-    if glitch is not None:
-        samples[before + glitch[0]] += glitch[1]
     edge = lambda when: (lambda grid: pwl(grid, ramp_breaks([(when, VDD)], 0.0, EDGE))
                          if when is not None else np.zeros_like(grid))
-    return sampled_case(folder, "function", vins, samples,
-                        extra={"en": edge(enable), "valid": edge(valid)},
-                        breaks=[t for t in (enable, valid) if t is not None])
+    for run, (name, enable, delay) in enumerate(zip(names, enables, valid_delay)):
+        vins = [startup_vin] * (1 + startup_frames) + (list(inputs) if run == 0 else [])
+        samples = []
+        for k, vin in enumerate(vins):
+            when = 1e-6 * (k + 1) + 400e-9 - TRACK_LEAD
+            if enable is None or when <= enable:
+                samples.append(0.0)
+                continue
+            value = settled(vin) + error0 * math.exp(-(when - enable) / decay_time)
+            if run > 0:
+                value += settled_shift
+            samples.append(value)
+        if glitch is not None and glitch[0] == run:
+            samples[glitch[1]] += glitch[2]
+        valid = None if enable is None or delay is None else enable + delay
+        sampled_case(folder, name, vins, samples, extra={"en": edge(enable), "valid": edge(valid)},
+                     breaks=[t for t in (enable, valid) if t is not None])
 
 
 # a signoff run folder with spec/values.csv; rows maps a row to its (where, value) pairs, and
