@@ -21,8 +21,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 sheets:
 	$(PYTHON) xschem/ota_sheets.py
 
+# numpy, scipy and pytest come from the python3 on PATH if it has them, or else from a virtual
+# environment of the project's own; that one is put first on PATH, so that signoff's post scripts
+# (python3 benches/X.py) run in it too
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 setup:
-	$(PYTHON) -m pip install -q numpy scipy pytest
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { \
+	  python3 -m venv $(VENV) && $(VENV)/bin/python3 -m pip install -q numpy scipy pytest; }
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests

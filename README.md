@@ -31,7 +31,9 @@ so that the output settles to 2 vin - vref with the amplifier's offset cancelled
 Every figure below is on schematic transistors with the kit's junction areas and estimated wire
 loads, from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean
 clone of commit c4012e5, whose circuits and benches are those described here. The table was
-typed out from that run's spec/values.csv by `doc/results_table.py`. The whole of `.ci/run`
+typed out from that run's spec/values.csv by `doc/results_table.py`, which takes the run's
+folder (`python3 doc/results_table.py build/signoff/baoslew --name "CI sign-off, COMMIT"`) and
+adds each row's status when the folder holds the run's report.json. The whole of `.ci/run`
 took 229 s of wall time on 8 cores.
 
 | Figure | Limit | Typical (tt) | Worst corner | Unit | Netlist | Run |
@@ -108,16 +110,25 @@ met so far with their causes and fixes.
 
 ## Running it
 
-The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT` (/opt/pdk when unset),
+Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the project's sign-off
+tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up themselves:
 
 - `make step` runs the main job, the 1.0 V output step at typical, and prints its figures.
 - `make test` builds the netlists from the schematics and passes the measurement scripts' tests.
-  CI runs it, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+Both use the python3 on PATH when it has numpy, scipy and pytest. Otherwise they make a virtual
+environment in build/venv and put it first on PATH, because a clean machine's system python3 has
+no pytest and refuses pip. signoff runs the measurement scripts as `python3 benches/X.py`, so
+they need the same python3 first on PATH when signoff is run by hand.
+
+CI is `.ci/run`, which must pass in a clone with nothing beside it, an empty HOME and a plain
+PATH. It installs make and python3-venv with apt, makes build/venv with numpy, scipy and pytest
+and puts it first on PATH, runs `make test`, then `signoff run` on every configuration in
+signoff/, and prints signoff/pending.
 
 `make sweep-pair`, `make sweep-switches` and `make sweep-clkgen` repeat the block sweeps behind
 the sizing notes.
