@@ -110,10 +110,10 @@ met so far with their causes and fixes.
 
 ## Running it
 
-The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT` (/opt/pdk when unset),
-Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the project's sign-off
-tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
+and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 On a fresh machine, these two commands do all the set-up themselves:
 
@@ -126,9 +126,10 @@ no pytest and refuses pip. signoff runs the measurement scripts as `python3 benc
 they need the same python3 first on PATH when signoff is run by hand.
 
 CI is `.ci/run`, which must pass in a clone with nothing beside it, an empty HOME and a plain
-PATH. It installs make and python3-venv with apt, makes build/venv with numpy, scipy and pytest
-and puts it first on PATH, runs `make test`, then `signoff run` on every configuration in
-signoff/, and prints signoff/pending.
+PATH. It takes the kit from /opt/pdk when PDK_ROOT is unset, as signoff does, installs make and
+python3-venv with apt, makes build/venv with numpy, scipy and pytest and puts it first on PATH,
+runs `make test`, then `signoff run` on every configuration in signoff/, and prints
+signoff/pending.
 
 `make sweep-pair`, `make sweep-switches` and `make sweep-clkgen` repeat the block sweeps behind
 the sizing notes.
