@@ -131,5 +131,10 @@ python3-venv with apt, makes build/venv with numpy, scipy and pytest and puts it
 runs `make test`, then `signoff run` on every configuration in signoff/, and prints
 signoff/pending.
 
-`make sweep-pair`, `make sweep-switches` and `make sweep-clkgen` repeat the block sweeps behind
-the sizing notes.
+`make sweep-pair` and `make sweep-switches` repeat the block sweeps behind the sizing notes. Three
+longer runs sit outside CI and their results are recorded in the notes: `make sweep-clkgen` (the
+phase timing at five corners, each nominal and with five mismatch seeds), `make sweep-crossings`
+(the step, slew, loop and core benches with the passives against the transistors: ss with low
+resistors and capacitors, ff with high ones) and `make sweep-thd-frequency` (THD against input
+frequency up to 31/64 MHz at every corner). `benches/sweeps/sweep.py` runs them in plain ngspice,
+four runs at a time, one folder a run under build/sweeps/.
