@@ -1,0 +1,36 @@
+Start-up with en at any point of the frame
+==========================================
+
+Symptom
+-------
+With en raised at four offsets from the clock, the function bench prints no start-up figure at
+any corner (``signoff sim signoff/baoslew.toml function --corner CORNER --samples 0`` for tt,
+ss_hot, ss_cold, ff_cold and ff_hot, schematic). The first sample taken with valid high misses
+its settled value by these amounts:
+
+=====================================  ========  ========  ========  ========  ========
+en ahead of the clock's rise at 2 us   tt        ss_hot    ss_cold   ff_cold   ff_hot
+=====================================  ========  ========  ========  ========  ========
+3 ns                                   -79.3 mV  -62.7 mV  -73.0 mV  -89.9 mV  -70.3 mV
+300 ns                                 -4.08 mV  -4.93 mV  -4.05 mV  -2.26 mV  +1.34 mV
+800 ns (200 ns after the rise)         -69.9 mV  -77.1 mV  -56.3 mV  -84.9 mV  -72.8 mV
+550 ns (50 ns after the fall)          -0.57 mV  -0.80 mV  -0.67 mV  0.95 us   0.95 us
+=====================================  ========  ========  ========  ========  ========
+
+At ff_cold and ff_hot the last offset meets the 0.5 mV band and reads 0.95 us. At every corner
+and offset, each sample from the second clock rise after en on lies within 44 uV of the settled
+value.
+
+Cause
+-----
+valid follows en until the control logic exists, so it is high at the very first sample after
+en. That sample comes from an amplify phase that began before en, or from a sample phase that
+was cut short, with the bias still rising. The earlier bench raised en 0.8 us ahead of the first
+clock edge and never saw this, because its schedule gave one start-up value whatever the
+circuit did.
+
+Fix
+---
+None in the circuit yet. baoslew_ctrl must hold valid low from en's rise until the bias has
+settled and one whole sample phase has passed, which at the offsets above means two clock rises
+after en. The start-up row stays missed until then.
