@@ -31,7 +31,7 @@ def held_drift(time, adc, frame):
     stop = min(frame.rise + DRIFT_STOP, frame.sample_time)
     if stop < frame.rise + DRIFT_STOP - DRIFT_SLACK:
         return None
-    points, samples = waveforms.window(time, adc, frame.rise + DRIFT_START, stop)
+    samples = waveforms.window(time, adc, frame.rise + DRIFT_START, stop)[1]
     return float(samples.max() - samples.min())
 
 
@@ -103,11 +103,10 @@ def idle_tail_current(table, frame_list, first_stepped):
         high = frame.high_time
         if high is None or high > STRETCHED or frame.sample_time is None:
             continue
-        if abs(frame.target - frame_list[k - 1].target) <= 10e-3 \
-                and abs(frame.sample - frame.target) <= 10e-3:
+        if abs(frame.target - frame_list[k - 1].target) <= 10e-3:
             idle = frame
     if idle is None:
-        return None, "no idle frame sampled within 10 mV of its target ahead of the first stepped frame"
+        return None, "no idle frame ahead of the first stepped frame"
     return waveforms.mean(table["time"], table["itail"],
                           idle.sample_time - FINAL_WINDOW, idle.sample_time), None
 
