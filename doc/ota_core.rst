@@ -142,7 +142,10 @@ rectifier nodes.
 Results
 -------
 
-The figures below are from the project's benches on the schematic, run from
+The stage's figures at every corner are in the results table of the
+README, which ``doc/results_table.py`` types out from the values of one whole
+sign-off run and which names that run. The figures below are from single
+benches on the schematic of this revision, run from
 the stage's root with ``make sheets netlists`` and then ``signoff sim
 signoff/baoslew.toml BENCH --corner CORNER --samples 0`` for BENCH in loop,
 loop_step, step and slew at each corner, and noise at ss_hot. Figures in
