@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -93,15 +94,20 @@ def settling(final, delay, tau, bumps=()):
     return response
 
 
-# midscale frames, a frame to 0.4 V, a stepped rise to 1.4 V and a stepped fall to 0.4 V;
-# spikes are (start, width, height in units of the design tail current) added to itail
-def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=((), ()),
+# midscale frames, a frame to 0.4 V, then stretched frames that step to 1.4 V and back to 0.4 V in
+# turn, the first a rise. tau, boost, bumps and drift (a ramp in V/s from the clock edge) hold one
+# entry per stretched frame. Spikes are (start, width, height in units of the design tail current)
+# added to itail.
+def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=None, drift=None,
               offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6, track_lag=None,
-              kick=0.0):
-    vins = [0.9] * midscale_frames + [0.65, 1.15, 0.65]
-    highs = [400e-9] * (midscale_frames + 1) + [1.5e-6, 1.5e-6]
+              kick=0.0, stretch=1.5e-6):
+    count = len(tau)
+    bumps = bumps or ((),) * count
+    drift = drift or (0.0,) * count
+    vins = [0.9] * midscale_frames + [0.65] + [(1.15, 0.65)[j % 2] for j in range(count)]
+    highs = [400e-9] * (midscale_frames + 1) + [stretch] * count
     clocked = Clocked(highs, track_lag=track_lag)
-    stepped = {midscale_frames + 1: 0, midscale_frames + 2: 1}
+    stepped = {midscale_frames + 1 + j: j for j in range(count)}
     spike_breaks = [t for when, width, height in spikes for t in (when, when + 0.05e-9,
                                                                     when + width - 0.05e-9, when + width)]
     grid = clocked.build(spike_breaks)
@@ -114,9 +120,11 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=(
             return np.full_like(elapsed, 0.9)
         if fault == "swapped":
             return settling(VDD, delay, 5e-9)(elapsed, start)
-        which = stepped.get(k, 0 if targets[k] >= (targets[k - 1] if k else 0.9) else 1)
-        return settling(targets[k] + offset, delay, tau[which],
-                        bumps[which] if k in stepped else ())(elapsed, start)
+        if k in stepped:
+            j = stepped[k]
+            return settling(targets[k] + offset, delay, tau[j], bumps[j])(elapsed, start) + drift[j] * elapsed
+        which = 0 if targets[k] >= (targets[k - 1] if k else 0.9) else 1
+        return settling(targets[k] + offset, delay, tau[which])(elapsed, start)
 
     initial = {"track_low": 0.4, "adc_hold": 0.4, "bias_off": 0.9}.get(fault, 0.9 + offset)
     adc = clocked.adc(response, initial)
@@ -154,11 +162,14 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=(
     return clocked
 
 
-# bottom plate stepped down at 300 ns and back up at 900 ns, slopes in V/us; with lead_in the
-# bottom plate starts just under 0.9 V and the output near vcm, as before the first clock edge
+# bottom plate stepped down at 300 ns and back up at 900 ns, slopes in V/us. Each pair of
+# (rise, fall) slopes in cycles repeats this 1.2 us later. With lead_in the bottom plate starts
+# just under 0.9 V and the output near vcm, as before the first clock edge. With inverting false
+# the bottom plate moves with the output instead of against it.
 def slew_case(folder, rise_slopes=(50.0, 80.0), fall_slopes=(60.0, 45.0), swing=1.0,
-              bottom_step=1.0, kick=True, lead_in=True):
-    edges = (300e-9, 900e-9)
+              bottom_step=1.0, kick=True, lead_in=True, cycles=(), inverting=True):
+    period = 1.2e-6
+    pairs = [(rise_slopes, fall_slopes)] + list(cycles)
     low, high = 0.4, 0.4 + swing
 
     def output(edge, start, stop, slopes):
@@ -179,28 +190,32 @@ def slew_case(folder, rise_slopes=(50.0, 80.0), fall_slopes=(60.0, 45.0), swing=
             level = target
         return breaks, now, level
 
-    rise_breaks, rise_end, rise_level = output(edges[0], low, high, rise_slopes)
-    fall_breaks, fall_end, fall_level = output(edges[1], high, low, fall_slopes)
-    grid = np.unique(np.concatenate((np.arange(0, 1.5e-6, 1e-9), np.arange(290e-9, 400e-9, 0.1e-9),
-                                     np.arange(890e-9, 1000e-9, 0.1e-9), [1.5e-6],
-                                     [t for t, _ in rise_breaks + fall_breaks])))
+    edges, moves = [], []
+    for j, (rise, fall) in enumerate(pairs):
+        edges += [300e-9 + j * period, 900e-9 + j * period]
+        moves += [(low, high, rise), (high, low, fall)]
+    stop = 1.5e-6 + (len(pairs) - 1) * period
+    shapes = [output(edge, *move) for edge, move in zip(edges, moves)]
+    dense = [np.arange(edge - 10e-9, edge + 100e-9, 0.1e-9) for edge in edges]
+    grid = np.unique(np.concatenate([np.arange(0, stop, 1e-9), [stop]] + dense
+                                    + [[t for t, _ in breaks] for breaks, _, _ in shapes]))
     out = np.full_like(grid, low)
-    segment = (grid >= edges[0] - 1e-9) & (grid < edges[1] - 1e-9)
-    out[segment] = pwl(grid[segment], rise_breaks + [(rise_end + 1, rise_level)])
-    tail = grid >= rise_end
-    out[segment & tail] = high + (rise_level - high) * np.exp(-(grid[segment & tail] - rise_end) / 5e-9)
-    segment = grid >= edges[1] - 1e-9
-    out[segment] = pwl(grid[segment], fall_breaks + [(fall_end + 1, fall_level)])
-    tail = grid >= fall_end
-    out[segment & tail] = low + (fall_level - low) * np.exp(-(grid[segment & tail] - fall_end) / 5e-9)
+    for k, (edge, (start, final, slopes), (breaks, end, level)) in enumerate(zip(edges, moves, shapes)):
+        following = edges[k + 1] - 1e-9 if k + 1 < len(edges) else stop + 1
+        segment = (grid >= edge - 1e-9) & (grid < following)
+        out[segment] = pwl(grid[segment], breaks + [(end + 1, level)])
+        tail = segment & (grid >= end)
+        out[tail] = final + (level - final) * np.exp(-(grid[tail] - end) / 5e-9)
 
-    events = [(edges[0], 1.4 - bottom_step), (edges[1], 1.4)]
+    sense = 1.0 if inverting else -1.0
+    bottom_low, bottom_high = 0.9 - sense * (bottom_step - 0.5), 0.9 + sense * 0.5
+    events = [(edge, bottom_low if k % 2 == 0 else bottom_high) for k, edge in enumerate(edges)]
     if lead_in:
         out[grid < 150e-9] = 0.6
         settling = (grid >= 150e-9) & (grid < edges[0] - 1e-9)
         out[settling] = low + 0.2 * np.exp(-(grid[settling] - 150e-9) / 5e-9)
-        events.insert(0, (150e-9, 1.4))
-    bottom = pwl(grid, ramp_breaks(events, 0.89 if lead_in else 1.4, 0.4e-9))
+        events.insert(0, (150e-9, bottom_high))
+    bottom = pwl(grid, ramp_breaks(events, 0.89 if lead_in else bottom_high, 0.4e-9))
     write(os.path.join(folder, "slew.txt"), ["time", "bottom", "out"],
           {"time": grid, "bottom": bottom, "out": out})
 
@@ -263,8 +278,12 @@ def sampled_case(folder, name, vins, samples, extra=None, breaks=(), initial=0.0
 
 
 # cosine input, and each sample carries the given amplitude of each harmonic order of the output
-def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None):
+# cycles is what the input does and claimed what the deck says it did
+def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None,
+             claimed=None):
     harmonics = harmonics or {}
+    with open(os.path.join(folder, "thd_params.txt"), "w") as handle:
+        handle.write(f"cycles = {cycles if claimed is None else claimed}\n")
     theta = 2 * np.pi * cycles * np.arange(warmup + frames) / 64
     vins = 0.9 + amplitude * np.cos(theta)
     samples = 2 * vins - 0.9 + dc
@@ -276,46 +295,114 @@ def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=6
 
 
 # each density is given as (rms over all frequencies, corner frequency)
+# each term is (rms of the stage's own noise, corner); the bench's sources add a flat density of
+# source_share times the term's rms, spread to the top of the sweep
 def noise_case(folder, reset=(150e-6, 50e6), amplify=(90e-6, 20e6), top=10e9,
-               params=(125.0, 1e-12, 1e-12, 0.2e-12), rolloff=2):
-    frequency = np.logspace(4, math.log10(top), int(20 * math.log10(top / 1e4)) + 1)
+               params=(125.0, 1e-12, 1e-12, 0.2e-12), rolloff=2, source_share=0.3, rdc=10e6,
+               fstart=None, vout_amplify=0.905, devices=None):
+    temp, cs, cf, cp = params
+    corner = 1 / (2 * math.pi * rdc * cf)
+    fstart = 10 * corner if fstart is None else fstart
     expected = {}
-    for name, (rms, corner) in (("reset", reset), ("amplify", amplify)):
-        x = frequency / corner
+    sources = {}
+    for name, (rms, pole), start in (("reset", reset, 1e4), ("amplify", amplify, fstart)):
+        frequency = np.logspace(math.log10(start), math.log10(top), int(20 * math.log10(top / start)) + 1)
+        x = frequency / pole
         if rolloff == 2:
-            level = rms ** 2 / (corner * math.pi / 4)
+            level = rms ** 2 / (pole * math.pi / 4)
             density = np.sqrt(level / (1 + x ** 2) ** 2)
             primitive = lambda u: u / (2 * (1 + u ** 2)) + np.arctan(u) / 2
         else:
             level = rms ** 2 / top
             density = np.full_like(frequency, math.sqrt(level))
             primitive = lambda u: u
-        expected[name] = math.sqrt(level * corner * (primitive(x[-1]) - primitive(x[0])))
-        write(os.path.join(folder, f"noise_{name}.txt"), ["frequency", "onoise"],
-              {"frequency": frequency, "onoise": density})
-    temp, cs, cf, cp = params
+        expected[name] = math.sqrt(level * pole * (primitive(x[-1]) - primitive(x[0])))
+        source = np.full_like(frequency, source_share * rms / math.sqrt(top - start))
+        sources[name] = source_share * rms * math.sqrt((frequency[-1] - frequency[0]) / (top - start))
+        write(os.path.join(folder, f"noise_{name}.txt"), ["frequency", "onoise", "sources"],
+              {"frequency": frequency, "onoise": np.sqrt(density ** 2 + source ** 2), "sources": source})
+        write_devices(os.path.join(folder, f"noise_{name}_devices.txt"),
+                      devices if devices is not None else default_devices(rms, sources[name]))
     with open(os.path.join(folder, "noise_params.txt"), "w") as handle:
-        handle.write("vdd temp_c cs cf cp\n")
-        handle.write(f"1.71 {temp:.6e} {cs:.6e} {cf:.6e} {cp:.6e}\n")
+        handle.write("vdd temp_c cs cf cp rdc fstart vout_amplify\n")
+        handle.write(f"1.71 {temp:.6e} {cs:.6e} {cf:.6e} {cp:.6e} {rdc:.6e} {fstart:.6e} {vout_amplify:.6e}\n")
     kelvin = temp + 273.15
     expected["floor"] = math.sqrt(1.380649e-23 * kelvin * (cs + cf + cp)) / cf
+    expected["sources"] = math.hypot(sources["reset"], sources["amplify"])
     return expected
 
 
-# clock from 1 us, en in the second frame, a constant input, then eight inputs
-def function_case(folder, gain=1.994, offset=1.2e-3, enable=2.3e-6, valid=6.9e-6,
-                  startup_frames=14, decay=1.5, glitch=None,
-                  inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86), startup_vin=1.1):
-    before = 2
-    vins = [startup_vin] * (before + startup_frames) + list(inputs)
+# integrated noise by device and part, as ngspice prints its summary; the mirror has 64% of the power
+def default_devices(rms, source):
+    return [("m.xota.xota.xm4.msky130_fd_pr__nfet_01v8_lvt", "1overf", 0.6 * rms),
+            ("m.xota.xota.xm4.msky130_fd_pr__nfet_01v8_lvt", "id", 0.2 * math.sqrt(5) * rms),
+            ("m.xota.xota.xm4.msky130_fd_pr__nfet_01v8_lvt", "rbdb", 0.0),
+            ("r.xota.xota.xrz.x0.rbody", "thermal", 0.6 * rms),
+            ("r.xota.xota.xrz.x0.rbody", "1overf", 0.0),
+            ("rvin", "thermal", source)]
+
+
+def write_devices(path, devices):
+    lines = ["inoise_total = 1.0e-02", "onoise_total = 1.0e-04"]
+    for device, part, value in devices:
+        if device.startswith("m."):
+            lines.append(f"onoise_total.{device} = {value:.10e}")
+            lines.append(f"onoise_total.{device}.{part} = {value:.10e}")
+        else:
+            lines.append(f"onoise_total_{device} = {value:.10e}")
+            lines.append(f"onoise_total_{device}_{part} = {value:.10e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# one run per entry of enables, clock from 1 us with samples 2 ns before each clock fall. The first
+# run, function.txt, goes on to the eight gain inputs. valid rises valid_delay after en (one entry
+# per run, or None for never), and each sample after en misses its settled value by error0 decaying
+# with decay_time from en. settled_shift moves the start-up runs' settled value away from the gain
+# frames' own. glitch is (run, frame, height).
+def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6),
+                  valid_delay=(1.5e-6,) * 4, error0=50e-3, decay_time=0.25e-6, startup_frames=6,
+                  glitch=None, settled_shift=0.0, inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86),
+                  startup_vin=1.1, names=("function", "startup_1", "startup_2", "startup_3")):
     settled = lambda vin: gain * vin - (gain - 1) * 0.9 + offset
-    samples = [0.0] * before
-    samples += [settled(startup_vin) + 50e-3 * math.exp(-decay * j) for j in range(startup_frames)]
-    samples += [settled(vin) for vin in inputs]
-    if glitch is not None:
-        samples[before + glitch[0]] += glitch[1]
     edge = lambda when: (lambda grid: pwl(grid, ramp_breaks([(when, VDD)], 0.0, EDGE))
                          if when is not None else np.zeros_like(grid))
-    return sampled_case(folder, "function", vins, samples,
-                        extra={"en": edge(enable), "valid": edge(valid)},
-                        breaks=[t for t in (enable, valid) if t is not None])
+    for run, (name, enable, delay) in enumerate(zip(names, enables, valid_delay)):
+        vins = [startup_vin] * (1 + startup_frames) + (list(inputs) if run == 0 else [])
+        samples = []
+        for k, vin in enumerate(vins):
+            when = 1e-6 * (k + 1) + 400e-9 - TRACK_LEAD
+            if enable is None or when <= enable:
+                samples.append(0.0)
+                continue
+            value = settled(vin) + error0 * math.exp(-(when - enable) / decay_time)
+            if run > 0:
+                value += settled_shift
+            samples.append(value)
+        if glitch is not None and glitch[0] == run:
+            samples[glitch[1]] += glitch[2]
+        valid = None if enable is None or delay is None else enable + delay
+        sampled_case(folder, name, vins, samples, extra={"en": edge(enable), "valid": edge(valid)},
+                     breaks=[t for t in (enable, valid) if t is not None])
+
+
+# a signoff run folder with spec/values.csv; rows maps a row to its (where, value) pairs, and
+# statuses maps a row to its status in report.json, which is written only when statuses is given
+def results_case(folder, rows, statuses=None, name="baoslew", verdict="OPEN", netlist="schematic"):
+    os.makedirs(os.path.join(folder, "spec"), exist_ok=True)
+    with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for row, pairs in rows.items():
+            for where, value in pairs:
+                handle.write(f'{row},"{where}",{value},,{netlist}\n')
+    if statuses is not None:
+        items = []
+        for row, status in statuses.items():
+            item = {"name": row, "status": "fail" if status == "pending" else status, "text": ""}
+            if status == "pending":
+                item["pending"] = "a reason"
+            items.append(item)
+        report = {"version": "1", "name": name, "verdict": verdict, "figures": {},
+                  "checks": {"spec": {"status": "open", "items": items}}}
+        with open(os.path.join(folder, "report.json"), "w") as handle:
+            json.dump(report, handle)
