@@ -14,8 +14,8 @@ C {iopin.sym} 200 -820 0 0 {name=p7 lab=vdd_tail}
 C {iopin.sym} 200 -790 0 0 {name=p8 lab=vss}
 T {replica pair} 160 -760 0 0 0.3 0.3 {}
 T {rectifier, inn side (rising output)} 700 -760 0 0 0.3 0.3 {}
-T {rectifier, inp side (falling output)} 1700 -760 0 0 0.3 0.3 {}
-T {At balance each source exceeds its sink, so y and z rest near vdd and the boost devices are off. z rests in the knee of Mrz, 0.16 to 0.19 V below vdd, where the lvt Mtz leaks at ff_hot.} 700 -200 0 0 0.2 0.2 {}
+T {rectifier, inp side (falling output)} 1900 -760 0 0 0.3 0.3 {}
+T {Each rectifier sink mirrors one replica branch and its source the other, so that at balance the source can carry about twice the sink and the node rests a few kT/q below vdd.} 700 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=Mrt
 L=1
 W=10
@@ -53,7 +53,7 @@ C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=rtail}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=ra}
 C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=rtail}
-T {weak inversion for the most current per mV; 10 um2 keeps its offset inside the dead band} 260 -460 0 0 0.2 0.2 {}
+T {weak inversion for the most current per mV} 260 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=Mr2
 L=0.5
 W=20
@@ -113,8 +113,8 @@ C {lab_pin.sym} 480 -360 0 1 {name=l20 lab=vss}
 T {matches Mna} 520 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -360 0 0 {name=Mny
 L=1
-W=25
-nf=5
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,11 +129,11 @@ C {lab_pin.sym} 780 -390 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 740 -360 0 0 {name=l22 lab=rb}
 C {lab_pin.sym} 780 -330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 780 -360 0 1 {name=l24 lab=vss}
-T {5x Mnb: 31 uA at balance, 62 uA fully switched} 820 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=Mry
+T {sink} 820 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -360 0 0 {name=Mmy
 L=1
-W=36
-nf=9
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,18 +141,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -670 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 740 -640 0 0 {name=l26 lab=vbp}
-C {lab_pin.sym} 780 -610 0 1 {name=l27 lab=y}
-C {lab_pin.sym} 780 -640 0 1 {name=l28 lab=vdd}
-T {9 vbp units: 45 uA against 34 uA of sink with its drain near vdd, so y rests 0.09 to 0.12 V below vdd} 820 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=Mdy
-L=0.18
-W=1
-nf=1
+C {lab_pin.sym} 1020 -390 0 1 {name=l25 lab=gy}
+C {lab_pin.sym} 980 -360 0 0 {name=l26 lab=ra}
+C {lab_pin.sym} 1020 -330 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1020 -360 0 1 {name=l28 lab=vss}
+T {ref} 1060 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=Mgy
+L=0.25
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,11 +164,49 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -670 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 980 -640 0 0 {name=l30 lab=y}
-C {lab_pin.sym} 1020 -610 0 1 {name=l31 lab=y}
+C {lab_pin.sym} 980 -640 0 0 {name=l30 lab=gy}
+C {lab_pin.sym} 1020 -610 0 1 {name=l31 lab=gy}
 C {lab_pin.sym} 1020 -640 0 1 {name=l32 lab=vdd}
-T {L 0.18: a seventh of the leakage of L 0.15 at ff_hot for 0.6 of its current at ss_cold} 1060 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=Mty
+T {diode} 1060 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=Mry
+L=0.25
+W=96
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -670 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 740 -640 0 0 {name=l34 lab=gy}
+C {lab_pin.sym} 780 -610 0 1 {name=l35 lab=y}
+C {lab_pin.sym} 780 -640 0 1 {name=l36 lab=vdd}
+T {source} 820 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=Mdy
+L=0.18
+W=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -670 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1220 -640 0 0 {name=l38 lab=y}
+C {lab_pin.sym} 1260 -610 0 1 {name=l39 lab=y}
+C {lab_pin.sym} 1260 -640 0 1 {name=l40 lab=vdd}
+T {L 0.18} 1300 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -640 0 0 {name=Mty
 L=0.18
 W=40
 nf=40
@@ -182,12 +220,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 -670 0 1 {name=l33 lab=vdd_tail}
-C {lab_pin.sym} 1220 -640 0 0 {name=l34 lab=y}
-C {lab_pin.sym} 1260 -610 0 1 {name=l35 lab=tail}
-C {lab_pin.sym} 1260 -640 0 1 {name=l36 lab=vdd_tail}
-T {40x Mdy: a rising boost of five at ss_cold} 1300 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -640 0 0 {name=Msy
+C {lab_pin.sym} 1500 -670 0 1 {name=l41 lab=vdd_tail}
+C {lab_pin.sym} 1460 -640 0 0 {name=l42 lab=y}
+C {lab_pin.sym} 1500 -610 0 1 {name=l43 lab=tail}
+C {lab_pin.sym} 1500 -640 0 1 {name=l44 lab=vdd_tail}
+T {40x Mdy} 1540 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -640 0 0 {name=Msy
 L=0.18
 W=60
 nf=60
@@ -201,15 +239,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -670 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1460 -640 0 0 {name=l38 lab=y}
-C {lab_pin.sym} 1500 -610 0 1 {name=l39 lab=out}
-C {lab_pin.sym} 1500 -640 0 1 {name=l40 lab=vdd}
-T {60x Mdy: the rising output must outrun the boosted tail} 1540 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -360 0 0 {name=Mnz
+C {lab_pin.sym} 1740 -670 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1700 -640 0 0 {name=l46 lab=y}
+C {lab_pin.sym} 1740 -610 0 1 {name=l47 lab=out}
+C {lab_pin.sym} 1740 -640 0 1 {name=l48 lab=vdd}
+T {60x Mdy} 1780 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -360 0 0 {name=Mnz
 L=1
-W=30
-nf=6
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,15 +258,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 -390 0 1 {name=l41 lab=z}
-C {lab_pin.sym} 1740 -360 0 0 {name=l42 lab=ra}
-C {lab_pin.sym} 1780 -330 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1780 -360 0 1 {name=l44 lab=vss}
-T {6x Mna: 37.5 uA at balance, 75 uA fully switched, so z falls fast} 1820 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -640 0 0 {name=Mrz
+C {lab_pin.sym} 1980 -390 0 1 {name=l49 lab=z}
+C {lab_pin.sym} 1940 -360 0 0 {name=l50 lab=ra}
+C {lab_pin.sym} 1980 -330 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1980 -360 0 1 {name=l52 lab=vss}
+T {sink} 2020 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -360 0 0 {name=Mmz
 L=1
-W=37.5
-nf=6
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -390 0 1 {name=l53 lab=gz}
+C {lab_pin.sym} 2180 -360 0 0 {name=l54 lab=rb}
+C {lab_pin.sym} 2220 -330 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 2220 -360 0 1 {name=l56 lab=vss}
+T {ref} 2260 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -640 0 0 {name=Mgz
+L=0.25
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,13 +296,32 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 -670 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1740 -640 0 0 {name=l46 lab=vbp}
-C {lab_pin.sym} 1780 -610 0 1 {name=l47 lab=z}
-C {lab_pin.sym} 1780 -640 0 1 {name=l48 lab=vdd}
-T {7.5 vbp units: 47 uA; a larger source restores the dead band but loses the falling boost} 1820 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -640 0 0 {name=Mdz
-L=0.5
+C {lab_pin.sym} 2220 -670 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2180 -640 0 0 {name=l58 lab=gz}
+C {lab_pin.sym} 2220 -610 0 1 {name=l59 lab=gz}
+C {lab_pin.sym} 2220 -640 0 1 {name=l60 lab=vdd}
+T {diode} 2260 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -640 0 0 {name=Mrz
+L=0.25
+W=96
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 -670 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1940 -640 0 0 {name=l62 lab=gz}
+C {lab_pin.sym} 1980 -610 0 1 {name=l63 lab=z}
+C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
+T {source} 2020 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
+L=0.18
 W=1
 nf=1
 mult=1
@@ -255,18 +331,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -670 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1980 -640 0 0 {name=l50 lab=z}
-C {lab_pin.sym} 2020 -610 0 1 {name=l51 lab=z}
-C {lab_pin.sym} 2020 -640 0 1 {name=l52 lab=vdd}
-T {lvt: z must reach conduction within the short imbalance of a falling step} 2060 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -640 0 0 {name=Mtz
-L=0.5
-W=60
-nf=60
+C {lab_pin.sym} 2460 -670 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 2420 -640 0 0 {name=l66 lab=z}
+C {lab_pin.sym} 2460 -610 0 1 {name=l67 lab=z}
+C {lab_pin.sym} 2460 -640 0 1 {name=l68 lab=vdd}
+T {lvt} 2500 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -640 0 0 {name=Mtz
+L=0.18
+W=80
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,20 +350,20 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 -670 0 1 {name=l53 lab=vdd_tail}
-C {lab_pin.sym} 2220 -640 0 0 {name=l54 lab=z}
-C {lab_pin.sym} 2260 -610 0 1 {name=l55 lab=tail}
-C {lab_pin.sym} 2260 -640 0 1 {name=l56 lab=vdd_tail}
-T {60x Mdz: the falling step's imbalance is short, so this side is the stronger} 2300 -600 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -440 0 0 {name=Cwy value=5f m=1}
-C {lab_pin.sym} 1000 -470 0 1 {name=l57 lab=y}
-C {lab_pin.sym} 1000 -410 0 1 {name=l58 lab=vss}
-T {wire load} 1020 -450 0 0 0.2 0.2 {}
-C {capa.sym} 2000 -440 0 0 {name=Cwz value=5f m=1}
-C {lab_pin.sym} 2000 -470 0 1 {name=l59 lab=z}
-C {lab_pin.sym} 2000 -410 0 1 {name=l60 lab=vss}
-T {wire load} 2020 -450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2700 -670 0 1 {name=l69 lab=vdd_tail}
+C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
+C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
+C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
+T {60x Mdz} 2740 -600 0 0 0.2 0.2 {}
+C {capa.sym} 1240 -440 0 0 {name=Cwy value=5f m=1}
+C {lab_pin.sym} 1240 -470 0 1 {name=l73 lab=y}
+C {lab_pin.sym} 1240 -410 0 1 {name=l74 lab=vss}
+T {wire load} 1260 -450 0 0 0.2 0.2 {}
+C {capa.sym} 2440 -440 0 0 {name=Cwz value=5f m=1}
+C {lab_pin.sym} 2440 -470 0 1 {name=l75 lab=z}
+C {lab_pin.sym} 2440 -410 0 1 {name=l76 lab=vss}
+T {wire load} 2460 -450 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}
