@@ -303,8 +303,8 @@ C {lab_pin.sym} 2220 -640 0 1 {name=l60 lab=vdd}
 T {diode} 2260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -640 0 0 {name=Mrz
 L=0.25
-W=96
-nf=24
+W=84
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -322,8 +322,8 @@ C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
 T {source} 2020 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
 L=0.18
-W=1
-nf=1
+W=3
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
