@@ -265,8 +265,8 @@ C {lab_pin.sym} 1980 -360 0 1 {name=l52 lab=vss}
 T {sink} 2020 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -360 0 0 {name=Mmz
 L=1
-W=5
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -284,8 +284,8 @@ C {lab_pin.sym} 2220 -360 0 1 {name=l56 lab=vss}
 T {ref} 2260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -640 0 0 {name=Mgz
 L=0.25
-W=12
-nf=3
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
