@@ -15,7 +15,7 @@ C {iopin.sym} 200 -790 0 0 {name=p8 lab=vss}
 T {replica pair} 160 -760 0 0 0.3 0.3 {}
 T {rectifier, inn side (rising output)} 700 -760 0 0 0.3 0.3 {}
 T {rectifier, inp side (falling output)} 1900 -760 0 0 0.3 0.3 {}
-T {Each rectifier sink mirrors one replica branch and its source the other, so that at balance the source can carry about twice the sink and the node rests a few kT/q below vdd.} 700 -200 0 0 0.2 0.2 {}
+T {Each sink mirrors one replica branch and each source the other, so an imbalance raises the sink and lowers the source at once. At balance each source can carry 1.75 to 2 times its sink, so y rests 48 to 61 mV and z 60 to 113 mV below vdd, where the boost devices are off.} 700 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=Mrt
 L=1
 W=10
@@ -129,7 +129,7 @@ C {lab_pin.sym} 780 -390 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 740 -360 0 0 {name=l22 lab=rb}
 C {lab_pin.sym} 780 -330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 780 -360 0 1 {name=l24 lab=vss}
-T {sink} 820 -320 0 0 0.2 0.2 {}
+T {4x Mnb: 25 uA at balance, 50 uA fully switched} 820 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -360 0 0 {name=Mmy
 L=1
 W=5
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1020 -390 0 1 {name=l25 lab=gy}
 C {lab_pin.sym} 980 -360 0 0 {name=l26 lab=ra}
 C {lab_pin.sym} 1020 -330 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 -360 0 1 {name=l28 lab=vss}
-T {ref} 1060 -320 0 0 0.2 0.2 {}
+T {1x Mna into the source's diode} 1060 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=Mgy
 L=0.25
 W=12
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1020 -670 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 980 -640 0 0 {name=l30 lab=gy}
 C {lab_pin.sym} 1020 -610 0 1 {name=l31 lab=gy}
 C {lab_pin.sym} 1020 -640 0 1 {name=l32 lab=vdd}
-T {diode} 1060 -600 0 0 0.2 0.2 {}
+T {near weak inversion; L 0.25 keeps gy fast} 1060 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=Mry
 L=0.25
 W=96
@@ -186,7 +186,7 @@ C {lab_pin.sym} 780 -670 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 740 -640 0 0 {name=l34 lab=gy}
 C {lab_pin.sym} 780 -610 0 1 {name=l35 lab=y}
 C {lab_pin.sym} 780 -640 0 1 {name=l36 lab=vdd}
-T {source} 820 -600 0 0 0.2 0.2 {}
+T {8x Mgy: 50 uA at balance, twice the sink} 820 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -640 0 0 {name=Mdy
 L=0.18
 W=4
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1260 -670 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1220 -640 0 0 {name=l38 lab=y}
 C {lab_pin.sym} 1260 -610 0 1 {name=l39 lab=y}
 C {lab_pin.sym} 1260 -640 0 1 {name=l40 lab=vdd}
-T {L 0.18} 1300 -600 0 0 0.2 0.2 {}
+T {W4: a diode of W1 let the boosted tail latch the first-stage mirror at ss_hot} 1300 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -640 0 0 {name=Mty
 L=0.18
 W=40
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1500 -670 0 1 {name=l41 lab=vdd_tail}
 C {lab_pin.sym} 1460 -640 0 0 {name=l42 lab=y}
 C {lab_pin.sym} 1500 -610 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1500 -640 0 1 {name=l44 lab=vdd_tail}
-T {40x Mdy} 1540 -600 0 0 0.2 0.2 {}
+T {10x Mdy: a rising boost of about six; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -640 0 0 {name=Msy
 L=0.18
 W=60
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1740 -670 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1700 -640 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1740 -610 0 1 {name=l47 lab=out}
 C {lab_pin.sym} 1740 -640 0 1 {name=l48 lab=vdd}
-T {60x Mdy} 1780 -600 0 0 0.2 0.2 {}
+T {15x Mdy: the rising output must outrun the boosted tail} 1780 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 -360 0 0 {name=Mnz
 L=1
 W=20
@@ -262,7 +262,7 @@ C {lab_pin.sym} 1980 -390 0 1 {name=l49 lab=z}
 C {lab_pin.sym} 1940 -360 0 0 {name=l50 lab=ra}
 C {lab_pin.sym} 1980 -330 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1980 -360 0 1 {name=l52 lab=vss}
-T {sink} 2020 -320 0 0 0.2 0.2 {}
+T {4x Mna: 25 uA at balance, 50 uA fully switched} 2020 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -360 0 0 {name=Mmz
 L=1
 W=10
@@ -281,7 +281,7 @@ C {lab_pin.sym} 2220 -390 0 1 {name=l53 lab=gz}
 C {lab_pin.sym} 2180 -360 0 0 {name=l54 lab=rb}
 C {lab_pin.sym} 2220 -330 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2220 -360 0 1 {name=l56 lab=vss}
-T {ref} 2260 -320 0 0 0.2 0.2 {}
+T {2x Mnb: 12.5 uA, so that the source follows rb within the short falling imbalance} 2260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -640 0 0 {name=Mgz
 L=0.25
 W=24
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2220 -670 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2180 -640 0 0 {name=l58 lab=gz}
 C {lab_pin.sym} 2220 -610 0 1 {name=l59 lab=gz}
 C {lab_pin.sym} 2220 -640 0 1 {name=l60 lab=vdd}
-T {diode} 2260 -600 0 0 0.2 0.2 {}
+T {same density as Mgy} 2260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -640 0 0 {name=Mrz
 L=0.25
 W=84
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1980 -670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1940 -640 0 0 {name=l62 lab=gz}
 C {lab_pin.sym} 1980 -610 0 1 {name=l63 lab=z}
 C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
-T {source} 2020 -600 0 0 0.2 0.2 {}
+T {3.5x Mgz: 44 uA at balance, 1.75 times the sink; a larger source loses the falling boost} 2020 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
 L=0.18
 W=3
@@ -338,7 +338,7 @@ C {lab_pin.sym} 2460 -670 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2420 -640 0 0 {name=l66 lab=z}
 C {lab_pin.sym} 2460 -610 0 1 {name=l67 lab=z}
 C {lab_pin.sym} 2460 -640 0 1 {name=l68 lab=vdd}
-T {lvt} 2500 -600 0 0 0.2 0.2 {}
+T {pfet_01v8: the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd} 2500 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -640 0 0 {name=Mtz
 L=0.18
 W=80
@@ -357,7 +357,7 @@ C {lab_pin.sym} 2700 -670 0 1 {name=l69 lab=vdd_tail}
 C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
 C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
-T {60x Mdz} 2740 -600 0 0 0.2 0.2 {}
+T {27x Mdz: a falling boost near six; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
 C {capa.sym} 1240 -440 0 0 {name=Cwy value=5f m=1}
 C {lab_pin.sym} 1240 -470 0 1 {name=l73 lab=y}
 C {lab_pin.sym} 1240 -410 0 1 {name=l74 lab=vss}
