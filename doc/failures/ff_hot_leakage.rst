@@ -33,12 +33,26 @@ with its gate at vdd) returns nearly the same current, so an operating point wit
 and 0.8 V leaves 10 to 12 pA into x at ff_hot and ss_hot. The drift at ff_hot became 0.024 mV
 after the rising step and 0.020 mV after the falling step, and settle_rise 168 ns.
 
-The rising side of the adaptive-bias cell now rests 0.09 to 0.12 V below vdd with L 0.18
-boost devices, and Mty carries 0.54 uA at rest at ff_hot instead of 4.6 uA.
+The rectifier nodes of the adaptive-bias cell now have rest points set by currents. Each
+source mirrors the opposite replica branch and can carry 1.75 to 2 times its sink at balance, so
+y rests 48 to 61 mV and z 60 to 113 mV below vdd at every corner. At ff_hot the boost devices
+carry 0.8 uA at rest (a scratch operating point of ota_core with its inputs at vcm and out at
+1.5 V), and the step bench gives an idle tail of 47.3 uA, a falling boost of 6.17, drift of
+0.037 mV after the rising step and 0.010 mV after the falling one, and iq of 250.9 uA
+(``signoff sim signoff/baoslew.toml step --corner ff_hot --samples 0``, schematic).
 
-The falling side is not fixed. Restoring its dead band removes the falling boost, because that
-boost depends on z resting at the edge of conduction of the low-threshold diode Mdz. The
-attempts, each with the step bench on the schematic (``--samples 0``):
+The rest point alone does not cure a low-threshold boost device. A pfet_01v8_lvt of W1 L0.5
+conducts 0.12 uA with its gate at vdd at ff_hot, and 0.22 uA at a source-gate voltage of 50 mV
+(a scratch device sweep at a source-drain voltage of 0.7 V), so the new rectifier with the
+earlier lvt Mdz and Mtz (60x) still idled the tail at 59.4 uA there (the same step command).
+Both sides therefore use pfet_01v8 of L 0.18 for the diode and the boost mirrors, which conducts
+2.6 nA per um at the same point and still reaches conduction at ss_cold, because the node can
+now fall far enough within the falling imbalance.
+
+Earlier attempts kept a fixed vbp-biased source on the falling side. Restoring its dead band
+removed the falling boost, because that boost depended on z resting at the edge of conduction
+of the low-threshold diode Mdz. Each was run with the step bench on the schematic
+(``--samples 0``):
 
 ======================================================  =============  ============  ===========
 Falling side                                            boost fall tt  ss_cold       idle ff_hot
@@ -56,5 +70,4 @@ the same with a 7x sink, Mtz 72x, Mty 48x (b)          2.54           1.35      
 (b) With the rising side at a 4x sink against 8 vbp units, which lowered the rising boost to
 4.66 at tt.
 
-The first row is what the stage carries. Its idle tail at ff_hot is 97.5 uA, more than twice the
-design value, so the tail_boost rows print nothing at ff_hot and iq reads 301 uA there.
+The first row is the cell before the change, with an idle tail of 97.5 uA at ff_hot.
