@@ -132,5 +132,6 @@ Open items
   above the specification's four but under the design target of five. A stronger falling side
   raises the falling overshoot at ff_hot, which is 3.66% now against 5%.
 - A replica pair of W40 L1 was tried for its smaller offset and gave a falling boost of 6.81 at
-  tt and 7.18 at ff_hot with 6.51% falling overshoot there (step bench, ``--samples 0``). It was
-  not kept, and the falling mirror was not resized for it.
+  tt and 7.18 at ff_hot with 6.51% falling overshoot there (step bench, ``--samples 0``). With
+  Mtz cut to 66x it gave 6.01 at tt and 6.34 at ff_hot with 4.65% overshoot, a worse trade than
+  the present cell, so it was not kept. Its mismatch samples were not run.
