@@ -2,7 +2,7 @@
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
-xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn baoslew_network
+xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn reset baoslew_network
 xota vcm x out cz vbp vbn vdd vdd_tail 0 ota_core
 
 * the source resistors stay noisy here so that their share can be printed; the script takes it out
@@ -23,10 +23,14 @@ rdc1 out x {rdc} noisy=0
 rdc2 x xdc {rdc} noisy=0
 vxdc xdc 0 0.3
 
-* charge held when s5 opens, referred to the output; the capacitances are set from the operating point
-.param cs_value = 1p cf_value = 1p cp_value = 0.3p
+* charge held when s5 opens: the charge that s5 has delivered to x, integrated on a copy of cf so
+* that it reads as output voltage; cf is set from the operating point
+.param cf_value = 1p
+vsense reset out 0
+fcharge 0 charge vsense 1
+ccharge charge 0 {cf_value}
+rcharge charge 0 1e15 noisy=0
 btemp temp_node 0 v = temper
-bcharge charge 0 v = ({cs_value}*v(x, xnetwork.b1) + {cf_value}*v(x, xnetwork.b2) + {cp_value}*v(x))/{cf_value}
 
 .control
 set wr_singlescale
@@ -36,19 +40,19 @@ set wr_vecnames
 op
 let cs = @c.xnetwork.xcs.c1[capacitance]
 let cf = @c.xnetwork.xcf.c1[capacitance]
-* every other capacitance on x: the gates of the main and replica pairs, s5's x side and the wire
+* every other capacitance on x, for the floor: the gates of the main and replica pairs, the
+* junctions of s5, its dummy and the leakage balance on x, and the wire
 let cp = @m.xota.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xota.xabias.xmr2.msky130_fd_pr__pfet_01v8_lvt[cgg]
-let cp = cp + @m.xnetwork.xs5a.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs5b.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let cp = cp + @m.xnetwork.xs5a.xm2.msky130_fd_pr__pfet_01v8_lvt[capbs] + @m.xnetwork.xs5b.xm2.msky130_fd_pr__pfet_01v8_lvt[capbs]
+let cp = cp + @m.xnetwork.xs5.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let cp = cp + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[capbs]
+let cp = cp + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbd] + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbs]
 let cp = cp + @c.xnetwork.cw_x[capacitance]
 let temp_c = v(temp_node)
 set cs = $&cs
 set cf = $&cf
 set cp = $&cp
 set temp_c = $&temp_c
-alterparam cs_value = $cs
 alterparam cf_value = $cf
-alterparam cp_value = $cp
 reset
 
 * amplify phase on the array, from a decade above the corner of the dc path with cf

@@ -237,8 +237,8 @@ arithmetic.
 Found in simulation
 -------------------
 
-Two figure definitions were refined when the first stage runs showed that, as written, they
-measured something other than the stage. Each is recorded here because it changes how a row is
+Three figure definitions were refined when stage runs showed that, as written, they measured
+something other than the stage. Each is recorded here because it changes how a row is
 read.
 
 .. list-table::
@@ -265,3 +265,11 @@ read.
      - The amplify term is read on the array, the charge that the ADC samples, and both terms
        are integrated from 10 kHz to 100 GHz.
      - noise row at ss_hot
+   * - S3
+     - The held charge read as Cs v(x,b1) + Cf v(x,b2) + Cp v(x) counts the noise of the series
+       resistances inside every device on x, charge that moves within x and never leaves it. Its
+       density stayed flat to near 1 THz, so the reset term never rolled off.
+     - serious
+     - The reset term integrates the current that S5 delivers to x, read through S5's own port,
+       on a copy of cf. Cp from the operating point sets the kT/C floor.
+     - noise row at ss_hot; noise script tests

@@ -1,12 +1,14 @@
 * baoslew: switched-capacitor gain-of-two stage
 
 .subckt baoslew vdd vdd_tail vss ibias en clk vin vref vcm out track valid
-xnetwork vdd vss ibias en clk vin vref out track valid x cz vbp vbn baoslew_network
+xnetwork vdd vss ibias en clk vin vref out track valid x cz vbp vbn out baoslew_network
 xota vcm x out cz vbp vbn vdd vdd_tail vss ota_core
 .ends baoslew
 
-* everything around the amplifier, kept apart so that the loop bench can break the amplifier's output
-.subckt baoslew_network vdd vss ibias en clk vin vref out track valid x cz vbp vbn
+* everything around the amplifier, kept apart so that the loop bench can break the amplifier's output;
+* reset is s5's output side, joined to out here and brought out so that the noise bench can read the
+* charge that s5 delivers to x
+.subckt baoslew_network vdd vss ibias en clk vin vref out track valid x cz vbp vbn reset
 
 * bias and clocks
 xbias ibias en vbp vbn vdd vss bias
@@ -36,7 +38,7 @@ xs4d out b2 phi2 phi2_b vdd vss tgate
 * s5 resets x to the output and opens first. It passes only voltages near vcm while on, so it is
 * nmos only; a pfet here leaked from out into x at ff_hot with out near vdd. W10 gives 217 ohm at
 * 0.7 V at ss_cold (300 ohm allowed), and its two fingers share one drain stripe on x
-xs5 x phi1e out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xs5 x phi1e reset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * half-width dummy on x takes back the channel charge that s5 leaves there
 xs5dummy x phi1e_b x vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * the n+ stripes on x leak about 170 pA to vss at 125 C, which moves the held output by 0.17 mV/us;

@@ -57,3 +57,33 @@ common-mode input of the pair had no capacitance of its own, since the bench fee
 capacitance. A 1 pF MIM capacitor on the common-mode input inside ota_core bounds it: the same
 run then gives reset 244.4 µV, amplify 164.9 µV, 294.8 µV in all, and 87.9 µV from the bench's
 sources, against 253.9, 165.5 and 303.0 µV from the old bench.
+
+Third fault: charge read from node voltages
+-------------------------------------------
+
+Symptom
+~~~~~~~
+After the noise means of the plan were in, the reset density kept 2.19% of its power between
+10 and 100 GHz at ss_hot, so the script refused the reset term, and to 10 THz it still fell only
+as about f^-0.5. Capacitance added on the tail, on the bottom plates or on the common-mode input
+brought the share no lower than 1.2%.
+
+Cause
+~~~~~
+The held charge was read as Cs v(x,b1) + Cf v(x,b2) + Cp v(x), from the voltages of the nodes
+outside the devices. Every device on x (the gates of the pairs, the junctions of S5 and its
+dummy) has series resistances inside its model, and their noise moves charge between the
+device's inner nodes and the rest of x. That charge never leaves x, but the node-voltage sum
+counts it, with a density that stays flat up to the inner RC corners near 1 THz.
+
+Fix
+~~~
+The reset term is now the charge that S5 itself delivers to x, which is what stays on x when S5
+opens. S5's output side is brought out of baoslew_network as the port reset (joined to out in the
+stage), the bench reads its current with a zero-volt source, and a current-controlled source
+integrates it on a copy of cf, so that the node reads the held charge referred to the output.
+Below the reset loop's bandwidth the two readings agree. Above it the new density falls at
+20 dB per decade from S5's own RC corner, and the top decade holds 0.56% of the power. Cp from the
+operating point now serves the floor alone. With the noise means in place, signoff sim noise at
+ss_hot (schematic) gives reset 156.1 uV, amplify 142.2 uV, 211.1 uV in all, and 79.8 uV from the
+bench's sources.
