@@ -1,6 +1,7 @@
 * clock generator timing with its switch loads
 .include corner.spice
 .include tgate.spice
+.include nswitch.spice
 .include clkgen.spice
 
 vdd vdd 0 {vdd}
@@ -25,10 +26,14 @@ xs2_1 mid mid phi1 phi1_b vload vss tgate
 xs2_2 mid mid phi1 phi1_b vload vss tgate
 xs2_3 mid mid phi1 phi1_b vload vss tgate
 xs2_4 mid mid phi1 phi1_b vload vss tgate
-xs5_1 mid mid phi1e phi1e_b vload vss tgate
-xs5_2 mid mid phi1e phi1e_b vload vss tgate
-* half-width dummy of s5, on the complementary phases
-xs5_dummy mid mid phi1e_b phi1e vload vss tgate
+* s5, nmos only, with its half-width nmos dummy on the complementary phase
+xs5 mid phi1e mid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xs5_dummy mid phi1e_b mid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the four nmos units that switch the reset-only capacitors, on phi1
+xs6_1 mid mid phi1 vss nswitch
+xs6_2 mid mid phi1 vss nswitch
+xs7_1 mid mid phi1 vss nswitch
+xs7_2 mid mid phi1 vss nswitch
 xs3_1 mid mid phi2 phi2_b vload vss tgate
 xs3_2 mid mid phi2 phi2_b vload vss tgate
 xs3_3 mid mid phi2 phi2_b vload vss tgate
