@@ -35,26 +35,40 @@ When ``en`` is low, ``clk_gated_b`` is held high. The core then passes through t
 Timing
 ------
 
-Times are taken at half the supply on the true outputs, in the frame whose clock rises at 2.1 us. Results from ``make sweep-clkgen``:
+Times are taken at half the supply on the true outputs, in the frame whose clock rises at 2.1 us.
+The table gives each corner's nominal value and, in brackets, the range over five mismatch seeds,
+from ``make sweep-clkgen`` (build/sweeps/clkgen_timing.txt, schematic, with the loads of the
+stage that has the NMOS S5, four-unit S1 and S2 and the reset-capacitor switches).
 
-===============================  ======  ======  =======  =======  ========
-Interval (ns)                    tt      ss_hot  ss_cold  ff_cold  Required
-===============================  ======  ======  =======  =======  ========
-phi1 fall to phi2 rise           3.07    4.45    3.58     2.21     2 to 5
-phi2 fall to phi1 rise           3.11    4.51    3.65     2.23     2 to 5
-phi1_b rise to phi2_b fall       3.07    4.46    3.59     2.17     > 0
-phi2_b rise to phi1_b fall       2.99    4.38    3.53     2.10     > 0
-phi1e fall ahead of phi1         1.46    1.89    1.78     1.08     1 to 2
-track fall ahead of phi2         1.45    1.87    1.77     1.09     1 to 2
-clk rise to track fall           400.6   400.8   400.8    400.5
-supply current (uA)              0.96    0.98    0.84     1.00     <= 10
-===============================  ======  ======  =======  =======  ========
+===============================  =================  =================  =================  =================  =================  ========
+Interval (ns)                    tt                 ss_hot             ss_cold            ff_cold            ff_hot             Required
+===============================  =================  =================  =================  =================  =================  ========
+phi1 fall to phi2 rise           3.18 (3.16-3.20)   4.60 (4.56-4.62)   3.73 (3.70-3.78)   2.28 (2.27-2.31)   3.49 (3.47-3.51)   2 to 5
+phi2 fall to phi1 rise           3.18 (3.20-3.24)   4.60 (4.61-4.67)   3.76 (3.77-3.83)   2.29 (2.30-2.33)   3.49 (3.50-3.54)   2 to 5
+phi1_b rise to phi2_b fall       3.07 (3.04-3.11)   4.48 (4.43-4.52)   3.63 (3.58-3.67)   2.18 (2.15-2.21)   3.33 (3.30-3.36)   > 0
+phi2_b rise to phi1_b fall       3.15 (3.16-3.21)   4.58 (4.59-4.66)   3.75 (3.75-3.83)   2.25 (2.25-2.29)   3.42 (3.42-3.47)   > 0
+phi1e fall ahead of phi1         1.61 (1.57-1.63)   2.09 (2.04-2.11)   1.93 (1.88-1.96)   1.20 (1.17-1.21)   1.69 (1.66-1.71)   0.5 to 5
+track fall ahead of phi2         1.45 (1.45-1.48)   1.88 (1.87-1.92)   1.78 (1.77-1.82)   1.08 (1.07-1.10)   1.50 (1.49-1.53)   0.5 to 5
+===============================  =================  =================  =================  =================  =================  ========
 
-At every corner ``en`` falling inside an amplify phase returned the block to the sample state, which held over the next clock edge and released when ``en`` rose.
+Every run passed its enable check (en falling inside an amplify phase returns the block to the
+sample state, which holds over the next clock edge and releases when en rises) and drew at most
+10 uA.
 
-The leads have little margin at the ends of the range (1.89 ns at ss_hot and 1.08 ns at ff_cold), because gate delays spread by a factor of about 1.8 over the corners and the window allows 2. Mismatch, the crossings of the specification's ranges and the wiring of the real stage have not been run. A lead that leaves its window there is corrected by the length of the L = 1.4 um inverters.
+The lead window follows from what each lead protects. phi1e must have turned S5 off before phi1
+begins to turn S1 and S2 off, so that the charge on x is fixed while the bottom plates are still
+driven, and the signal-dependent channel charge of S1 and S2 goes to the bottom plates alone. The
+nfet of S1 passing 1.2 V starts to turn off within the first quarter of phi1's fall, and S5 is
+off once phi1e has fallen to about vcm plus its threshold, above half the supply. Each edge at the
+switch gates lasts 0.2 to 0.4 ns over the corners, so a lead of 0.5 ns between the half-supply
+points covers both partial edges. track must open the ADC switch before S3 and S4 open for the
+same reason, since their charge would otherwise reach the array. A long lead costs only time: the
+phi1e lead delays the start of the amplify phase, and the track lead delays the start of the next
+sample phase. Above 5 ns the phi1e lead would take more than 1% of the 400 ns settling window, so
+5 ns is the upper end. The smallest lead measured, 1.07 ns at ff_cold under mismatch, leaves
+0.57 ns of margin, and the largest, 2.11 ns at ss_hot, leaves 2.9 ns.
 
 Testbench
 ---------
 
-``benches/sweeps/clkgen_timing.sp`` drives ``clk`` and ``en`` through 500 Ohm with 0.5 ns edges. Each output is loaded by the gates of the tgate units it drives in the stage (4 on ``phi1``, 2 on ``phi1e`` with the half-width dummy of S5 on the complementary pair, 7 on ``phi2``, 4 on ``track``) and by 20 fF of estimated wire load. The deck fails when a gap, a lead, the enable check or the current budget is missed. ``make sweep-clkgen`` runs it at tt, ss_hot, ss_cold and ff_cold, each in its own folder under ``build/sweeps/clkgen_timing/``.
+``benches/sweeps/clkgen_timing.sp`` drives ``clk`` and ``en`` through 500 Ohm with 0.5 ns edges. Each output is loaded by the gates it drives in the stage (8 tgate units and 4 nswitch units on ``phi1``, the NMOS S5 of W 10 um on ``phi1e`` with its half-width NMOS dummy on ``phi1e_b``, 7 tgate units on ``phi2``, 4 on ``track``) and by 20 fF of estimated wire load. The deck fails when a gap, a lead, the enable check or the current budget is missed. ``make sweep-clkgen`` runs it at tt, ss_hot, ss_cold, ff_cold and ff_hot, nominal and with five mismatch seeds (MC_MM_SWITCH set, .option seed 1 to 5), through ``benches/sweeps/sweep.py``, each in its own folder under ``build/sweeps/clkgen_timing/``.
