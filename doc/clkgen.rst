@@ -57,16 +57,18 @@ sample state, which holds over the next clock edge and releases when en rises) a
 
 The lead window follows from what each lead protects. phi1e must have turned S5 off before phi1
 begins to turn S1 and S2 off, so that the charge on x is fixed while the bottom plates are still
-driven, and the signal-dependent channel charge of S1 and S2 goes to the bottom plates alone. The
-nfet of S1 passing 1.2 V starts to turn off within the first quarter of phi1's fall, and S5 is
-off once phi1e has fallen to about vcm plus its threshold, above half the supply. Each edge at the
-switch gates lasts 0.2 to 0.4 ns over the corners, so a lead of 0.5 ns between the half-supply
-points covers both partial edges. track must open the ADC switch before S3 and S4 open for the
-same reason, since their charge would otherwise reach the array. A long lead costs only time: the
-phi1e lead delays the start of the amplify phase, and the track lead delays the start of the next
-sample phase. Above 5 ns the phi1e lead would take more than 1% of the 400 ns settling window, so
-5 ns is the upper end. The smallest lead measured, 1.07 ns at ff_cold under mismatch, leaves
-0.57 ns of margin, and the largest, 2.11 ns at ss_hot, leaves 2.9 ns.
+driven, and the signal-dependent channel charge of S1 and S2 goes to the bottom plates alone. S5
+passes about 0.6 V, so it is off once phi1e has fallen below about 1.0 V, which is above half the
+supply. The nfet of S1 passing 1.2 V starts to turn off when phi1 has fallen by about 0.2 V. The
+nominal runs measured falls (90% to 10%) of 0.12 to 0.22 ns on phi1e and 0.25 to 0.44 ns on phi1
+over the five corners, so S1 and S2 start to turn off at most about 0.3 ns before phi1 crosses
+half the supply, and a lead of 0.5 ns between the half-supply points covers it. track must open
+the ADC switch before S3 and S4 open for the same reason (falls of 0.16 to 0.27 ns on track),
+since their charge would otherwise reach the array. A long lead costs only time: the phi1e lead
+delays the start of the amplify phase, and the track lead delays the start of the next sample
+phase. Above 5 ns the phi1e lead would take more than 1% of the 400 ns settling window, so 5 ns
+is the upper end. The smallest lead measured, 1.07 ns at ff_cold under mismatch, leaves 0.57 ns
+of margin, and the largest, 2.11 ns at ss_hot, leaves 2.9 ns.
 
 Testbench
 ---------

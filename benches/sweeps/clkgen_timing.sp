@@ -84,6 +84,14 @@ meas tran hold_phi2 max v(phi2) from=3.25u to=4.55u
 meas tran hold_track max v(track) from=3.25u to=4.55u
 meas tran resume_phi2 find v(phi2) at=5.3u
 
+let hi = 0.9 * vsupply
+let lo = 0.1 * vsupply
+meas tran t_phi1e_hi when v(phi1e)=$&hi fall=1 from=2.05u
+meas tran t_phi1e_lo when v(phi1e)=$&lo fall=1 from=2.05u
+meas tran t_phi1_hi when v(phi1)=$&hi fall=1 from=2.05u
+meas tran t_phi1_lo when v(phi1)=$&lo fall=1 from=2.05u
+meas tran t_track_hi when v(track)=$&hi fall=1 from=2.45u
+meas tran t_track_lo when v(track)=$&lo fall=1 from=2.45u
 meas tran idd avg i(vdd) from=1.1u to=3.1u
 
 let gap_rise = (t_phi2_rise - t_phi1_fall) * 1e9
@@ -95,6 +103,9 @@ let lead_track = (t_phi2_fall - t_track_fall) * 1e9
 let track_after_phi1 = (t_track_rise - t_phi1_fall) * 1e9
 let window = (t_track_fall - t_clk_rise) * 1e9
 let idd_ua = -idd * 1e6
+let fall_phi1e = (t_phi1e_lo - t_phi1e_hi) * 1e9
+let fall_phi1 = (t_phi1_lo - t_phi1_hi) * 1e9
+let fall_track = (t_track_lo - t_track_hi) * 1e9
 let hold = (hold_phi1 gt 0.9 * vsupply) * (hold_phi1e gt 0.9 * vsupply) * (hold_phi2 lt 0.1 * vsupply) * (hold_track lt 0.1 * vsupply) * (resume_phi2 gt 0.9 * vsupply)
 let fails = (gap_rise lt 2) + (gap_rise gt 5) + (gap_fall lt 2) + (gap_fall gt 5) + (lead_phi1e lt 0.5) + (lead_phi1e gt 5) + (lead_track lt 0.5) + (lead_track gt 5) + (gap_b_rise lt 0) + (gap_b_fall lt 0) + (1 - hold) + (idd_ua gt 10)
 echo "clkgen_timing at vdd $&vsupply V, times in ns"
@@ -106,6 +117,9 @@ echo "phi1e fall ahead of phi1        $&lead_phi1e"
 echo "track fall ahead of phi2        $&lead_track"
 echo "phi1 fall to track rise         $&track_after_phi1"
 echo "clk rise to track fall          $&window"
+echo "phi1e fall time, 90 to 10%      $&fall_phi1e"
+echo "phi1 fall time, 90 to 10%       $&fall_phi1"
+echo "track fall time, 90 to 10%      $&fall_track"
 echo "en low holds sample state       $&hold"
 echo "supply current, uA              $&idd_ua"
 echo "checks failed: $&fails"
