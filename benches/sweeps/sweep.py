@@ -115,7 +115,8 @@ def limits():
     for path in ("signoff/baoslew.limits.toml", "signoff/ota_core.limits.toml"):
         with open(os.path.join(ROOT, path), "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                if spec.get("stretch") or spec.get("samples"):
+                # rows held at named corners only (typical current, noise at ss_hot) do not apply here
+                if spec.get("stretch") or spec.get("samples") or spec.get("corners"):
                     continue
                 bench, figure = spec["figure"].split(".", 1)
                 rows.setdefault((bench, figure), []).append(spec)
