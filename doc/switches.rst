@@ -40,26 +40,43 @@ The low-threshold unit peaks near 0.95 V, where both devices run with the least 
 Units per role
 --------------
 
-The count for each role is the smallest that keeps the worst case about 20% below the budget. Worst on-resistance at ss_cold, from ``make sweep-switches`` (``switch_roles``):
+The count for each role is the smallest that keeps the worst case about 20% below the budget, except S1 and S2, which have twice that count for linearity (below). Worst on-resistance at ss_cold, from ``make sweep-switches`` (``switch_roles``):
 
 ================  =====  ==============  ==========  ========
 Switch            Units  Range           Worst       Budget
 ================  =====  ==============  ==========  ========
-S1, S2 (phi1)     2      0.6 to 1.2 V    1.53 kOhm   2 kOhm
+S1, S2 (phi1)     4      0.6 to 1.2 V    767 Ohm     2 kOhm
 S3 (phi2)         3      0.9 V           702 Ohm     1 kOhm
 S4 (phi2)         4      0.3 to 1.5 V    767 Ohm     1 kOhm
-S5 (phi1e)        2      0.5 to 0.7 V    207 Ohm     300 Ohm
+S5 (phi1e)        nfet   0.5 to 0.7 V    192 Ohm     300 Ohm
 ADC stand-in      4      0.3 to 1.5 V    767 Ohm     1 kOhm
 ================  =====  ==============  ==========  ========
 
-Every role meets its budget with low-threshold devices, so no switch needs a bootstrapped gate. S5 is counted over 0.5 to 0.7 V because it conducts only in the reset phase, where x and the output both sit at vcm plus the amplifier offset. While S5 is open, x swings by up to 0.5 V about 0.6 V and stays above vss, so no junction of S5 is forward biased.
+Every role meets its budget with low-threshold devices, so no switch needs a bootstrapped gate. S5 is counted over 0.5 to 0.7 V because it conducts only in the reset phase, where x and the output both sit at vcm plus the amplifier offset. It is therefore a single nfet_01v8_lvt of W 10 um (two fingers sharing the drain on x) and no tgate: the pfet of a tgate on x, with its gate at vdd and out near 1.5 V, leaked from out into x at ff_hot (see the failure note on the leakage at ff_hot). While S5 is open, x swings by up to 0.5 V about 0.6 V and stays above vss, so no junction of S5 is forward biased. The n+ junctions on x still leak about 170 pA to vss at 125 C, so an off pfet_01v8 of W 10 um with both ends on x and its gate and well at vdd puts about the same current back (the failure note on S5's junction leakage).
+
+S1 and S2 have four units each, twice what their resistance budget asks. With two units the bottom plates lag vin through a resistance that changes with the input, and THD at ss_cold was -67.6 dB, 1.6 dB inside the specification's limit (the failure note on THD at ss_cold).
+
+THD against input frequency
+---------------------------
+
+``make sweep-thd-frequency`` runs the thd bench with the input at 7, 15, 23 and 31 cycles in 64 samples of the 1 MHz clock at every corner (build/sweeps/thd_frequency.txt). The values below are from that run on commit a62e5cd, whose adaptive-bias cell was later reworked. The specification's row is at 7/64 MHz.
+
+=============  ======  ======  =======  =======  ======
+Input (MHz)    tt      ss_hot  ss_cold  ff_cold  ff_hot
+=============  ======  ======  =======  =======  ======
+7/64           -79.2   -76.2   -72.8    -81.7    -78.7
+15/64          -73.9   -70.4   -66.2    -78.6    -75.8
+23/64          -70.5   -67.0   -62.5    -76.0    -72.9
+31/64          -67.8   -64.3   -59.9    -73.7    -70.5
+=============  ======  ======  =======  =======  ======
+
+THD falls by about 4 dB for each doubling of the input frequency at every corner, as a tracking error of the sampling switches does. At ss_cold the stage meets -66 dB only up to about 15/64 MHz, so inputs above about 0.25 MHz at that corner are outside the linearity the specification asks for.
 
 Charge injection
 ----------------
 
-S5 opens with x at vcm, where the pfet of the gate barely conducts, so the nfet's channel charge
-lands on x unbalanced. A half-width dummy, one unit with both ends on x driven by ``phi1e_b`` and
-``phi1e``, takes it back. The ADC stand-in of the benches carries two such dummy units on its
+S5 opens with x at vcm, so its channel charge lands on x. A half-width nfet dummy with both ends
+on x, driven by ``phi1e_b``, takes it back. The ADC stand-in of the benches carries two such dummy units on its
 array for the same reason. The failure notes give the offsets and pedestals before and after.
 
 Verification

@@ -8,11 +8,13 @@ vsig a 0 0.9
 
 * each role sees 1 mV from a to its own b, so r = 1 mV / i
 
-* S1 and S2: 2 units
+* S1 and S2: 4 units
 es12 b12 r12 a 0 1
 vs12 r12 0 -1m
 xs12_1 a b12 vdd vss vdd vss tgate
 xs12_2 a b12 vdd vss vdd vss tgate
+xs12_3 a b12 vdd vss vdd vss tgate
+xs12_4 a b12 vdd vss vdd vss tgate
 
 * S3: 3 units
 es3 b3 r3 a 0 1
@@ -29,11 +31,10 @@ xs4_2 a b4 vdd vss vdd vss tgate
 xs4_3 a b4 vdd vss vdd vss tgate
 xs4_4 a b4 vdd vss vdd vss tgate
 
-* S5: 2 units
+* S5: one nfet_01v8_lvt of W 10 um, as in the stage
 es5 b5 r5 a 0 1
 vs5 r5 0 -1m
-xs5_1 a b5 vdd vss vdd vss tgate
-xs5_2 a b5 vdd vss vdd vss tgate
+xs5 a vdd b5 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .control
 set num_threads=1
@@ -51,10 +52,10 @@ meas dc s5 max r_s5 from=0.5 to=0.7
 let fails = (s1s2 gt 2000) + (s3 gt 1000) + (s4 gt 1000) + (s5 gt 300)
 echo "switch_roles ss_cold: worst on-resistance in ohm over each range"
 echo "role        units  range       ohm        budget"
-echo "S1, S2      2      0.6-1.2 V   $&s1s2   2000"
+echo "S1, S2      4      0.6-1.2 V   $&s1s2   2000"
 echo "S3          3      0.9 V       $&s3   1000"
 echo "S4, ADC     4      0.3-1.5 V   $&s4   1000"
-echo "S5          2      0.5-0.7 V   $&s5   300"
+echo "S5          nfet   0.5-0.7 V   $&s5   300"
 echo "roles over budget: $&fails"
 wrdata switch_roles.txt r_s1s2 r_s3 r_s4 r_s5
 if fails gt 0
