@@ -70,7 +70,7 @@ Input (MHz)    tt      ss_hot  ss_cold  ff_cold  ff_hot
 31/64          -67.8   -64.3   -59.9    -73.7    -70.5
 =============  ======  ======  =======  =======  ======
 
-THD falls by about 4 dB for each doubling of the input frequency at every corner, as a tracking error of the sampling switches does. At ss_cold the stage meets -66 dB only up to about 15/64 MHz, so inputs above about 0.25 MHz at that corner are outside the linearity the specification asks for.
+THD rises by 5 to 7 dB for each doubling of the input frequency at every corner, as a tracking error of the sampling switches, which grows with frequency, does. At ss_cold the stage meets -66 dB only up to about 15/64 MHz, so inputs above about 0.24 MHz at that corner are outside the linearity the specification asks for.
 
 Charge injection
 ----------------
