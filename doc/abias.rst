@@ -58,6 +58,10 @@ keeps a wide low-threshold mirror off there, while pfet_01v8 of L 0.18 conducts 
 The rectifier node has the swing to reach the standard device's threshold at ss_cold, because an
 imbalance moves the sink and the source in opposite directions.
 
+Both boost devices are off at rest at 125 C, so the replica passes no noise into the tail. The
+noise bench gives 211.5 uV at ss_hot (``signoff sim signoff/baoslew.toml noise --corner ss_hot
+--samples 0``, schematic).
+
 The falling imbalance lasts only a few nanoseconds at full size, so the falling side's source
 must follow rb within that time. Its reference runs at 12.5 uA against 6.25 uA on the rising
 side, and its devices are of L 0.25. The boost mirror ratios bound the peak boost. A larger
