@@ -303,8 +303,8 @@ C {lab_pin.sym} 2220 -640 0 1 {name=l60 lab=vdd}
 T {same density as Mgy} 2260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -640 0 0 {name=Mrz
 L=0.25
-W=84
-nf=21
+W=72
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1980 -670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1940 -640 0 0 {name=l62 lab=gz}
 C {lab_pin.sym} 1980 -610 0 1 {name=l63 lab=z}
 C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
-T {3.5x Mgz: 44 uA at balance, 1.75 times the sink; a larger source loses the falling boost} 2020 -600 0 0 0.2 0.2 {}
+T {3x Mgz: 37.5 uA at balance, 1.5 times the sink, a dead band narrow enough for a falling boost of 5 in every mismatch sample} 2020 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
 L=0.18
 W=3
@@ -341,8 +341,8 @@ C {lab_pin.sym} 2460 -640 0 1 {name=l68 lab=vdd}
 T {pfet_01v8: the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd} 2500 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -640 0 0 {name=Mtz
 L=0.18
-W=80
-nf=80
+W=70
+nf=70
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,7 +357,7 @@ C {lab_pin.sym} 2700 -670 0 1 {name=l69 lab=vdd_tail}
 C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
 C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
-T {27x Mdz: a falling boost near six; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
+T {23x Mdz: a falling boost near six with the narrower dead band; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
 C {capa.sym} 1240 -440 0 0 {name=Cwy value=5f m=1}
 C {lab_pin.sym} 1240 -470 0 1 {name=l73 lab=y}
 C {lab_pin.sym} 1240 -410 0 1 {name=l74 lab=vss}

@@ -76,7 +76,7 @@ C {lab_pin.sym} 660 -500 0 1 {name=l12 lab=tail}
 T {matches M1} 700 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=M4
 L=1
-W=8
+W=7
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -95,7 +95,7 @@ C {lab_pin.sym} 320 -360 0 1 {name=l16 lab=vss}
 T {matches M3} 360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 0 {name=M3
 L=1
-W=8
+W=7
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 660 -390 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 620 -360 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 660 -360 0 1 {name=l20 lab=vss}
-T {W/L 8 takes the whole boosted tail with the pair saturated (W/L 4, gm half the pair's, latched); lvt makes less channel noise per gm here than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
+T {W/L 7: less gm than W/L 8 for the amplify noise, yet the whole boosted tail with the pair saturated (W/L 4 latched, W/L 6 slowed rising settling); lvt makes less channel noise per gm than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=M7
 L=1
 W=160
@@ -184,8 +184,8 @@ C {lab_pin.sym} 1300 -270 0 1 {name=l37 lab=vdd}
 T {2 pF: puts the noise of Rf and the bias below the reset crossover; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M6
 L=1
-W=80
-nf=20
+W=120
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 980 -300 0 0 {name=l39 lab=o1}
 C {lab_pin.sym} 1020 -270 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1020 -300 0 1 {name=l41 lab=vss}
-T {W80: gm6 1.2 mS at ss_hot against 0.9 mS of M7, so M7 and M6 add less at out} 1060 -260 0 0 0.2 0.2 {}
+T {W120: gm6 well above gm7, so M7 and M6 add less at out, and the falling step ends with less overshoot at ff_hot} 1060 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 -560 0 0 {name=Rz
 L=1
 model=res_high_po_0p69
