@@ -49,3 +49,34 @@ Mrz at L 0.25, Mdz is W3 in three fingers of the same width as Mtz, and Mtz is 8
 boost is 6.17 to 6.41 over the corners with 3.66% overshoot at ff_hot. Mirror ratios are taken
 with equal finger widths, because a diode of one wide finger against 1 um fingers of Mtz gave a
 different boost than its width ratio implies.
+
+Falling boost under mismatch, traded against the overshoot at ff_hot
+---------------------------------------------------------------------
+
+With the cell above, mismatch sample 4 gave a falling boost of 4.54 at tt, 4.57 at ss_hot and
+4.56 at ss_cold (``signoff sim signoff/baoslew.toml step --corner CORNER --samples 10``,
+schematic), above the specification's four but under the five that the design is held to. In
+that sample the replica puts 5.56 uA on ra against 6.17 uA on rb, which widens the falling dead
+band. Each means of raising it moved the falling overshoot at ff_hot (``step --corner ff_hot
+--samples 0``), and the means that lower the amplify noise lowered the falling boost:
+
+=====================================================  ==============  ============  ===========
+Variant on a copy of the stage                         min fall boost  ff_hot fall   noise at
+                                                       at tt, 10       overshoot     ss_hot (uV)
+                                                       samples
+=====================================================  ==============  ============  ===========
+cell above (M6 W80, mirror W/L 8, Mrz 3.5x, Mtz 80x)   4.54            3.66%         211.5
+M6 W120, mirror W/L 7, Mtz 100x                        4.20            3.01%         208.8
+the same with Mrz 3x and Mtz 80x                       5.66            6.10%         not run
+the same with Rz of L 1.25 (about 1.25 kOhm)           5.42            5.11%         209.4
+M6 W120, mirror W/L 7, Mrz 3x, Mtz 70x (kept)          5.25            4.74%         208.8
+=====================================================  ==============  ============  ===========
+
+A wider M6 ends the falling step sooner, so it lowers both the overshoot and the boost (with M6
+W120 and the old falling side, 1.75% and 5.22 at ff_hot). A mirror of W/L 7 in place of 8 takes
+the amplify noise term under 140 uV, and W/L 6 took the rising settling at ss_hot to 275 ns. A
+larger Rz (Rz and Cc zero lower than 1/gm6) lowers the overshoot at ff_hot but adds its own noise.
+The kept cell narrows the falling dead band (Mrz at 1.5 times the sink) so that the weak samples
+keep their boost, and cuts Mtz to 23x Mdz so that the nominal boost stays near six. Its mismatch
+runs at ss_hot and ss_cold gave a falling boost of 5.29 to 7.40 and 5.03 to 7.06, a rising boost
+of 6.50 to 7.17 and 5.61 to 6.34, and settling of at most 271 ns.
