@@ -40,19 +40,21 @@ of nine vbp units (45 uA). The tail and Cc are sized together from the
 settling budget. The drain of the pair on the inn side is the diode of the
 mirror, so the first-stage output o1 rises when inn rises and out falls.
 
-The mirror devices are nfet_01v8_lvt W8 L1 (W/L of 8), in moderate
-inversion. At ss_hot gm3 is 252 uS against 338 uS for each pair device.
-A mirror with less gm per ampere makes less noise, but it must also take the
-whole boosted tail with the pair still saturated. A W4 L1 mirror (gm3 of
-0.54 times gm1) has a second operating point in which the boost holds itself
-on with the pair in triode, and a W6 L1 mirror slowed the rising step at
-ss_hot by 30 ns. The failure note on the mirror at half the pair's gm gives
-the runs.
+The mirror devices are nfet_01v8_lvt W7 L1 (W/L of 7), in moderate
+inversion. A mirror with less gm per ampere makes less noise, but it must
+also take the whole boosted tail with the pair still saturated. A W4 L1
+mirror (gm3 of 0.54 times gm1) has a second operating point in which the
+boost holds itself on with the pair in triode, and a W6 L1 mirror slowed the
+rising step at ss_hot to 275 ns. W7 takes the amplify noise term under
+140 uV with the rising step at ss_hot near 250 ns. The failure notes on the
+mirror at half the pair's gm and on the adaptive-bias boost limits give the
+runs.
 
-The second stage is an NMOS common-source device M6 (nfet_01v8 W80 L1)
-driven from o1. Its width sets gm6 to 1.18 mS at ss_hot against 0.90 mS for
-its current source M7, so the channel noise of both devices reaches out
-through a lower impedance than with W40. M7 (W160 L1) is biased locally
+The second stage is an NMOS common-source device M6 (nfet_01v8 W120 L1)
+driven from o1. Its width puts gm6 well above gm7, so the channel noise of
+both devices reaches out through a lower impedance, and it ends the falling
+step with less overshoot at ff_hot (the failure note on the adaptive-bias
+boost limits). M7 (W160 L1) is biased locally
 rather than from vbp. A diode Mb7 of one sixteenth of M7 takes one vbn unit
 (about 5.5 uA), so M7 carries about 88 uA at an overdrive near 0.1 V and
 stays saturated at an output of 1.5 V. Rf (res_high_po_0p35, L30, 31 kohm
@@ -91,53 +93,13 @@ without the capacitors (11.2 MHz in the same run without them).
 Adaptive bias
 -------------
 
-A replica pair (pfet_01v8_lvt W16 L0.5) with a tail of two vbp units (10 uA)
-has its gates on inp and inn. Each replica drain current is copied by an
-NMOS mirror (L1) into a rectifier node (y for the inn side, z for the inp
-side). Each rectifier node is also fed by a fixed source and by a
-diode-connected PMOS. At balance the sink is smaller than the fixed source,
-so the node rests near vdd and every boost device is off.
+The adaptive-bias cell (abias) senses the imbalance of the pair with a replica pair of its own
+and adds current to the tail (Mty on a rising output, Mtz on a falling one) and to out (Msy). Its
+rest points are set by currents, so that every boost device is off at rest at every corner,
+including ff_hot. The adaptive-bias note gives its design, and the README's table its boost at
+every corner and in every mismatch sample.
 
-========  ============  ============  =========  ===========================
-Node      Sink          Fixed source  Dead band  Diode
-========  ============  ============  =========  ===========================
-y         4x, 20 uA     25 uA         5 uA       pfet_01v8 W1 L0.15
-z         6x, 30 uA     37.5 uA       7.5 uA     pfet_01v8_lvt W1 L0.5
-========  ============  ============  =========  ===========================
-
-A fully switched replica sinks twice the balanced current, so y falls with
-up to 15 uA and z with up to 22.5 uA. The boost devices mirror the diode:
-
-- Mty (25 times Mdy) sources current from vdd_tail into the first-stage tail
-  on a rising output.
-- Mtz (60 times Mdz, pfet_01v8_lvt L0.5) does the same on a falling
-  output. It is the stronger of the two because the falling step leaves
-  the pair unbalanced for only a few nanoseconds.
-- Msy (40 times Mdy) sources current from vdd into out on the y side only.
-  A falling output needs no extra source current, because M6 sinks it.
-
-On the y side the diode and boost devices are drawn at L 0.15 with 1 um
-fingers, which gives the least gate charge per microampere of boost. The z
-side uses low-threshold devices instead. A pfet_01v8 diode of L 0.15 needs
-a source-gate voltage of 0.78 V for 0.1 uA at ss_cold, so z had to fall by
-about 0.6 V before Mtz conducted, and the boost arrived some 10 ns after the
-imbalance, when x was already within 30 mV of vcm. The lvt diode at L 0.5
-needs 0.54 V. Its leakage at rest adds about 1 uA to the idle tail at
-typical (37 uA instead of 36 uA). Only z gets this treatment, because Mtz
-feeds the tail, which the mirror rejects as common mode, while y also drives
-Msy into out.
-
-Note that the 5 uA dead band is set by mismatch. With a 3 uA dead band and
-replica mirrors of L 0.5, four of ten mismatch samples at typical rested with
-a boost device on, drew an idle tail of 70 uA to 92 uA and up to 398 uA of
-supply current. A clamp that held y and z just above the turn-on of their
-diodes was also tried. It made the rectifier respond within 2 ns, but its
-standing diode current turned the replica, rectifier and Msy into a linear
-path in parallel with the main amplifier, which raised the reset-phase
-crossover to 94 MHz and the noise at typical to 1.2 mV.
-
-Wire loads of 5 fF to 20 fF are placed on out, o1, the tail and the
-rectifier nodes.
+Wire loads of 5 fF to 20 fF are placed on out, o1, the tail and the rectifier nodes.
 
 Results
 -------
