@@ -2,10 +2,9 @@ import math
 
 import numpy as np
 
-from generate import write
+from generate import VDD, write
 
 COLUMNS = ["time", "clk", "reset_step", "amplify_step", "out"]
-VDD = 1.8
 STEP = 10e-3
 RESET_STEP_TIME = 1.0e-6
 CLOCK_RISE = 2.5e-6
