@@ -59,15 +59,15 @@ S1 and S2 have four units each, twice what their resistance budget asks. With tw
 THD against input frequency
 ---------------------------
 
-``make sweep-thd-frequency`` runs the thd bench with the input at 7, 15, 23 and 31 cycles in 64 samples of the 1 MHz clock at every corner (build/sweeps/thd_frequency.txt). The values below are from that run on commit a62e5cd, whose adaptive-bias cell was later reworked. The specification's row is at 7/64 MHz.
+``make sweep-thd-frequency`` runs the thd bench with the input at 7, 15, 23 and 31 cycles in 64 samples of the 1 MHz clock at every corner (build/sweeps/thd_frequency.txt). The values below are from that run on commit 76260cc, schematic. The specification's row is at 7/64 MHz.
 
 =============  ======  ======  =======  =======  ======
 Input (MHz)    tt      ss_hot  ss_cold  ff_cold  ff_hot
 =============  ======  ======  =======  =======  ======
-7/64           -79.2   -76.2   -72.8    -81.7    -78.7
-15/64          -73.9   -70.4   -66.2    -78.6    -75.8
-23/64          -70.5   -67.0   -62.5    -76.0    -72.9
-31/64          -67.8   -64.3   -59.9    -73.7    -70.5
+7/64           -79.6   -76.2   -72.7    -81.9    -78.2
+15/64          -73.9   -70.6   -66.2    -78.8    -75.4
+23/64          -70.5   -67.1   -62.5    -76.0    -72.9
+31/64          -67.8   -64.3   -59.8    -73.7    -70.4
 =============  ======  ======  =======  =======  ======
 
 THD rises by 5 to 7 dB for each doubling of the input frequency at every corner, as a tracking error of the sampling switches, which grows with frequency, does. At ss_cold the stage meets -66 dB only up to about 15/64 MHz, so inputs above about 0.24 MHz at that corner are outside the linearity the specification asks for.
