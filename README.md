@@ -9,7 +9,9 @@ amplify phase.
 
 The stage samples vin on Cs and Cf (1 pF MIM capacitors each) with bottom-plate switching while
 S5 holds the amplifier in unity gain, then connects Cs to vref and flips Cf around the amplifier,
-so that the output settles to 2 vin - vref with the amplifier's offset cancelled.
+so that the output settles to 2 vin - vref with the amplifier's offset cancelled. During the sample
+phase only, 8 pF across Cc and 8 pF on the output are switched in, which slows the unity-gain
+reset loop and lowers the noise that S5 leaves on x; they are released after S5 has opened.
 
 ```
           clk   en                        vdd  vdd_tail  vss  ibias
@@ -102,6 +104,7 @@ en high could assert valid before its bias has settled. Until that logic exists 
 | ota_core | xschem/ota_core.sch, with ota.sch and abias.sch typed out by xschem/ota_sheets.py | two-stage Miller OTA and the replica-sensing adaptive-bias cell |
 | bias | xschem/bias.sch | cascoded bias distribution from 10 uA, off and shunting ibias when en is low |
 | tgate | xschem/tgate.sch | low-threshold transmission-gate unit, repeated in parallel per switch |
+| nswitch | xschem/nswitch.sch | low-threshold NMOS switch unit for nodes that stay near vcm while switched (the reset-only capacitors) |
 | clkgen | xschem/clkgen.sch | non-overlapping phases and switch drivers |
 | baoslew | spice/baoslew.spice | the stage, composed by hand from the cells above |
 
