@@ -104,83 +104,60 @@ Wire loads of 5 fF to 20 fF are placed on out, o1, the tail and the rectifier no
 Results
 -------
 
-The stage's figures at every corner are in the results table of the
-README, which ``doc/results_table.py`` types out from the values of one whole
-sign-off run and which names that run. The figures below are from single
-benches on the schematic of this revision, run from
-the stage's root with ``make sheets netlists`` and then ``signoff sim
-signoff/baoslew.toml BENCH --corner CORNER --samples 0`` for BENCH in loop,
-loop_step, step and slew at each corner, and noise at ss_hot. Figures in
-bold miss a row or the design target (300 ns of settling at the worst
-corner on the schematic).
+The stage's figures at every corner are in the results table of the README, which
+``doc/results_table.py`` types out from one whole sign-off run and which names that run. The
+table below adds the step and slew benches' other figures from the same run (the CI sign-off of
+commit 8b7c388 in a clean clone, schematic, each bench's post.log).
 
-==============================  ===========  ===========  ===========  ===========  ===========
-Figure                          tt           ss_hot       ss_cold      ff_cold      ff_hot
-==============================  ===========  ===========  ===========  ===========  ===========
-settle rise / fall (ns)         183 / 140    245 / 177    179 / 96     137 / 114    **1332** / --
-fine settle rise / fall (ns)    195 / 159    269 / 244    192 / 116    146 / 129    **1403** / --
-overshoot rise / fall (%)       0.01 / 3.76  0.00 / 3.53  0.01 / 0.59  0.01 / 4.44  0.47 / --
-tail boost rise / fall          6.26 / 7.05  6.39 / 5.87  4.76 / 6.16  5.75 / 7.91  -- / --
-slew rise / fall (V/us)         185 / 174    175 / 147    99 / 151     207 / 200    154 / 142
-phase margin amplify (deg)      85.4         84.9         88.0         85.3         82.6
-phase margin reset (deg)        86.7         85.3         88.9         86.2         76.8
-crossover amplify / reset (MHz) 6.0 / 17.2   5.4 / 14.0   6.3 / 19.0   7.7 / 22.6   10.0 / 24.3
-step overshoot reset (%)        0.39         2.15         0.59         0.04         0.06
-step overshoot amplify (%)      0.02         0.04         0.01         0.02         0.05
-idle tail (uA)                  47.2         52.8         46.1         46.8         **97.1**
-iq (uA)                         236          241          229          240          298
-offset (mV)                     2.13         1.77         1.50         2.67         2.68
-==============================  ===========  ===========  ===========  ===========  ===========
+================================  ==============  ==============  ==============  ==============  ==============
+Figure                            tt              ss_hot          ss_cold         ff_cold         ff_hot
+================================  ==============  ==============  ==============  ==============  ==============
+settle rise / fall (ns)           185 / 68        253 / 32        179 / 123       139 / 81        235 / 154
+fine settle rise / fall (ns)      197 / 90        269 / 32        192 / 139       148 / 97        249 / 174
+overshoot rise / fall (%)         0.01 / 0.22     0.01 / 0.01     0.01 / 0.00     0.01 / 0.70     0.01 / 4.74
+tail boost rise / fall            6.32 / 6.69     6.70 / 6.73     5.84 / 6.40     5.82 / 6.56     5.57 / 6.41
+slew rise / fall (V/us)           125 / 267       117 / 252       85 / 271        144 / 237       95 / 215
+idle tail (uA)                    46.3            46.1            46.1            46.6            47.4
+drift rise / fall (mV)            0.031/0.006     0.062/0.007     0.030/0.007     0.015/0.003     0.047/0.010
+iq (uA)                           249             246             243             252             252
+offset (mV)                       1.89            1.35            1.45            2.51            1.81
+================================  ==============  ==============  ==============  ==============  ==============
 
-At ff_hot the rising step does not settle within the stretched frame, its
-held output drifts by 4.0 mV, the idle tail is twice its design value, so
-no boost is printed, and the falling frame ends 4.9 mV from its target, so
-none of its figures is printed. The first two come from the leakage of S5
-and of the rectifier's boost devices at rest, which the first cut shows as
-well (1315 ns and 3.5 mV from the same run of the design before this
-revision). The falling frame's end error is new: the same run without the
-two 8 pF capacitors and their switches prints settle_fall of 120 ns. A copy
-of this design merged with the adaptive-bias rework that makes S5 an NMOS
-switch settled in 128 ns rising and 87 ns falling at ff_hot, with a falling
-overshoot of 8.2%. That copy was not committed.
-
-The noise bench at ss_hot prints an amplify term of 142.9 uV and 79.4 uV
-from the bench's source resistors. It prints no reset term and no total,
-because the reset density keeps 2.19% of its power between 10 GHz and
-100 GHz. Integrated to 100 GHz, the stage's own reset term is 156.4 uV,
-which gives 211.8 uV in all. The failure note on noise gives the
-per-device summaries and the reason for the missing figure.
+At ff_hot the falling overshoot of 4.74% is the smallest margin of the stage. The failure note on
+the adaptive-bias boost limits gives the trade between it and the falling boost in the weakest
+mismatch sample.
 
 Loop step check
 ---------------
 
-The loop_step bench holds the stage in the sample phase, steps the
-common-mode input by 10 mV behind its 1 kohm source, and reads the
-overshoot of out with S5 closing the unity-gain loop. It then holds the
-clock high, so S3 and S4 are on and S5 is open, steps vref (the bottom plate
-of Cs) down by 10 mV and reads the overshoot of the 10 mV rise of out. A
-second-order loop with 55 degrees of margin overshoots by about 13%, with
-65 degrees by about 5% and with 75 degrees by about 1%.
+The loop_step bench holds the stage in the sample phase, steps the common-mode input by 10 mV
+behind its 1 kohm source, and reads the overshoot of out with S5 closing the unity-gain loop. It
+then holds the clock high, so S3 and S4 are on and S5 is open, steps vref (the bottom plate of
+Cs) down by 10 mV and reads the overshoot of the 10 mV rise of out. A second-order loop with 55
+degrees of margin overshoots by about 13%, with 65 degrees by about 5% and with 75 degrees by
+about 1%. The phase margins and crossovers are from the loop bench of the CI sign-off of commit
+8b7c388, and the step overshoots from ``signoff sim signoff/baoslew.toml loop_step --corner
+CORNER --samples 0`` on the same schematic. loop_step has no row, so the sign-off does not run
+it.
 
-==========  ==============  =================  ==============  ==================  =========
-Corner      PM reset (deg)  Step reset (%)     PM amplify      Step amplify (%)    Agree
-==========  ==============  =================  ==============  ==================  =========
-tt          86.7            0.39               85.4            0.02                yes
-ss_hot      85.3            2.15               84.9            0.04                no, reset
-ss_cold     88.9            0.59               88.0            0.01                yes
-ff_cold     86.2            0.04               85.3            0.02                yes
-ff_hot      76.8            0.06               82.6            0.05                yes
-==========  ==============  =================  ==============  ==================  =========
+==========  ==============  ===============  ==============  ================  ===================
+Corner      PM reset (deg)  Step reset (%)   PM amplify      Step amplify (%)  Crossover amp/reset
+==========  ==============  ===============  ==============  ================  ===================
+tt          87.6            0.32             86.1            0.01              5.8 / 18.0 MHz
+ss_hot      87.7            2.18             85.7            0.03              4.5 / 13.3 MHz
+ss_cold     88.9            0.50             88.5            0.01              6.3 / 20.1 MHz
+ff_cold     86.6            0.03             85.9            0.01              7.6 / 23.8 MHz
+ff_hot      87.3            0.13             84.0            0.04              5.2 / 15.4 MHz
+==========  ==============  ===============  ==============  ================  ===================
 
-The amplify-phase steps are monotonic within 0.05%, as margins above 80
-degrees predict. The reset-phase step at ss_hot is not a second-order
-overshoot. Out rises to 9.38 mV at about 200 ns and then falls to 9.19 mV
-over about 0.5 us, which a copy of the deck held in the sample phase for
-3 us also shows. The loop bench gives a reset-phase loop gain of 2143 at
-low frequency, so the 8% shortfall of the final value is a change of the
-stored offset with the common-mode input, not loop error, and the 2.15% is
-that slow part. Its cause was not found. At the other corners the reset
-overshoot lies below 1%, in line with margins of 77 to 89 degrees.
+The amplify-phase steps are monotonic within 0.05%, and the reset-phase steps overshoot by less
+than 0.5% except at ss_hot, in line with margins above 84 degrees. The reset-phase step at ss_hot
+is not a second-order overshoot. In the previous revision's run out rose to 9.38 mV at about
+200 ns and then fell to 9.19 mV over about 0.5 us, which a copy of the deck held in the sample
+phase for 3 us also showed. The loop bench of that revision gave a reset-phase loop gain of
+2143 at low frequency, so that shortfall of the final value is a change of the stored offset
+with the common-mode input, not loop error. The 2.18% of this revision was not examined in the
+same way, and the cause of the slow part was not found.
 
 Attempts
 --------

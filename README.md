@@ -32,40 +32,44 @@ reset loop and lowers the noise that S5 leaves on x; they are released after S5 
 
 Every figure below is on schematic transistors with the kit's junction areas and estimated wire
 loads, from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean
-clone of commit c4012e5, whose circuits and benches are those described here. The table was
-typed out from that run's spec/values.csv by `doc/results_table.py`, which takes the run's
-folder (`python3 doc/results_table.py build/signoff/baoslew --name "CI sign-off, COMMIT"`) and
-adds each row's status when the folder holds the run's report.json. The whole of `.ci/run`
-took 229 s of wall time on 8 cores.
+clone of commit 8b7c388 (empty HOME, plain PATH), whose circuits and benches are those described
+here. The table was typed out from that run's report by `doc/results_table.py`. The whole of
+`.ci/run` took 386 s of wall time on 8 cores.
 
-| Figure | Limit | Typical (tt) | Worst corner | Unit | Netlist | Run |
-|---|---|---|---|---|---|---|
-| settling, rising 1.0 V step, 0.5 mV | at most 400 | 151.9 | 194.9 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
-| settling, falling 1.0 V step, 0.5 mV | at most 400 | 106.1 | 120.3 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
-| settling, rising step, 0.25 mV (stretch) | at most 400 | 159.8 | 209.1 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
-| settling, falling step, 0.25 mV (stretch) | at most 400 | 126.3 | 235.8 (ss_hot) | ns | schematic | CI sign-off, c4012e5 |
-| slew rate, rising | at least 40 | 215.9 | 114.8 (ss_cold) | V/us | schematic | CI sign-off, c4012e5 |
-| slew rate, falling | at least 40 | 304.8 | 242.4 (ss_hot) | V/us | schematic | CI sign-off, c4012e5 |
-| overshoot, rising step | at most 5 | 0.0187 | 0.0187 (tt) | % | schematic | CI sign-off, c4012e5 |
-| overshoot, falling step | at most 5 | 1.756 | 2.389 (ff_cold) | % | schematic | CI sign-off, c4012e5 |
-| peak over quiescent tail, rising step | at least 4 | 7.285 | 5.354 (ss_cold) |  | schematic | CI sign-off, c4012e5 |
-| peak over quiescent tail, falling step | at least 4 | 5.898 | 4.912 (ss_cold) |  | schematic | CI sign-off, c4012e5 |
-| quiescent supply current | at most 280 | 222.6 | 222.6 (tt) | uA | schematic | CI sign-off, c4012e5 |
-| phase margin, amplify phase | at least 55 | 93.71 | 92.47 (ff_cold) | deg | schematic | CI sign-off, c4012e5 |
-| phase margin, reset phase | at least 55 | 100.5 | 100.2 (ff_cold) | deg | schematic | CI sign-off, c4012e5 |
-| THD, 1.2 Vpp output, 64 samples | at most -66 | -74.92 | -67.64 (ss_cold) | dB | schematic | CI sign-off, c4012e5 |
-| output noise at ss_hot (estimate) | at most 250 | not run at tt | 329.8 (ss_hot) | uV | schematic | CI sign-off, c4012e5 |
-| gain from sampled outputs | 1.98 to 2.02 | 1.998 | 1.998 (ss_hot) |  | schematic | CI sign-off, c4012e5 |
-| start-up, en to first good sample | at most 10 | 1.2 | 1.2 (tt) | us | schematic | CI sign-off, c4012e5 |
-| settle_rise_mismatch, ten samples at tt | as above | 132.8 to 179.5 | | | schematic | CI sign-off, c4012e5 |
-| settle_fall_mismatch, ten samples at tt | as above | 80.62 to 100.3 | | | schematic | CI sign-off, c4012e5 |
-| tail_boost_rise_mismatch, ten samples at tt | as above | 6.461 to 8.064 | | | schematic | CI sign-off, c4012e5 |
-| tail_boost_fall_mismatch, ten samples at tt | as above | 4.288 to 6.88 | | | schematic | CI sign-off, c4012e5 |
-| iq_mismatch, ten samples at tt | as above | 210.7 to 237.4 | | | schematic | CI sign-off, c4012e5 |
+| Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|
+| settling, rising 1.0 V step, 0.5 mV | at most 400 | 184.6 | 252.9 (ss_hot) | ns | schematic | CI sign-off, 8b7c388 | met |
+| settling, falling 1.0 V step, 0.5 mV | at most 400 | 67.84 | 154.4 (ff_hot) | ns | schematic | CI sign-off, 8b7c388 | met |
+| settling, rising step, 0.25 mV (stretch) | at most 400 | 197.3 | 269.4 (ss_hot) | ns | schematic | CI sign-off, 8b7c388 | not judged |
+| settling, falling step, 0.25 mV (stretch) | at most 400 | 89.64 | 173.8 (ff_hot) | ns | schematic | CI sign-off, 8b7c388 | not judged |
+| slew rate, rising | at least 40 | 125.3 | 84.53 (ss_cold) | V/us | schematic | CI sign-off, 8b7c388 | met |
+| slew rate, falling | at least 40 | 267.2 | 215.3 (ff_hot) | V/us | schematic | CI sign-off, 8b7c388 | met |
+| overshoot, rising step | at most 5 | 0.006369 | 0.008178 (ff_cold) | % | schematic | CI sign-off, 8b7c388 | met |
+| overshoot, falling step | at most 5 | 0.2197 | 4.741 (ff_hot) | % | schematic | CI sign-off, 8b7c388 | met |
+| peak over quiescent tail, rising step | at least 4 | 6.323 | 5.572 (ff_hot) |  | schematic | CI sign-off, 8b7c388 | met |
+| peak over quiescent tail, falling step | at least 4 | 6.693 | 6.403 (ss_cold) |  | schematic | CI sign-off, 8b7c388 | met |
+| quiescent supply current | at most 280 | 248.8 | 248.8 (tt) | uA | schematic | CI sign-off, 8b7c388 | met |
+| phase margin, amplify phase | at least 55 | 86.12 | 84.05 (ff_hot) | deg | schematic | CI sign-off, 8b7c388 | met |
+| phase margin, reset phase | at least 55 | 87.56 | 86.61 (ff_cold) | deg | schematic | CI sign-off, 8b7c388 | met |
+| THD, 1.2 Vpp output, 64 samples | at most -66 | -79.63 | -72.7 (ss_cold) | dB | schematic | CI sign-off, 8b7c388 | met |
+| output noise at ss_hot (estimate) | at most 250 | not run at tt | 208.8 (ss_hot) | uV | schematic | CI sign-off, 8b7c388 | met |
+| gain from sampled outputs | 1.98 to 2.02 | 1.999 | 1.997 (ff_hot) |  | schematic | CI sign-off, 8b7c388 | met |
+| start-up, en to first good sample | at most 10 | no value | no value | us | | CI sign-off, 8b7c388 | missed, pending |
+| settling, rising step, mismatch | at most 400 | 178 to 201.9 | 271.3 (ss_hot sample 5) | ns | schematic | CI sign-off, 8b7c388 | met |
+| settling, falling step, mismatch | at most 400 | 49.96 to 124.3 | 160 (ss_hot sample 4) | ns | schematic | CI sign-off, 8b7c388 | met |
+| peak over quiescent tail, rising step, mismatch | at least 4 | 6.11 to 6.803 | 5.606 (ss_cold sample 9) |  | schematic | CI sign-off, 8b7c388 | met |
+| peak over quiescent tail, falling step, mismatch | at least 4 | 5.247 to 7.376 | 5.033 (ss_cold sample 4) |  | schematic | CI sign-off, 8b7c388 | met |
+| quiescent supply current, mismatch | at most 280 | 232.9 to 258.7 | 258.7 (tt sample 1) | uA | schematic | CI sign-off, 8b7c388 | met |
 
-The noise row is missed: its estimate at ss_hot is 330 uV against 250 uV after three recorded
-attempts, and it stays on the pending list. Every other row that runs on transistors is met on
-the schematic. The rows of the model, the control logic and its flow are not built yet.
+Every row that runs on transistors is met on the schematic at all five corners and in the
+thirty mismatch samples, except the start-up row. Until the control logic exists valid follows
+en, so with en raised a few ns before a clock edge or inside an amplify phase the first sample
+taken with valid high comes before the bias has settled, and no start-up figure is printed (the
+failure note on start-up with en at any point of the frame). The noise figure is an estimate from
+.noise and kT/C: 208.8 uV in all, of which 155.8 uV is the reset term and 139.1 uV the amplify
+term, with 78.4 uV from the bench's own source resistors printed apart and left out. The rows of
+the model, the control logic and its flow are not built yet, and the core slew rows of
+signoff/ota_core.toml, met on the schematic, wait for the drawn core.
 
 ![Rising and falling 1.0 V steps at tt, with the tail current](doc/plots/step_tt.png)
 
