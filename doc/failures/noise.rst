@@ -114,10 +114,49 @@ as f^-0.5 between 1 THz and 10 THz in a copy of the deck. It did not change with
 but the lower reset term raises its share above 1%. Capacitance of 0.2 pF to 1 pF on the tail,
 b1, b2 and the replica tail, tried on a copy, brought the share to 1.2% at best.
 
+Final design
+------------
+
+The noise bench was then changed to read the held charge as the charge that S5 delivers to x (the
+noise bench failure note, third fault), which rolls off, so the reset term and the total are
+printed again. The adaptive-bias cell was reworked (its boost devices are now off at rest at
+125 C, so the replica's diode Mna no longer reaches out), and M6 went to W120 and the mirror to
+W/L 7 (the failure note on the adaptive-bias boost limits). The per-device summary of the final
+design, from the noise bench of the CI sign-off of commit 8b7c388 (clean clone, ss_hot,
+schematic), flicker and thermal parts in uV:
+
+=========  ==============  ==============
+Device     Reset           Amplify
+=========  ==============  ==============
+M6         16.4 / 56.0     11.3 / 55.1
+M4         13.4 / 52.0     8.5 / 62.0
+M3         12.5 / 48.9     7.9 / 57.7
+S5         0 / 45.8        --
+Rz         0 / 44.0        0 / 39.3
+bias M12   20.5 / 34.2     15.5 / 18.9
+M2         8.5 / 37.9      7.1 / 44.7
+M1         7.7 / 36.0      6.4 / 39.9
+bias M3    14.9 / 30.7     --
+Mc7        21.9 / 25.7     --
+M7         2.4 / 33.5      1.5 / 32.9
+Rf         0 / 24.7        --
+=========  ==============  ==============
+
+============================  =========
+Term                          Final
+============================  =========
+reset (uV)                    155.8
+amplify (uV)                  139.1
+total (uV)                    208.8
+floor kT(Cs+Cf+Cp)/Cf^2 (uV)  106.3
+bench source resistors (uV)   78.4
+============================  =========
+
 Status
 ------
 
-Integrated to 100 GHz, the estimate is 211.8 uV at ss_hot against the specification's 250 uV
-and the 225 uV target, with the reset term at 156.4 uV (target 175 uV) and the amplify term at
-142.9 uV (target 140 uV). The amplify term misses its target by 2.9 uV, and the noise row prints
-no figure until the bench integrates the reset term (see (a)).
+The noise row is met: 208.8 uV at ss_hot against the specification's 250 uV and the 225 uV
+target, with the reset term at 155.8 uV (target 175 uV) and the amplify term at 139.1 uV (target
+140 uV). Flicker stays below 22 uV in every device, so gate area was not added to the mirror or
+the pair. What remains is thermal, led by M6, the mirror, S5 and Rz, and by the bias cell's
+mirrors (M12 and M3), whose noise reaches the stage through its bias lines.
