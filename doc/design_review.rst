@@ -186,7 +186,8 @@ arithmetic.
      - serious
      - en rises at several offsets from the clock, one a few ns before a rising edge, and every
        later sample must lie within 0.5 mV of its own target.
-     - startup row; function script tests
+     - startup row, which misses at every corner until the control logic holds valid low after
+       en (listed in signoff/pending); function script tests
    * - 18
      - A clean PATH gives the system python3, which has no pytest and refuses pip.
      - serious
