@@ -47,12 +47,12 @@ z (fall)   Mnz 4x ra,    Mrz 3x Mgz (Mmz 2x     37.5 uA, 1.5 x      Mdz pfet_01v
            25 uA         rb, 12.5 uA)           sink                W3 L0.18
 =========  ============  =====================  ==================  ==============  ==============
 
-From an operating point of ota_core with both inputs at vcm and out held at 1.5 V (a scratch run
-outside the project's benches, with the falling source at 1.75 times its sink and Mtz at 27x),
-y rested 48 to 61 mV and z 60 to 113 mV below vdd over the five corners, and the boost devices
-carried 0.8 uA into the tail at ff_hot and less than 0.07 uA at the other corners. The final
-falling side (1.5 times, 23x) was not run that way. The step bench's idle tail, 46.1 to 47.4 uA
-over the five corners against a design value of 45 uA, bounds its rest current.
+From the operating point of the core bench of signoff/ota_core.toml (x reset to out, so the pair
+is balanced, out near 0.6 V; a scratch op run of that bench's deck at its three corners), y rests
+48 to 57 mV and z 80 mV (ff_hot), 127 mV (tt) and 294 mV (ss_cold) below vdd, short of the
+threshold of the standard-threshold boost devices, and the vdd_tail current is 43.6 to 45.5 uA.
+The step bench's idle tail, 46.1 to 47.4 uA over the five corners against a design value of
+45 uA, bounds the boost devices' rest current in the stage.
 
 Both sides use standard-threshold devices of L 0.18 for the diode and the boost mirrors. At
 ff_hot a pfet_01v8_lvt of L 0.5 conducts 0.12 uA per um with its gate at vdd, so no rest point

@@ -15,7 +15,7 @@ C {iopin.sym} 200 -790 0 0 {name=p8 lab=vss}
 T {replica pair} 160 -760 0 0 0.3 0.3 {}
 T {rectifier, inn side (rising output)} 700 -760 0 0 0.3 0.3 {}
 T {rectifier, inp side (falling output)} 1900 -760 0 0 0.3 0.3 {}
-T {Each sink mirrors one replica branch and each source the other, so an imbalance raises the sink and lowers the source at once. At balance each source can carry 1.5 to 2 times its sink, so each node rests in the triode region of its near-weak-inversion source, within about 0.1 V of vdd, where the boost devices are off.} 700 -200 0 0 0.2 0.2 {}
+T {Each sink mirrors one replica branch and each source the other, so an imbalance raises the sink and lowers the source at once. At balance each source can carry 1.5 to 2 times its sink, so at balance y rests about 50 mV and z 80 to 290 mV below vdd (tt, ss_cold, ff_hot), well short of the threshold of the boost devices.} 700 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=Mrt
 L=1
 W=10

@@ -83,7 +83,7 @@ a.pins([("i", "inp"), ("i", "inn"), ("o", "tail"), ("o", "out"), ("i", "vbp"), (
 a.text(160, -760, "replica pair", 0.3)
 a.text(700, -760, "rectifier, inn side (rising output)", 0.3)
 a.text(1900, -760, "rectifier, inp side (falling output)", 0.3)
-a.text(700, -200, "Each sink mirrors one replica branch and each source the other, so an imbalance raises the sink and lowers the source at once. At balance each source can carry 1.5 to 2 times its sink, so each node rests in the triode region of its near-weak-inversion source, within about 0.1 V of vdd, where the boost devices are off.")
+a.text(700, -200, "Each sink mirrors one replica branch and each source the other, so an imbalance raises the sink and lowers the source at once. At balance each source can carry 1.5 to 2 times its sink, so at balance y rests about 50 mV and z 80 to 290 mV below vdd (tt, ss_cold, ff_hot), well short of the threshold of the boost devices.")
 a.mos("p", "Mrt", 200, -640, 10, 1, 2, "rtail", "vbp", "vdd", "vdd", "2.5 vbp units: 12.5 uA, scaled with the main tail (45/35)")
 a.mos("l", "Mr1", 200, -500, 20, 0.5, 5, "ra", "inp", "rtail", "rtail", "weak inversion for the most current per mV")
 a.mos("l", "Mr2", 460, -500, 20, 0.5, 5, "rb", "inn", "rtail", "rtail", "matches Mr1")
