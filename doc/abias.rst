@@ -5,9 +5,8 @@ Adaptive-bias cell
 OTA is unbalanced. A replica pair with its own fixed tail senses the imbalance without a loop.
 Each rectifier node has a sink that mirrors one replica branch and a source that mirrors the
 other, so an imbalance raises the sink and lowers the source at once. At balance each source can
-carry 1.5 to 2 times its sink, so the node rests in the source's triode region, less than 0.3 V below
-vdd, where the boost devices
-that mirror the node's PMOS diode are off. The cell is typed out by ``xschem/ota_sheets.py``
+carry 1.5 to 2 times its sink, so the node rests in the source's triode region, less than 0.3 V
+below vdd, where the boost devices that mirror the node's PMOS diode are off. The cell is typed out by ``xschem/ota_sheets.py``
 with the reason for each size beside the device.
 
 Ports
