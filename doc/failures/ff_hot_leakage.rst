@@ -34,12 +34,15 @@ and 0.8 V leaves 10 to 12 pA into x at ff_hot and ss_hot. The drift at ff_hot be
 after the rising step and 0.020 mV after the falling step, and settle_rise 168 ns.
 
 The rectifier nodes of the adaptive-bias cell now have rest points set by currents. Each
-source mirrors the opposite replica branch and can carry 1.75 to 2 times its sink at balance, so
-y rests 48 to 61 mV and z 60 to 113 mV below vdd at every corner. At ff_hot the boost devices
-carry 0.8 uA at rest (a scratch operating point of ota_core with its inputs at vcm and out at
-1.5 V), and the step bench gives an idle tail of 47.3 uA, a falling boost of 6.17, drift of
-0.037 mV after the rising step and 0.010 mV after the falling one, and iq of 250.9 uA
-(``signoff sim signoff/baoslew.toml step --corner ff_hot --samples 0``, schematic).
+source mirrors the opposite replica branch and can carry 1.5 to 2 times its sink at balance. With
+the falling source at 1.75 times its sink, y rested 48 to 61 mV and z 60 to 113 mV below vdd at
+every corner, the boost devices carried 0.8 uA at rest at ff_hot (a scratch operating point of
+ota_core with its inputs at vcm and out at 1.5 V), and the step bench gave an idle tail of
+47.3 uA, a falling boost of 6.17, drift of 0.037 mV after the rising step and 0.010 mV after the
+falling one, and iq of 250.9 uA at ff_hot (``signoff sim signoff/baoslew.toml step --corner
+ff_hot --samples 0``, schematic). The final cell, with the falling source at 1.5 times its sink
+(the failure note Adaptive-bias boost limits), gives at ff_hot an idle tail of 47.4 uA, drift of
+0.047 mV and 0.010 mV, and iq of 252.1 uA in the CI sign-off of commit 8b7c388.
 
 The rest point alone does not cure a low-threshold boost device. A pfet_01v8_lvt of W1 L0.5
 conducts 0.12 uA with its gate at vdd at ff_hot, and 0.22 uA at a source-gate voltage of 50 mV
