@@ -15,6 +15,9 @@ MIN_LATER_SAMPLES = 3
 # one run must raise en this close ahead of a clock rise, and no two runs share an offset
 NEAR_EDGE = 10e-9
 MIN_SPREAD = 100e-9
+# vin is read on the loaded node at each clock rise, which the bottom plates still pull by a few
+# mV in the first frames after en; the bench's inputs lie at least 80 mV apart
+INPUT_MATCH = 10e-3
 
 
 def gain_frames(frame_list):
@@ -57,7 +60,7 @@ def startup_time(table, frame_list, enabled, settled):
     # every frame from the first valid sample to the end of the start-up input
     start = sampled[first]
     run = [frame for frame in frame_list if frame.rise >= start.rise]
-    run = run[:next((k for k, frame in enumerate(run) if abs(frame.vin - start.vin) > 1e-3), len(run))]
+    run = run[:next((k for k, frame in enumerate(run) if abs(frame.vin - start.vin) > INPUT_MATCH), len(run))]
     if len(run) < 1 + MIN_LATER_SAMPLES:
         return None, (f"{len(run) - 1} frames at the start-up input after the first valid sample, "
                       f"at least {MIN_LATER_SAMPLES} needed")
@@ -79,7 +82,7 @@ def measure_startup(runs, gain_list, gain_reason, report):
         return
 
     def settled(vin):
-        match = [frame.sample for frame in gain_list if abs(frame.vin - vin) <= 1e-3]
+        match = [frame.sample for frame in gain_list if abs(frame.vin - vin) <= INPUT_MATCH]
         return match[0] if match else None
 
     times, offsets, reasons = [], [], []

@@ -36,8 +36,8 @@ xs4c out b2 phi2 phi2_b vdd vss tgate
 xs4d out b2 phi2 phi2_b vdd vss tgate
 
 * s5 resets x to the output and opens first. It passes only voltages near vcm while on, so it is
-* nmos only; a pfet here leaked from out into x at ff_hot with out near vdd. W10 gives 217 ohm at
-* 0.7 V at ss_cold (300 ohm allowed), and its two fingers share one drain stripe on x
+* nmos only; a pfet here leaked from out into x at ff_hot with out near vdd. W10 gives 192 ohm
+* over 0.5 to 0.7 V at ss_cold (300 ohm allowed), and its two fingers share one drain stripe on x
 xs5 x phi1e reset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * half-width dummy on x takes back the channel charge that s5 leaves there
 xs5dummy x phi1e_b x vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -47,7 +47,8 @@ xs5leak x vdd x vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20
 
 * reset-only compensation: 8 pF across cc (cz to out) and 8 pF on out, both in only while phi1 is
 * high. phi1 releases them after s5 has opened, so neither their noise nor their switch charge
-* reaches the charge held on x
+* reaches the charge held on x. 8 pF each took the reset noise term at ss_hot from 226 to 156 uV
+* with the reset-phase margin still above 85 degrees
 xcr cz cr sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 xcl lr vss sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 * nmos-only switches, two units each: both ends sit near vcm while they conduct, and in the

@@ -37,6 +37,14 @@ def test_startup_worst_of_unequal_valid(bench, tmp_path, delays):
     assert result.figures["startup_us"] == pytest.approx(max(expected, STARTUP_US), abs=1e-3)
 
 
+def test_vin_kick_after_en(bench, tmp_path):
+    # the first valid frame after en at 1.7 us reads vin 3 mV high on the loaded node
+    generate.function_case(tmp_path, vin_kick=(1, 2, 3e-3))
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
+
+
 def test_settled_target_is_the_stage_own(bench, tmp_path):
     # at vin = 1.1 V the settled value lies 2.4 mV under 2 vin - vref
     generate.function_case(tmp_path, offset=-1.2e-3)

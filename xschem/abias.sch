@@ -53,7 +53,7 @@ C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=rtail}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=ra}
 C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=rtail}
-T {weak inversion for the most current per mV} 260 -460 0 0 0.2 0.2 {}
+T {20/0.5 in weak inversion for the most current per mV; 10 um2 for matching of the dead bands} 260 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=Mr2
 L=0.5
 W=20
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2220 -670 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2180 -640 0 0 {name=l58 lab=gz}
 C {lab_pin.sym} 2220 -610 0 1 {name=l59 lab=gz}
 C {lab_pin.sym} 2220 -640 0 1 {name=l60 lab=vdd}
-T {same density as Mgy} 2260 -600 0 0 0.2 0.2 {}
+T {W24 for twice the current of Mgy at the same density near weak inversion} 2260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -640 0 0 {name=Mrz
 L=0.25
 W=72
@@ -338,7 +338,7 @@ C {lab_pin.sym} 2460 -670 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2420 -640 0 0 {name=l66 lab=z}
 C {lab_pin.sym} 2460 -610 0 1 {name=l67 lab=z}
 C {lab_pin.sym} 2460 -640 0 1 {name=l68 lab=vdd}
-T {pfet_01v8: the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd} 2500 -600 0 0 0.2 0.2 {}
+T {W3 in three 1 um fingers like Mtz, so the ratio holds; pfet_01v8 because the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd} 2500 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -640 0 0 {name=Mtz
 L=0.18
 W=70

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {NMOS-only unit for switches that pass only voltages near vcm while on (S5 and the reset-phase loads)} 80 -140 0 0 0.3 0.3 {}
+T {NMOS-only unit for switches that pass only voltages near vcm while on (the reset-phase capacitors)} 80 -140 0 0 0.3 0.3 {}
 T {W=5 L=0.15: same device as the nfet of a tgate unit} 120 70 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -60 0 0 {name=p1 lab=a}
 C {iopin.sym} 40 -30 0 0 {name=p2 lab=b}

@@ -209,7 +209,7 @@ mult=1}
 C {lab_pin.sym} 1600 -590 0 1 {name=l42 lab=o1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l43 lab=cz}
 C {lab_pin.sym} 1580 -560 0 0 {name=l44 lab=vss}
-T {about 1.0 kohm (1.15 at ss_hot), near 1/gm6: less noise than 2.9 kohm, zero near the second pole} 1620 -580 0 0 0.2 0.2 {}
+T {about 1.0 kohm (1.15 at ss_hot): less noise than the 2.9 kohm of the first cut; 2 kohm lowered the falling overshoot at ff_hot but added its noise} 1620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -450 0 1 {name=l45 lab=cz}
 C {lab_pin.sym} 1600 -390 0 1 {name=l46 lab=out}

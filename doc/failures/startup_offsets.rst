@@ -29,6 +29,25 @@ was cut short, with the bias still rising. The earlier bench raised en 0.8 us ah
 clock edge and never saw this, because its schedule gave one start-up value whatever the
 circuit did.
 
+On the final schematic the CI sign-off of commit 8b7c388 printed these misses of the first
+sample with valid high, re-read from that run's waveforms by the function script after the fix
+below:
+
+=====================================  ========  ========  ========  ========  ========
+en ahead of the clock's rise at 2 us   tt        ss_hot    ss_cold   ff_cold   ff_hot
+=====================================  ========  ========  ========  ========  ========
+3 ns                                   -110.6    -91.8     -115.5    -133.0    -85.5
+300 ns                                 -10.8     +74.0     +56.7     -3.2      -9.1
+800 ns (200 ns after the rise)         -212.5    -203.4    -206.3    -196.5    -202.5
+550 ns (50 ns after the fall)          -8.1      -16.3     -7.8      -2.2      -5.8
+=====================================  ========  ========  ========  ========  ========
+
+(mV.) In that run the script itself first reported no figure for the 300 ns offset at four
+corners ("0 frames at the start-up input"): it grouped the frames of the start-up input by the
+vin read at each clock rise within 1 mV, and in the first frame after en the bottom plates still
+pull the loaded vin node by more than that. The script now matches inputs within 10 mV (the
+bench's inputs lie at least 80 mV apart), with a test of a 3 mV kick on that frame.
+
 Fix
 ---
 None in the circuit yet. baoslew_ctrl must hold valid low from en's rise until the bias has

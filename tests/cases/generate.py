@@ -363,7 +363,10 @@ def write_devices(path, devices):
 def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6),
                   valid_delay=(1.5e-6,) * 4, error0=50e-3, decay_time=0.25e-6, startup_frames=6,
                   glitch=None, settled_shift=0.0, inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86),
-                  startup_vin=1.1, names=("function", "startup_1", "startup_2", "startup_3")):
+                  startup_vin=1.1, names=("function", "startup_1", "startup_2", "startup_3"),
+                  vin_kick=None):
+    # vin_kick is (run, frame, volts) added to the vin node alone, as a source loaded by the
+    # bottom plates still charging after en reads at the clock's rise
     settled = lambda vin: gain * vin - (gain - 1) * 0.9 + offset
     edge = lambda when: (lambda grid: pwl(grid, ramp_breaks([(when, VDD)], 0.0, EDGE))
                          if when is not None else np.zeros_like(grid))
@@ -382,6 +385,9 @@ def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 
         if glitch is not None and glitch[0] == run:
             samples[glitch[1]] += glitch[2]
         valid = None if enable is None or delay is None else enable + delay
+        if vin_kick is not None and vin_kick[0] == run:
+            vins = list(vins)
+            vins[vin_kick[1]] += vin_kick[2]
         sampled_case(folder, name, vins, samples, extra={"en": edge(enable), "valid": edge(valid)},
                      breaks=[t for t in (enable, valid) if t is not None])
 
