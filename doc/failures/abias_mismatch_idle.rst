@@ -20,8 +20,7 @@ used up.
 
 Fix
 ---
-Each source now mirrors the opposite replica branch, and at balance it can carry 1.75 to 2 times
-its sink, so an imbalance of 10% moves the dead band but does not close it. Over the ten samples
-the idle tail is 41.8 to 49.9 uA at tt, 40.9 to 50.1 uA at ss_cold and 42.3 to 49.1 uA at
-ss_hot, and iq at most 257.7 uA at tt (the same commands, with the cell described in the
-design note of the adaptive-bias cell).
+Each source now mirrors the opposite replica branch, and at balance it can carry 1.5 to 2 times
+its sink, so an imbalance of 10% moves the dead band but does not close it. In the CI sign-off of
+commit c630d19 (clean clone, schematic) the idle tail over the ten samples is 41.8 to 49.9 uA at
+tt, 42.3 to 49.1 uA at ss_hot and 40.9 to 50.1 uA at ss_cold, and iq at most 258.7 uA at tt.

@@ -22,6 +22,8 @@ with M6 at W80).
 
 Fix
 ---
-The mirror stays at W8 L1, with gm3 of 0.74 times gm1. The plan's rule of a mirror gm at most
-half the pair's is not met. It can be met only with less boost current through the diode or more
+The mirror stayed at W8 L1, with gm3 of 0.74 times gm1, and later went to W7 L1 with M6 at
+W120, which took the amplify term under 140 uV with rising settling at ss_hot of 253 ns (the
+failure note on the adaptive-bias boost limits). The plan's rule of a mirror gm at most half the
+pair's is not met. It can be met only with less boost current through the diode or more
 headroom above it.

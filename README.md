@@ -34,7 +34,8 @@ Every figure below is on schematic transistors with the kit's junction areas and
 loads, from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean
 clone of commit 8b7c388 (empty HOME, plain PATH), whose circuits and benches are those described
 here. The table was typed out from that run's report by `doc/results_table.py`. The whole of
-`.ci/run` took 386 s of wall time on 8 cores.
+`.ci/run` took 386 s of wall time on 8 cores. A second run in a clean clone of c630d19, after the
+start-up script's input matching was mended, gave the same table and took 355 s.
 
 | Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
