@@ -5,6 +5,20 @@
 xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn reset baoslew_network
 xota vcm x out cz vbp vbn vdd vdd_tail 0 ota_core
 
+* a copy of ota_core reads its input capacitance, because the device names inside the cell change
+* once it is extracted. ideal sources hold every port, so none of its noise reaches the stage
+* cz is held as well, because a free first-stage output swings below its corner with cc and pulls
+* the tail after the input, which makes the reading depend on frequency
+xprobe probe_inp probe_inn probe_out probe_cz probe_vbp probe_vbn probe_vdd probe_vdd_tail 0 ota_core
+vprobe_vdd probe_vdd 0 {vdd}
+vprobe_vdd_tail probe_vdd_tail 0 {vdd}
+vprobe_vbp probe_vbp 0 0.6
+vprobe_vbn probe_vbn 0 0.7
+vprobe_inp probe_inp 0 0.6
+vprobe_inn probe_inn 0 dc 0.6 ac 1
+vprobe_out probe_out 0 0.9
+vprobe_cz probe_cz 0 0.6
+
 * the source resistors stay noisy here so that their share can be printed; the script takes it out
 ven en_src 0 {vdd}
 ren en_src en 500
@@ -40,20 +54,36 @@ set wr_vecnames
 op
 let cs = @c.xnetwork.xcs.c1[capacitance]
 let cf = @c.xnetwork.xcf.c1[capacitance]
-* every other capacitance on x, for the floor: the gates of the main and replica pairs, the
-* junctions of s5, its dummy and the leakage balance on x, and the wire
-let cp = @m.xota.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xota.xabias.xmr2.msky130_fd_pr__pfet_01v8_lvt[cgg]
-let cp = cp + @m.xnetwork.xs5.msky130_fd_pr__nfet_01v8_lvt[capbd]
-let cp = cp + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[capbs]
-let cp = cp + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbd] + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbs]
-let cp = cp + @c.xnetwork.cw_x[capacitance]
+* every other capacitance on x, for the floor: the junctions of s5, its dummy and the leakage
+* balance on x, the wire, and the input of ota_core from the probe below
+let cp_network = @m.xnetwork.xs5.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let cp_network = cp_network + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[capbs]
+let cp_network = cp_network + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbd] + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbs]
+let cp_network = cp_network + @c.xnetwork.cw_x[capacitance]
 let temp_c = v(temp_node)
 set cs = $&cs
 set cf = $&cf
-set cp = $&cp
+set cp_network = $&cp_network
 set temp_c = $&temp_c
+set held_vbp = $&vbp
+set held_vbn = $&vbn
+set held_vcm = $&vcm
+set held_x = $&x
+set held_out = $&out
+set held_cz = $&cz
 alterparam cf_value = $cf
 reset
+
+* ota_core's share of cp, on the probe at the held state's bias
+alter vprobe_vbp dc = $held_vbp
+alter vprobe_vbn dc = $held_vbn
+alter vprobe_inp dc = $held_vcm
+alter vprobe_inn dc = $held_x
+alter vprobe_out dc = $held_out
+alter vprobe_cz dc = $held_cz
+ac lin 1 1meg 1meg
+let cp = $cp_network - imag(i(vprobe_inn))/(2*pi*real(frequency))
+set cp = $&cp
 
 * amplify phase on the array, from a decade above the corner of the dc path with cf
 op
