@@ -7,8 +7,8 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all setup netlists sheets test step signoff plots clean
-all: netlists
+.PHONY: all setup netlists sheets layout test step signoff plots clean
+all: netlists layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -21,6 +21,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 sheets:
 	$(PYTHON) xschem/ota_sheets.py
 
+# ota_core drawn by the Magic script; stale cells are removed first, because Magic would load
+# them in place of the ones the script draws
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && $(MAGIC) ../../layout/ota_core.tcl </dev/null >magic.log 2>&1 || true
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no layout written"; exit 1; }
+
 # numpy, scipy and pytest come from the python3 on PATH if it has them, or else from a virtual
 # environment of the project's own; that one is put first on PATH, so that signoff's post scripts
 # (python3 benches/X.py) run in it too
@@ -30,19 +41,22 @@ setup:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { \
 	  python3 -m venv $(VENV) && $(VENV)/bin/python3 -m pip install -q numpy scipy pytest; }
 
-test: setup netlists
+test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
 
-step: setup netlists
+step: setup netlists layout
 	signoff sim signoff/baoslew.toml step --corner tt --samples 0
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run signoff/baoslew.toml
 
-# the step plot of the datasheet, from a finished step run at tt
+# the step plot, from a finished step run at tt, and the layout plot
 STEP_RUN ?= build/signoff/baoslew/spec/step/tt
-plots:
+# the layout plot needs KLayout's python module, which the EDA python has
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots: layout
 	$(PYTHON) doc/plots/plot_step.py $(STEP_RUN) doc/plots/step_tt.png
+	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png
 
 clean:
 	rm -rf build

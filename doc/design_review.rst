@@ -235,6 +235,60 @@ arithmetic.
        run has a noiseless DC path on x and starts a decade above its corner.
      - core slew rows of signoff/ota_core.toml; noise row
 
+Review of the drawn core
+------------------------
+
+The drawn ota_core was read as its Magic script, its GDS and its extraction, and the stage's step,
+slew, loop and noise benches were run on it at the corners where the schematic had its thinnest
+margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The falling overshoot at ff_hot had 0.26% of margin on the schematic. The extracted core
+       gave 5.15%, and 4.87% with every wiring capacitor taken out, because the drawn junctions
+       differ from the schematic's estimates.
+     - serious
+     - Rz of L1.5 (about 1.5 kOhm), which gives 3.55% on the extracted core with 211.8 uV of
+       noise at ss_hot (the failure note on the falling overshoot on the extracted core).
+     - overshoot_fall row at ff_hot, noise row
+   * - L2
+     - The rectifier nodes of the adaptive-bias cell carry a few microamps, and long trunks side
+       by side took a quarter of the core's slew.
+     - serious
+     - The cell's rows are kept in one block with the rectifier trunks spaced 1.0 um apart (the
+       failure note on the extracted slew).
+     - slew and tail_boost rows; core slew rows of signoff/ota_core.toml
+   * - L3
+     - Magic's extraction counts the met4 to met3 overlap across each MIM unit as wiring on top
+       of the device, although the top plate lies between them. A lone 20 um unit extracts with
+       35.8 fF between its plates besides the device, and Cc with about 180 fF (4.5%).
+     - minor
+     - Left in place. It makes Cc and Cg7 larger in every extracted bench, which slows the
+       settling a little and errs on the safe side.
+     - not covered by a test; the lone unit was extracted by hand in Magic
+   * - L4
+     - Below a gate length of 0.26 um the generator alternates the gate contacts and leaves each
+       metal1 pad under the minimum area, so a device drawn without straps fails DRC.
+     - minor
+     - Both gate strips are always drawn and tied by a jumper.
+     - drc of signoff/ota_core.toml
+   * - L5
+     - The wells of the input pair and the replica pair are on their source nodes, so tail and
+       rtail carry 60 fF and 19 fF of well capacitance to the substrate that the schematic never
+       had.
+     - minor
+     - Kept, as the pair's body on its source keeps the tail below the supply at ss_cold. The
+       extraction carries it into every bench.
+     - every bench of the stage on the extracted core
+
 Found in simulation
 -------------------
 

@@ -59,7 +59,7 @@ rather than from vbp. A diode Mb7 of one sixteenth of M7 takes one vbn unit
 (about 5.5 uA), so M7 carries about 88 uA at an overdrive near 0.1 V and
 stays saturated at an output of 1.5 V. Rf (res_high_po_0p35, L30, 31 kohm
 at typical and 36 kohm at ss_hot) runs from the diode to the gate of M7, and
-Cg7 (cap_mim_m3_1, 2 pF, W31.6 L31.6) holds that gate to vdd. The filter
+Cg7 (cap_mim_m3_1, 2 pF, two units of W22.35 L22.35) holds that gate to vdd. The filter
 corner lies near 2 MHz, below the reset-phase crossover of 14 MHz to 24 MHz,
 so neither Rf nor the bias line reaches out in the reset phase. With Rf of
 150 kohm and Cg7 in place the gate recovered too slowly from the kick of a
@@ -69,10 +69,12 @@ with L30.
 Compensation
 ------------
 
-Cc is 4 pF (cap_mim_m3_1, W44.6 L44.6) with its bottom plate on out. Rz is
-res_high_po_0p69 of L1, 1.0 kohm at typical and 1.15 kohm at ss_hot, near
-1/gm6. It replaces a res_high_po_0p35 of 2.9 kohm, whose noise did not fall
-with Cc.
+Cc is 4 pF (cap_mim_m3_1, three units of W25.75 L25.75) with its bottom
+plate on out. Rz is res_high_po_0p69 of L1.5, about 1.5 kohm. At L1 (1.0
+kohm, near 1/gm6) the falling overshoot at ff_hot was 4.74% on the schematic
+and 5.15% on the extracted core, and L1.5 gives 3.55% there (the failure
+note on the falling overshoot on the extracted core). The first cut's
+res_high_po_0p35 of 2.9 kohm made noise that did not fall with Cc.
 
 The stage adds compensation that is present only in the sample phase. An
 8 pF MIM capacitor runs from cz to out and another 8 pF from out to vss,
@@ -99,7 +101,8 @@ rest points are set by currents, so that every boost device is off at rest at ev
 including ff_hot. The adaptive-bias note gives its design, and the README's table its boost at
 every corner and in every mismatch sample.
 
-Wire loads of 5 fF to 20 fF are placed on out, o1, the tail and the rectifier nodes.
+The core is drawn (the ota_core layout note), and every bench simulates its extraction, so the
+schematic carries no wire loads of its own.
 
 Results
 -------

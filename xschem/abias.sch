@@ -358,12 +358,4 @@ C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
 C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
 T {23x Mdz: a falling boost near six with the narrower dead band; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
-C {capa.sym} 1240 -440 0 0 {name=Cwy value=5f m=1}
-C {lab_pin.sym} 1240 -470 0 1 {name=l73 lab=y}
-C {lab_pin.sym} 1240 -410 0 1 {name=l74 lab=vss}
-T {wire load} 1260 -450 0 0 0.2 0.2 {}
-C {capa.sym} 2440 -440 0 0 {name=Cwz value=5f m=1}
-C {lab_pin.sym} 2440 -470 0 1 {name=l75 lab=z}
-C {lab_pin.sym} 2440 -410 0 1 {name=l76 lab=vss}
-T {wire load} 2460 -450 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}

@@ -178,10 +178,10 @@ C {lab_pin.sym} 1100 -490 0 1 {name=l33 lab=g7b}
 C {lab_pin.sym} 1100 -430 0 1 {name=l34 lab=g7}
 C {lab_pin.sym} 1080 -460 0 0 {name=l35 lab=vss}
 T {about 31 kohm (36 at ss_hot): with Cg7 a corner near 2 MHz, and the gate recovers within the amplify phase} 1120 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cg7 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=Cg7 model=cap_mim_m3_1 W=22.35 L=22.35 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 1 {name=l36 lab=g7}
 C {lab_pin.sym} 1300 -270 0 1 {name=l37 lab=vdd}
-T {2 pF: puts the noise of Rf and the bias below the reset crossover; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
+T {2 pF: puts the noise of Rf and the bias below the reset crossover; two units, as the kit draws 30 um at most; bottom plate (c1) on vdd} 1320 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M6
 L=1
 W=120
@@ -202,28 +202,16 @@ C {lab_pin.sym} 1020 -270 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1020 -300 0 1 {name=l41 lab=vss}
 T {W120: gm6 well above gm7, so M7 and M6 add less at out, and the falling step ends with less overshoot at ff_hot} 1060 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 -560 0 0 {name=Rz
-L=1
+L=1.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1600 -590 0 1 {name=l42 lab=o1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l43 lab=cz}
 C {lab_pin.sym} 1580 -560 0 0 {name=l44 lab=vss}
-T {about 1.0 kohm (1.15 at ss_hot): less noise than the 2.9 kohm of the first cut; 2 kohm lowered the falling overshoot at ff_hot but added its noise} 1620 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
+T {about 1.5 kohm: the least that keeps the falling overshoot at ff_hot below 4% on the extracted core; the first cut of 2.9 kohm cost noise} 1620 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=25.75 L=25.75 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1600 -450 0 1 {name=l45 lab=cz}
 C {lab_pin.sym} 1600 -390 0 1 {name=l46 lab=out}
-T {4 pF: the mirror and pair noise held on x falls with Cc; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -560 0 0 {name=Cwout value=20f m=1}
-C {lab_pin.sym} 1800 -590 0 1 {name=l47 lab=out}
-C {lab_pin.sym} 1800 -530 0 1 {name=l48 lab=vss}
-T {wire load} 1820 -570 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -420 0 0 {name=Cwo1 value=5f m=1}
-C {lab_pin.sym} 1800 -450 0 1 {name=l49 lab=o1}
-C {lab_pin.sym} 1800 -390 0 1 {name=l50 lab=vss}
-T {wire load} 1820 -430 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -280 0 0 {name=Cwtail value=10f m=1}
-C {lab_pin.sym} 1800 -310 0 1 {name=l51 lab=tail}
-C {lab_pin.sym} 1800 -250 0 1 {name=l52 lab=vss}
-T {wire load} 1820 -290 0 0 0.2 0.2 {}
+T {4 pF: the mirror and pair noise held on x falls with Cc; three units, as the kit draws 30 um at most; bottom plate (c1) on out} 1620 -440 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}

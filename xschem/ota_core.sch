@@ -33,14 +33,6 @@ C {lab_pin.sym} 680 -380 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 760 -520 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 840 -520 0 0 {name=l15 lab=vdd_tail}
 C {lab_pin.sym} 800 -280 0 0 {name=l16 lab=vss}
-C {capa.sym} 1040 -400 0 0 {name=Cwtail value=20f m=1}
-C {lab_pin.sym} 1040 -430 0 0 {name=l17 lab=tail}
-C {lab_pin.sym} 1040 -370 0 0 {name=l18 lab=vss}
-T {wire load, tail run between the cells} 1060 -410 0 0 0.2 0.2 {}
-C {capa.sym} 1040 -240 0 0 {name=Cwout value=20f m=1}
-C {lab_pin.sym} 1040 -270 0 0 {name=l19 lab=out}
-C {lab_pin.sym} 1040 -210 0 0 {name=l20 lab=vss}
-T {wire load, out run between the cells} 1060 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -400 0 0 {name=Cinp model=cap_mim_m3_1 W=22.36 L=22.36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 -430 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 1240 -370 0 0 {name=l24 lab=vss}

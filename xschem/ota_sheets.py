@@ -34,16 +34,11 @@ class Sheet:
         self.lab(x, y + 30, bnode, 1)
         self.lab(x - 20, y, body)
         self.text(x + 20, y - 20, note)
-    def cap(self, name, x, y, w, l, top, bottom, note):
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X}}")
+    def cap(self, name, x, y, w, l, units, top, bottom, note):
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={w} L={l} MF={units} spiceprefix=X}}")
         self.lab(x, y - 30, top, 1)
         self.lab(x, y + 30, bottom, 1)
         self.text(x + 20, y - 20, note)
-    def wire(self, name, x, y, value, net, note="wire load"):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
-        self.lab(x, y - 30, net, 1)
-        self.lab(x, y + 30, "vss", 1)
-        self.text(x + 20, y - 10, note)
     def pins(self, pins):
         for i, (kind, net) in enumerate(pins):
             sym = {"i": "ipin.sym", "o": "opin.sym", "io": "iopin.sym"}[kind]
@@ -68,13 +63,10 @@ o.mos("p", "M7", 1000, -640, 160, 1, 32, "out", "g7", "vdd", "vdd", "16 times Mb
 o.mos("p", "Mb7", 1300, -640, 10, 1, 2, "g7b", "g7b", "vdd", "vdd", "local diode of low current density for M7")
 o.mos("n", "Mc7", 1300, -460, 2, 1, 1, "g7b", "vbn", "vss", "vss", "one vbn unit: about 5.5 uA into Mb7")
 o.res("Rf", 1100, -460, 30, "g7b", "g7", "vss", "about 31 kohm (36 at ss_hot): with Cg7 a corner near 2 MHz, and the gate recovers within the amplify phase")
-o.cap("Cg7", 1300, -300, 31.6, 31.6, "g7", "vdd", "2 pF: puts the noise of Rf and the bias below the reset crossover; bottom plate (c1) on vdd")
+o.cap("Cg7", 1300, -300, 22.35, 22.35, 2, "g7", "vdd", "2 pF: puts the noise of Rf and the bias below the reset crossover; two units, as the kit draws 30 um at most; bottom plate (c1) on vdd")
 o.mos("n", "M6", 1000, -300, 120, 1, 30, "out", "o1", "vss", "vss", "W120: gm6 well above gm7, so M7 and M6 add less at out, and the falling step ends with less overshoot at ff_hot")
-o.res("Rz", 1600, -560, 1, "o1", "cz", "vss", "about 1.0 kohm (1.15 at ss_hot): less noise than the 2.9 kohm of the first cut; 2 kohm lowered the falling overshoot at ff_hot but added its noise", "res_high_po_0p69")
-o.cap("Cc", 1600, -420, 44.6, 44.6, "cz", "out", "4 pF: the mirror and pair noise held on x falls with Cc; bottom plate (c1) on out")
-o.wire("Cwout", 1800, -560, "20f", "out")
-o.wire("Cwo1", 1800, -420, "5f", "o1")
-o.wire("Cwtail", 1800, -280, "10f", "tail")
+o.res("Rz", 1600, -560, 1.5, "o1", "cz", "vss", "about 1.5 kohm: the least that keeps the falling overshoot at ff_hot below 4% on the extracted core; the first cut of 2.9 kohm cost noise", "res_high_po_0p69")
+o.cap("Cc", 1600, -420, 25.75, 25.75, 3, "cz", "out", "4 pF: the mirror and pair noise held on x falls with Cc; three units, as the kit draws 30 um at most; bottom plate (c1) on out")
 o.write(os.path.join(HERE, "ota.sch"))
 
 # abias
@@ -106,6 +98,4 @@ a.mos("p", "Mgz", 2200, -640, 24, 0.25, 6, "gz", "gz", "vdd", "vdd", "W24 for tw
 a.mos("p", "Mrz", 1960, -640, 72, 0.25, 18, "z", "gz", "vdd", "vdd", "3x Mgz: 37.5 uA at balance, 1.5 times the sink, a dead band narrow enough for a falling boost of 5 in every mismatch sample")
 a.mos("p", "Mdz", 2440, -640, 3, 0.18, 3, "z", "z", "vdd", "vdd", "W3 in three 1 um fingers like Mtz, so the ratio holds; pfet_01v8 because the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd")
 a.mos("p", "Mtz", 2680, -640, 70, 0.18, 70, "tail", "z", "vdd_tail", "vdd_tail", "23x Mdz: a falling boost near six with the narrower dead band; more overshoots at ff_hot")
-a.wire("Cwy", 1240, -440, "5f", "y")
-a.wire("Cwz", 2440, -440, "5f", "z")
 a.write(os.path.join(HERE, "abias.sch"))

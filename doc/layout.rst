@@ -1,0 +1,99 @@
+ota_core layout
+===============
+
+ota_core is drawn by ``layout/ota_core.tcl``, a Magic script that places every device with the
+PDK's own generators (``magic::gencell``) and draws the wiring as rectangles. ``make layout``
+runs it in ``build/layout`` and writes ``ota_core.gds`` there. Neither the GDS, the Magic cells nor
+any extraction is kept in the repository.
+
+.. image:: plots/ota_core_layout.png
+
+The cell is 110 um wide and 170 um tall (18,744 um2). The devices sit in rows, each row in its own
+guard ring (a p+ ring on vss around NMOS, an n+ ring on the body net around PMOS). A channel of
+vertical met3 trunks, one for each net, runs along the left side, and the MIM capacitors fill a
+column on the right. Every port is labelled on its met3 trunk, at the trunk's lower end, in the
+order of the schematic's subcircuit line.
+
+Rows and matching
+-----------------
+
+Within a row the devices abut and share their guard ring. Every row uses one width and one length,
+so its diffusions line up, and its sources and body share one net.
+
+=====================  ==============================================================
+Devices                Arrangement
+=====================  ==============================================================
+M1, M2                 Common-centroid cross-quad in two rows: M1a M2a above M2b M1b,
+                       each half 12 fingers of 5 um, with a two-finger dummy at each
+                       end of both rows. The well is on tail, the pair's body.
+M3, M4                 One row, dummy M3a M4a M4b M3b dummy, single fingers of
+                       3.5 um. Dummies have gate, drain and source on vss.
+Mr1, Mr2               One row of single 4 um fingers alternating Mr1 Mr2 five times,
+                       between dummies, in its own well on rtail.
+Mna, Mmy, Mnz          One row on the ra gate line; Mnb, Mmz and Mny likewise on rb.
+Mgy and Mry,           One row each, the diode beside the devices that mirror it.
+Mgz and Mrz
+M6, M7, Mt, Mty, Mtz,  One row each.
+Msy, Mdy, Mdz, Mrt,
+Mb7, Mc7
+Rf, Rz                 Upright, side by side in one row.
+Cc, Cg7, Cinp          Cc three units of 25.75 um, Cg7 two of 22.35 um and Cinp one of
+                       22.36 um, because the generator draws at most 30 um a side. The
+                       bottom plate (met3) of Cc is on out, of Cg7 on vdd and of Cinp
+                       on vss.
+=====================  ==============================================================
+
+The schematic gives Cc and Cg7 as those units (``MF`` of 3 and 2), so that LVS compares like with
+like. Their total areas are within 0.05% of the single plates that they replace.
+
+Wiring
+------
+
+Each row reaches the channel on met2 tracks. Sources and drains are strapped by a via on every
+column to a track laid over the diffusion, one track for each net, spaced evenly across the
+finger width. The gate contacts are joined by a met1 strip over their row and brought to a track
+at the height of the contacts, above or below the diffusion, so a row can carry two gate nets
+(inp above and inn below in the pair rows). Below a gate length of 0.26 um the generator
+alternates the gate contacts between the top and the bottom, so both strips are drawn and tied by
+a met1 jumper beyond the last column. A dummy's gate strip is tied to its first source column. The
+guard ring's left side joins the source track of its row.
+
+Each track ends on its net's trunk with a via to met3. The capacitors leave on met4 from the top
+plate and on met3 from the bottom plate, which climbs to met4 at the channel's edge, so that
+every crossing in the channel is met2 under met3 under met4 and no router is needed.
+
+The adaptive-bias cell's rows are kept together in the upper half, and the rows that share the
+small nodes of its rectifiers (ra, rb, gy, gz, y and z) are placed next to each other. These
+nodes carry a few microamps, and their wiring sets how fast the boost turns on. In the first
+floorplan their trunks ran most of the cell's height and the core's rising slew fell from
+133 V/us on the schematic to 97 V/us (the failure note on the extracted slew).
+
+Checks
+------
+
+``signoff run signoff/ota_core.toml`` runs DRC (the PDK's KLayout deck and Magic's full rules),
+LVS (Magic's extraction against the schematic in netgen) and the capacitance extraction that
+every bench of the stage then simulates. signoff/baoslew.toml gives ota_core this layout, so
+every bench of the stage simulates the extracted core, and only the other cells are schematic.
+
+Extracted wiring
+----------------
+
+The extraction holds 1,222 fF of wiring capacitance. The nets with the most are below (fF, to
+every other net, from ``signoff extract signoff/ota_core.toml ota_core`` on the drawn cell).
+
+======  =====  ========================================================================
+Net     fF     Where most of it lies
+======  =====  ========================================================================
+out     322    about 180 fF to cz across the MIM units of Cc (a review finding), the
+               rest on the trunk and the drains of M6, M7 and Msy
+tail    188    the input pair's well, about 60 fF to the substrate, and its trunk
+o1      80     trunk from M6 to the pair rows, and the gate strips of M6
+y       67     the gate strips and track of Msy, Mty and Mry, most of it to vdd
+z       51     the same for Mtz and Mrz
+inn     48     gate strips of M2 and Mr2 and the trunk between their rows
+rtail   43     the replica pair's well, about 19 fF to the substrate
+======  =====  ========================================================================
+
+The schematic's wire loads (5 fF to 20 fF on out, o1, tail, y and z) were taken out when the
+layout was added.

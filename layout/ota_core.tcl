@@ -1,0 +1,308 @@
+# ota_core drawn with the kit's device generators: rows of devices beside a channel of
+# vertical met3 trunks, one a net, and the MIM capacitors in a column on the right.
+# Each row reaches the channel on met2 tracks, and the capacitors on met3 and met4.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_core.tcl
+
+drc off
+units internal
+snap internal
+load ota_core -silent
+box values 0 0 0 0
+
+proc iu {x} {return [expr {int(round($x * 200.0))}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stacks on a 5 nm grid; the metal around each via meets the wider of its enclosures
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+    square m2 $x $y 0.16
+}
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    square via2 $x $y 0.14
+    square m3 $x $y 0.17
+}
+proc via3 {x y} {
+    square m3 $x $y 0.21
+    square via3 $x $y 0.16
+    square m4 $x $y 0.21
+}
+
+# channel: trunk x and width of each net, supplies wider
+set trunks {vdd 1.2 vdd_tail 1.0 vss 1.2 out 0.8 tail 0.8 inp 0.5 inn 0.5 cz 0.5 vbp 0.5 vbn 0.5
+    o1 0.5 d2 0.5 g7 0.5 g7b 0.5 rtail 0.5 ra 0.5 rb 0.5 y 0.5 gy 0.5 z 0.5 gz 0.5}
+set spacing 1.0
+set x 1.0
+foreach {net width} $trunks {
+    set trunk_x($net) [expr {$x + $width / 2.0}]
+    set trunk_w($net) $width
+    set trunk_lo($net) 1e9
+    set trunk_hi($net) -1e9
+    set x [expr {$x + $width + $spacing}]
+}
+set row_x [expr {$x + 2.0}]
+set row_y 2.0
+set right_x 0
+
+proc tap {net y} {
+    global trunk_lo trunk_hi
+    if {$y < $trunk_lo($net)} {set trunk_lo($net) $y}
+    if {$y > $trunk_hi($net)} {set trunk_hi($net) $y}
+}
+
+# met2 track from the net's trunk to the right-most via of the row
+proc track {net y xmax} {
+    global trunk_x
+    rect m2 [expr {$trunk_x($net) - 0.2}] [expr {$y - 0.16}] [expr {$xmax + 0.16}] [expr {$y + 0.16}]
+    via2 $trunk_x($net) $y
+    tap $net $y
+}
+
+# finger pitch of the kit's generator: contact, two gate-to-contact gaps and the gate
+proc pitch {l} {return [expr {($l < 0.19 ? 0.19 : $l) + 0.29}]}
+
+# one row of abutted devices sharing a guard ring type and body net; a segment is
+# {instance model w l nf drain gate source}, w per finger, and a dummy has all three on one net
+proc row {segments} {
+    global row_x row_y right_x
+    set x $row_x
+    set first 1
+    set placed {}
+    foreach seg $segments {
+        lassign $seg inst model w l nf drain gate source
+        box values [iu $x] [iu $row_y] [iu $x] [iu $row_y]
+        magic::gencell sky130::$model $inst w $w l $l nf $nf m 1 guard 1 topc 1 botc 1 \
+            viagl [expr {$first ? 100 : 0}] viagr 0 viagt 0 viagb 0
+        set first 0
+        lassign [instance list abutment $inst] x0 y0 x1 y1
+        set x0 [expr {$x0 / 200.0}]; set y0 [expr {$y0 / 200.0}]
+        set x1 [expr {$x1 / 200.0}]; set y1 [expr {$y1 / 200.0}]
+        lappend placed [list $inst $model $w $l $nf $drain $gate $source $x0 $y0 $x1 $y1]
+        set x $x1
+    }
+    if {$x > $right_x} {set right_x $x}
+
+    # tracks: source first, then drains, evenly over the diffusion; gates on the pad rows
+    lassign [lindex $placed 0] - - w - - - - source - y0 - y1
+    set yc [expr {($y0 + $y1) / 2.0}]
+    set nets [list $source]
+    set gates {}
+    foreach seg $placed {
+        lassign $seg - - - - - drain gate
+        if {[lsearch $nets $drain] < 0} {lappend nets $drain}
+        if {!($drain eq $gate && $gate eq $source) && [lsearch $gates $gate] < 0} {lappend gates $gate}
+    }
+    if {[llength $gates] > 2} {error "row of [lindex $placed 0 0]: more than two gate nets"}
+    set k [llength $nets]
+    set i 0
+    foreach net $nets {
+        set track_y($net) [expr {$yc - $w / 2.0 + ($i + 0.5) * $w / $k}]
+        set track_xmax($net) 0
+        incr i
+    }
+    set pad_top [expr {$yc + $w / 2.0 + 0.32}]
+    set pad_bottom [expr {$yc - $w / 2.0 - 0.32}]
+    set side([lindex $gates 0]) top
+    if {[llength $gates] > 1} {set side([lindex $gates 1]) bottom}
+
+    foreach seg $placed {
+        lassign $seg inst model w l nf drain gate source x0 y0 x1 y1
+        set p [pitch $l]
+        set col0 [expr {($x0 + $x1) / 2.0 - $nf * $p / 2.0}]
+        set coln [expr {$col0 + $nf * $p}]
+        set dummy [expr {$drain eq $gate && $gate eq $source}]
+
+        # source and drain columns
+        for {set c 0} {$c <= $nf} {incr c} {
+            set net [expr {$c % 2 ? $drain : $source}]
+            set xc [expr {$col0 + $c * $p}]
+            via1 $xc $track_y($net)
+            if {$xc > $track_xmax($net)} {set track_xmax($net) $xc}
+        }
+
+        # gate pads joined on met1; below 0.26 um the pads alternate, so both rows are joined
+        # and tied at the right end
+        set alternate [expr {$l < 0.26}]
+        set strip_left [expr {$col0 - 0.115}]
+        set strip_right [expr {$coln + 0.115}]
+        if {$alternate} {
+            set jumper [expr {$coln + 0.345}]
+            set strip_right [expr {$jumper + 0.07}]
+            rect m1 [expr {$jumper - 0.07}] [expr {$pad_bottom - 0.115}] [expr {$jumper + 0.07}] [expr {$pad_top + 0.115}]
+        }
+        if {$dummy} {
+            set rows top
+        } elseif {$alternate} {
+            set rows {top bottom}
+        } else {
+            set rows $side($gate)
+        }
+        foreach r $rows {
+            set py [expr {$r eq "top" ? $pad_top : $pad_bottom}]
+            rect m1 $strip_left [expr {$py - 0.115}] $strip_right [expr {$py + 0.115}]
+        }
+        if {$dummy} {
+            # gate to the first source column, filled out to the first pad to leave no notch
+            rect m1 [expr {$col0 - 0.115}] [expr {$yc + $w / 2.0 - 0.1}] [expr {$col0 + 0.115}] $pad_top
+            rect m1 [expr {$col0 - 0.115}] [expr {$yc + $w / 2.0 + 0.16}] [expr {$col0 + $p / 2.0}] $pad_top
+        } else {
+            set py [expr {$side($gate) eq "top" ? $pad_top : $pad_bottom}]
+            set gx [expr {$col0 + $p / 2.0}]
+            via1 $gx $py
+            if {![info exists gate_xmax($gate)] || $gx > $gate_xmax($gate)} {set gate_xmax($gate) $gx}
+        }
+    }
+
+    # the guard ring's left side joins the source track
+    lassign [lindex $placed 0] - - - - - - - - x0
+    via1 $x0 $track_y($source)
+
+    foreach net $nets {track $net $track_y($net) $track_xmax($net)}
+    foreach gate $gates {
+        track $gate [expr {$side($gate) eq "top" ? $pad_top : $pad_bottom}] $gate_xmax($gate)
+    }
+    set row_y [expr {$y1 + 2.0}]
+}
+
+# the gate-filter and nulling resistors, upright, side by side; a resistor is
+# {instance model l top_net bottom_net rise}, raised so that no two ends share a track
+proc resistors {list} {
+    global row_x row_y right_x
+    set x $row_x
+    set top 0
+    foreach item $list {
+        lassign $item inst model l top_net bottom_net rise
+        set y [expr {$row_y + $rise}]
+        box values [iu $x] [iu $y] [iu $x] [iu $y]
+        magic::gencell sky130::$model $inst l $l guard 1
+        lassign [instance list abutment $inst] x0 y0 x1 y1
+        set x0 [expr {$x0 / 200.0}]; set y0 [expr {$y0 / 200.0}]
+        set x1 [expr {$x1 / 200.0}]; set y1 [expr {$y1 / 200.0}]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        via1 $xc [expr {$y1 - 1.65}]
+        via1 $xc [expr {$y0 + 1.65}]
+        track $top_net [expr {$y1 - 1.65}] $xc
+        track $bottom_net [expr {$y0 + 1.65}] $xc
+        if {$y1 > $top} {set top $y1}
+        set x [expr {$x1 + 2.0}]
+    }
+    if {$x > $right_x} {set right_x $x}
+    set row_y [expr {$top + 2.0}]
+}
+
+# second stage, mirror and the gate filter of M7
+row {{xm6 sky130_fd_pr__nfet_01v8 4 1 30 out o1 vss}}
+row {{xm3d1 sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 vss vss vss}
+     {xm3a sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 d2 d2 vss}
+     {xm4a sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 o1 d2 vss}
+     {xm4b sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 o1 d2 vss}
+     {xm3b sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 d2 d2 vss}
+     {xm3d2 sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 vss vss vss}}
+row {{xmc7 sky130_fd_pr__nfet_01v8 2 1 1 g7b vbn vss}}
+resistors {{xrf sky130_fd_pr__res_high_po_0p35 30 g7 g7b 0}
+           {xrz sky130_fd_pr__res_high_po_0p69 1.5 cz o1 8}}
+row {{xmb7 sky130_fd_pr__pfet_01v8 5 1 2 g7b g7b vdd}}
+row {{xm7 sky130_fd_pr__pfet_01v8 5 1 32 out g7 vdd}}
+
+# input pair, a cross-quad of four halves between dummies, in its own well on tail
+row {{xm1d1 sky130_fd_pr__pfet_01v8_lvt 5 0.75 2 tail tail tail}
+     {xm1a sky130_fd_pr__pfet_01v8_lvt 5 0.75 12 o1 inp tail}
+     {xm2a sky130_fd_pr__pfet_01v8_lvt 5 0.75 12 d2 inn tail}
+     {xm1d2 sky130_fd_pr__pfet_01v8_lvt 5 0.75 2 tail tail tail}}
+row {{xm2d1 sky130_fd_pr__pfet_01v8_lvt 5 0.75 2 tail tail tail}
+     {xm2b sky130_fd_pr__pfet_01v8_lvt 5 0.75 12 d2 inn tail}
+     {xm1b sky130_fd_pr__pfet_01v8_lvt 5 0.75 12 o1 inp tail}
+     {xm2d2 sky130_fd_pr__pfet_01v8_lvt 5 0.75 2 tail tail tail}}
+
+# adaptive bias, kept in one block because its inner nodes carry a few microamps and every
+# femtofarad of wire on them slows the boost: replica pair finger by finger in its own well
+# on rtail, the sinks of the replica branches and their mirrors, the rectifier sources
+row {{xmrt sky130_fd_pr__pfet_01v8 5 1 2 rtail vbp vdd}}
+set replica {{xmrd1 sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rtail rtail rtail}}
+foreach i {1 2 3 4 5} {
+    lappend replica [list xmr1$i sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 ra inp rtail]
+    lappend replica [list xmr2$i sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rb inn rtail]
+}
+lappend replica {xmrd2 sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rtail rtail rtail}
+row $replica
+row {{xmna sky130_fd_pr__nfet_01v8 5 1 1 ra ra vss}
+     {xmmy sky130_fd_pr__nfet_01v8 5 1 1 gy ra vss}
+     {xmnz sky130_fd_pr__nfet_01v8 5 1 4 z ra vss}}
+row {{xmnb sky130_fd_pr__nfet_01v8 5 1 1 rb rb vss}
+     {xmmz sky130_fd_pr__nfet_01v8 5 1 2 gz rb vss}
+     {xmny sky130_fd_pr__nfet_01v8 5 1 4 y rb vss}}
+row {{xmgy sky130_fd_pr__pfet_01v8 4 0.25 3 gy gy vdd}
+     {xmry sky130_fd_pr__pfet_01v8 4 0.25 24 y gy vdd}}
+row {{xmgz sky130_fd_pr__pfet_01v8 4 0.25 6 gz gz vdd}
+     {xmrz sky130_fd_pr__pfet_01v8 4 0.25 18 z gz vdd}}
+row {{xmdy sky130_fd_pr__pfet_01v8 1 0.18 4 y y vdd}}
+row {{xmdz sky130_fd_pr__pfet_01v8 1 0.18 3 z z vdd}}
+
+# boost devices of the tail and of the second stage, then the tail itself
+row {{xmty sky130_fd_pr__pfet_01v8 1 0.18 40 tail y vdd_tail}}
+row {{xmtz sky130_fd_pr__pfet_01v8 1 0.18 70 tail z vdd_tail}}
+row {{xmsy sky130_fd_pr__pfet_01v8 1 0.18 60 out y vdd}}
+row {{xmt sky130_fd_pr__pfet_01v8 4 1 9 tail vbp vdd_tail}}
+
+# MIM capacitors in one column, each a column of units joined by the generator; the top plate leaves on met4,
+# the bottom plate on met3 from its lowest unit and climbs to met4 before the channel
+set cap_line_x [expr {$trunk_x(gz) + 1.5}]
+proc capacitor {inst w ny x ytop top_net bottom_net} {
+    global cap_line_x
+    box values [iu $x] [iu $ytop] [iu $x] [iu $ytop]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $w nx 1 ny $ny
+    set step [expr {$w + 1.6}]
+    set ylow [expr {$ytop - ($ny - 1) * $step}]
+
+    set yt [expr {$ytop + $w / 2.0}]
+    rect m4 [expr {$cap_line_x}] [expr {$yt - 0.4}] [expr {$x + 1.0}] [expr {$yt + 0.4}]
+    cap_trunk $top_net $yt
+
+    set yb [expr {$ylow + 1.0}]
+    rect m3 [expr {$cap_line_x - 0.21}] [expr {$yb - 0.4}] [expr {$x + 1.0}] [expr {$yb + 0.4}]
+    via3 $cap_line_x $yb
+    cap_trunk $bottom_net $yb
+    return [expr {$ylow - 0.6}]
+}
+
+# met4 from the channel's edge to the trunk
+proc cap_trunk {net y} {
+    global trunk_x cap_line_x
+    rect m4 [expr {$trunk_x($net) - 0.21}] [expr {$y - 0.4}] [expr {$cap_line_x + 0.21}] [expr {$y + 0.4}]
+    via3 $trunk_x($net) $y
+    tap $net $y
+}
+
+set cap_x [expr {$right_x + 4.0}]
+set ytop [expr {$row_y - 2.0 - 25.75 - 1.0}]
+set ytop [capacitor xcc 25.75 3 $cap_x $ytop cz out]
+set ytop [capacitor xcg7 22.35 2 $cap_x [expr {$ytop - 3.0 - 22.35 - 1.0}] g7 vdd]
+capacitor xcinp 22.36 1 $cap_x [expr {$ytop - 3.0 - 22.36 - 1.0}] inp vss
+
+# trunks, and the ports at their foot in the schematic's order
+foreach {net width} $trunks {
+    if {$trunk_lo($net) > $trunk_hi($net)} {error "net $net has no tap"}
+    set half [expr {$width / 2.0}]
+    rect m3 [expr {$trunk_x($net) - $half}] [expr {$trunk_lo($net) - 1.0}] \
+        [expr {$trunk_x($net) + $half}] [expr {$trunk_hi($net) + 0.5}]
+}
+set index 0
+foreach net {inp inn out cz vbp vbn vdd vdd_tail vss} {
+    set half [expr {$trunk_w($net) / 2.0}]
+    set y [expr {$trunk_lo($net) - 1.0}]
+    rect m3 [expr {$trunk_x($net) - $half}] $y [expr {$trunk_x($net) + $half}] [expr {$y + 0.8}]
+    label $net c m3
+    port make [incr index]
+}
+
+select top cell
+writeall force ota_core
+gds write ota_core.gds
+quit -noprompt
