@@ -24,13 +24,20 @@ sheets:
 # ota_core drawn by the Magic script; stale cells are removed first, because Magic would load
 # them in place of the ones the script draws
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ota_core.gds
+layout: build/layout/ota_core.gds build/layout/ota_core.pex.spice
 
 build/layout/ota_core.gds: layout/ota_core.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
+	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.ext build/layout/*.spice
 	cd build/layout && $(MAGIC) ../../layout/ota_core.tcl </dev/null >magic.log 2>&1 || true
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no layout written"; exit 1; }
+
+# the netlist that the benches simulate: Magic's flat extraction with its fingers merged
+build/layout/ota_core.pex.spice: build/layout/ota_core.gds layout/extract.tcl layout/merge_fingers.py
+	rm -f build/layout/ota_core_flat.spice
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 || true
+	@test -s build/layout/ota_core_flat.spice || { tail -n 20 build/layout/extract.log; echo "no extraction written"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/ota_core_flat.spice $@ ota_core
 
 # numpy, scipy and pytest come from the python3 on PATH if it has them, or else from a virtual
 # environment of the project's own; that one is put first on PATH, so that signoff's post scripts

@@ -288,6 +288,16 @@ margins.
      - Kept, as the pair's body on its source keeps the tail below the supply at ss_cold. The
        extraction carries it into every bench.
      - every bench of the stage on the extracted core
+   * - L6
+     - The PDK's corner shift of the threshold has a narrow-width term in w, and reads w as the
+       instance's width. A device netlisted as W36 with nf 9, as the schematic writes it, gets
+       the shift of a 36 um device, while its drawn fingers are 4 um wide. At ff and 125 C the
+       tail device carried 0.85% less current as one W36 nf9 instance than as nine fingers.
+     - minor
+     - The simulated netlist keeps the drawn fingers (identical fingers merged with m and mult,
+       never into nf). The schematic keeps nf, so its figures at ff and ss differ slightly from
+       the drawn core's.
+     - step bench on the merged and the per-finger netlists (the ota_core layout note)
 
 Found in simulation
 -------------------

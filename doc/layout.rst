@@ -71,16 +71,39 @@ floorplan their trunks ran most of the cell's height and the core's rising slew 
 Checks
 ------
 
-``signoff run signoff/ota_core.toml`` runs DRC (the PDK's KLayout deck and Magic's full rules),
-LVS (Magic's extraction against the schematic in netgen) and the capacitance extraction that
-every bench of the stage then simulates. signoff/baoslew.toml gives ota_core this layout, so
-every bench of the stage simulates the extracted core, and only the other cells are schematic.
+``signoff run signoff/ota_core.toml`` runs DRC (the PDK's KLayout deck and Magic's full rules)
+and LVS (Magic's extraction against the schematic in netgen), and checks the netlist that the
+benches simulate against the schematic and against its own capacitance extraction.
+signoff/baoslew.toml gives ota_core the same layout and netlist, so every bench of the stage
+simulates the extracted core, and only the other cells are schematic.
+
+Simulated netlist
+-----------------
+
+``make layout`` also extracts the cell. ``layout/extract.tcl`` reads the GDS back, flattens it
+and extracts capacitance only, with every finger as a device of its own (391 transistors). That
+netlist made each bench three to four times slower than the schematic, so
+``layout/merge_fingers.py`` types out ``build/layout/ota_core.pex.spice`` from it, in which the
+identical fingers of one device (same model, width, length and nets) become one instance with
+``m`` and ``mult`` set to their count (30 transistors). Every wiring capacitor and every
+junction area is kept. ``mult`` makes the PDK scale the mismatch of the instance to the fingers'
+whole area, so the spread is that of the fingers together.
+
+Fingers are not merged into one device of the total width with ``nf`` fingers, as the schematic
+writes them. The PDK's corner shift of the threshold contains a narrow-width term in w, which it
+reads as the instance's width, so at ff and 125 C a W36 nf9 device of the tail carried 0.85% less
+current than its nine 4 um fingers apart (a design review finding).
+
+The step bench on the merged netlist gave the same figures as on the per-finger extraction that
+``signoff extract`` writes, to four digits at tt and at ff_hot (falling overshoot 3.5518% on
+both, idle tail 47.82 uA on both), in 38 s instead of 134 s
+(``signoff sim signoff/baoslew.toml step --corner CORNER --samples 0``).
 
 Extracted wiring
 ----------------
 
 The extraction holds 1,222 fF of wiring capacitance. The nets with the most are below (fF, to
-every other net, from ``signoff extract signoff/ota_core.toml ota_core`` on the drawn cell).
+every other net, summed over ``build/layout/ota_core.pex.spice``).
 
 ======  =====  ========================================================================
 Net     fF     Where most of it lies

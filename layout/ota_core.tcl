@@ -302,6 +302,15 @@ foreach net {inp inn out cz vbp vbn vdd vdd_tail vss} {
     port make [incr index]
 }
 
+# inner nets named as the schematic's flattened nets, on their trunks
+foreach {net name} {tail tail o1 xota_o1 d2 xota_d2 g7 xota_g7 g7b xota_g7b rtail xabias_rtail
+        ra xabias_ra rb xabias_rb y xabias_y gy xabias_gy z xabias_z gz xabias_gz} {
+    set half [expr {$trunk_w($net) / 2.0}]
+    set y [expr {$trunk_lo($net) - 1.0}]
+    box values [iu [expr {$trunk_x($net) - $half}]] [iu $y] [iu [expr {$trunk_x($net) + $half}]] [iu [expr {$y + 0.8}]]
+    label $name c m3
+}
+
 select top cell
 writeall force ota_core
 gds write ota_core.gds
