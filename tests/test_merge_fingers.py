@@ -1,0 +1,62 @@
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(ROOT, "tests", "cases", "flat_fingers.spice")
+
+
+def run(source, target):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(source),
+                           str(target), "ota_core"], capture_output=True, text=True, timeout=60)
+
+
+def devices(path):
+    found = {}
+    for line in open(path):
+        if line.startswith("XM"):
+            fields = line.split()
+            values = dict(field.split("=") for field in fields[6:])
+            found[tuple(fields[1:6]) + (values["w"],)] = {key: float(value) for key, value in values.items()}
+    return found
+
+
+def test_fingers_merged_with_their_junctions(tmp_path):
+    target = tmp_path / "out.spice"
+    result = run(CASE, target)
+    assert result.returncode == 0, result.stderr
+    found = devices(target)
+    # both orientations of the 4 um finger are one device of three copies
+    merged = found[("a", "g", "b", "vdd", "sky130_fd_pr__pfet_01v8", "4")]
+    assert merged["m"] == 3 and merged["mult"] == 3
+    assert 3 * merged["ad"] == pytest.approx(0.58 + 0.58 + 0.58)
+    assert 3 * merged["as"] == pytest.approx(1.16 + 0.58 + 0.58)
+    assert 3 * merged["ps"] == pytest.approx(8.58 + 4.29 + 4.29)
+    # a finger of another width stays apart
+    assert found[("a", "g", "b", "vdd", "sky130_fd_pr__pfet_01v8", "5")]["m"] == 1
+    # a dummy keeps all of its junction area, half on each side
+    dummy = found[("vdd", "vdd", "vdd", "vdd", "sky130_fd_pr__pfet_01v8", "4")]
+    assert 2 * dummy["ad"] == pytest.approx(0.58 + 2.32)
+    text = target.read_text()
+    assert text.splitlines()[1] == ".subckt ota_core a b g vdd vss"
+    assert "X5 a b vss sky130_fd_pr__res_high_po_0p69 l=1.5" in text
+    assert len(re.findall(r"^C\d", text, re.M)) == 2
+    assert text.rstrip().endswith(".ends ota_core")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 w=4 l=1\n.ends\n",
+    ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=x ps=4.29 w=4 l=1\n.ends\n",
+    ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1 nf=2\n.ends\n",
+    ".subckt cell a b\nC0 a b 1f\n.ends\n",
+    "X0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\n",
+    ".subckt cell a b\nV0 a b 1\n.ends\n"])
+def test_garbled_netlist(tmp_path, text):
+    source = tmp_path / "flat.spice"
+    source.write_text(text)
+    result = run(source, tmp_path / "out.spice")
+    assert result.returncode != 0
+    assert "merge_fingers.py" in result.stderr
