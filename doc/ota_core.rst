@@ -202,13 +202,8 @@ the longer diode was kept.
 Open items
 ----------
 
-- ff_hot misses the settling, drift and idle-tail figures (table above).
-  The leakage causes belong to S5 and the adaptive-bias cell. The falling
-  frame's end error at ff_hot appears with the sample-phase capacitors and
-  has not been traced.
-- The noise bench refuses the reset term at ss_hot (2.19% of its power
-  above 10 GHz), so the noise row prints no figure. The amplify term,
-  142.9 uV, is above its 140 uV target.
-- The falling overshoot is 3.5% to 4.4% at tt, ss_hot and ff_cold against
-  the specification's 5%. It is set by the falling-side boost.
-- Mismatch, THD and the function bench were not run on this revision.
+- The falling overshoot at ff_hot is the thinnest step margin of the stage, 3.55% on the
+  extracted core against 5%.
+- The slow part of the reset-phase 10 mV step at ss_hot (loop step check above) has no cause
+  found.
+- The Attempts table above is from an earlier revision and is kept as the record of those runs.

@@ -78,8 +78,8 @@ The plot is drawn by `doc/plots/plot_step.py` (`make plots`) from the step run a
 sign-off run.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which
-CI prints. The drawn and extracted amplifier core, the real-number model, the control logic with
-its flow, the planted faults and the datasheet follow.
+CI prints. The real-number model, the control logic with its flow, their planted faults and the
+datasheet follow.
 
 ## Ports
 
@@ -106,7 +106,7 @@ en high could assert valid before its bias has settled. Until that logic exists 
 
 | Cell | Source | Contents |
 |---|---|---|
-| ota_core | xschem/ota_core.sch, with ota.sch and abias.sch typed out by xschem/ota_sheets.py | two-stage Miller OTA and the replica-sensing adaptive-bias cell |
+| ota_core | xschem/ota_core.sch, with ota.sch and abias.sch typed out by xschem/ota_sheets.py; drawn by layout/ota_core.tcl | two-stage Miller OTA and the replica-sensing adaptive-bias cell |
 | bias | xschem/bias.sch | cascoded bias distribution from 10 uA, off and shunting ibias when en is low |
 | tgate | xschem/tgate.sch | low-threshold transmission-gate unit, repeated in parallel per switch |
 | nswitch | xschem/nswitch.sch | low-threshold NMOS switch unit for nodes that stay near vcm while switched (the reset-only capacitors) |
@@ -118,15 +118,16 @@ met so far with their causes and fixes.
 
 ## Running it
 
-The project needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
+The project needs ngspice, xschem, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
+scipy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 On a fresh machine, these two commands do all the set-up themselves:
 
 - `make step` runs the main job, the 1.0 V output step at typical, and prints its figures.
-- `make test` builds the netlists from the schematics and passes the measurement scripts' tests.
+- `make test` builds the netlists from the schematics, draws and extracts ota_core (`make layout`,
+  into build/layout) and passes the scripts' tests.
 
 Both use the python3 on PATH when it has numpy, scipy and pytest. Otherwise they make a virtual
 environment in build/venv and put it first on PATH, because a clean machine's system python3 has
