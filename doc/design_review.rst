@@ -298,6 +298,19 @@ margins.
        never into nf). The schematic keeps nf, so its figures at ff and ss differ slightly from
        the drawn core's.
      - step bench on the merged and the per-finger netlists (the ota_core layout note)
+   * - L7
+     - The falling boost under mismatch has a mean of 5.77 and a standard deviation of 0.84 at
+       tt on the extracted core, so about one die in forty falls below 4. Ten fixed samples
+       cannot resolve that tail, and because a seed's draws are dealt to the devices in netlist
+       order, a change of layout or netlist makes them other dies: the first CI run with merged
+       fingers had two of ten below 4 at every corner, the run after the rows were reordered
+       none.
+     - serious
+     - Not fixed. Every change that raised the weak samples' boost also raised the falling
+       overshoot at ff_hot past 5%, except less wiring on z, which gave a little (the failure
+       note on the falling boost under mismatch). A wider margin needs a change to the rectifier,
+       such as a faster z node or better-matched sinks and sources.
+     - tail_boost_fall_mismatch row; 40 samples at tt recorded in the failure note
 
 Found in simulation
 -------------------

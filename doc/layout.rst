@@ -66,7 +66,10 @@ The adaptive-bias cell's rows are kept together in the upper half, and the rows 
 small nodes of its rectifiers (ra, rb, gy, gz, y and z) are placed next to each other. These
 nodes carry a few microamps, and their wiring sets how fast the boost turns on. In the first
 floorplan their trunks ran most of the cell's height and the core's rising slew fell from
-133 V/us on the schematic to 97 V/us (the failure note on the extracted slew).
+133 V/us on the schematic to 97 V/us (the failure note on the extracted slew). The falling side
+comes first, from Mtz up to the sinks, so that z spans four rows, and its trunk is the last of
+the channel with only the short vbn trunk beside it. The replica pair lies between the two sink
+rows, so ra and rb span two rows each.
 
 Checks
 ------
@@ -102,7 +105,7 @@ both, idle tail 47.82 uA on both), in 38 s instead of 134 s
 Extracted wiring
 ----------------
 
-The extraction holds 1,222 fF of wiring capacitance. The nets with the most are below (fF, to
+The extraction holds 1,236 fF of wiring capacitance. The nets with the most are below (fF, to
 every other net, summed over ``build/layout/ota_core.pex.spice``).
 
 ======  =====  ========================================================================
@@ -110,12 +113,12 @@ Net     fF     Where most of it lies
 ======  =====  ========================================================================
 out     322    about 180 fF to cz across the MIM units of Cc (a review finding), the
                rest on the trunk and the drains of M6, M7 and Msy
-tail    188    the input pair's well, about 60 fF to the substrate, and its trunk
-o1      80     trunk from M6 to the pair rows, and the gate strips of M6
-y       67     the gate strips and track of Msy, Mty and Mry, most of it to vdd
-z       51     the same for Mtz and Mrz
-inn     48     gate strips of M2 and Mr2 and the trunk between their rows
-rtail   43     the replica pair's well, about 19 fF to the substrate
+tail    189    the input pair's well, about 60 fF to the substrate, and its trunk
+o1      81     trunk from M6 to the pair rows, and the gate strips of M6
+y       65     the gate strips and track of Msy, Mty and Mry, most of it to vdd
+z       45     the same for Mtz and Mrz, 14 fF to vdd and 14 fF to vdd_tail
+inn     51     gate strips of M2 and Mr2 and the trunk between their rows
+rtail   44     the replica pair's well, about 19 fF to the substrate
 ======  =====  ========================================================================
 
 The schematic's wire loads (5 fF to 20 fF on out, o1, tail, y and z) were taken out when the

@@ -36,8 +36,10 @@ proc via3 {x y} {
 }
 
 # channel: trunk x and width of each net, supplies wider
-set trunks {vdd 1.2 vdd_tail 1.0 vss 1.2 out 0.8 tail 0.8 inp 0.5 inn 0.5 cz 0.5 vbp 0.5 vbn 0.5
-    o1 0.5 d2 0.5 g7 0.5 g7b 0.5 rtail 0.5 ra 0.5 rb 0.5 y 0.5 gy 0.5 z 0.5 gz 0.5}
+# z last, next to the rows, with only the short vbn trunk beside it at the height of the
+# adaptive-bias block
+set trunks {vdd 1.2 vdd_tail 1.0 vss 1.2 out 0.8 tail 0.8 inp 0.5 inn 0.5 cz 0.5 vbp 0.5 o1 0.5
+    d2 0.5 g7 0.5 g7b 0.5 rtail 0.5 ra 0.5 rb 0.5 y 0.5 gy 0.5 gz 0.5 vbn 0.5 z 0.5}
 set spacing 1.0
 set x 1.0
 foreach {net width} $trunks {
@@ -222,8 +224,16 @@ row {{xm2d1 sky130_fd_pr__pfet_01v8_lvt 5 0.75 2 tail tail tail}
      {xm2d2 sky130_fd_pr__pfet_01v8_lvt 5 0.75 2 tail tail tail}}
 
 # adaptive bias, kept in one block because its inner nodes carry a few microamps and every
-# femtofarad of wire on them slows the boost: replica pair finger by finger in its own well
-# on rtail, the sinks of the replica branches and their mirrors, the rectifier sources
+# femtofarad of wire on them slows the boost. The falling side comes first so that z, the
+# slowest of them, spans four rows and its devices sit at the channel end of their rows; the
+# replica pair, finger by finger in its own well on rtail, lies between the two sinks.
+row {{xmtz sky130_fd_pr__pfet_01v8 1 0.18 70 tail z vdd_tail}}
+row {{xmdz sky130_fd_pr__pfet_01v8 1 0.18 3 z z vdd}}
+row {{xmrz sky130_fd_pr__pfet_01v8 4 0.25 18 z gz vdd}
+     {xmgz sky130_fd_pr__pfet_01v8 4 0.25 6 gz gz vdd}}
+row {{xmnz sky130_fd_pr__nfet_01v8 5 1 4 z ra vss}
+     {xmna sky130_fd_pr__nfet_01v8 5 1 1 ra ra vss}
+     {xmmy sky130_fd_pr__nfet_01v8 5 1 1 gy ra vss}}
 row {{xmrt sky130_fd_pr__pfet_01v8 5 1 2 rtail vbp vdd}}
 set replica {{xmrd1 sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rtail rtail rtail}}
 foreach i {1 2 3 4 5} {
@@ -232,28 +242,21 @@ foreach i {1 2 3 4 5} {
 }
 lappend replica {xmrd2 sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rtail rtail rtail}
 row $replica
-row {{xmna sky130_fd_pr__nfet_01v8 5 1 1 ra ra vss}
-     {xmmy sky130_fd_pr__nfet_01v8 5 1 1 gy ra vss}
-     {xmnz sky130_fd_pr__nfet_01v8 5 1 4 z ra vss}}
-row {{xmnb sky130_fd_pr__nfet_01v8 5 1 1 rb rb vss}
-     {xmmz sky130_fd_pr__nfet_01v8 5 1 2 gz rb vss}
-     {xmny sky130_fd_pr__nfet_01v8 5 1 4 y rb vss}}
-row {{xmgy sky130_fd_pr__pfet_01v8 4 0.25 3 gy gy vdd}
-     {xmry sky130_fd_pr__pfet_01v8 4 0.25 24 y gy vdd}}
-row {{xmgz sky130_fd_pr__pfet_01v8 4 0.25 6 gz gz vdd}
-     {xmrz sky130_fd_pr__pfet_01v8 4 0.25 18 z gz vdd}}
+row {{xmny sky130_fd_pr__nfet_01v8 5 1 4 y rb vss}
+     {xmnb sky130_fd_pr__nfet_01v8 5 1 1 rb rb vss}
+     {xmmz sky130_fd_pr__nfet_01v8 5 1 2 gz rb vss}}
+row {{xmry sky130_fd_pr__pfet_01v8 4 0.25 24 y gy vdd}
+     {xmgy sky130_fd_pr__pfet_01v8 4 0.25 3 gy gy vdd}}
 row {{xmdy sky130_fd_pr__pfet_01v8 1 0.18 4 y y vdd}}
-row {{xmdz sky130_fd_pr__pfet_01v8 1 0.18 3 z z vdd}}
 
-# boost devices of the tail and of the second stage, then the tail itself
+# boost devices of the rising side, then the tail itself
 row {{xmty sky130_fd_pr__pfet_01v8 1 0.18 40 tail y vdd_tail}}
-row {{xmtz sky130_fd_pr__pfet_01v8 1 0.18 70 tail z vdd_tail}}
 row {{xmsy sky130_fd_pr__pfet_01v8 1 0.18 60 out y vdd}}
 row {{xmt sky130_fd_pr__pfet_01v8 4 1 9 tail vbp vdd_tail}}
 
 # MIM capacitors in one column, each a column of units joined by the generator; the top plate leaves on met4,
 # the bottom plate on met3 from its lowest unit and climbs to met4 before the channel
-set cap_line_x [expr {$trunk_x(gz) + 1.5}]
+set cap_line_x [expr {$trunk_x(z) + 1.5}]
 proc capacitor {inst w ny x ytop top_net bottom_net} {
     global cap_line_x
     box values [iu $x] [iu $ytop] [iu $x] [iu $ytop]

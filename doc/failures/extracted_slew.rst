@@ -38,6 +38,7 @@ Fix
 The rows of the adaptive-bias cell were gathered into one block, in the order replica pair,
 sinks, sources, diodes and boost devices, so that each rectifier trunk spans only the rows that
 it joins, and the trunks were spaced 1.0 um apart. gy, gz, ra and rb fell to 22 fF to 25 fF, y to
-67 fF and z to 51 fF, and the core bench at tt gave 109.5 and 209.6 V/us. The rest of the loss is
+67 fF and z to 51 fF, and the core bench at tt gave 109.5 and 209.6 V/us. The block was later
+reordered once more around z (the failure note on the falling boost under mismatch). The rest of the loss is
 in the gate strips and tracks of the wide short-channel boost devices (y to vdd, 32 fF) and in
 the wells of the two pairs, which are on their own source nodes.
