@@ -33,11 +33,11 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no layout written"; exit 1; }
 
 # the netlist that the benches simulate: Magic's flat extraction with its fingers merged
-build/layout/ota_core.pex.spice: build/layout/ota_core.gds layout/extract.tcl layout/merge_fingers.py
+build/layout/ota_core.pex.spice: build/layout/ota_core.gds layout/extract.tcl layout/merge_fingers.py build/xschem/ota_core.spice
 	rm -f build/layout/ota_core_flat.spice
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 || true
 	@test -s build/layout/ota_core_flat.spice || { tail -n 20 build/layout/extract.log; echo "no extraction written"; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/layout/ota_core_flat.spice $@ ota_core
+	$(PYTHON) layout/merge_fingers.py build/layout/ota_core_flat.spice $@ ota_core build/xschem/ota_core.spice
 
 # numpy, scipy and pytest come from the python3 on PATH if it has them, or else from a virtual
 # environment of the project's own; that one is put first on PATH, so that signoff's post scripts

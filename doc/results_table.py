@@ -1,5 +1,6 @@
 import argparse
 import csv
+import glob
 import json
 import math
 import os
@@ -78,6 +79,25 @@ def read_report(folder):
         raise TableError(f"{path}: not a signoff report")
 
 
+def drawn_cells(folder):
+    # signoff marks each cell that a bench simulated from its layout in the run's cells.spice
+    found = set()
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "cells.spice"))):
+        with open(path) as handle:
+            cells = frozenset(line[2:].split(",")[0] for line in handle
+                              if line.startswith("* ") and ", extracted by " in line)
+        found.add(cells)
+    if len(found) > 1:
+        raise TableError(f"{folder}: the benches of the run did not simulate the same extracted cells")
+    return sorted(found.pop()) if found else []
+
+
+def netlist_label(netlist, drawn):
+    if netlist == "schematic" and drawn:
+        return f"extracted {', '.join(drawn)}, other cells schematic"
+    return netlist
+
+
 def run_name(folder, report):
     if report is not None:
         return f"signoff run of {report['name']}, {report['verdict']}"
@@ -110,7 +130,7 @@ def corner(where):
     return where.split()[0].rstrip(",")
 
 
-def table(values, run, report=None):
+def table(values, run, report=None, drawn=()):
     header = "| Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run |"
     if report is not None:
         header += " Status |"
@@ -128,7 +148,8 @@ def table(values, run, report=None):
             else:
                 shown = f"{min(typical):.4g} to {max(typical):.4g}"
             where, value, netlist = worst(found, better)
-            line = f"| {label} | {limit} | {shown} | {value:.4g} ({where}) | {unit} | {netlist} | {run} |"
+            line = (f"| {label} | {limit} | {shown} | {value:.4g} ({where}) | {unit} | "
+                    f"{netlist_label(netlist, drawn)} | {run} |")
         if report is not None:
             line += f" {status(report, row)} |"
         lines.append(line)
@@ -151,11 +172,12 @@ def main(arguments):
         if not any(row in values for row, *_ in ROWS):
             raise TableError(f"{path}: no row of the stage's table")
         report = read_report(folder)
+        drawn = drawn_cells(folder)
         name = options.name or run_name(folder, report)
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 2
-    print(table(values, name, report))
+    print(table(values, name, report, drawn))
     return 0
 
 

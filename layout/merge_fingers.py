@@ -5,15 +5,20 @@ three to four times slower than the schematic. Fingers of one model, width and l
 and bulk are on the same nets and whose source and drain join the same two nets are merged into
 one finger with m and mult set to their count. m makes the copies in ngspice, and mult scales the
 PDK's mismatch to the fingers' whole area, so the merged device has the nominal current of the
-fingers apart and the spread of their sum. A device of w36 with nf 9 would not do: the PDK's
-corner shift of the threshold reads w as a finger's width. The junction areas and perimeters on
-each of the two nets are summed and shared out over the copies, so every junction is kept.
-Capacitors, resistors and MIM devices are copied as they are.
+fingers apart and the spread of their sum. A device of w36 with nf 9 would not do, because the
+PDK's corner shift of the threshold reads w as the instance's width, not the finger's. The
+junction areas and perimeters on each of the two nets are summed and shared out over the copies,
+so every junction is kept. Capacitors, resistors and MIM devices are copied as they are.
+
+Given the schematic's netlist, each merged device and resistor takes the name of the schematic
+device on the same nets (XM6 of xota becomes Xota_m6), so that the noise bench lists devices by
+their schematic names. Dummies are Xdummy0, Xdummy1 and so on.
 """
 import re
 import sys
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+RESISTORS = ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69")
 
 
 class NetlistError(Exception):
@@ -33,7 +38,62 @@ def parameters(fields):
     return values
 
 
-def merge(lines, name):
+def logical_lines(lines):
+    joined = []
+    for line in lines:
+        text = line.strip()
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            joined.append(text)
+    return joined
+
+
+def schematic_names(lines, top):
+    # flattens the schematic one level below top: (model, l, gate, bulk, drain-source pair) to a name
+    subckts, current = {}, None
+    for text in logical_lines(lines):
+        # quoted expressions (the junction estimates) hold spaces, and no name is needed from them
+        fields = re.sub(r"'[^']*'", "0", text).split()
+        if fields[0].lower() == ".subckt":
+            current = fields[1]
+            subckts[current] = {"ports": fields[2:], "lines": []}
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            subckts[current]["lines"].append(fields)
+    if top not in subckts:
+        raise NetlistError(f"schematic: no subcircuit {top}")
+    names = {}
+
+    def visit(cell, prefix, nets, label):
+        for fields in subckts[cell]["lines"]:
+            if fields[0][0] not in "Xx":
+                continue
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes[-1]
+            local = [nets.get(node, f"{prefix}{node}" if prefix else node) for node in nodes[:-1]]
+            instance = fields[0].lower()
+            if model in subckts:
+                inner = dict(zip(subckts[model]["ports"], local))
+                visit(model, f"{prefix}{instance}_", inner, f"{label}{instance[1:]}_")
+            elif MOS.match(model):
+                values = {key.lower(): value for key, value in
+                          (field.split("=", 1) for field in fields if "=" in field)}
+                drain, gate, source, bulk = local
+                first, second = sorted((drain, source))
+                key = (model, float(values["l"]), gate, bulk, first, second)
+                if key in names:
+                    raise NetlistError(f"schematic: {instance} and {names[key]} share their nets")
+                names[key] = f"X{label}{instance[1:]}"
+            elif model.startswith("sky130_fd_pr__res_"):
+                names[(model, frozenset(local[:2]))] = f"X{label}{instance[1:]}"
+
+    visit(top, "", {port: port for port in subckts[top]["ports"]}, "")
+    return names
+
+
+def merge(lines, name, names=None):
     header, devices, rest = None, {}, []
     order = []
     for number, line in enumerate(lines, 1):
@@ -70,6 +130,11 @@ def merge(lines, name):
                                          (source, values["as"], values["ps"])):
                 entry["area"][net] = entry["area"].get(net, 0.0) + area
                 entry["perimeter"][net] = entry["perimeter"].get(net, 0.0) + perimeter
+        elif text[0] in "Xx" and names is not None and len(fields) >= 5 and fields[4] in RESISTORS:
+            label = names.get((fields[4], frozenset(fields[1:3])))
+            if label is None:
+                raise NetlistError(f"line {number}: no schematic resistor between {fields[1]} and {fields[2]}")
+            rest.append(" ".join([label] + fields[1:]))
         elif text[0] in "XxCcRr":
             rest.append(text)
         else:
@@ -80,6 +145,7 @@ def merge(lines, name):
         raise NetlistError("no transistor")
 
     out = [f"* {name}: Magic's flat extraction, parallel fingers merged by layout/merge_fingers.py", header]
+    dummies = 0
     for index, key in enumerate(order):
         model, width, length, gate, bulk, first, second = key
         entry = devices[key]
@@ -91,7 +157,16 @@ def merge(lines, name):
         else:
             area_d, area_s = entry["area"][first] / count, entry["area"][second] / count
             perimeter_d, perimeter_s = entry["perimeter"][first] / count, entry["perimeter"][second] / count
-        out.append(f"XM{index} {first} {gate} {second} {bulk} {model} w={width:.6g} l={length:.6g} "
+        if names is None:
+            label = f"XM{index}"
+        elif first == second == gate:
+            label = f"Xdummy{dummies}"
+            dummies += 1
+        else:
+            label = names.get((model, length, gate, bulk, first, second))
+            if label is None:
+                raise NetlistError(f"no schematic device on the nets of {model} {first} {gate} {second}")
+        out.append(f"{label} {first} {gate} {second} {bulk} {model} w={width:.6g} l={length:.6g} "
                    f"ad={area_d:.6g} as={area_s:.6g} pd={perimeter_d:.6g} ps={perimeter_s:.6g} "
                    f"mult={count} m={count}")
     out.extend(rest)
@@ -100,14 +175,18 @@ def merge(lines, name):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: merge_fingers.py FLAT.spice OUT.spice CELL", file=sys.stderr)
+    if len(arguments) not in (3, 4):
+        print("usage: merge_fingers.py FLAT.spice OUT.spice CELL [SCHEMATIC.spice]", file=sys.stderr)
         return 2
-    source, target, name = arguments
+    source, target, name = arguments[:3]
     try:
+        names = None
+        if len(arguments) == 4:
+            with open(arguments[3]) as handle:
+                names = schematic_names(handle.readlines(), name)
         with open(source) as handle:
             lines = handle.readlines()
-        out, fingers, merged = merge(lines, name)
+        out, fingers, merged = merge(lines, name, names)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers.py: {source}: {error}", file=sys.stderr)
         return 1

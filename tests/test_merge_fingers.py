@@ -60,3 +60,31 @@ def test_garbled_netlist(tmp_path, text):
     result = run(source, tmp_path / "out.spice")
     assert result.returncode != 0
     assert "merge_fingers.py" in result.stderr
+
+
+def test_schematic_devices_on_one_pair_of_nets(tmp_path):
+    # XM1 and XM2 of the schematic join the same nets, so a merged device could take either name
+    target = tmp_path / "out.spice"
+    schematic = os.path.join(ROOT, "tests", "cases", "schematic_cell.spice")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), CASE,
+                             str(target), "cell", schematic], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "share their nets" in result.stderr
+
+
+def test_names_from_the_schematic(tmp_path):
+    source = tmp_path / "flat.spice"
+    source.write_text(".subckt cell a b g vdd vss\n"
+                      "X0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\n"
+                      "X1 b g a vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\n"
+                      "X2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\n"
+                      "X3 b a vss sky130_fd_pr__res_high_po_0p69 l=1.5\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(open(os.path.join(ROOT, "tests", "cases", "schematic_cell.spice")).read()
+                         .replace("XM2 b g a vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 mult=1 m=1\n", ""))
+    target = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(source),
+                             str(target), "cell", str(schematic)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    names = [line.split()[0] for line in target.read_text().splitlines() if line.startswith("X")]
+    assert names == ["Xinner_m1", "Xdummy0", "Xinner_r1"]

@@ -138,3 +138,38 @@ def test_garbled_report(tmp_path):
     generate.results_case(tmp_path, {"settle_rise": [("tt", 150.0)]}, statuses={})
     (tmp_path / "report.json").write_text("{\"name\": ")
     assert_failed(table(tmp_path)[0])
+
+
+def cells_file(folder, bench, corner, extracted):
+    path = folder / "spec" / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    lines = [f"* The cells of bench {bench}"]
+    for cell in ("ota_core", "tgate", "bias"):
+        lines.append(f"* {cell}, extracted by the project" if cell in extracted else f"* {cell}")
+    (path / "cells.spice").write_text("\n".join(lines) + "\n")
+
+
+def test_extracted_cells_named(tmp_path):
+    generate.results_case(tmp_path, {"settle_rise": [("tt", 190.0), ("ss_hot", 260.0)]})
+    cells_file(tmp_path, "step", "tt", {"ota_core"})
+    cells_file(tmp_path, "step", "ss_hot", {"ota_core"})
+    process, lines, cells = table(tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert cells[LABELS["settle_rise"]][4] == "extracted ota_core, other cells schematic"
+
+
+def test_schematic_run_keeps_its_label(tmp_path):
+    generate.results_case(tmp_path, {"settle_rise": [("tt", 190.0)]})
+    cells_file(tmp_path, "step", "tt", set())
+    process, lines, cells = table(tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert cells[LABELS["settle_rise"]][4] == "schematic"
+
+
+def test_benches_on_other_netlists(tmp_path):
+    generate.results_case(tmp_path, {"settle_rise": [("tt", 190.0)]})
+    cells_file(tmp_path, "step", "tt", {"ota_core"})
+    cells_file(tmp_path, "slew", "tt", set())
+    process, lines, cells = table(tmp_path)
+    assert process.returncode != 0
+    assert "same extracted cells" in process.stderr
