@@ -97,9 +97,9 @@ writes them. The PDK's corner shift of the threshold contains a narrow-width ter
 reads as the instance's width, so at ff and 125 C a W36 nf9 device of the tail carried 0.85% less
 current than its nine 4 um fingers apart (a design review finding).
 
-The step bench on the merged netlist gave the same figures as on the per-finger extraction that
-``signoff extract`` writes, to four digits at tt and at ff_hot (falling overshoot 3.5518% on
-both, idle tail 47.82 uA on both), in 38 s instead of 134 s
+On the layout of commit ccdd511 the step bench gave the same figures on the merged netlist as on
+the per-finger extraction that ``signoff extract`` writes, to four digits at tt and at ff_hot
+(falling overshoot 3.5518% on both, idle tail 47.82 uA on both), in 38 s instead of 134 s
 (``signoff sim signoff/baoslew.toml step --corner CORNER --samples 0``).
 
 Extracted wiring

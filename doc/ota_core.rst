@@ -110,25 +110,26 @@ Results
 The stage's figures at every corner are in the results table of the README, which
 ``doc/results_table.py`` types out from one whole sign-off run and which names that run. The
 table below adds the step and slew benches' other figures from the same run (the CI sign-off of
-commit 8b7c388 in a clean clone, schematic, each bench's post.log).
+commit 6477d93 in a clean clone, extracted ota_core, each bench's post.log).
 
 ================================  ==============  ==============  ==============  ==============  ==============
 Figure                            tt              ss_hot          ss_cold         ff_cold         ff_hot
 ================================  ==============  ==============  ==============  ==============  ==============
-settle rise / fall (ns)           185 / 68        253 / 32        179 / 123       139 / 81        235 / 154
-fine settle rise / fall (ns)      197 / 90        269 / 32        192 / 139       148 / 97        249 / 174
-overshoot rise / fall (%)         0.01 / 0.22     0.01 / 0.01     0.01 / 0.00     0.01 / 0.70     0.01 / 4.74
-tail boost rise / fall            6.32 / 6.69     6.70 / 6.73     5.84 / 6.40     5.82 / 6.56     5.57 / 6.41
-slew rise / fall (V/us)           125 / 267       117 / 252       85 / 271        144 / 237       95 / 215
-idle tail (uA)                    46.3            46.1            46.1            46.6            47.4
-drift rise / fall (mV)            0.031/0.006     0.062/0.007     0.030/0.007     0.015/0.003     0.047/0.010
-iq (uA)                           249             246             243             252             252
-offset (mV)                       1.89            1.35            1.45            2.51            1.81
+settle rise / fall (ns)           199 / 97        270 / 146       196 / 143       149 / 70        250 / 164
+fine settle rise / fall (ns)      210 / 112       285 / 166       208 / 159       158 / 94        263 / 187
+overshoot rise / fall (%)         0.01 / 0.01     0.01 / 0.00     0.01 / 0.00     0.02 / 0.34     0.01 / 3.53
+tail boost rise / fall            5.55 / 5.66     6.05 / 5.37     5.01 / 5.35     5.15 / 5.92     5.05 / 5.41
+slew rise / fall (V/us)           106 / 264       97 / 242        68 / 277        127 / 242       80 / 210
+idle tail (uA)                    46.5            46.1            46.0            47.1            47.8
+drift rise / fall (mV)            0.070/0.016     0.116/0.022     0.067/0.016     0.036/0.008     0.086/0.009
+iq (uA)                           249             245             242             255             254
+offset (mV)                       1.33            0.88            0.98            1.85            1.14
 ================================  ==============  ==============  ==============  ==============  ==============
 
-At ff_hot the falling overshoot of 4.74% is the smallest margin of the stage. The failure note on
-the adaptive-bias boost limits gives the trade between it and the falling boost in the weakest
-mismatch sample.
+At ff_hot the falling overshoot of 3.53% is the smallest step margin of the stage. On the
+schematic, before the core was drawn and Rz lengthened, it was 4.74% (the failure note on the
+falling overshoot on the extracted core). The core's own slew rows of signoff/ota_core.toml gave
+67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) at worst in the same CI run.
 
 Loop step check
 ---------------
@@ -139,28 +140,29 @@ then holds the clock high, so S3 and S4 are on and S5 is open, steps vref (the b
 Cs) down by 10 mV and reads the overshoot of the 10 mV rise of out. A second-order loop with 55
 degrees of margin overshoots by about 13%, with 65 degrees by about 5% and with 75 degrees by
 about 1%. The phase margins and crossovers are from the loop bench of the CI sign-off of commit
-8b7c388, and the step overshoots from ``signoff sim signoff/baoslew.toml loop_step --corner
-CORNER --samples 0`` on the same schematic. loop_step has no row, so the sign-off does not run
-it.
+6477d93, and the step overshoots from ``signoff sim signoff/baoslew.toml loop_step --corner
+CORNER --samples 0`` on the same extracted core. loop_step has no row, so the sign-off does not
+run it.
 
 ==========  ==============  ===============  ==============  ================  ===================
 Corner      PM reset (deg)  Step reset (%)   PM amplify      Step amplify (%)  Crossover amp/reset
 ==========  ==============  ===============  ==============  ================  ===================
-tt          87.6            0.32             86.1            0.01              5.8 / 18.0 MHz
-ss_hot      87.7            2.18             85.7            0.03              4.5 / 13.3 MHz
-ss_cold     88.9            0.50             88.5            0.01              6.3 / 20.1 MHz
-ff_cold     86.6            0.03             85.9            0.01              7.6 / 23.8 MHz
-ff_hot      87.3            0.13             84.0            0.04              5.2 / 15.4 MHz
+tt          87.1            0.52             88.0            0.02              5.4 / 18.6 MHz
+ss_hot      87.7            3.07             87.7            0.03              4.2 / 13.7 MHz
+ss_cold     87.9            0.89             90.9            0.01              5.9 / 21.0 MHz
+ff_cold     85.8            0.07             87.8            0.02              7.1 / 24.6 MHz
+ff_hot      87.2            0.21             85.5            0.05              4.9 / 15.7 MHz
 ==========  ==============  ===============  ==============  ================  ===================
 
 The amplify-phase steps are monotonic within 0.05%, and the reset-phase steps overshoot by less
-than 0.5% except at ss_hot, in line with margins above 84 degrees. The reset-phase step at ss_hot
+than 1% except at ss_hot, in line with margins above 85 degrees. The reset-phase step at ss_hot
 is not a second-order overshoot. In the previous revision's run out rose to 9.38 mV at about
 200 ns and then fell to 9.19 mV over about 0.5 us, which a copy of the deck held in the sample
 phase for 3 us also showed. The loop bench of that revision gave a reset-phase loop gain of
 2143 at low frequency, so that shortfall of the final value is a change of the stored offset
-with the common-mode input, not loop error. The 2.18% of this revision was not examined in the
-same way, and the cause of the slow part was not found.
+with the common-mode input, not loop error. The 3.07% on the extracted core (2.18% on the
+schematic of 8b7c388) was not examined in the same way, and the cause of the slow part was not
+found.
 
 Attempts
 --------

@@ -30,52 +30,66 @@ reset loop and lowers the noise that S5 leaves on x; they are released after S5 
 
 ## Results
 
-Every figure below is on schematic transistors with the kit's junction areas and estimated wire
-loads, from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean
-clone of commit 8b7c388 (empty HOME, plain PATH), whose circuits and benches are those described
-here. The table was typed out from that run's report by `doc/results_table.py`. The whole of
-`.ci/run` took 386 s of wall time on 8 cores. A second run in a clean clone of c630d19, after the
-start-up script's input matching was mended, gave the same table and took 355 s.
+Every figure below simulates ota_core as the extraction of its drawn layout (capacitance only,
+identical fingers merged, the ota_core layout note) and the other cells as schematic transistors
+with the kit's junction areas and estimated wire loads. The figures are from the sign-off run
+`signoff run signoff/baoslew.toml` that `.ci/run` made in a clean clone of commit 6477d93 (empty
+HOME, plain PATH), whose circuits and benches are those described here. The table was typed out
+from that run's report by `doc/results_table.py`. The whole of `.ci/run` took 354 s of wall time
+on 8 cores.
 
 | Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| settling, rising 1.0 V step, 0.5 mV | at most 400 | 184.6 | 252.9 (ss_hot) | ns | schematic | CI sign-off, 8b7c388 | met |
-| settling, falling 1.0 V step, 0.5 mV | at most 400 | 67.84 | 154.4 (ff_hot) | ns | schematic | CI sign-off, 8b7c388 | met |
-| settling, rising step, 0.25 mV (stretch) | at most 400 | 197.3 | 269.4 (ss_hot) | ns | schematic | CI sign-off, 8b7c388 | not judged |
-| settling, falling step, 0.25 mV (stretch) | at most 400 | 89.64 | 173.8 (ff_hot) | ns | schematic | CI sign-off, 8b7c388 | not judged |
-| slew rate, rising | at least 40 | 125.3 | 84.53 (ss_cold) | V/us | schematic | CI sign-off, 8b7c388 | met |
-| slew rate, falling | at least 40 | 267.2 | 215.3 (ff_hot) | V/us | schematic | CI sign-off, 8b7c388 | met |
-| overshoot, rising step | at most 5 | 0.006369 | 0.008178 (ff_cold) | % | schematic | CI sign-off, 8b7c388 | met |
-| overshoot, falling step | at most 5 | 0.2197 | 4.741 (ff_hot) | % | schematic | CI sign-off, 8b7c388 | met |
-| peak over quiescent tail, rising step | at least 4 | 6.323 | 5.572 (ff_hot) |  | schematic | CI sign-off, 8b7c388 | met |
-| peak over quiescent tail, falling step | at least 4 | 6.693 | 6.403 (ss_cold) |  | schematic | CI sign-off, 8b7c388 | met |
-| quiescent supply current | at most 280 | 248.8 | 248.8 (tt) | uA | schematic | CI sign-off, 8b7c388 | met |
-| phase margin, amplify phase | at least 55 | 86.12 | 84.05 (ff_hot) | deg | schematic | CI sign-off, 8b7c388 | met |
-| phase margin, reset phase | at least 55 | 87.56 | 86.61 (ff_cold) | deg | schematic | CI sign-off, 8b7c388 | met |
-| THD, 1.2 Vpp output, 64 samples | at most -66 | -79.63 | -72.7 (ss_cold) | dB | schematic | CI sign-off, 8b7c388 | met |
-| output noise at ss_hot (estimate) | at most 250 | not run at tt | 208.8 (ss_hot) | uV | schematic | CI sign-off, 8b7c388 | met |
-| gain from sampled outputs | 1.98 to 2.02 | 1.999 | 1.997 (ff_hot) |  | schematic | CI sign-off, 8b7c388 | met |
-| start-up, en to first good sample | at most 10 | no value | no value | us | | CI sign-off, 8b7c388 | missed, pending |
-| settling, rising step, mismatch | at most 400 | 178 to 201.9 | 271.3 (ss_hot sample 5) | ns | schematic | CI sign-off, 8b7c388 | met |
-| settling, falling step, mismatch | at most 400 | 49.96 to 124.3 | 160 (ss_hot sample 4) | ns | schematic | CI sign-off, 8b7c388 | met |
-| peak over quiescent tail, rising step, mismatch | at least 4 | 6.11 to 6.803 | 5.606 (ss_cold sample 9) |  | schematic | CI sign-off, 8b7c388 | met |
-| peak over quiescent tail, falling step, mismatch | at least 4 | 5.247 to 7.376 | 5.033 (ss_cold sample 4) |  | schematic | CI sign-off, 8b7c388 | met |
-| quiescent supply current, mismatch | at most 280 | 232.9 to 258.7 | 258.7 (tt sample 1) | uA | schematic | CI sign-off, 8b7c388 | met |
+| settling, rising 1.0 V step, 0.5 mV | at most 400 | 198.7 | 269.6 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| settling, falling 1.0 V step, 0.5 mV | at most 400 | 96.85 | 163.8 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| settling, rising step, 0.25 mV (stretch) | at most 400 | 210.3 | 284.9 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | not judged |
+| settling, falling step, 0.25 mV (stretch) | at most 400 | 111.8 | 187.2 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | not judged |
+| slew rate, rising | at least 40 | 105.9 | 68.47 (ss_cold) | V/us | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| slew rate, falling | at least 40 | 263.6 | 209.9 (ff_hot) | V/us | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| overshoot, rising step | at most 5 | 0.01293 | 0.01646 (ff_cold) | % | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| overshoot, falling step | at most 5 | 0.005408 | 3.532 (ff_hot) | % | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| peak over quiescent tail, rising step | at least 4 | 5.551 | 5.012 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| peak over quiescent tail, falling step | at least 4 | 5.656 | 5.351 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| quiescent supply current | at most 280 | 249.2 | 249.2 (tt) | uA | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| phase margin, amplify phase | at least 55 | 88.03 | 85.51 (ff_hot) | deg | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| phase margin, reset phase | at least 55 | 87.05 | 85.8 (ff_cold) | deg | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| THD, 1.2 Vpp output, 64 samples | at most -66 | -79.49 | -72.76 (ss_cold) | dB | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| output noise at ss_hot (estimate) | at most 250 | not run at tt | 212 (ss_hot) | uV | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| gain from sampled outputs | 1.98 to 2.02 | 1.996 | 1.993 (ff_hot) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| start-up, en to first good sample | at most 10 | no value | no value | us | | CI sign-off, 6477d93 | missed, pending |
+| settling, rising step, mismatch | at most 400 | 193.9 to 209.4 | 282.8 (ss_hot sample 4) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| settling, falling step, mismatch | at most 400 | 53.92 to 139.9 | 183 (ss_hot sample 4) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| peak over quiescent tail, rising step, mismatch | at least 4 | 5.211 to 6.168 | 4.64 (ss_cold sample 5) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| peak over quiescent tail, falling step, mismatch | at least 4 | 4.619 to 7.032 | 4.384 (ss_hot sample 4) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| quiescent supply current, mismatch | at most 280 | 234.5 to 262.8 | 262.8 (tt sample 6) | uA | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
 
-Every row that runs on transistors is met on the schematic at all five corners and in the
-thirty mismatch samples, except the start-up row. Until the control logic exists valid follows
-en, so with en raised a few ns before a clock edge or inside an amplify phase the first sample
-taken with valid high comes before the bias has settled, and no start-up figure is printed (the
-failure note on start-up with en at any point of the frame). The noise figure is an estimate from
-.noise and kT/C: 208.8 uV in all, of which 155.8 uV is the reset term and 139.1 uV the amplify
-term, with 78.4 uV from the bench's own source resistors printed apart and left out. The rows of
-the model, the control logic and its flow are not built yet, and the core slew rows of
-signoff/ota_core.toml, met on the schematic, wait for the drawn core.
+Every row that runs on transistors is met at all five corners and in the thirty mismatch samples,
+except the start-up row. Until the control logic exists valid follows en, so with en raised a few
+ns before a clock edge or inside an amplify phase the first sample taken with valid high comes
+before the bias has settled, and no start-up figure is printed (the failure note on start-up with
+en at any point of the frame). The noise figure is an estimate from .noise and kT/C: 212.0 uV in
+all, of which 159.5 uV is the reset term and 139.7 uV the amplify term, with 78.1 uV from the
+bench's own source resistors printed apart and left out.
+
+The falling boost under mismatch is the weakest statistic of the stage. Forty samples at tt gave
+one die at 3.23 and the rest at 4.62 or more, and the first CI run with the merged netlist, whose
+seeds fell on other dies, failed the row with two of ten (the failure note on the falling boost
+under mismatch). The drawn core cost settling and slew against the schematic: the CI sign-off of
+commit 8b7c388, before the layout, gave 252.9 ns rising at ss_hot and 84.5 V/us rising at
+ss_cold.
+
+signoff/ota_core.toml checks the drawn core alone. In the same CI run it ended SIGNOFF PASS:
+DRC in the PDK's KLayout deck and Magic's full rules, LVS, the extraction, the planted layout
+fault, and the core's slew rows on the extracted core at tt, ss_cold and ff_hot, at worst
+67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) against 40 V/us.
 
 ![Rising and falling 1.0 V steps at tt, with the tail current](doc/plots/step_tt.png)
 
-The plot is drawn by `doc/plots/plot_step.py` (`make plots`) from the step run at tt of the same
-sign-off run.
+![ota_core as drawn](doc/plots/ota_core_layout.png)
+
+The step plot is drawn by `doc/plots/plot_step.py` from the step run at tt of the same sign-off
+run, and the layout by `doc/plots/plot_layout.py` from the GDS that `make layout` writes at that
+commit (`make plots`).
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which
 CI prints. The real-number model, the control logic with its flow, their planted faults and the
@@ -146,4 +160,5 @@ phase timing at five corners, each nominal and with five mismatch seeds), `make 
 (the step, slew, loop and core benches with the passives against the transistors: ss with low
 resistors and capacitors, ff with high ones) and `make sweep-thd-frequency` (THD against input
 frequency up to 31/64 MHz at every corner). `benches/sweeps/sweep.py` runs them in plain ngspice,
-four runs at a time, one folder a run under build/sweeps/.
+four runs at a time, one folder a run under build/sweeps/. They simulate the schematic netlists
+of every cell, ota_core included, and their recorded results predate the drawn core.
