@@ -35,9 +35,8 @@ proc via3 {x y} {
     square m4 $x $y 0.21
 }
 
-# channel: trunk x and width of each net, supplies wider
-# z last, next to the rows, with only the short vbn trunk beside it at the height of the
-# adaptive-bias block
+# channel: trunk x and width of each net, supplies wider. z is last, next to the rows, with
+# only the short vbn trunk beside it at the height of the adaptive-bias block.
 set trunks {vdd 1.2 vdd_tail 1.0 vss 1.2 out 0.8 tail 0.8 inp 0.5 inn 0.5 cz 0.5 vbp 0.5 o1 0.5
     d2 0.5 g7 0.5 g7b 0.5 rtail 0.5 ra 0.5 rb 0.5 y 0.5 gy 0.5 gz 0.5 vbn 0.5 z 0.5}
 set spacing 1.0
@@ -254,8 +253,9 @@ row {{xmty sky130_fd_pr__pfet_01v8 1 0.18 40 tail y vdd_tail}}
 row {{xmsy sky130_fd_pr__pfet_01v8 1 0.18 60 out y vdd}}
 row {{xmt sky130_fd_pr__pfet_01v8 4 1 9 tail vbp vdd_tail}}
 
-# MIM capacitors in one column, each a column of units joined by the generator; the top plate leaves on met4,
-# the bottom plate on met3 from its lowest unit and climbs to met4 before the channel
+# MIM capacitors in one column, each a column of units joined by the generator. The top plate
+# leaves on met4, the bottom plate on met3 from its lowest unit, climbing to met4 before the
+# channel.
 set cap_line_x [expr {$trunk_x(z) + 1.5}]
 proc capacitor {inst w ny x ytop top_net bottom_net} {
     global cap_line_x
