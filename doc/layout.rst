@@ -56,7 +56,8 @@ at the height of the contacts, above or below the diffusion, so a row can carry 
 (inp above and inn below in the pair rows). Below a gate length of 0.26 um the generator
 alternates the gate contacts between the top and the bottom, so both strips are drawn and tied by
 a met1 jumper beyond the last column. A dummy's gate strip is tied to its first source column. The
-guard ring's left side joins the source track of its row.
+guard ring's left side joins the source track of its row. The p+ rings that the generator draws
+around Rf and Rz have no metal of their own and reach vss only through the substrate.
 
 Each track ends on its net's trunk with a via to met3. The capacitors leave on met4 from the top
 plate and on met3 from the bottom plate, which climbs to met4 at the channel's edge, so that
