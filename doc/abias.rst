@@ -125,12 +125,24 @@ S5 is an nmos switch with a half-width nmos dummy and a p+ leakage balance on x,
 in the stage netlist. Net current into x is 10 to 12 pA at ff_hot, against about 90 pA
 allowed.
 
+On the extracted core
+---------------------
+
+The tables above are from the schematic, before ota_core was drawn. With the extracted core (CI
+sign-off of commit 6477d93) the boosts are at least 5.01 rising and 5.35 falling at the five
+corners, and over the thirty mismatch samples at least 4.64 rising (ss_cold, sample 5) and 4.38
+falling (ss_hot, sample 4). Forty further samples at tt (``signoff sim signoff/baoslew.toml step
+--corner tt --samples 40``, same layout) gave one falling boost of 3.23, below the specification's
+floor (the failure note on the falling boost under mismatch). The samples of the two netlists are
+not the same dies, because a seed's draws are dealt to the devices in netlist order.
+
 Open items
 ----------
 
-- The falling overshoot at ff_hot is 4.74% against 5%, the smallest margin of the stage. A
-  stronger falling side raises it, and a weaker one lowers the falling boost of mismatch sample
-  4 toward 5 (the failure note Adaptive-bias boost limits).
+- The falling boost under mismatch has a mean of 5.77 and a standard deviation of 0.84 at tt on
+  the extracted core, so about one die in forty falls short of four. Every change to this cell
+  that raised the weak dies also raised the falling overshoot at ff_hot past 5%, which is 3.53%
+  now with Rz of L1.5.
 - A replica pair of W40 L1 was tried for its smaller offset on the previous falling side and
   gave 6.01 at tt and 6.34 at ff_hot with 4.65% overshoot (Mtz at 66x, step bench,
   ``--samples 0``), so it was not kept. Its mismatch samples were not run.

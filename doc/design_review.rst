@@ -349,5 +349,7 @@ read.
        density stayed flat to near 1 THz, so the reset term never rolled off.
      - serious
      - The reset term integrates the current that S5 delivers to x, read through S5's own port,
-       on a copy of cf. Cp from the operating point sets the kT/C floor.
+       on a copy of cf. Cp sets the kT/C floor: the network's junctions from the operating
+       point, and the input of ota_core read on a probe copy of the cell, because its devices
+       are renamed once it is extracted.
      - noise row at ss_hot; noise script tests

@@ -319,7 +319,7 @@ C {lab_pin.sym} 1980 -670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1940 -640 0 0 {name=l62 lab=gz}
 C {lab_pin.sym} 1980 -610 0 1 {name=l63 lab=z}
 C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
-T {3x Mgz: 37.5 uA at balance, 1.5 times the sink, a dead band narrow enough for a falling boost of 5 in every mismatch sample} 2020 -600 0 0 0.2 0.2 {}
+T {3x Mgz: 37.5 uA at balance, 1.5 times the sink; a narrower dead band raises the weakest mismatch samples but overshoots at ff_hot} 2020 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
 L=0.18
 W=3
@@ -357,5 +357,5 @@ C {lab_pin.sym} 2700 -670 0 1 {name=l69 lab=vdd_tail}
 C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
 C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
-T {23x Mdz: a falling boost near six with the narrower dead band; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
+T {23x Mdz: a falling boost of 5.3 to 5.9 on the extracted core; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}

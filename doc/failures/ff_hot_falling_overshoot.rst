@@ -40,3 +40,6 @@ cell). The falling dead band was then narrowed for the boost of the weakest mism
 which raised the overshoot again: the final stage gives 4.74% at ff_hot in the CI sign-off of
 commit 8b7c388, the smallest margin of the stage (the failure note on the adaptive-bias boost
 limits).
+
+On the extracted core the same step gave 5.15%, and Rz went to L1.5 (the failure note on the
+falling overshoot on the extracted core).

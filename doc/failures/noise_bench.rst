@@ -87,3 +87,8 @@ Below the reset loop's bandwidth the two readings agree. Above it the new densit
 operating point now serves the floor alone. With the noise means in place, signoff sim noise at
 ss_hot (schematic) gives reset 156.1 uV, amplify 142.2 uV, 211.1 uV in all, and 79.8 uV from the
 bench's sources.
+
+Once ota_core was extracted its devices were renamed, so the gate capacitance of the pairs could
+no longer be read by device name. The bench now reads ota_core's share of cp as the input
+admittance of a probe copy of the cell biased at the held state, and the network's junctions and
+the wire from the operating point as before.

@@ -78,7 +78,9 @@ under mismatch). The drawn core cost settling and slew against the schematic: th
 commit 8b7c388, before the layout, gave 252.9 ns rising at ss_hot and 84.5 V/us rising at
 ss_cold.
 
-signoff/ota_core.toml checks the drawn core alone. In the same CI run it ended SIGNOFF PASS:
+In that run signoff/baoslew.toml ended SIGNOFF OPEN, so the stage is not signed off: every item
+that failed is on the pending list. signoff/ota_core.toml checks the drawn core alone. In the same
+CI run it ended SIGNOFF PASS:
 DRC in the PDK's KLayout deck and Magic's full rules, LVS, the extraction, the planted layout
 fault, and the core's slew rows on the extracted core at tt, ss_cold and ff_hot, at worst
 67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) against 40 V/us.
