@@ -80,10 +80,9 @@ ss_cold.
 
 In that run signoff/baoslew.toml ended SIGNOFF OPEN, so the stage is not signed off: every item
 that failed is on the pending list. signoff/ota_core.toml checks the drawn core alone. In the same
-CI run it ended SIGNOFF PASS:
-DRC in the PDK's KLayout deck and Magic's full rules, LVS, the extraction, the planted layout
-fault, and the core's slew rows on the extracted core at tt, ss_cold and ff_hot, at worst
-67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) against 40 V/us.
+CI run it ended SIGNOFF PASS: DRC in the PDK's KLayout deck and Magic's full rules, LVS, the
+extraction, the planted layout fault, and the core's slew rows on the extracted core at tt, ss_cold
+and ff_hot, at worst 67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) against 40 V/us.
 
 ![Rising and falling 1.0 V steps at tt, with the tail current](doc/plots/step_tt.png)
 
