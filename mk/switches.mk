@@ -45,14 +45,15 @@ sweep-switches: build/xschem/tgate.spice
 # five corners, each nominal and with five mismatch seeds
 sweep-clkgen: netlists
 	@mkdir -p build/sweeps
-	$(SWEEP) clkgen --seeds 5 | tee build/sweeps/clkgen_timing.txt
+	$(SWEEP) clkgen --seeds 5 > build/sweeps/clkgen_timing.txt; status=$$?; cat build/sweeps/clkgen_timing.txt; exit $$status
 
-# passives against transistors: each block's shortest bench at the crossings
-sweep-crossings: netlists
+# passives against transistors: each block's shortest bench at the crossings, on the netlists
+# that signoff/baoslew.toml simulates (ota_core extracted)
+sweep-crossings: netlists layout
 	@mkdir -p build/sweeps
-	$(SWEEP) crossings | tee build/sweeps/crossings.txt
+	$(SWEEP) crossings > build/sweeps/crossings.txt; status=$$?; cat build/sweeps/crossings.txt; exit $$status
 
-# THD against input frequency up to 31/64 MHz at every corner
-sweep-thd-frequency: netlists
+# THD against input frequency up to 31/64 MHz at every corner, ota_core extracted
+sweep-thd-frequency: netlists layout
 	@mkdir -p build/sweeps
-	$(SWEEP) thd-frequency | tee build/sweeps/thd_frequency.txt
+	$(SWEEP) thd-frequency > build/sweeps/thd_frequency.txt; status=$$?; cat build/sweeps/thd_frequency.txt; exit $$status

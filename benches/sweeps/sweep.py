@@ -61,6 +61,17 @@ def inline(path):
     return "".join(text)
 
 
+def cell_netlist(cell):
+    # the netlist that signoff/baoslew.toml simulates for a cell: its extraction where it is drawn
+    with open(os.path.join(ROOT, "signoff", "baoslew.toml"), "rb") as handle:
+        drawn = {entry["name"]: entry["extracted"] for entry in tomllib.load(handle).get("cell", [])
+                 if "extracted" in entry}
+    path = os.path.join(ROOT, drawn.get(cell, os.path.join("build", "xschem", f"{cell}.spice")))
+    if not os.path.exists(path):
+        raise SystemExit(f"{path}: no netlist for {cell}; run make netlists layout")
+    return path
+
+
 def run_deck(name, deck, corner, folder, seed=0, params=None, post=None, cells=None, files=()):
     os.makedirs(folder, exist_ok=True)
     for stale in glob.glob(os.path.join(folder, "*")):
@@ -82,7 +93,7 @@ def run_deck(name, deck, corner, folder, seed=0, params=None, post=None, cells=N
         if cells is not None:
             handle.write(header(corner, seed))
             for cell in cells:
-                handle.write(inline(os.path.join(ROOT, "build", "xschem", f"{cell}.spice")))
+                handle.write(inline(cell_netlist(cell)))
         handle.write(rest)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
