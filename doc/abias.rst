@@ -47,12 +47,14 @@ z (fall)   Mnz 4x ra,    Mrz 3x Mgz (Mmz 2x     37.5 uA, 1.5 x      Mdz pfet_01v
            25 uA         rb, 12.5 uA)           sink                W3 L0.18
 =========  ============  =====================  ==================  ==============  ==============
 
-From the operating point of the core bench of signoff/ota_core.toml (x reset to out, so the pair
-is balanced, out near 0.6 V; a scratch op run of that bench's deck at its three corners), y rests
-48 to 57 mV and z 80 mV (ff_hot), 127 mV (tt) and 294 mV (ss_cold) below vdd, short of the
-threshold of the standard-threshold boost devices, and the vdd_tail current is 43.6 to 45.5 uA.
-The step bench's idle tail, 46.1 to 47.4 uA over the five corners against a design value of
-45 uA, bounds the boost devices' rest current in the stage.
+From the operating point of the core bench of signoff/ota_core.toml (x reset to out, so the pair is
+balanced, out near 0.6 V; a scratch op run of that bench's deck at its three corners on the
+schematic of commit 080983c, before the core was drawn), y rests 48 to 57 mV and z 80 mV (ff_hot),
+127 mV (tt) and 294 mV (ss_cold) below vdd, short of the threshold of the standard-threshold boost
+devices, and the vdd_tail current is 43.6 to 45.5 uA. The step bench's idle tail, 46.1 to 47.4 uA
+over the five corners on the schematic (CI sign-off of 8b7c388) and 46.0 to 47.8 uA on the
+extracted core (CI sign-off of 6477d93), against a design value of 45 uA, bounds the boost devices'
+rest current in the stage.
 
 Both sides use standard-threshold devices of L 0.18 for the diode and the boost mirrors. At
 ff_hot a pfet_01v8_lvt of L 0.5 conducts 0.12 uA per um with its gate at vdd, so no rest point
@@ -140,8 +142,8 @@ Open items
 ----------
 
 - The falling boost under mismatch has a mean of 5.77 and a standard deviation of 0.84 at tt on
-  the extracted core, so about one die in forty falls short of four. Every change to this cell
-  that raised the weak dies also raised the falling overshoot at ff_hot past 5%, which is 3.53%
+  the extracted core, so about one die in forty falls short of four. Every change of size in
+  this cell that raised the weak dies also raised the falling overshoot at ff_hot past 5%, which is 3.53%
   now with Rz of L1.5.
 - A replica pair of W40 L1 was tried for its smaller offset on the previous falling side and
   gave 6.01 at tt and 6.34 at ff_hot with 4.65% overshoot (Mtz at 66x, step bench,

@@ -9,12 +9,43 @@ corners in plain ngspice through ``benches/sweeps/sweep.py``: the stage's step, 
 benches, which hold every block of the stage, and the core bench of ota_core. The clock generator
 and the switches have their own sweeps (the clock generator and switch notes).
 
-The figures below are from that run on commit 76260cc (build/sweeps/crossings.txt, schematic).
-Every row of the specification that applies at these corners was met. Rows held at one named
-corner only (quiescent current at tt, noise at ss_hot) and the mismatch rows were not applied.
+On the extracted core
+---------------------
+
+The sweep simulates the netlists that signoff/baoslew.toml gives, so ota_core is its extraction
+(the ota_core layout note) and the other cells are schematic. The figures below are from
+``make sweep-crossings`` on commit 52eeb84 (build/sweeps/crossings.txt). Every row of the
+specification that applies at these corners was met. Rows held at one named corner only
+(quiescent current at tt, noise at ss_hot) and the mismatch rows were not applied.
 
 ====================================  ================  ================  ================  ================
-Figure                                ss_cold_low_rc    ss_hot_low_rc     ff_cold_high_rc   ff_hot_high_rc  
+Figure                                ss_cold_low_rc    ss_hot_low_rc     ff_cold_high_rc   ff_hot_high_rc
+====================================  ================  ================  ================  ================
+settle rise / fall (ns)               150 / 80          209 / 148         196 / 133         322 / 127
+overshoot rise / fall (%)             0.02 / 0.01       0.02 / 2.25       0.01 / 0.00       0.01 / 0.00
+tail boost rise / fall                4.84 / 5.49       5.71 / 5.51       5.32 / 5.71       5.26 / 5.26
+idle tail (uA)                        46.0              46.1              47.1              47.8
+drift rise / fall (mV)                0.036 / 0.008     0.093 / 0.011     0.065 / 0.015     0.064 / 0.012
+slew rise / fall (V/us)               79 / 233          101 / 213         112 / 281         79 / 232
+core slew rise / fall (V/us)          78 / 211          106 / 204         117 / 275         83 / 230
+phase margin amplify / reset (deg)    86.7 / 86.0       84.3 / 85.2       92.1 / 86.8       88.8 / 89.1
+====================================  ================  ================  ================  ================
+
+The rising step at ff_hot with high passives settles in 322 ns, the slowest case of the stage on
+the extracted core, against 400 ns; the signed-off corners give at most 269.6 ns (ss_hot). The
+rising boost at ss_cold with low passives is 4.84, above the specification's four and below the
+five that the design aims at. The falling overshoot is at most 2.25% (ss_hot with low passives).
+The crossings were not run under mismatch.
+
+On the schematic
+----------------
+
+The figures below are from the same sweep on commit 76260cc, before the core was drawn, when it
+simulated every cell's schematic. Every row of the specification that applies at these corners
+was met.
+
+====================================  ================  ================  ================  ================
+Figure                                ss_cold_low_rc    ss_hot_low_rc     ff_cold_high_rc   ff_hot_high_rc
 ====================================  ================  ================  ================  ================
 settle rise / fall (ns)               138 / 50          197 / 142         180 / 116         302 / 105
 overshoot rise / fall (%)             0.01 / 0.11       0.01 / 3.71       0.01 / 0.00       0.00 / 0.50
@@ -28,5 +59,4 @@ phase margin amplify / reset (deg)    84.9 / 86.4       82.8 / 85.0       89.5 /
 
 The rising step at ff_hot with high passives settles in 302 ns, against the 400 ns of the row but
 just past the 300 ns that the schematic is held to at the signed-off corners so that extraction
-fits. It is the slowest case met so far, so the extracted core is to be checked there too. The
-falling overshoot at ss_hot with low passives is 3.7%, against 5%.
+fits. The falling overshoot at ss_hot with low passives is 3.7%, against 5%.

@@ -257,7 +257,8 @@ margins.
        differ from the schematic's estimates.
      - serious
      - Rz of L1.5 (about 1.5 kOhm), which gives 3.55% on the extracted core with 211.8 uV of
-       noise at ss_hot (the failure note on the falling overshoot on the extracted core).
+       noise at ss_hot (the failure note on the falling overshoot on the extracted core), and
+       3.53% and 212.0 uV in the CI sign-off of 6477d93.
      - overshoot_fall row at ff_hot, noise row
    * - L2
      - The rectifier nodes of the adaptive-bias cell carry a few microamps, and long trunks side
@@ -271,8 +272,9 @@ margins.
        of the device, although the top plate lies between them. A lone 20 um unit extracts with
        35.8 fF between its plates besides the device, and Cc with about 180 fF (4.5%).
      - minor
-     - Left in place. It makes Cc and Cg7 larger in every extracted bench, which slows the
-       settling a little and errs on the safe side.
+     - Left in place. It makes Cc, Cg7 and Cinp larger in every extracted bench (177, 114 and
+       61 fF, the ota_core layout note), which slows the settling a little and errs on the safe
+       side.
      - not covered by a test; the lone unit was extracted by hand in Magic
    * - L4
      - Below a gate length of 0.26 um the generator alternates the gate contacts and leaves each

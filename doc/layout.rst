@@ -106,19 +106,27 @@ the per-finger extraction that ``signoff extract`` writes, to four digits at tt 
 Extracted wiring
 ----------------
 
-The extraction holds 1,236 fF of wiring capacitance. The nets with the most are below (fF, to
-every other net, summed over ``build/layout/ota_core.pex.spice``).
+The extraction holds 1,236 fF of wiring capacitance. The signal nets with the most are below (fF,
+to every other net, summed over ``build/layout/ota_core.pex.spice`` as built by the CI run of
+commit cfa00f7, whose layout is that of 6477d93). Of the supplies, vss carries 527 fF, vdd 378 fF
+and vdd_tail 121 fF.
 
 ======  =====  ========================================================================
 Net     fF     Where most of it lies
 ======  =====  ========================================================================
-out     322    about 180 fF to cz across the MIM units of Cc (a review finding), the
+out     322    177 fF to cz across the MIM units of Cc (a review finding), the
                rest on the trunk and the drains of M6, M7 and Msy
+cz      206    the same 177 fF to out, and 17 fF to vss
 tail    189    the input pair's well, about 60 fF to the substrate, and its trunk
+g7      142    114 fF to vdd across the MIM units of Cg7, counted as for Cc
+inp     108    61 fF to vss across the unit of Cinp, counted as for Cc, and 21 fF to
+               tail, whose well lies under the pair's gate strips
 o1      81     trunk from M6 to the pair rows, and the gate strips of M6
 y       65     the gate strips and track of Msy, Mty and Mry, most of it to vdd
-z       45     the same for Mtz and Mrz, 14 fF to vdd and 14 fF to vdd_tail
 inn     51     gate strips of M2 and Mr2 and the trunk between their rows
+d2      50     14 fF to tail, 13 fF to vss and 11 fF to o1, whose trunk runs beside
+               it
+z       45     the same for Mtz and Mrz, 14 fF to vdd and 14 fF to vdd_tail
 rtail   44     the replica pair's well, about 19 fF to the substrate
 ======  =====  ========================================================================
 

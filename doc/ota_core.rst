@@ -45,10 +45,11 @@ inversion. A mirror with less gm per ampere makes less noise, but it must
 also take the whole boosted tail with the pair still saturated. A W4 L1
 mirror (gm3 of 0.54 times gm1) has a second operating point in which the
 boost holds itself on with the pair in triode, and a W6 L1 mirror slowed the
-rising step at ss_hot to 275 ns. W7 takes the amplify noise term under
-140 uV with the rising step at ss_hot near 250 ns. The failure notes on the
-mirror at half the pair's gm and on the adaptive-bias boost limits give the
-runs.
+rising step at ss_hot to 275 ns. On the schematic W7 took the amplify noise
+term under 140 uV with the rising step at ss_hot at 253 ns (CI sign-off of
+8b7c388); on the extracted core they are 139.7 uV and 269.6 ns (CI sign-off
+of 6477d93). The failure notes on the mirror at half the pair's gm and on
+the adaptive-bias boost limits give the runs.
 
 The second stage is an NMOS common-source device M6 (nfet_01v8 W120 L1)
 driven from o1. Its width puts gm6 well above gm7, so the channel noise of
@@ -204,8 +205,8 @@ the longer diode was kept.
 Open items
 ----------
 
-- The falling overshoot at ff_hot is the thinnest step margin of the stage, 3.55% on the
-  extracted core against 5%.
+- The falling overshoot at ff_hot is the thinnest step margin of the stage, 3.53% on the
+  extracted core against 5% (CI sign-off of 6477d93).
 - The slow part of the reset-phase 10 mV step at ss_hot (loop step check above) has no cause
   found.
 - The Attempts table above is from an earlier revision and is kept as the record of those runs.

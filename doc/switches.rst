@@ -59,7 +59,18 @@ S1 and S2 have four units each, twice what their resistance budget asks. With tw
 THD against input frequency
 ---------------------------
 
-``make sweep-thd-frequency`` runs the thd bench with the input at 7, 15, 23 and 31 cycles in 64 samples of the 1 MHz clock at every corner (build/sweeps/thd_frequency.txt). The values below are from that run on commit 76260cc, schematic. The specification's row is at 7/64 MHz.
+``make sweep-thd-frequency`` runs the thd bench with the input at 7, 15, 23 and 31 cycles in 64 samples of the 1 MHz clock at every corner (build/sweeps/thd_frequency.txt). The specification's row is at 7/64 MHz. The values below are from that run on commit 52eeb84, with ota_core extracted and the other cells schematic:
+
+=============  ======  ======  =======  =======  ======
+Input (MHz)    tt      ss_hot  ss_cold  ff_cold  ff_hot
+=============  ======  ======  =======  =======  ======
+7/64           -79.6   -76.5   -72.7    -82.1    -78.4
+15/64          -74.1   -70.5   -66.2    -78.6    -75.5
+23/64          -70.4   -67.1   -62.5    -76.0    -73.0
+31/64          -67.9   -64.3   -59.9    -73.8    -70.6
+=============  ======  ======  =======  =======  ======
+
+The sweep writes its own corner header, so at 7/64 MHz it differs from the sign-off's thd row by at most 0.12 dB (the CI run of cfa00f7 gave -79.48, -76.42, -72.74, -82.12 and -78.32 dB in the order of the columns). The same sweep on commit 76260cc, before the core was drawn, with every cell schematic:
 
 =============  ======  ======  =======  =======  ======
 Input (MHz)    tt      ss_hot  ss_cold  ff_cold  ff_hot

@@ -224,7 +224,7 @@ C {lab_pin.sym} 1500 -670 0 1 {name=l41 lab=vdd_tail}
 C {lab_pin.sym} 1460 -640 0 0 {name=l42 lab=y}
 C {lab_pin.sym} 1500 -610 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1500 -640 0 1 {name=l44 lab=vdd_tail}
-T {10x Mdy: a rising boost of about six; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
+T {10x Mdy: a rising boost of 5.0 to 6.0 on the extracted core; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -640 0 0 {name=Msy
 L=0.18
 W=60

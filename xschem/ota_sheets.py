@@ -65,7 +65,7 @@ o.mos("n", "Mc7", 1300, -460, 2, 1, 1, "g7b", "vbn", "vss", "vss", "one vbn unit
 o.res("Rf", 1100, -460, 30, "g7b", "g7", "vss", "about 31 kohm (36 at ss_hot): with Cg7 a corner near 2 MHz, and the gate recovers within the amplify phase")
 o.cap("Cg7", 1300, -300, 22.35, 22.35, 2, "g7", "vdd", "2 pF: puts the noise of Rf and the bias below the reset crossover; two units, as the kit draws 30 um at most; bottom plate (c1) on vdd")
 o.mos("n", "M6", 1000, -300, 120, 1, 30, "out", "o1", "vss", "vss", "W120: gm6 well above gm7, so M7 and M6 add less at out, and the falling step ends with less overshoot at ff_hot")
-o.res("Rz", 1600, -560, 1.5, "o1", "cz", "vss", "about 1.5 kohm: the least that keeps the falling overshoot at ff_hot below 4% on the extracted core; the first cut of 2.9 kohm cost noise", "res_high_po_0p69")
+o.res("Rz", 1600, -560, 1.5, "o1", "cz", "vss", "about 1.5 kohm: of L1.25, L1.5 and L2 the shortest that keeps the falling overshoot at ff_hot below 4% on the extracted core; the first cut of 2.9 kohm cost noise", "res_high_po_0p69")
 o.cap("Cc", 1600, -420, 25.75, 25.75, 3, "cz", "out", "4 pF: the mirror and pair noise held on x falls with Cc; three units, as the kit draws 30 um at most; bottom plate (c1) on out")
 o.write(os.path.join(HERE, "ota.sch"))
 
@@ -88,7 +88,7 @@ a.mos("n", "Mmy", 1000, -360, 5, 1, 1, "gy", "ra", "vss", "vss", "1x Mna into th
 a.mos("p", "Mgy", 1000, -640, 12, 0.25, 3, "gy", "gy", "vdd", "vdd", "near weak inversion; L 0.25 keeps gy fast")
 a.mos("p", "Mry", 760, -640, 96, 0.25, 24, "y", "gy", "vdd", "vdd", "8x Mgy: 50 uA at balance, twice the sink")
 a.mos("p", "Mdy", 1240, -640, 4, 0.18, 4, "y", "y", "vdd", "vdd", "W4: a diode of W1 let the boosted tail latch the first-stage mirror at ss_hot")
-a.mos("p", "Mty", 1480, -640, 40, 0.18, 40, "tail", "y", "vdd_tail", "vdd_tail", "10x Mdy: a rising boost of about six; L 0.18 leaks little at ff_hot")
+a.mos("p", "Mty", 1480, -640, 40, 0.18, 40, "tail", "y", "vdd_tail", "vdd_tail", "10x Mdy: a rising boost of 5.0 to 6.0 on the extracted core; L 0.18 leaks little at ff_hot")
 a.mos("p", "Msy", 1720, -640, 60, 0.18, 60, "out", "y", "vdd", "vdd", "15x Mdy: the rising output must outrun the boosted tail")
 
 # falling side

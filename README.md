@@ -161,5 +161,8 @@ phase timing at five corners, each nominal and with five mismatch seeds), `make 
 (the step, slew, loop and core benches with the passives against the transistors: ss with low
 resistors and capacitors, ff with high ones) and `make sweep-thd-frequency` (THD against input
 frequency up to 31/64 MHz at every corner). `benches/sweeps/sweep.py` runs them in plain ngspice,
-four runs at a time, one folder a run under build/sweeps/. They simulate the schematic netlists
-of every cell, ota_core included, and their recorded results predate the drawn core.
+four runs at a time, one folder a run under build/sweeps/. The crossings and the THD sweep simulate
+the netlists that signoff/baoslew.toml gives, ota_core extracted, and their notes record runs on
+the extracted core beside the earlier runs on the schematic. The pair sweep compares candidate
+devices alone, and the switch and clock-generator sweeps run on the schematics of their cells,
+which are not drawn.
