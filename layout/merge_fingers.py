@@ -8,7 +8,9 @@ PDK's mismatch to the fingers' whole area, so the merged device has the nominal 
 fingers apart and the spread of their sum. A device of w36 with nf 9 would not do, because the
 PDK's corner shift of the threshold reads w as the instance's width, not the finger's. The
 junction areas and perimeters on each of the two nets are summed and shared out over the copies,
-so every junction is kept. Capacitors, resistors and MIM devices are copied as they are.
+so every junction is kept. Resistors and MIM devices are copied as they are, and the wiring
+capacitors in an order of their own, sorted by their nets, so that the netlist is the same on
+every build.
 
 Given the schematic's netlist, each merged device and resistor takes the name of the schematic
 device on the same nets (XM6 of xota becomes Xota_m6), so that the noise bench lists devices by
@@ -94,7 +96,7 @@ def schematic_names(lines, top):
 
 
 def merge(lines, name, names=None):
-    header, devices, rest = None, {}, []
+    header, devices, rest, capacitors = None, {}, [], []
     order = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
@@ -135,7 +137,10 @@ def merge(lines, name, names=None):
             if label is None:
                 raise NetlistError(f"line {number}: no schematic resistor between {fields[1]} and {fields[2]}")
             rest.append(" ".join([label] + fields[1:]))
-        elif text[0] in "XxCcRr":
+        elif text[0] in "Cc" and len(text.split("$")[0].split()) == 4:
+            # Magic marks the capacitors to the substrate with an inline comment, "$ **FLOATING"
+            capacitors.append((*sorted(fields[1:3]), fields[3]))
+        elif text[0] in "XxRr":
             rest.append(text)
         else:
             raise NetlistError(f"line {number}: unexpected {text[:40]!r}")
@@ -170,6 +175,10 @@ def merge(lines, name, names=None):
                    f"ad={area_d:.6g} as={area_s:.6g} pd={perimeter_d:.6g} ps={perimeter_s:.6g} "
                    f"mult={count} m={count}")
     out.extend(rest)
+    # Magic writes the wiring capacitors in an order that changes from run to run, which moves the
+    # simulated figures in their last digits, so they are sorted by their nets and renumbered
+    out.extend(f"C{index} {first} {second} {value}"
+               for index, (first, second, value) in enumerate(sorted(capacitors)))
     out.append(f".ends {name}")
     return out, sum(entry["nf"] for entry in devices.values()), len(order)
 

@@ -47,11 +47,24 @@ def test_fingers_merged_with_their_junctions(tmp_path):
     assert text.rstrip().endswith(".ends ota_core")
 
 
+def test_capacitor_order_does_not_matter(tmp_path):
+    # Magic lists the same wiring capacitors in another order, and a pair's nets swapped
+    lines = open(CASE).read().splitlines()
+    moved = [line for line in lines if not line.startswith("C")]
+    moved[-1:-1] = ["C7 vss g 0.25f", "C3 a b 1.5f"]
+    (tmp_path / "moved.spice").write_text("\n".join(moved) + "\n")
+    assert run(CASE, tmp_path / "first.spice").returncode == 0
+    assert run(tmp_path / "moved.spice", tmp_path / "second.spice").returncode == 0
+    assert (tmp_path / "first.spice").read_text() == (tmp_path / "second.spice").read_text()
+    assert "C1 g vss 0.25f" in (tmp_path / "first.spice").read_text()
+
+
 @pytest.mark.parametrize("text", [
     ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 w=4 l=1\n.ends\n",
     ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=x ps=4.29 w=4 l=1\n.ends\n",
     ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1 nf=2\n.ends\n",
     ".subckt cell a b\nC0 a b 1f\n.ends\n",
+    ".subckt cell a b\nX0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\nC0 a b 1f m=2\n.ends\n",
     "X0 a g b vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1\n",
     ".subckt cell a b\nV0 a b 1\n.ends\n"])
 def test_garbled_netlist(tmp_path, text):
