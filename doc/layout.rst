@@ -91,7 +91,9 @@ netlist made each bench three to four times slower than the schematic, so
 identical fingers of one device (same model, width, length and nets) become one instance with
 ``m`` and ``mult`` set to their count (30 transistors). Every wiring capacitor and every
 junction area is kept. ``mult`` makes the PDK scale the mismatch of the instance to the fingers'
-whole area, so the spread is that of the fingers together.
+whole area, so the spread is that of the fingers together. Magic lists the wiring capacitors in
+another order on each build, and the order moved THD by up to 0.05 dB from one CI run to the
+next, so the script writes them sorted by their nets and the netlist is the same on every build.
 
 Fingers are not merged into one device of the total width with ``nf`` fingers, as the schematic
 writes them. The PDK's corner shift of the threshold contains a narrow-width term in w, which it

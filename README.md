@@ -35,8 +35,10 @@ identical fingers merged, the ota_core layout note) and the other cells as schem
 with the kit's junction areas and estimated wire loads. The figures are from the sign-off run
 `signoff run signoff/baoslew.toml` that `.ci/run` made in a clean clone of commit 6477d93 (empty
 HOME, plain PATH), whose circuits and benches are those described here. The table was typed out
-from that run's report by `doc/results_table.py`. The whole of `.ci/run` took 354 s of wall time
-on 8 cores.
+from that run's report by `doc/results_table.py`. The whole of `.ci/run` took 354 s of wall time on
+8 cores. The CI run of commit 3ecb52f, in which the extracted netlist's wiring capacitors are
+written in a fixed order (Magic lists them in another order on each build), gave the same table to
+four digits except THD, -79.45 dB at tt and -72.71 dB at ss_cold, and took 312 s.
 
 | Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
