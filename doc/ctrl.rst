@@ -1,0 +1,112 @@
+Enable sequencer
+================
+
+``baoslew_ctrl`` holds the stage in its sample phase after ``en`` rises until the bias has settled, then lets the clock generator run and asserts ``valid`` one clock edge later. It is written in SystemVerilog (``rtl/baoslew_ctrl.sv``), synthesised by the PDK's stock OpenROAD flow into sky130_fd_sc_hd cells and simulated in the stage as those cells' transistors.
+
+Ports
+-----
+
+=======  =========  ==============================================================
+Pin      Direction  Use
+=======  =========  ==============================================================
+clk      input      frame clock, 1 MHz, high for the 400 ns amplify phase
+en       input      enable, active high, asynchronous
+run      output     enable of the clock generator; low holds the sample phase
+valid    output     to the ADC, high once the samples are good
+vdd      supply     1.8 V, on VPWR and VPB of every cell
+vss      ground     on VGND and VNB of every cell
+=======  =========  ==============================================================
+
+Operation
+---------
+
+``en`` low clears every register at once. Its release is seen only through a two-flop synchroniser on the rising edge of ``clk``. Once the synchroniser's second stage is high, a counter counts ``SETTLE_FRAMES`` rising edges (4, about four times the slowest bias start-up at any corner) with ``run`` held low. ``run`` is taken on the falling edge of ``clk``, so it changes only at the start of a sample phase and the clock generator never sees a cut amplify phase. ``valid`` follows ``run`` on the next rising edge, 0.6 us later, so the first amplify phase with ``valid`` high is a whole one.
+
+=================  ====  =========  ==========================================================
+Register           Bits  Clock      Content
+=================  ====  =========  ==========================================================
+enable_sync        2     rising     synchroniser of the release of en
+frames             3     rising     settled frames, counted from 0 to SETTLE_FRAMES and held
+run                1     falling    frames has reached SETTLE_FRAMES
+valid              1     rising     run, at the next rising edge
+=================  ====  =========  ==========================================================
+
+Counting from the first rising edge of ``clk`` after ``en`` rises (edge 1), the sequence is:
+
+=========================  ===============================================
+Edge                       Event
+=========================  ===============================================
+rising edge 1              enable_sync[0] set
+rising edge 2              enable_sync[1] set
+rising edges 3 to 6        frames counts 1 to 4
+falling edge of frame 6    run rises, 5.4 us after edge 1
+rising edge 7              valid rises, 6.0 us after edge 1
+=========================  ===============================================
+
+``valid`` therefore rises 6 to 7 frames after ``en``. If ``en`` rises within the first flop's recovery window of edge 1, that flop can resolve either way, and the sequence may start from edge 2 instead. When ``en`` falls, ``run`` and ``valid`` fall at once, even inside an amplify phase, and the clock generator returns to the sample state.
+
+Gate netlist
+------------
+
+``make ctrl`` runs the flow's synthesis (build/flow) and types its netlist (``1_2_yosys.v``) out as ``build/ctrl/baoslew_ctrl.spice`` with ``flow/gates_to_spice.py``. The file holds ``.subckt baoslew_ctrl clk en run valid vdd vss`` followed by the subcircuits of exactly the cells it uses, copied from the PDK's ``sky130_fd_sc_hd.spice`` at build time. The tie cell that drives the synchroniser's first input is replaced by a connection to vdd, so the netlist carries no tie resistor. The netlist is the synthesised one, so it has neither the clock tree, the hold buffers nor the tap cells of the routed design, and ``clk`` drives the seven registers directly. The table gives the synthesis, which the SPICE subcircuit follows instance by instance except for the tie cell (18 instances).
+
+=========================  =====  ==========
+Cell                       Count  Area (um2)
+=========================  =====  ==========
+sky130_fd_sc_hd__dfrtp_1   6      150.14
+sky130_fd_sc_hd__dfrtn_1   1      25.02
+sky130_fd_sc_hd__ha_1      2      25.02
+sky130_fd_sc_hd__mux2_4    1      15.01
+sky130_fd_sc_hd__a21boi_2  1      11.26
+sky130_fd_sc_hd__xnor2_1   1      8.76
+sky130_fd_sc_hd__inv_1     2      7.51
+sky130_fd_sc_hd__a31oi_1   1      6.26
+sky130_fd_sc_hd__and2_1    1      6.26
+sky130_fd_sc_hd__nor2b_1   1      6.26
+sky130_fd_sc_hd__a21oi_1   1      5.01
+sky130_fd_sc_hd__conb_1    1      3.75
+total                      19     270.26
+=========================  =====  ==========
+
+``make ctrl-check`` simulates this netlist in ngspice at tt with the PDK's models, ``clk`` at 1 MHz and ``en`` released at 2.3 us, dropped at 12.2 us inside an amplify phase and released again at 14.6 us. ``run`` rose 5.40 frames and ``valid`` 6.00 frames after the first rising edge following each release, and both fell 0.45 ns and 0.47 ns after ``en`` (make ctrl-check, tt, commit 4fe5101).
+
+Place and route
+---------------
+
+``flow/flow.py`` runs the stock flow on sky130hd with ``flow/config.mk`` and ``flow/baoslew_ctrl.sdc`` to a routed design, in build/flow or in the run folder of signoff. The die is 45 um by 45 um with a core of 35 um by 35 um, because a die sized from a utilisation target is too narrow for the platform's met4 straps. The flow repairs timing at the slow and fast corners together (sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95) with a hold margin of 0.2 ns.
+
+The script then reads ``6_final.odb`` in OpenSTA once per corner with that corner's Liberty alone, reads the SDC, propagates the clock, sets derates of 0.95 early and 1.05 late and reads ``6_final.spef`` last. It prints the worst setup and hold slack over both corners and the violations left by the detailed router, and it fails when the flow or the timing fails or a figure cannot be read.
+
+The SDC gives ``clk`` a period of 1000 ns, high for 400 ns because ``run`` is launched on the falling edge, and 0.25 ns of uncertainty. Inputs have 0.5 ns transitions and outputs a 10 fF load. ``en`` is a false path. It reaches only the reset pins, and on its release every register but the synchroniser's first stage has its reset value on D, so a release close to a clock edge changes nothing there. ``run`` must be settled 100 ns before the next rising edge for the clock generator, and ``valid`` 100 ns before the falling edge for the ADC.
+
+==================================  ======================  =======
+Figure                              Value                   Limit
+==================================  ======================  =======
+setup slack, slow                   297.83 ns
+setup slack, fast                   299.11 ns
+hold slack, slow                    1.103 ns
+hold slack, fast                    0.176 ns
+worst setup slack                   297.83 ns               >= 0
+worst hold slack                    0.176 ns (fast)         >= 0
+routing violations                  0                       0
+instances, without fill             46 (404.1 um2)
+utilisation of the core             35.9%
+==================================  ======================  =======
+
+The figures are from signoff sim, flow bench, tt, commit 4fe5101. The routed design adds 4 clock buffers, 9 hold buffers (six dlygate4sd3_1 and three clkdlybuf4s15_1) and 14 tap cells to the synthesised cells.
+
+Reset test
+----------
+
+``rtl/baoslew_ctrl_reset_tb.sv`` starts ``baoslew_ctrl`` with ``en`` low and the clock running, holds it there for four frames, releases ``en`` 300 ns after a rising edge and runs twelve more frames. ``en`` is declared without an initial value and driven low in an initial block, because only its step from x to 0 is a falling edge that fires the asynchronous reset in Icarus Verilog. Declared as 0, it resets nothing, and the test counts both outputs unknown. ``run`` and ``valid`` are sampled at every clock edge, and the test prints the number of outputs that were ever x or z as ``unknown_outputs``.
+
+``rtl/logic.sh`` is the logic bench. It runs the test with ``iverilog -g2012`` on the RTL, then on the netlist from the flow's synthesis with the PDK's functional cell models (``sky130_fd_sc_hd.v`` and ``primitives.v``, FUNCTIONAL and UNIT_DELAY defined), and prints ``unknown_outputs`` for each, RTL first. It exits non-zero when Icarus or the synthesis fails or a test prints no figure.
+
+=================  ===============  =====
+Test               unknown_outputs  Limit
+=================  ===============  =====
+reset, RTL         0                0
+reset, gates       0                0
+=================  ===============  =====
+
+The figures are from signoff sim, logic bench, tt, commit 4fe5101.
