@@ -83,10 +83,8 @@ def run(command, log, environment=None):
 def main():
     work = os.path.abspath(os.path.join(os.environ["SIGNOFF_DIR"], "flow") if os.environ.get("SIGNOFF_DIR")
                            else os.path.join(ROOT, "build", "flow"))
-    flow_home = os.environ.get("FLOW_HOME")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    if not flow_home:
-        raise FlowError("FLOW_HOME is not set")
+    flow_home = os.environ.get("FLOW_HOME") or "/opt/orfs/flow"
+    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
 
     # a fresh run every time, so that no step is taken from an older one
     for folder in ("logs", "objects", "reports", "results"):

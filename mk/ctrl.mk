@@ -1,6 +1,7 @@
 .PHONY: ctrl
 
-# the kit's stock flow, run in build/flow; two cores at most
+# the kit's stock flow, from where signoff takes it when FLOW_HOME is unset; two cores at most
+FLOW_HOME ?= /opt/orfs/flow
 CTRL_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
 	WORK_HOME=build/flow NUM_CORES=2
 CTRL_SYNTH := build/flow/results/sky130hd/baoslew_ctrl/base/1_2_yosys.v

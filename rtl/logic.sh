@@ -5,6 +5,7 @@ cd "$(dirname "$0")/.."
 work="$(realpath -m "${SIGNOFF_DIR:-build/logic}")"
 mkdir -p "$work"
 PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 fail() {
