@@ -8,7 +8,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 .PHONY: all setup netlists sheets layout test step signoff plots clean
-all: netlists layout
+all: netlists layout ctrl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -48,13 +48,13 @@ setup:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { \
 	  python3 -m venv $(VENV) && $(VENV)/bin/python3 -m pip install -q numpy scipy pytest; }
 
-test: setup netlists layout
+test: setup netlists layout ctrl
 	$(PYTHON) -m pytest -q tests
 
-step: setup netlists layout
+step: setup netlists layout ctrl
 	signoff sim signoff/baoslew.toml step --corner tt --samples 0
 
-signoff: setup netlists layout
+signoff: setup netlists layout ctrl
 	signoff run signoff/baoslew.toml
 
 # the step plot, from a finished step run at tt, and the layout plot

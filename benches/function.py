@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveforms  # noqa: E402
 
 COLUMNS = ["time", "clk", "track", "adc", "vin", "vref", "en", "valid"]
-# the first run also carries the gain frames; every run starts the stage from en
+# the first run also carries the gain frames and a short drop of en; every run starts the stage from en
 RUNS = ["function.txt", "startup_1.txt", "startup_2.txt", "startup_3.txt"]
 GAIN_FRAMES = 8
 SETTLED_BAND = 0.5e-3
@@ -15,12 +15,17 @@ MIN_LATER_SAMPLES = 3
 # one run must raise en this close ahead of a clock rise, and no two runs share an offset
 NEAR_EDGE = 10e-9
 MIN_SPREAD = 100e-9
+# valid must have fallen this soon after en falls; the reset path is two gate delays
+VALID_DROP = 20e-9
 # vin is read on the loaded node at each clock rise, which the bottom plates still pull by a few
 # mV in the first frames after en; the bench's inputs lie at least 80 mV apart
 INPUT_MATCH = 10e-3
 
 
-def gain_frames(frame_list):
+def gain_frames(frame_list, before=None):
+    # the last eight sampled frames, ahead of en's first fall when the run drops en
+    if before is not None:
+        frame_list = [frame for frame in frame_list if frame.rise < before]
     last = waveforms.complete(frame_list)[-GAIN_FRAMES:]
     if len(last) < GAIN_FRAMES or any(frame.sample is None for frame in last):
         return None, f"fewer than {GAIN_FRAMES} sampled frames at the end of the run"
@@ -47,9 +52,12 @@ def en_offset(frame_list, enabled):
     return later[0] - enabled if later else None
 
 
-def startup_time(table, frame_list, enabled, settled):
-    # settled maps an input to the sample that the stage settles to for it
+def startup_time(table, frame_list, enabled, settled, until=None):
+    # settled maps an input to the sample that the stage settles to for it; frames from en's next
+    # fall on belong to the next start-up
     time, valid = table["time"], table["valid"]
+    if until is not None:
+        frame_list = [frame for frame in frame_list if frame.rise < until]
     sampled = [frame for frame in frame_list
                if frame.sample_time is not None and frame.sample_time > enabled]
     first = next((k for k, frame in enumerate(sampled)
@@ -85,31 +93,50 @@ def measure_startup(runs, gain_list, gain_reason, report):
         match = [frame.sample for frame in gain_list if abs(frame.vin - vin) <= INPUT_MATCH]
         return match[0] if match else None
 
-    times, offsets, reasons = [], [], []
+    times, offsets, reasons, pulses = [], [], [], []
     for name, (table, frame_list) in runs.items():
-        enables = waveforms.logic_edges(table["time"], table["en"], +1)
-        if len(enables) != 1:
-            reasons.append(f"{name}: en rises {len(enables)} times, once expected")
+        time, en = table["time"], table["en"]
+        enables = waveforms.logic_edges(time, en, +1)
+        disables = waveforms.logic_edges(time, en, -1)
+        edges = sorted([(float(when), +1) for when in enables] + [(float(when), -1) for when in disables])
+        directions = [direction for _, direction in edges]
+        if directions != [+1, -1] * (len(directions) // 2) + [+1]:
+            reasons.append(f"{name}: en rises {len(enables)} and falls {len(disables)} times, "
+                           f"from low and ending high expected")
             continue
-        enabled = float(enables[0])
-        offset = en_offset(frame_list, enabled)
-        if offset is None:
-            reasons.append(f"{name}: no clock rise after en")
-            continue
-        offsets.append(offset)
-        where = f"{name}, en {1e9 * offset:.0f} ns ahead of a clock rise"
-        elapsed, reason = startup_time(table, frame_list, enabled, settled)
-        if elapsed is None:
-            reasons.append(f"{where}: {reason}")
-        else:
-            times.append(elapsed)
-            report.remark(f"{where}: start-up {1e6 * elapsed:.3f} us")
 
+        for k, enabled in enumerate(enables):
+            enabled = float(enabled)
+            until = float(disables[k]) if k < len(disables) else None
+            offset = en_offset(frame_list, enabled)
+            if offset is None:
+                reasons.append(f"{name}: no clock rise after en")
+                continue
+            offsets.append(offset)
+            where = f"{name}, en {1e9 * offset:.0f} ns ahead of a clock rise"
+            elapsed, reason = startup_time(table, frame_list, enabled, settled, until)
+            if elapsed is None:
+                reasons.append(f"{where}: {reason}")
+            else:
+                times.append(elapsed)
+                report.remark(f"{where}: start-up {1e6 * elapsed:.3f} us")
+
+        # valid low from en's fall until en rises again
+        for disabled, enabled in zip(disables, enables[1:]):
+            pulses.append(enabled - disabled)
+            points, values = waveforms.window(time, table["valid"], disabled + VALID_DROP, enabled)
+            if np.any(values > waveforms.logic_threshold(table["valid"])):
+                high = points[np.argmax(values > waveforms.logic_threshold(table["valid"]))]
+                reasons.append(f"{name}: valid high at {1e6 * high:.3f} us, "
+                               f"{1e9 * (high - disabled):.0f} ns after en fell")
+
+    period = float(np.median(np.diff([frame.rise for frame in runs[RUNS[0]][1]])))
+    if not pulses or min(pulses) >= period:
+        reasons.append("no run drops en for less than a frame")
     if offsets and min(offsets) > NEAR_EDGE:
         reasons.append(f"no run raises en within {1e9 * NEAR_EDGE:.0f} ns ahead of a clock rise")
     # offsets near both ends of the frame are close too
     ordered = sorted(offsets)
-    period = float(np.median(np.diff([frame.rise for frame in runs[RUNS[0]][1]])))
     gaps = [later - earlier for earlier, later in zip(ordered, ordered[1:])]
     if ordered:
         gaps.append(ordered[0] + period - ordered[-1])
@@ -129,7 +156,9 @@ def measure(folder):
         runs[name] = (table, waveforms.frames(table))
     report = waveforms.Report()
 
-    gain_list, gain_reason = gain_frames(runs[RUNS[0]][1])
+    table = runs[RUNS[0]][0]
+    disables = waveforms.logic_edges(table["time"], table["en"], -1)
+    gain_list, gain_reason = gain_frames(runs[RUNS[0]][1], float(disables[0]) if len(disables) else None)
     measure_startup(runs, gain_list, gain_reason, report)
     if gain_list is None:
         report.skip("gain", gain_reason)

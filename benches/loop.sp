@@ -3,7 +3,7 @@
 .include benches/bench_common.spice
 
 * the stage as in baoslew, with the amplifier's output (oo) broken from the network (out)
-xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn out baoslew_network
+xnetwork vdd 0 ibias en en clk vin vref out track x cz vbp vbn out baoslew_network
 xota vcm x oo cz vbp vbn vdd vdd_tail 0 ota_core
 vinj out oo dc 0 ac 1
 iinj 0 oo dc 0 ac 0

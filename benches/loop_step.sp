@@ -3,7 +3,7 @@
 .include benches/bench_common.spice
 
 * the stage's common-mode input sits behind a series step source, after the bench's 1 kohm
-xdut vdd vdd_tail 0 ibias en clk vin vref inp out track valid baoslew
+xdut vdd vdd_tail 0 ibias en en clk vin vref inp out track baoslew_analog
 vstep inp vcm pwl(0 0 1.0u 0 1.0005u 10m)
 
 ven en_src 0 pwl(0 0 0.1u 0 0.1005u {vdd})

@@ -2,7 +2,7 @@
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
-xnetwork vdd 0 ibias en clk vin vref out track valid x cz vbp vbn reset baoslew_network
+xnetwork vdd 0 ibias en en clk vin vref out track x cz vbp vbn reset baoslew_network
 xota vcm x out cz vbp vbn vdd vdd_tail 0 ota_core
 
 * a copy of ota_core reads its input capacitance, because the device names inside the cell change

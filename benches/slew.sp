@@ -2,7 +2,7 @@
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
-xdut vdd vdd_tail 0 ibias en clk vin vref vcm out track valid baoslew
+xdut vdd vdd_tail 0 ibias en en clk vin vref vcm out track baoslew_analog
 
 * one reset, then the clock stays high so that s3 and s4 stay on and s5 open
 ven en_src 0 pwl(0 0 0.1u 0 0.1005u {vdd})

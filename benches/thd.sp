@@ -2,7 +2,7 @@
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
-xdut vdd vdd_tail 0 ibias en clk vin vref vcm out track valid baoslew
+xdut vdd vdd_tail 0 ibias en en clk vin vref vcm out track baoslew_analog
 
 ven en_src 0 pwl(0 0 0.2u 0 0.2005u {vdd})
 ren en_src en 500

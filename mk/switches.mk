@@ -1,4 +1,4 @@
-.PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency
+.PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency sweep-bias-startup
 
 SWEEP := $(PYTHON) benches/sweeps/sweep.py
 
@@ -57,3 +57,8 @@ sweep-crossings: netlists layout
 sweep-thd-frequency: netlists layout
 	@mkdir -p build/sweeps
 	$(SWEEP) thd-frequency > build/sweeps/thd_frequency.txt; status=$$?; cat build/sweeps/thd_frequency.txt; exit $$status
+
+# bias and reset loop from en with the sample phase held, at every corner: the sequencer's count
+sweep-bias-startup: netlists layout
+	@mkdir -p build/sweeps
+	$(SWEEP) bias-startup > build/sweeps/bias_startup.txt; status=$$?; cat build/sweeps/bias_startup.txt; exit $$status

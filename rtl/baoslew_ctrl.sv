@@ -1,6 +1,7 @@
 module baoslew_ctrl #(
-    // frames of held sample phase after the synchroniser, about four times the slowest bias
-    // start-up seen at any corner
+    // frames of held sample phase after the synchroniser. With the synchroniser's two, the first
+    // amplify phase starts at least 6 us after en, 4.5 times the slowest start-up seen (x within
+    // 0.1 mV of its rest 1.33 us after en at ss_hot, make sweep-bias-startup)
     parameter int SETTLE_FRAMES = 4
 ) (
     input  logic clk,

@@ -1,18 +1,24 @@
 * baoslew: switched-capacitor gain-of-two stage
 
 .subckt baoslew vdd vdd_tail vss ibias en clk vin vref vcm out track valid
-xnetwork vdd vss ibias en clk vin vref out track valid x cz vbp vbn out baoslew_network
-xota vcm x out cz vbp vbn vdd vdd_tail vss ota_core
+xcontrol clk en run valid vdd vss baoslew_ctrl
+xanalog vdd vdd_tail vss ibias en run clk vin vref vcm out track baoslew_analog
 .ends baoslew
+
+* the stage without its sequencer; run enables the clock generator, and the block benches tie it to en
+.subckt baoslew_analog vdd vdd_tail vss ibias en run clk vin vref vcm out track
+xnetwork vdd vss ibias en run clk vin vref out track x cz vbp vbn out baoslew_network
+xota vcm x out cz vbp vbn vdd vdd_tail vss ota_core
+.ends baoslew_analog
 
 * everything around the amplifier, kept apart so that the loop bench can break the amplifier's output;
 * reset is s5's output side, joined to out here and brought out so that the noise bench can read the
 * charge that s5 delivers to x
-.subckt baoslew_network vdd vss ibias en clk vin vref out track valid x cz vbp vbn reset
+.subckt baoslew_network vdd vss ibias en run clk vin vref out track x cz vbp vbn reset
 
 * bias and clocks
 xbias ibias en vbp vbn vdd vss bias
-xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
+xclock clk run phi1 phi1_b phi1e phi1e_b phi2 phi2_b track track_b vdd vss clkgen
 
 * s1 and s2 sample vin on the bottom plates, four units each for 0.77 kohm at ss_cold: their
 * signal-dependent tracking lag set THD at ss_cold with two units
@@ -61,12 +67,6 @@ xs7b lr out phi1 vss nswitch
 * cs and cf, 1 pF each at 2 fF/um2, top plates on x so that the bottom plates face the switches
 xcs x b1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcf x b2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* valid follows en until the sequencer exists; minimum inverters, since valid drives one logic input
-xvi1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvi2 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvo1 valid en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xvo2 valid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * wire load and bottom-plate estimates
 * the kit's mim model has no plate parasitic, so about 3.5% of each capacitor is put on its bottom plate

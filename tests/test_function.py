@@ -4,7 +4,9 @@ import generate
 from conftest import assert_failed, corrupt
 
 # samples 398 ns after each clock rise, valid 1.5 us after en; en at 1.997, 1.7, 2.2 and 2.45 us
-# gives its first valid sample at 4.398, 3.398, 4.398 and 4.398 us
+# gives its first valid sample at 4.398, 3.398, 4.398 and 4.398 us. The first run drops en from
+# 15.448 to 15.848 us, after its last gain sample, and its first valid sample after that is at
+# 17.398 us
 STARTUP_US = 4.398 - 1.997
 ENABLES = (1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6)
 
@@ -14,7 +16,7 @@ def test_startup_and_gain(bench, tmp_path, gain, offset):
     generate.function_case(tmp_path, gain=gain, offset=offset)
     result = bench("function", tmp_path)
     assert result.status == 0, result.stderr
-    assert len(result.notes) == 4 and not result.skipped("startup_us")
+    assert len(result.notes) == 5 and not result.skipped("startup_us")
     assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
     assert result.figures["gain"] == pytest.approx(gain, abs=1e-4)
 
@@ -67,6 +69,32 @@ def test_startup_not_settled(bench, tmp_path, options):
     generate.function_case(tmp_path, **options)
     result = bench("function", tmp_path)
     assert result.status == 0
+    assert set(result.figures) == {"gain"}
+    assert result.skipped("startup_us")
+
+
+def test_restart_after_the_pulse_is_a_startup(bench, tmp_path):
+    # valid 2.6 us after en's second rise at 15.848 us: first valid sample at 19.398 us
+    generate.function_case(tmp_path, restart_delay=2.6e-6, restart_frames=8)
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["startup_us"] == pytest.approx(19.398 - 15.848, abs=1e-3)
+    assert "function.txt, en 152 ns ahead of a clock rise: start-up 3.550 us" in result.notes
+
+
+@pytest.mark.parametrize("options", [
+    {"valid_drop": None},
+    {"valid_drop": 40e-9},
+    {"pulse": None},
+    {"pulse": (50e-9, 1.127e-6), "restart_frames": 8},
+    {"glitch": (0, 18, 0.8e-3)},
+    {"restart_delay": 0.3e-6}])
+def test_pulse_not_caught(bench, tmp_path, options):
+    # valid held through the pulse or late to fall, no pulse or one longer than a frame, a bad
+    # sample after the restart, and valid back before the stage has settled
+    generate.function_case(tmp_path, **options)
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
     assert set(result.figures) == {"gain"}
     assert result.skipped("startup_us")
 

@@ -219,9 +219,31 @@ def clkgen(jobs, seeds):
     return 1 if failed else 0
 
 
+def bias_startup(jobs):
+    cells = stage_cells()
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for corner in STAGE_CORNERS:
+            folder = os.path.join(ROOT, "build", "sweeps", "bias_startup", corner)
+            tasks.append(pool.submit(run_deck, "bias_startup", "benches/sweeps/bias_startup.sp", corner, folder,
+                                     cells=cells))
+        results = [task.result() for task in tasks]
+    failed = False
+    for name, corner, seed, figures, notes in results:
+        folder = os.path.join(ROOT, "build", "sweeps", "bias_startup", corner)
+        with open(os.path.join(folder, "run.log")) as handle:
+            figures = dict(match.groups() for match in map(FIGURE.match, handle) if match)
+        wanted = ("tail_settle_us", "x_settle_us", "b1_settle_us")
+        print(f"bias_startup at {corner}: " + ", ".join(f"{key} = {figures.get(key, 'none')}" for key in wanted))
+        for note in notes:
+            print(f"  note: {note}")
+        failed |= bool(notes) or any(key not in figures for key in wanted)
+    return 1 if failed else 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", choices=["crossings", "thd-frequency", "clkgen"])
+    parser.add_argument("sweep", choices=["crossings", "thd-frequency", "clkgen", "bias-startup"])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--seeds", type=int, default=5)
     parser.add_argument("--corners", default=",".join(STAGE_CORNERS))
@@ -230,6 +252,8 @@ def main():
         sys.exit(crossings(arguments.jobs))
     if arguments.sweep == "thd-frequency":
         sys.exit(thd_frequency(arguments.jobs, arguments.corners.split(",")))
+    if arguments.sweep == "bias-startup":
+        sys.exit(bias_startup(arguments.jobs))
     sys.exit(clkgen(arguments.jobs, arguments.seeds))
 
 

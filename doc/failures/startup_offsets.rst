@@ -50,6 +50,18 @@ bench's inputs lie at least 80 mV apart), with a test of a 3 mV kick on that fra
 
 Fix
 ---
-None in the circuit yet. baoslew_ctrl must hold valid low from en's rise until the bias has
-settled and one whole sample phase has passed, which at the offsets above means two clock rises
-after en. The start-up row stays missed until then.
+baoslew_ctrl now sits between en and the stage. en still turns the bias on at once, but the clock
+generator is held in the sample phase and valid is held low until en's release has passed a
+two-flop synchroniser and four more frames have been counted. The first amplify phase therefore
+starts at least 6 us after en. ``make sweep-bias-startup`` (plain ngspice, ota_core extracted,
+sample phase held) puts the slowest start-up at ss_hot, where x comes within 0.1 mV of its rest
+1.33 us after en, the tail current within 1% after 0.44 us and the bottom plate of Cs within
+0.1 mV after 0.53 us (at ss_cold). The count holds the sample phase 4.5 times that long.
+
+The function bench now runs the sequencer as kit standard cells from the stock flow's synthesis,
+with en at the four offsets and a 400 ns drop of en between two clock edges in the first run. Run
+by ``signoff sim signoff/baoslew.toml function`` at each corner on the working tree that became
+the sequencer's first commit in the stage, every start-up met the 0.5 mV band from its first
+valid sample on, valid fell within 20 ns of en's drop and stayed low through it, and the
+start-up figure read 7.2 us at all five corners (en 800 ns ahead of a clock rise is the slowest
+case, 6.4 us the fastest).

@@ -356,40 +356,61 @@ def write_devices(path, devices):
 
 
 # one run per entry of enables, clock from 1 us with samples 2 ns before each clock fall. The first
-# run, function.txt, goes on to the eight gain inputs. valid rises valid_delay after en (one entry
-# per run, or None for never), and each sample after en misses its settled value by error0 decaying
-# with decay_time from en. settled_shift moves the start-up runs' settled value away from the gain
-# frames' own. glitch is (run, frame, height).
+# run, function.txt, goes on to the eight gain inputs, then drops en for pulse = (low, high) seconds
+# after the last gain sample and holds the start-up input for restart_frames more. valid rises
+# valid_delay after each rise of en (one entry per run, or None for never; restart_delay
+# after the pulse, if given) and falls valid_drop
+# after en falls (None for never). Each sample after en misses its settled value by error0 decaying
+# with decay_time from en's last rise, and reads 0.6 V while en is low. settled_shift moves the
+# start-up runs' settled value away from the gain frames' own. glitch is (run, frame, height).
 def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6),
                   valid_delay=(1.5e-6,) * 4, error0=50e-3, decay_time=0.25e-6, startup_frames=6,
                   glitch=None, settled_shift=0.0, inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86),
                   startup_vin=1.1, names=("function", "startup_1", "startup_2", "startup_3"),
-                  vin_kick=None):
+                  vin_kick=None, pulse=(50e-9, 400e-9), valid_drop=1e-9, restart_frames=5,
+                  restart_delay=None):
     # vin_kick is (run, frame, volts) added to the vin node alone, as a source loaded by the
     # bottom plates still charging after en reads at the clock's rise
     settled = lambda vin: gain * vin - (gain - 1) * 0.9 + offset
-    edge = lambda when: (lambda grid: pwl(grid, ramp_breaks([(when, VDD)], 0.0, EDGE))
-                         if when is not None else np.zeros_like(grid))
     for run, (name, enable, delay) in enumerate(zip(names, enables, valid_delay)):
-        vins = [startup_vin] * (1 + startup_frames) + (list(inputs) if run == 0 else [])
+        vins = [startup_vin] * (1 + startup_frames)
+        rises, falls = ([] if enable is None else [enable]), []
+        if run == 0:
+            vins += list(inputs)
+            if pulse is not None:
+                last_sample = 1e-6 * len(vins) + 400e-9 - TRACK_LEAD
+                falls.append(last_sample + pulse[0])
+                rises.append(last_sample + pulse[0] + pulse[1])
+                vins += [startup_vin] * restart_frames
+
         samples = []
         for k, vin in enumerate(vins):
             when = 1e-6 * (k + 1) + 400e-9 - TRACK_LEAD
-            if enable is None or when <= enable:
-                samples.append(0.0)
+            since = [rise for rise in rises if rise < when]
+            if not since or any(since[-1] < fall < when for fall in falls):
+                samples.append(0.0 if not since else 0.6)
                 continue
-            value = settled(vin) + error0 * math.exp(-(when - enable) / decay_time)
+            value = settled(vin) + error0 * math.exp(-(when - since[-1]) / decay_time)
             if run > 0:
                 value += settled_shift
             samples.append(value)
         if glitch is not None and glitch[0] == run:
             samples[glitch[1]] += glitch[2]
-        valid = None if enable is None or delay is None else enable + delay
         if vin_kick is not None and vin_kick[0] == run:
-            vins = list(vins)
             vins[vin_kick[1]] += vin_kick[2]
-        sampled_case(folder, name, vins, samples, extra={"en": edge(enable), "valid": edge(valid)},
-                     breaks=[t for t in (enable, valid) if t is not None])
+
+        en_events = sorted([(rise, VDD) for rise in rises] + [(fall, 0.0) for fall in falls])
+        valid_events = []
+        if delay is not None:
+            valid_events += [(rise + (delay if k == 0 or restart_delay is None else restart_delay), VDD)
+                             for k, rise in enumerate(rises)]
+        if valid_drop is not None:
+            valid_events += [(fall + valid_drop, 0.0) for fall in falls]
+        valid_events.sort()
+        extra = {"en": lambda grid, events=en_events: pwl(grid, ramp_breaks(events, 0.0, EDGE)),
+                 "valid": lambda grid, events=valid_events: pwl(grid, ramp_breaks(events, 0.0, EDGE))}
+        sampled_case(folder, name, vins, samples, extra=extra,
+                     breaks=[when for when, _ in en_events + valid_events])
 
 
 # a signoff run folder with spec/values.csv; rows maps a row to its (where, value) pairs, and
