@@ -25,6 +25,12 @@ ROWS = [
     ("noise", "output noise at ss_hot (estimate)", "at most 250", "uV", "low"),
     ("function", "gain from sampled outputs", "1.98 to 2.02", "", "centre"),
     ("startup", "start-up, en to first good sample", "at most 10", "us", "low"),
+    ("model_settle", "model against transistors, settling", "at most 15", "%", "low"),
+    ("logic_bench", "sequencer bench around the model, failures", "0", "", "low"),
+    ("logic_reset", "sequencer reset test, unknown outputs", "0", "", "low"),
+    ("flow_setup", "sequencer setup slack, slow and fast", "at least 0", "ns", "high"),
+    ("flow_hold", "sequencer hold slack, slow and fast", "at least 0", "ns", "high"),
+    ("flow_route", "sequencer violations after routing", "0", "", "low"),
     ("settle_rise_mismatch", "settling, rising step, mismatch", "at most 400", "ns", "low"),
     ("settle_fall_mismatch", "settling, falling step, mismatch", "at most 400", "ns", "low"),
     ("tail_boost_rise_mismatch", "peak over quiescent tail, rising step, mismatch", "at least 4", "", "high"),
@@ -32,6 +38,15 @@ ROWS = [
     ("iq_mismatch", "quiescent supply current, mismatch", "at most 280", "uA", "low"),
 ]
 GAIN_CENTRE = 2.0
+# rows whose bench is not a transistor simulation name their source here
+SOURCES = {
+    "model_settle": "model against extracted ota_core, other cells schematic",
+    "logic_bench": "RTL and model in Icarus",
+    "logic_reset": "RTL and synthesised gates in Icarus",
+    "flow_setup": "routed gates",
+    "flow_hold": "routed gates",
+    "flow_route": "routed gates",
+}
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -81,12 +96,15 @@ def read_report(folder):
 
 def drawn_cells(folder):
     # signoff marks each cell that a bench simulated from its layout in the run's cells.spice
+    # benches that simulate no cell (RTL, the flow) list none and are left out
     found = set()
     for path in sorted(glob.glob(os.path.join(folder, "spec", "*", "*", "cells.spice"))):
         with open(path) as handle:
-            cells = frozenset(line[2:].split(",")[0] for line in handle
-                              if line.startswith("* ") and ", extracted by " in line)
-        found.add(cells)
+            marks = [line[2:].strip() for line in handle
+                     if line.startswith("* ") and not line.startswith("* The cells of bench")]
+        if not marks:
+            continue
+        found.add(frozenset(mark.split(",")[0] for mark in marks if ", extracted by " in mark))
     if len(found) > 1:
         raise TableError(f"{folder}: the benches of the run did not simulate the same extracted cells")
     return sorted(found.pop()) if found else []
@@ -148,8 +166,9 @@ def table(values, run, report=None, drawn=()):
             else:
                 shown = f"{min(typical):.4g} to {max(typical):.4g}"
             where, value, netlist = worst(found, better)
+            source = SOURCES.get(row) or netlist_label(netlist, drawn)
             line = (f"| {label} | {limit} | {shown} | {value:.4g} ({where}) | {unit} | "
-                    f"{netlist_label(netlist, drawn)} | {run} |")
+                    f"{source} | {run} |")
         if report is not None:
             line += f" {status(report, row)} |"
         lines.append(line)

@@ -15,6 +15,7 @@ LABELS = {
     "settle_fall_mismatch": "settling, falling step, mismatch",
     "tail_boost_rise_mismatch": "peak over quiescent tail, rising step, mismatch",
     "noise": "output noise at ss_hot (estimate)",
+    "flow_hold": "sequencer hold slack, slow and fast",
 }
 
 
@@ -173,3 +174,16 @@ def test_benches_on_other_netlists(tmp_path):
     process, lines, cells = table(tmp_path)
     assert process.returncode != 0
     assert "same extracted cells" in process.stderr
+
+
+def test_benches_without_cells_left_out(tmp_path):
+    # the logic and flow benches simulate no cell, and their rows name their own source
+    generate.results_case(tmp_path, {"settle_rise": [("tt", 190.0)], "flow_hold": [("tt", 0.18)]})
+    cells_file(tmp_path, "step", "tt", {"ota_core"})
+    path = tmp_path / "spec" / "flow" / "tt"
+    path.mkdir(parents=True)
+    (path / "cells.spice").write_text("* The cells of bench flow\n")
+    process, lines, cells = table(tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert cells[LABELS["settle_rise"]][4] == "extracted ota_core, other cells schematic"
+    assert cells[LABELS["flow_hold"]][2:5] == ["0.18 (tt)", "ns", "routed gates"]
