@@ -25,6 +25,7 @@ ROWS = [
     ("noise", "output noise at ss_hot (estimate)", "at most 250", "uV", "low"),
     ("function", "gain from sampled outputs", "1.98 to 2.02", "", "centre"),
     ("startup", "start-up, en to first good sample", "at most 10", "us", "low"),
+    ("offset", "untrimmed offset at midscale, mean and 3 sigma", "reported", "mV", "low"),
     ("model_settle", "model against transistors, settling", "at most 15", "%", "low"),
     ("logic_bench", "sequencer bench around the model, failures", "0", "", "low"),
     ("logic_reset", "sequencer reset test, unknown outputs", "0", "", "low"),
@@ -175,10 +176,38 @@ def table(values, run, report=None, drawn=()):
     return "\n".join(lines)
 
 
+def characteristics(values, run, drawn=()):
+    # the datasheet's table: least, typical and greatest value over the corners and samples, in
+    # reStructuredText
+    rows = [("Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run")]
+    for row, label, limit, unit, better in ROWS:
+        found = values.get(row)
+        if not found:
+            rows.append((label, "", "", "", unit, limit, "not run", run))
+            continue
+        numbers = [value for _, value, _ in found]
+        typical = [value for where, value, _ in found if corner(where) == "tt"]
+        shown = f"{typical[0]:.4g}" if len(typical) == 1 else "" if not typical else \
+            f"{min(typical):.4g} to {max(typical):.4g}"
+        source = SOURCES.get(row) or netlist_label(found[0][2], drawn)
+        rows.append((label, f"{min(numbers):.4g}", shown, f"{max(numbers):.4g}", unit, limit, source, run))
+    widths = [max(len(line[k]) for line in rows) for k in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    for line in rows[1:]:
+        # an empty first cell would continue the row above in a simple table
+        text.append("  ".join(cell.ljust(width) if cell else "..".ljust(width) if k == 0 else " " * width
+                              for k, (cell, width) in enumerate(zip(line, widths))).rstrip())
+    text.append(rule)
+    return "\n".join(text)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="results table of a signoff run, in Markdown")
     parser.add_argument("run", help="run folder (build/signoff/baoslew) or its spec/values.csv")
     parser.add_argument("--name", help="name of the run in the table, by default taken from the run folder")
+    parser.add_argument("--datasheet", action="store_true",
+                        help="least, typical and greatest value of each row, in reStructuredText")
     options = parser.parse_args(arguments)
     try:
         if options.run.endswith(".csv"):
@@ -196,7 +225,7 @@ def main(arguments):
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 2
-    print(table(values, name, report, drawn))
+    print(characteristics(values, name, drawn) if options.datasheet else table(values, name, report, drawn))
     return 0
 
 

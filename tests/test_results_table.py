@@ -187,3 +187,20 @@ def test_benches_without_cells_left_out(tmp_path):
     assert process.returncode == 0, process.stderr
     assert cells[LABELS["settle_rise"]][4] == "extracted ota_core, other cells schematic"
     assert cells[LABELS["flow_hold"]][2:5] == ["0.18 (tt)", "ns", "routed gates"]
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_datasheet_least_typical_greatest(tmp_path, order):
+    found = [("tt", 198.7), ("ss_hot", 269.6), ("ff_cold", 149.5)]
+    generate.results_case(tmp_path, {"settle_rise": found[::-1] if order else found})
+    process = subprocess.run([sys.executable, os.path.join("doc", "results_table.py"), str(tmp_path),
+                              "--datasheet", "--name", "CI sign-off, 0123abc"],
+                             cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert process.returncode == 0, process.stderr
+    lines = process.stdout.splitlines()
+    assert lines[0].startswith("===") and lines[-1] == lines[0]
+    row = next(line for line in lines if line.startswith(LABELS["settle_rise"]))
+    assert row[len(LABELS["settle_rise"]):].split()[:3] == ["149.5", "198.7", "269.6"]
+    assert row.rstrip().endswith("CI sign-off, 0123abc")
+    slew = next(line for line in lines if line.startswith(LABELS["slew_fall"]))
+    assert "not run" in slew
