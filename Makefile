@@ -57,12 +57,15 @@ step: setup netlists layout ctrl
 signoff: setup netlists layout ctrl
 	signoff run signoff/baoslew.toml
 
-# the step plot, from a finished step run at tt, and the layout plot
+# the step plot from a finished step run at tt, the noise densities from the noise run at ss_hot,
+# and the layout plot
 STEP_RUN ?= build/signoff/baoslew/spec/step/tt
+NOISE_RUN ?= build/signoff/baoslew/spec/noise/ss_hot
 # the layout plot needs KLayout's python module, which the EDA python has
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: layout
 	$(PYTHON) doc/plots/plot_step.py $(STEP_RUN) doc/plots/step_tt.png
+	$(PYTHON) doc/plots/plot_noise.py $(NOISE_RUN) doc/plots/noise_ss_hot.png
 	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png
 
 clean:
