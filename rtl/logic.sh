@@ -25,16 +25,21 @@ simulate() {
 
 # the one line of a figure in a test's log, as an integer
 figure() {
-    local name=$1 figure=$2 lines
+    local name=$1 figure=$2 lines pattern
     lines=$(grep -E "^$figure = " "$work/$name.log" || true)
-    [ "$(printf '%s\n' "$lines" | grep -cE "^$figure = [0-9]+$")" -eq 1 ] \
-        || fail "$name printed no single $figure"
+    pattern="^$figure = [0-9]+\$"
+    [[ $lines =~ $pattern ]] || fail "$name printed no single $figure"
     echo "${lines##* = }"
 }
 
 # reset test on the RTL
 simulate reset_rtl rtl/baoslew_ctrl_reset_tb.sv rtl/baoslew_ctrl.sv
 reset_rtl=$(figure reset_rtl unknown_outputs)
+
+# self-checking bench of the RTL in the stage's real-number model
+simulate bench rtl/baoslew_ctrl_tb.sv rtl/baoslew_ctrl.sv model/baoslew_model.sv
+grep '^FAIL' "$work/bench.log" >&2 || true
+failures=$(figure bench failures)
 
 # the same test on the stock flow's synthesised gates, with the kit's functional cell models
 make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work/flow" \
@@ -48,3 +53,4 @@ reset_gates=$(figure reset_gates unknown_outputs)
 # figures only once every test has run, RTL first
 echo "unknown_outputs = $reset_rtl"
 echo "unknown_outputs = $reset_gates"
+echo "failures = $failures"
