@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 
 import pytest
@@ -9,6 +10,7 @@ RTL = os.path.join(ROOT, "rtl", "baoslew_ctrl.sv")
 RESET_TEST = os.path.join(ROOT, "rtl", "baoslew_ctrl_reset_tb.sv")
 BENCH = os.path.join(ROOT, "rtl", "baoslew_ctrl_tb.sv")
 MODEL = os.path.join(ROOT, "model", "baoslew_model.sv")
+FAULT = os.path.join(ROOT, "tests", "faults", "ctrl_sync_clear.patch")
 
 
 def reset_test(tmp_path, rtl_text, testbench=RESET_TEST):
@@ -98,6 +100,16 @@ def test_bench_catches_a_mutant(tmp_path, name):
     assert count > 0
     for message in expected:
         assert message in messages
+
+
+def test_bench_catches_the_planted_fault(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "rtl"), tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-i", FAULT], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    count, messages = failures(bench(tmp_path, (tmp_path / "rtl" / "baoslew_ctrl.sv").read_text()))
+    assert count > 0
+    assert "valid rose at rising edge 5 after en, not 7" in messages
+    # the reset test alone does not see it
+    assert reset_test(tmp_path, (tmp_path / "rtl" / "baoslew_ctrl.sv").read_text()) == ["unknown_outputs = 0"]
 
 
 def test_bench_checks_samples_against_the_bias_start_up(tmp_path):
