@@ -100,7 +100,7 @@ Reset test
 
 ``rtl/baoslew_ctrl_reset_tb.sv`` starts ``baoslew_ctrl`` with ``en`` low and the clock running, holds it there for four frames, releases ``en`` 300 ns after a rising edge and runs twelve more frames. ``en`` is declared without an initial value and driven low in an initial block, because only its step from x to 0 is a falling edge that fires the asynchronous reset in Icarus Verilog. Declared as 0, it resets nothing, and the test counts both outputs unknown. ``run`` and ``valid`` are sampled at every clock edge, and the test prints the number of outputs that were ever x or z as ``unknown_outputs``.
 
-``rtl/logic.sh`` is the logic bench. It runs the test with ``iverilog -g2012`` on the RTL, then on the netlist from the flow's synthesis with the PDK's functional cell models (``sky130_fd_sc_hd.v`` and ``primitives.v``, FUNCTIONAL and UNIT_DELAY defined), and prints ``unknown_outputs`` for each, RTL first. It exits non-zero when Icarus or the synthesis fails or a test prints no figure.
+``rtl/logic.sh`` is the logic bench. It runs the test with ``iverilog -g2012`` on the RTL, then the self-checking bench below, then the test again on the netlist from the flow's synthesis with the PDK's functional cell models (``sky130_fd_sc_hd.v`` and ``primitives.v``, FUNCTIONAL and UNIT_DELAY defined). Once all three have run, it prints ``unknown_outputs`` for each reset test, RTL first, and then the bench's ``failures``. It exits non-zero when Icarus or the synthesis fails, a simulation stops with an error, or a test prints no figure or more than one line of it.
 
 =================  ===============  =====
 Test               unknown_outputs  Limit
@@ -110,3 +110,51 @@ reset, gates       0                0
 =================  ===============  =====
 
 The figures are from signoff sim, logic bench, tt, commit 4fe5101.
+
+Self-checking bench
+-------------------
+
+``rtl/baoslew_ctrl_tb.sv`` joins ``baoslew_ctrl`` to the stage's real-number model (``model/baoslew_model.sv``) as the stage joins them. ``en`` and ``clk`` drive both, and ``run`` enables the model's clock generator. ``clk`` runs at 1 MHz, high for 400 ns, and the bench can hold it high or low for any time. ``vref`` is 0.9 V. ``vin`` is changed 50 ns into every sample phase, alternately to a level between 0.6 V and 0.75 V and to one between 1.05 V and 1.2 V, drawn from a fixed seed, so that every sample is a step of at least 0.9 V at the output. The bench runs in Icarus Verilog 13 with ``iverilog -g2012`` and prints one line per failed check, then ``failures``. It simulates the RTL only. The synthesised gates are covered by the reset test and, as transistors, by the function bench.
+
+The model keeps its own defaults except for these parameters.
+
+==========  ========  ===================================================================
+Parameter   Value     Reason
+==========  ========  ===================================================================
+STARTUP     1330 ns   slowest bias start-up of the transistors at any corner (x within 0.1 mV of its rest after en at ss_hot, ``make sweep-bias-startup``)
+NOISE       212 uV    output noise estimate of the stage at ss_hot, so that the noisy output differs from the checked one
+SEED        11        fixed, as is the seed of ``vin``
+==========  ========  ===================================================================
+
+The target of a sample is the model's settled value for the ``vin`` and ``vref`` held at the clock's rise, computed from the model's own GAIN, OFFSET, CURVE2 and CURVE3. It is compared with the model's noiseless copy of the output (``clean``) at the fall of ``track``. The expected behaviour is counted in rising edges of ``clk`` since the last rise of ``en`` (edge 1 being the first after it), as in the sequence above. The bench counts a failure for each of these events.
+
+=============================================  ==============================================================
+Check                                          Failure
+=============================================  ==============================================================
+samples                                        a sample taken with ``valid`` high lies more than 0.5 mV from its target, or ``valid`` is unknown at a sample
+clear                                          ``valid`` or ``run`` is still high 1 ns after ``en`` falls
+valid against en                               ``valid`` rises while ``en`` is low, less than 1330 ns plus a 600 ns sample phase after ``en`` rose, or on any edge but edge 7
+run against en                                 ``run`` rises while ``en`` is low, or on any falling edge but the one after edge 6
+valid held                                     ``valid`` is low at the end of any frame from edge 7 on while ``en`` stays high
+cut phases                                     ``run`` changes while ``clk`` is high, unless ``en`` low has just cleared it
+held sample phase                              ``track`` rises while ``en`` is low
+unknown outputs                                ``run`` or ``valid`` is x or z after time 0
+completeness                                   ``valid`` never rose, rose a number of times other than the expected one, or the samples taken with ``valid`` high differ from the frames due (62 samples and 15 full counts in this schedule)
+=============================================  ==============================================================
+
+The schedule holds ``en`` low for three frames and then releases it at offsets from the clock. While ``valid`` is high it drops ``en`` for less than a frame between two clock edges, and it stops the clock with ``valid`` high and during the count. A schedule that has not finished after 1 ms of simulated time ends the run with an error.
+
+========================================  ===============================================================
+Stimulus                                  Cases
+========================================  ===============================================================
+release of en                             3 ns before a rise, 2 ns and 200 ns after a rise, 3 ns, 50 ns and 300 ns after a fall, and during a clock held low for 4 us
+drop of en in a sample phase              400 ns from 100 ns after the fall, 5 ns ending 3 ns before the rise, 590 ns from 5 ns after the fall, 100 ns from 100 ns after the fall
+drop of en in an amplify phase            200 ns from 100 ns after the rise, 20 ns from 2 ns after the rise, 380 ns from 10 ns after the rise, 1 ns ending 2 ns before the fall
+drop of en during the count               200 ns in a sample phase, after edge 4 of a count
+clock held high                           3 us with valid high, 2.5 us during the count
+clock held low                            4 us with valid high, 3 us during the count
+========================================  ===============================================================
+
+The clean design printed ``failures = 0`` with 62 samples taken with ``valid`` high (signoff sim signoff/baoslew.toml logic, tt, commit 250841e, with the model of commit 598d9b0). The logic_bench and logic_reset rows were met in that run.
+
+The planted fault ``tests/faults/ctrl_sync_clear.patch`` clears the synchroniser on the rising edge of ``clk`` instead of at once. A drop of ``en`` between two clock edges still clears the count, ``run`` and ``valid``, but the synchroniser keeps its ones, so the next count is two frames short. On a copy of commit 250841e with the patch applied, the same command printed ``failures = 18``. After each of the nine drops of ``en`` between two clock edges, ``run`` rose after edge 4 instead of edge 6, and ``valid`` rose at edge 5 after eight of them (the ninth was followed by the next drop first). 78 samples were taken with ``valid`` high against 62 due. Both ``unknown_outputs`` stayed 0, so only the self-checking bench catches this fault. The tests of ``tests/test_logic.py`` run the bench on the design and on further slips, namely ``valid`` cleared on the clock, a count one frame short or long, ``run`` taken on the rising edge and ``run`` never rising, and each of them fails the bench.
