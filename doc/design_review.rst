@@ -60,8 +60,10 @@ First review
      - serious
      - en low resets the sequencer asynchronously and its release passes the synchroniser. en low
        shunts ibias to vss in the bias block.
-     - not yet: the sequencer is not built (valid follows en), so neither the logic bench nor the
-       en pulse in the function bench exists
+     - logic bench around the model (nine drops of en shorter than a frame, in sample and
+       amplify phases and during the count) and its planted fault, which clears the synchroniser
+       on the clock; function bench, with a 400 ns drop of en between two clock edges on the
+       sequencer's gates at every corner
    * - 8
      - The falling slew figure read charge sharing between the array and the reset output.
      - serious
@@ -114,7 +116,8 @@ Second review
      - With en tied high from power-up the sequencer is never reset and valid may rise at once.
      - serious
      - en must be held low until vdd is in range (port table of the README and the datasheet).
-     - not yet: the sequencer and its reset test are not built
+     - reset test of the sequencer in Icarus on the RTL and the synthesised gates (logic bench);
+       the rule stands in the README's port table and the datasheet
 
 Review of the first transistor-level cut
 ----------------------------------------
@@ -186,8 +189,8 @@ arithmetic.
      - serious
      - en rises at several offsets from the clock, one a few ns before a rising edge, and every
        later sample must lie within 0.5 mV of its own target.
-     - startup row, which misses at every corner until the control logic holds valid low after
-       en (listed in signoff/pending); function script tests
+     - startup row at every corner, with valid from the sequencer's gates; function script
+       tests
    * - 18
      - A clean PATH gives the system python3, which has no pytest and refuses pip.
      - serious

@@ -60,8 +60,8 @@ sample phase held) puts the slowest start-up at ss_hot, where x comes within 0.1
 
 The function bench now runs the sequencer as kit standard cells from the stock flow's synthesis,
 with en at the four offsets and a 400 ns drop of en between two clock edges in the first run. Run
-by ``signoff sim signoff/baoslew.toml function`` at each corner on the working tree that became
-the sequencer's first commit in the stage, every start-up met the 0.5 mV band from its first
+by ``signoff sim signoff/baoslew.toml function`` at each corner on commit 24eb2ed, every
+start-up met the 0.5 mV band from its first
 valid sample on, valid fell within 20 ns of en's drop and stayed low through it, and the
 start-up figure read 7.2 us at all five corners (en 800 ns ahead of a clock rise is the slowest
 case, 6.4 us the fastest).
