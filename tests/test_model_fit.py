@@ -1,0 +1,291 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import fit  # noqa: E402
+import waveforms  # noqa: E402
+from fit import FitError  # noqa: E402
+
+DECK = """* title
+vclk clk_src 0 pwl(0 0 1.0000u 0 1.0005u {vdd} 1.4000u {vdd}
++ 1.4005u 0)
+vvref vref_src 0 0.9
+rvref vref_src vref 100
+.control
+tran 0.2n 13.8u 0 0.5n
+.endc
+"""
+
+
+def model_move(elapsed, start, target, rate, dead, knee, tau):
+    # the amplify-phase move of baoslew_model, in seconds and volts
+    size = abs(start - target)
+    sign = math.copysign(1.0, start - target)
+    slewing = max(size - knee, 0.0) / rate
+    linear = min(size, knee)
+    elapsed = np.asarray(elapsed, dtype=float)
+    return np.where(elapsed <= dead, start,
+                    np.where(elapsed <= dead + slewing, start - sign * rate * (elapsed - dead),
+                             target + sign * linear * np.exp(-(elapsed - dead - slewing) / tau)))
+
+
+# spice text
+
+def test_spice_numbers():
+    assert fit.spice_number("1.0005u") == pytest.approx(1.0005e-6)
+    assert fit.spice_number("10m") == pytest.approx(0.01)
+    assert fit.spice_number("2meg") == pytest.approx(2e6)
+    assert fit.spice_number("-0.5") == -0.5
+    with pytest.raises(FitError):
+        fit.spice_number("vdd")
+
+
+def test_pwl_with_continuation_and_vdd():
+    points = fit.pwl_points(DECK, "vclk", 1.71)
+    assert points == [(0.0, 0.0), (1e-6, 0.0), (pytest.approx(1.0005e-6), 1.71), (pytest.approx(1.4e-6), 1.71),
+                      (pytest.approx(1.4005e-6), 0.0)]
+    assert fit.pwl_points(DECK, "vvref", 1.8) == [(0.0, 0.9)]
+
+
+def test_pwl_backwards_and_missing():
+    with pytest.raises(FitError):
+        fit.pwl_points(DECK.replace("1.4005u 0", "1.3u 0"), "vclk", 1.8)
+    with pytest.raises(FitError):
+        fit.pwl_points(DECK, "vvin", 1.8)
+    with pytest.raises(FitError):
+        fit.pwl_points(DECK + "vclk a 0 0.1\n", "vclk", 1.8)
+
+
+def test_replace_element_and_command():
+    text = fit.replace_element(DECK, "vclk", ["vclk clk_src 0 0"])
+    assert "+ 1.4005u 0)" not in text and "vclk clk_src 0 0\nvvref" in text
+    text = fit.replace_command(text, "tran", "tran 0.1n 6u 0 0.2n")
+    assert "tran 0.1n 6u 0 0.2n" in text and "13.8u" not in text
+    with pytest.raises(FitError):
+        fit.replace_command(text, "ac", "ac dec 10 1 1g")
+
+
+def test_logic_and_analog_events():
+    points = fit.pwl_points(DECK, "vclk", 1.8)
+    events = fit.logic_events(points, 0.9)
+    assert [value for when, value in events] == [0.0, 1.0, 0.0]
+    assert events[1][0] == pytest.approx(1.00025e-6)
+    assert events[2][0] == pytest.approx(1.40025e-6)
+    ramp = fit.analog_events([(0.0, 0.9), (1e-6, 0.9), (1.005e-6, 0.65)], 0.5e-9)
+    assert len(ramp) == 11
+    assert ramp[-1] == (pytest.approx(1.005e-6), pytest.approx(0.65))
+    assert ramp[5][1] == pytest.approx(0.9 - 0.25 * 5 / 10)
+
+
+def test_compose_includes_by_absolute_path():
+    text = fit.compose("* deck\n.include spice/baoslew.spice\nx1 a b c\n", "run", "/h.spice", "/n.spice")
+    lines = text.splitlines()
+    assert lines[:3] == ["* run", ".include /h.spice", ".include /n.spice"]
+    assert lines[3] == ".include " + os.path.join(fit.ROOT, "spice/baoslew.spice")
+
+
+# small step
+
+def exponential_table(tau, step, edge=1e-6, stop=2.5e-6):
+    time = np.linspace(0.0, stop, int(round(stop / 0.1e-9)) + 1)
+    out = 0.9 + np.where(time < edge, 0.0, step * (1 - np.exp(-(time - edge) / tau)))
+    return time, out
+
+
+@pytest.mark.parametrize("tau, step", [(20e-9, 10e-3), (35e-9, -10e-3)])
+def test_time_constant(tau, step):
+    time, out = exponential_table(tau, step)
+    assert fit.time_constant(time, out, 1e-6, 2.5e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_time_constant_two_poles_fail():
+    time = np.linspace(0.0, 2.5e-6, 25001)
+    later = np.maximum(time - 1e-6, 0.0)
+    out = 0.9 + np.where(time < 1e-6, 0.0, 10e-3 * (1 - 0.8 * np.exp(-later / 15e-9) - 0.2 * np.exp(-later / 150e-9)))
+    with pytest.raises(FitError):
+        fit.time_constant(time, out, 1e-6, 2.5e-6)
+
+
+def test_time_constant_without_step_fails():
+    time, out = exponential_table(20e-9, 0.2e-3)
+    with pytest.raises(FitError):
+        fit.time_constant(time, out, 1e-6, 2.5e-6)
+
+
+# large step
+
+def large_step_table(start, target, rate, dead, knee, tau, overshoot=0.0):
+    edge = 2e-6
+    time = np.linspace(1.5e-6, 3.5e-6, 40001)
+    elapsed = time - edge
+    out = np.where(elapsed < 0, start, model_move(elapsed, start, target, rate, dead, knee, tau))
+    if overshoot:
+        # a damped swing past the final value once the slew has ended
+        ends = dead + (abs(start - target) - knee) / rate
+        after = np.maximum(elapsed - ends, 0.0)
+        out = out + math.copysign(1.0, target - start) * overshoot * np.sin(after / 10e-9) * np.exp(-after / 15e-9)
+    return time, out, edge
+
+
+@pytest.mark.parametrize("start, target", [(0.4, 1.4), (1.4, 0.4)])
+@pytest.mark.parametrize("dead, knee", [(8e-9, 0.2), (4e-9, 0.4)])
+def test_large_step(start, target, dead, knee):
+    time, out, edge = large_step_table(start, target, 100e6, dead, knee, 25e-9)
+    found_dead, found_knee = fit.large_step(time, out, edge, 3.5e-6, 25e-9, 100e6)
+    assert found_dead == pytest.approx(dead, abs=0.3e-9)
+    assert found_knee == pytest.approx(knee, rel=0.05)
+
+
+@pytest.mark.parametrize("start, target", [(0.4, 1.4), (1.4, 0.4)])
+def test_large_step_overshoot_sets_knee(start, target):
+    time, out, edge = large_step_table(start, target, 250e6, 6e-9, 1e-3, 25e-9, overshoot=12e-3)
+    dead, knee = fit.large_step(time, out, edge, 3.5e-6, 25e-9, 250e6)
+    beyond = np.sign(target - start) * (out - target)
+    assert knee == pytest.approx(beyond.max(), rel=0.01)
+    assert knee > 4e-3
+
+
+def test_large_step_faster_than_its_rate_fails():
+    time, out, edge = large_step_table(0.4, 1.4, 200e6, 0.0, 0.2, 25e-9)
+    with pytest.raises(FitError):
+        fit.large_step(time, out, edge, 3.5e-6, 25e-9, 100e6)
+
+
+def test_large_step_too_small_fails():
+    time, out, edge = large_step_table(0.9, 1.2, 100e6, 8e-9, 0.1, 25e-9)
+    with pytest.raises(FitError):
+        fit.large_step(time, out, edge, 3.5e-6, 25e-9, 100e6)
+
+
+# start-up
+
+def test_startup_time():
+    time = np.linspace(0.0, 2e-6, 10001)
+    out = 0.6 + np.where(time < 0.1e-6, 0.0, 5e-3 * np.exp(-(time - 0.1e-6) / 100e-9))
+    startup, level = fit.startup_time(time, out, 0.1e-6, 2e-6)
+    assert startup == pytest.approx(100e-9 * math.log(5e-3 / fit.STARTUP_BAND), rel=0.01)
+    assert level == pytest.approx(0.6, abs=1e-6)
+
+
+def test_startup_still_settling_fails():
+    time = np.linspace(0.0, 2e-6, 10001)
+    out = 0.6 + np.where(time < 0.1e-6, 0.0, 5e-3 * np.exp(-(time - 0.1e-6) / 600e-9))
+    with pytest.raises(FitError):
+        fit.startup_time(time, out, 0.1e-6, 2e-6)
+
+
+# transfer
+
+def transfer_case(order=1, gain=1.995, offset=1.3e-3, curve3=-2e-3):
+    levels, rates, samples = [], [], []
+    for level in fit.RAMP_LEVELS[::order]:
+        for rate in (1e6, -1e6)[::order]:
+            swing = level - 0.9
+            lag = 2.5e-9 + 0.8e-9 * swing + 0.5e-9 * swing ** 2
+            static = 0.9 + offset + gain * swing + curve3 * swing ** 3
+            levels.append(level)
+            rates.append(rate)
+            samples.append(static - gain * lag * rate)
+    return levels, rates, samples, [0.9] * len(levels)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transfer_fit(order):
+    fitted = fit.transfer_fit(*transfer_case(order))
+    assert fitted["gain"] == pytest.approx(1.995, abs=1e-6)
+    assert fitted["offset"] == pytest.approx(1.3e-3, abs=1e-7)
+    assert fitted["curve2"] == pytest.approx(0.0, abs=1e-6)
+    assert fitted["curve3"] == pytest.approx(-2e-3, abs=1e-6)
+    assert fitted["track_tau"] == pytest.approx(2.5e-9, rel=1e-4)
+    assert fitted["track_slope"] == pytest.approx(0.8e-9, rel=1e-3)
+    assert fitted["track_curve"] == pytest.approx(0.5e-9, rel=1e-2)
+
+
+def test_transfer_missing_twin_fails():
+    levels, rates, samples, references = transfer_case()
+    with pytest.raises(FitError):
+        fit.transfer_fit(levels[:-1], rates[:-1], samples[:-1], references[:-1])
+
+
+def test_transfer_without_gain_of_two_fails():
+    with pytest.raises(FitError):
+        fit.transfer_fit(*transfer_case(gain=1.0))
+
+
+def test_transfer_lead_instead_of_lag_fails():
+    levels, rates, samples, references = transfer_case()
+    with pytest.raises(FitError):
+        fit.transfer_fit(levels, [-rate for rate in rates], samples, references)
+
+
+# settling of the model's waveform, measured as the step bench measures it
+
+def stepped_table(moves):
+    # frames of 400 ns, then stretched frames with the given (target, tau) moves
+    rows = []
+    rise = 1e-6
+    previous = 0.9
+    frames = [(0.9, 28e-9, 400e-9)] * 3 + [(0.4, 28e-9, 400e-9)] + [(target, tau, 1.5e-6) for target, tau in moves]
+    for target, tau, high in frames:
+        for when in np.arange(rise - 600e-9 + 1e-9, rise, 20e-9):
+            rows.append((when, 0.0, 0.0, previous, 0.5 * (target + 0.9)))
+        rows.append((rise, 0.0, 0.0, previous, 0.5 * (target + 0.9)))
+        for when in np.arange(rise, rise + high, 0.1e-9):
+            value = model_move(when - rise, previous, target, 1e8, 0.0, 2.0, tau)
+            rows.append((when, 1.8, 1.8, float(value), 0.5 * (target + 0.9)))
+        end = rise + high
+        previous = float(model_move(high, previous, target, 1e8, 0.0, 2.0, tau))
+        rows.append((end, 0.0, 0.0, previous, 0.5 * (target + 0.9)))
+        rise = end + 600e-9
+    data = np.array(rows)
+    return {"time": data[:, 0], "clk": data[:, 1], "track": data[:, 2], "adc": data[:, 3],
+            "vin": data[:, 4], "vref": np.full(len(data), 0.9)}
+
+
+@pytest.mark.parametrize("first, second", [(20e-9, 30e-9), (30e-9, 20e-9)])
+def test_stepped_settling_takes_the_worst(first, second):
+    table = stepped_table([(1.4, first), (0.4, 25e-9), (1.4, second), (0.4, 15e-9)])
+    rise, fall = fit.stepped_settling(table)
+    assert rise == pytest.approx(30.0 * math.log(1.0 / 0.5e-3), abs=0.5)
+    assert fall == pytest.approx(25.0 * math.log(1.0 / 0.5e-3), abs=0.5)
+
+
+def test_stepped_settling_needs_both_directions():
+    with pytest.raises(FitError):
+        fit.stepped_settling(stepped_table([(1.4, 20e-9)]))
+
+
+@pytest.mark.parametrize("model, transistors, error", [
+    ((180.0, 100.0), (200.0, 96.0), 10.0), ((100.0, 180.0), (96.0, 200.0), 10.0)])
+def test_settle_error_takes_the_worse(model, transistors, error):
+    assert fit.settle_error(model, transistors) == pytest.approx(error)
+
+
+def test_settle_error_rejects_zero():
+    with pytest.raises(FitError):
+        fit.settle_error((100.0, 0.0), (100.0, 90.0))
+
+
+# parameter files
+
+def test_parameters_round_trip(tmp_path):
+    parameters = {name: float(k) + 0.5 for k, name in enumerate(fit.MODEL_PARAMETERS)}
+    path = tmp_path / "parameters.txt"
+    fit.write_parameters(path, parameters)
+    assert fit.read_parameters(path) == parameters
+
+
+def test_garbled_parameters_fail(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("gain = 2\ntau: 28\n")
+    with pytest.raises(FitError):
+        fit.read_parameters(path)
+    path.write_text("gain = 2\n")
+    with pytest.raises(FitError):
+        fit.read_parameters(path)
+    with pytest.raises(FitError):
+        fit.read_parameters(tmp_path / "none.txt")
