@@ -70,10 +70,11 @@ def figures(samples, cycles):
 
 
 def spectrum_db(samples):
+    # each bin against the largest one above dc, so that the tone reads 0 dB
     samples = np.asarray(samples, dtype=float)
     amplitude = np.abs(np.fft.rfft(samples)) * 2.0 / len(samples)
     amplitude[0] /= 2.0
-    peak = amplitude.max()
+    peak = amplitude[1:].max()
     return 20 * np.log10(np.maximum(amplitude, 1e-12 * peak) / peak)
 
 

@@ -72,6 +72,13 @@ def test_short_or_broken_records_fail():
         spectrum.figures(np.full(POINTS, 0.9), CYCLES)
 
 
+def test_spectrum_in_dbc():
+    level = spectrum.spectrum_db(tone([(3, 0.6e-3)]))
+    assert level[CYCLES] == pytest.approx(0.0, abs=1e-9)
+    assert level[3 * CYCLES] == pytest.approx(-60.0, abs=1e-6)
+    assert level[0] > 0
+
+
 def run_script(path, *arguments):
     return subprocess.run([sys.executable, os.path.join(ROOT, "model", "spectrum.py"), str(path)]
                           + [str(argument) for argument in arguments], capture_output=True, text=True)
