@@ -2,34 +2,34 @@
 
 module baoslew_model #(
     // amplify phase: dead time, slew to the knee, then one pole
-    parameter real SR_RISE = 105.9,         // V/us
-    parameter real SR_FALL = 263.6,         // V/us
-    parameter real DEAD_RISE = 8.5,         // ns
-    parameter real DEAD_FALL = 6.2,         // ns
-    parameter real KNEE_RISE = 0.2127,      // V
-    parameter real KNEE_FALL = 0.0117,      // V
+    parameter real SR_RISE = 105.87,        // V/us
+    parameter real SR_FALL = 263.60,        // V/us
+    parameter real DEAD_RISE = 8.223,       // ns
+    parameter real DEAD_FALL = 5.925,       // ns
+    parameter real KNEE_RISE = 0.21698,     // V
+    parameter real KNEE_FALL = 0.01167,     // V
     parameter real TAU = 28.14,             // ns
 
     // static transfer about vref
-    parameter real GAIN = 1.996,
-    parameter real OFFSET = 1.3e-3,         // V
-    parameter real CURVE2 = 0.0,            // 1/V
-    parameter real CURVE3 = 0.0,            // 1/V^2
+    parameter real GAIN = 1.99586,
+    parameter real OFFSET = 1.4039e-3,      // V
+    parameter real CURVE2 = -2.26e-5,       // 1/V
+    parameter real CURVE3 = -1.7356e-3,     // 1/V^2
 
     // bottom plates tracking vin, time constant about TRACK_CENTRE
-    parameter real TRACK_TAU = 2.5,         // ns
-    parameter real TRACK_SLOPE = 0.0,       // ns/V
-    parameter real TRACK_CURVE = 0.0,       // ns/V^2
+    parameter real TRACK_TAU = 2.3854,      // ns
+    parameter real TRACK_SLOPE = 0.7561,    // ns/V
+    parameter real TRACK_CURVE = 0.70334,   // ns/V^2
     parameter real TRACK_CENTRE = 0.9,      // V
 
     // array, reset level and phase timing
-    parameter real SHARE = 0.8,
-    parameter real RESET_LEVEL = 0.6,       // V
-    parameter real TRACK_ON = 5.3,          // ns after the clock's rise
-    parameter real TRACK_OFF = 0.5,         // ns after the clock's fall
+    parameter real SHARE = 0.669,
+    parameter real RESET_LEVEL = 0.6003,    // V
+    parameter real TRACK_ON = 5.239,        // ns after the clock's rise
+    parameter real TRACK_OFF = 0.480,       // ns after the clock's fall
 
-    parameter real STARTUP = 800.0,         // ns from en's rise
-    parameter real NOISE = 0.0,             // V rms per sample
+    parameter real STARTUP = 977.3,         // ns from en's rise
+    parameter real NOISE = 212e-6,          // V rms per sample
     parameter int SEED = 1,
     parameter real STEP = 1.0               // ns between output updates while track is high
 ) (

@@ -94,9 +94,17 @@ The step plot is drawn by `doc/plots/plot_step.py` from the step run at tt of th
 run, and the layout by `doc/plots/plot_layout.py` from the GDS that `make layout` writes at that
 commit (`make plots`).
 
+The real-number model of the stage (`model/baoslew_model.sv`, the model note) is fitted at each
+corner from block runs of the stage by `model/fit.py`, the command of the model bench, which also
+runs the step bench and compares the model's 1.0 V steps with the transistors'. `signoff sim
+signoff/baoslew.toml model --corner CORNER --samples 0` at commit f028f85 gave a settling error of
+4.85% at tt against the specification's 15% (model 190.5 ns rising and 101.5 ns falling against
+198.7 ns and 96.8 ns), 10.3% to 11.3% at ss_hot, ss_cold and ff_hot, and 26.3% at ff_cold, where
+the model's falling step is slow (the failure note on the model's falling step at ff_cold). These
+runs are not from a CI sign-off.
+
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which
-CI prints. The real-number model, the control logic with its flow, their planted faults and the
-datasheet follow.
+CI prints. The control logic with its flow, its planted fault and the datasheet follow.
 
 ## Ports
 
@@ -135,8 +143,8 @@ met so far with their causes and fixes.
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
-scipy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
+The project needs ngspice, xschem, Magic, Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
+Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -156,6 +164,11 @@ PATH. It takes the kit from /opt/pdk when PDK_ROOT is unset, as signoff does, in
 python3-venv with apt, makes build/venv with numpy, scipy and pytest and puts it first on PATH,
 runs `make test`, then `signoff run` on every configuration in signoff/, and prints
 signoff/pending.
+
+`make model-spectra` fits the model at every corner and records from it a 4096-point coherent
+spectrum (SNDR, THD, SFDR) and THD against input frequency up to 31/64 MHz under build/model, and
+draws `doc/plots/model_spectrum_tt.png` and `doc/plots/model_thd_frequency.png` (matplotlib). Its
+figures are recorded in the model note.
 
 `make sweep-pair` and `make sweep-switches` repeat the block sweeps behind the sizing notes. Three
 longer runs sit outside CI and their results are recorded in the notes: `make sweep-clkgen` (the
