@@ -408,7 +408,7 @@ def small_step_run(folder, header, netlist, vdd):
     return float(np.mean(taus)), startup, reset_level
 
 
-def ramp_points(frame_count):
+def ramp_points():
     plan = [(level, sign) for level in RAMP_LEVELS for sign in (+1, -1)]
     points = [(0.0, 0.9)]
     schedule = []
@@ -421,7 +421,7 @@ def ramp_points(frame_count):
 
 
 def transfer_run(folder, header, netlist, reset_level):
-    points, schedule, last = ramp_points(len(RAMP_LEVELS))
+    points, schedule, last = ramp_points()
     source = bench_source("thd")
     lines = ["vvin vin_src 0 pwl(0 0.9"] + [f"+ {when:.6g} {value:.6g}" for when, value in points[1:]] + ["+ )"]
     text = replace_element(source, "vvin", lines)

@@ -3,8 +3,6 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 for folder in ("model", "benches", os.path.join("benches", "sweeps")):
     sys.path.insert(0, os.path.join(ROOT, folder))

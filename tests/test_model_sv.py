@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
