@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all setup netlists sheets layout test step signoff plots clean
+.PHONY: all setup setup-plots netlists sheets layout test step signoff plots clean
 all: netlists layout ctrl
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -48,6 +48,10 @@ setup:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { \
 	  python3 -m venv $(VENV) && $(VENV)/bin/python3 -m pip install -q numpy scipy pytest; }
 
+# the plots also need matplotlib, which CI does not install
+setup-plots: setup
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
 test: setup netlists layout ctrl
 	$(PYTHON) -m pytest -q tests
 
@@ -63,7 +67,7 @@ STEP_RUN ?= build/signoff/baoslew/spec/step/tt
 NOISE_RUN ?= build/signoff/baoslew/spec/noise/ss_hot
 # the layout plot needs KLayout's python module, which the EDA python has
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-plots: layout
+plots: setup-plots layout
 	$(PYTHON) doc/plots/plot_step.py $(STEP_RUN) doc/plots/step_tt.png
 	$(PYTHON) doc/plots/plot_noise.py $(NOISE_RUN) doc/plots/noise_ss_hot.png
 	$(KLAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/ota_core.gds doc/plots/ota_core_layout.png

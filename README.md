@@ -13,19 +13,28 @@ so that the output settles to 2 vin - vref with the amplifier's offset cancelled
 phase only, 8 pF across Cc and 8 pF on the output are switched in, which slows the unity-gain
 reset loop and lowers the noise that S5 leaves on x; they are released after S5 has opened.
 
+A small sequencer, baoslew_ctrl, holds the stage in its sample phase and valid low after en rises
+until the bias has settled, and drops valid at once when en falls. A real-number SystemVerilog
+model, fitted at each corner to block simulations of the transistors, carries the long records
+(4096-point spectra) that a transistor run cannot. The datasheet is doc/datasheet.rst.
+
 ```
-          clk   en                        vdd  vdd_tail  vss  ibias
-           |     |                         |      |       |     |
-      +----v-----v----+ phi1 phi1e    +----v------+-------v-----v----+
-      |    clkgen     |-------------->|        bias (cascoded)       |
-      | non-overlap,  | phi2 track    +---------------+--------------+
-      | switch drivers|                               | vbp vbn
-      +-------+-------+                               v
-              | gates of S1 to S5       +---------------------------+
- vin --[S1]--+-- Cs --+                 | ota_core: ota + abias     |
- vref --[S3]-+        +---- x --------->| inn                   out |--+--> out --[ADC switch]-- 2 pF
- vin --[S2]--+-- Cf --+                 | inp = vcm                 |  |
- out --[S4]--+        +---[S5, phi1e]---------------------------------+--+
+     en -----+--------------------------------+
+     clk ---+|                                |       vdd  vdd_tail  vss  ibias
+            ||                                |        |      |       |     |
+      +-----vv--------+                   +---v--------v------+-------v-----v---+
+      | baoslew_ctrl  |--> valid          |          bias (cascoded)            |
+      +---+-------+---+                   +------------------+------------------+
+          | clk   | run                                      | vbp vbn
+      +---v-------v---+                                      v
+      |    clkgen     | phi1 phi1e phi2 track   +---------------------------+
+      | non-overlap,  |---> gates of S1 to S5   | ota_core: ota + abias     |
+      | switch drivers|     and the ADC switch  |                           |
+      +---------------+                         |                           |
+ vin --[S1]--+-- Cs --+                         |                           |
+ vref --[S3]-+        +---- x ----------------->| inn                   out |--+--> out --[ADC switch]-- 2 pF
+ vin --[S2]--+-- Cf --+                         | inp = vcm                 |  |
+ out --[S4]--+        +---[S5, phi1e]-----------------------------------------+--+
 ```
 
 ## Results
@@ -121,11 +130,13 @@ CI prints. The control logic with its flow, its planted fault and the datasheet 
 | vcm | input | 0.6 V | amplifier input common mode |
 | out | output | 0.3 to 1.5 V | valid while track is high, near vcm in the sample phase |
 | track | output | CMOS 1.8 V | sampling clock for the ADC's input switch |
-| valid | output | CMOS 1.8 V | high once the samples are good |
+| valid | output | CMOS 1.8 V | high once the samples are good; low from en's fall until the bias has settled again |
 
 en must be held low while vdd ramps and until vdd is within its range, and must not be tied
-high. The control logic that will drive valid is reset only by en low, so a stage powered up with
-en high could assert valid before its bias has settled. Until that logic exists valid follows en.
+high. The sequencer is reset only by en low, so a stage powered up with en high could assert
+valid before its bias has settled. With en held low through the ramp, valid rises at the seventh
+rising clock edge after en's release (6 to 7 us), and the first sample taken with valid high is
+the next one.
 
 ## Blocks
 
@@ -136,7 +147,9 @@ en high could assert valid before its bias has settled. Until that logic exists 
 | tgate | xschem/tgate.sch | low-threshold transmission-gate unit, repeated in parallel per switch |
 | nswitch | xschem/nswitch.sch | low-threshold NMOS switch unit for nodes that stay near vcm while switched (the reset-only capacitors) |
 | clkgen | xschem/clkgen.sch | non-overlapping phases and switch drivers |
-| baoslew | spice/baoslew.spice | the stage, composed by hand from the cells above |
+| baoslew_ctrl | rtl/baoslew_ctrl.sv; flow/ | enable sequencer: en's release through a two-flop synchroniser, four frames of held sample phase, then run and valid; synthesised and routed by the stock OpenROAD flow on sky130hd, and simulated in the stage as kit standard cells |
+| baoslew | spice/baoslew.spice | the stage, composed by hand from the cells above; baoslew_analog is the stage without its sequencer, which the block benches drive with the clock generator enabled by en |
+| baoslew_model | model/ | real-number SystemVerilog model of the stage, and the bench that fits it |
 
 The notes under doc/ give each block's design, the design review table and the design failures
 met so far with their causes and fixes.
