@@ -235,7 +235,7 @@ row {{xmnz sky130_fd_pr__nfet_01v8 5 1 4 z ra vss}
      {xmmy sky130_fd_pr__nfet_01v8 5 1 1 gy ra vss}}
 row {{xmrt sky130_fd_pr__pfet_01v8 5 1 2 rtail vbp vdd}}
 set replica {{xmrd1 sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rtail rtail rtail}}
-foreach i {1 2 3 4 5} {
+foreach i {1 2 3 4 5 6 7 8 9 10} {
     lappend replica [list xmr1$i sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 ra inp rtail]
     lappend replica [list xmr2$i sky130_fd_pr__pfet_01v8_lvt 4 0.5 1 rb inn rtail]
 }
@@ -249,7 +249,7 @@ row {{xmry sky130_fd_pr__pfet_01v8 4 0.25 24 y gy vdd}
 row {{xmdy sky130_fd_pr__pfet_01v8 1 0.18 4 y y vdd}}
 
 # boost devices of the rising side, then the tail itself
-row {{xmty sky130_fd_pr__pfet_01v8 1 0.18 40 tail y vdd_tail}}
+row {{xmty sky130_fd_pr__pfet_01v8 1 0.18 48 tail y vdd_tail}}
 row {{xmsy sky130_fd_pr__pfet_01v8 1 0.18 60 out y vdd}}
 row {{xmt sky130_fd_pr__pfet_01v8 4 1 9 tail vbp vdd_tail}}
 

@@ -37,8 +37,8 @@ C {lab_pin.sym} 220 -640 0 1 {name=l4 lab=vdd}
 T {2.5 vbp units: 12.5 uA, scaled with the main tail (45/35)} 260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=Mr1
 L=0.5
-W=20
-nf=5
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,11 +53,11 @@ C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=rtail}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=ra}
 C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=rtail}
-T {20/0.5 in weak inversion for the most current per mV; 10 um2 for matching of the dead bands} 260 -460 0 0 0.2 0.2 {}
+T {40/0.5 in weak inversion for the most current per mV; 20 um2, because the replica offset led the spread of the falling boost under mismatch} 260 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=Mr2
 L=0.5
-W=20
-nf=5
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,8 +208,8 @@ C {lab_pin.sym} 1260 -640 0 1 {name=l40 lab=vdd}
 T {W4: a diode of W1 let the boosted tail latch the first-stage mirror at ss_hot} 1300 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -640 0 0 {name=Mty
 L=0.18
-W=40
-nf=40
+W=48
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1500 -670 0 1 {name=l41 lab=vdd_tail}
 C {lab_pin.sym} 1460 -640 0 0 {name=l42 lab=y}
 C {lab_pin.sym} 1500 -610 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1500 -640 0 1 {name=l44 lab=vdd_tail}
-T {10x Mdy: a rising boost of 5.0 to 6.0 on the extracted core; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
+T {12x Mdy: the wider replica lowered the rising boost, and 12x brings it back to 5.3 to 7.0 on the extracted core; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -640 0 0 {name=Msy
 L=0.18
 W=60

@@ -77,8 +77,8 @@ a.text(700, -760, "rectifier, inn side (rising output)", 0.3)
 a.text(1900, -760, "rectifier, inp side (falling output)", 0.3)
 a.text(700, -200, "Each sink mirrors one replica branch and each source the other, so an imbalance raises the sink and lowers the source at once. At balance each source can carry 1.5 to 2 times its sink, so at balance y rests about 50 mV and z 80 to 290 mV below vdd (tt, ss_cold, ff_hot), well short of the threshold of the boost devices.")
 a.mos("p", "Mrt", 200, -640, 10, 1, 2, "rtail", "vbp", "vdd", "vdd", "2.5 vbp units: 12.5 uA, scaled with the main tail (45/35)")
-a.mos("l", "Mr1", 200, -500, 20, 0.5, 5, "ra", "inp", "rtail", "rtail", "20/0.5 in weak inversion for the most current per mV; 10 um2 for matching of the dead bands")
-a.mos("l", "Mr2", 460, -500, 20, 0.5, 5, "rb", "inn", "rtail", "rtail", "matches Mr1")
+a.mos("l", "Mr1", 200, -500, 40, 0.5, 10, "ra", "inp", "rtail", "rtail", "40/0.5 in weak inversion for the most current per mV; 20 um2, because the replica offset led the spread of the falling boost under mismatch")
+a.mos("l", "Mr2", 460, -500, 40, 0.5, 10, "rb", "inn", "rtail", "rtail", "matches Mr1")
 a.mos("n", "Mna", 200, -360, 5, 1, 1, "ra", "ra", "vss", "vss", "L 1 for matching; ra still settles in about 2 ns")
 a.mos("n", "Mnb", 460, -360, 5, 1, 1, "rb", "rb", "vss", "vss", "matches Mna")
 
@@ -88,7 +88,7 @@ a.mos("n", "Mmy", 1000, -360, 5, 1, 1, "gy", "ra", "vss", "vss", "1x Mna into th
 a.mos("p", "Mgy", 1000, -640, 12, 0.25, 3, "gy", "gy", "vdd", "vdd", "near weak inversion; L 0.25 keeps gy fast")
 a.mos("p", "Mry", 760, -640, 96, 0.25, 24, "y", "gy", "vdd", "vdd", "8x Mgy: 50 uA at balance, twice the sink")
 a.mos("p", "Mdy", 1240, -640, 4, 0.18, 4, "y", "y", "vdd", "vdd", "W4: a diode of W1 let the boosted tail latch the first-stage mirror at ss_hot")
-a.mos("p", "Mty", 1480, -640, 40, 0.18, 40, "tail", "y", "vdd_tail", "vdd_tail", "10x Mdy: a rising boost of 5.0 to 6.0 on the extracted core; L 0.18 leaks little at ff_hot")
+a.mos("p", "Mty", 1480, -640, 48, 0.18, 48, "tail", "y", "vdd_tail", "vdd_tail", "12x Mdy: the wider replica lowered the rising boost, and 12x brings it back to 5.3 to 7.0 on the extracted core; L 0.18 leaks little at ff_hot")
 a.mos("p", "Msy", 1720, -640, 60, 0.18, 60, "out", "y", "vdd", "vdd", "15x Mdy: the rising output must outrun the boosted tail")
 
 # falling side
