@@ -29,9 +29,9 @@ Replica and rectifiers
 ----------------------
 
 The replica tail Mrt is 2.5 vbp units (12.5 uA), scaled with the main tail by about 45/35.
-The replica pair (pfet_01v8_lvt W20 L0.5) runs in weak inversion, and its drains ra and rb
-feed nfet_01v8 diodes (W5 L1, 6.25 uA each at balance). Every mirror below is referred to these
-diodes.
+The replica pair (pfet_01v8_lvt W40 L0.5, twice the first cut's area for a smaller offset) runs in
+weak inversion, and its drains ra and rb feed nfet_01v8 diodes (W5 L1, 6.25 uA each at balance).
+Every mirror below is referred to these diodes.
 
 Each source is a pfet_01v8 of L 0.25 mirrored from a PMOS diode (gy or gz) that an NMOS of the
 opposite branch feeds. The diode runs near weak inversion, so the source has a small knee, and
@@ -41,7 +41,7 @@ sets the dead band, independently of the sinks' output conductance and of the co
 =========  ============  =====================  ==================  ==============  ==============
 Node       Sink          Source (reference)     Source at balance   Diode           Boost devices
 =========  ============  =====================  ==================  ==============  ==============
-y (rise)   Mny 4x rb,    Mry 8x Mgy (Mmy 1x     50 uA, 2 x sink     Mdy pfet_01v8   Mty 10x,
+y (rise)   Mny 4x rb,    Mry 8x Mgy (Mmy 1x     50 uA, 2 x sink     Mdy pfet_01v8   Mty 12x,
            25 uA         ra, 6.25 uA)                               W4 L0.18        Msy 15x
 z (fall)   Mnz 4x ra,    Mrz 3x Mgz (Mmz 2x     37.5 uA, 1.5 x      Mdz pfet_01v8   Mtz 23x
            25 uA         rb, 12.5 uA)           sink                W3 L0.18

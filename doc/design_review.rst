@@ -304,18 +304,20 @@ margins.
        the drawn core's.
      - step bench on the merged and the per-finger netlists (the ota_core layout note)
    * - L7
-     - The falling boost under mismatch has a mean of 5.77 and a standard deviation of 0.84 at
-       tt on the extracted core, so about one die in forty falls below 4. Ten fixed samples
-       cannot resolve that tail, and because a seed's draws are dealt to the devices in netlist
-       order, a change of layout or netlist makes them other dies: the first CI run with merged
-       fingers had two of ten below 4 at every corner, the run after the rows were reordered
-       none.
+     - The falling boost under mismatch has a wide spread, led by the replica pair's offset.
+       Ten fixed samples cannot resolve its tail, and because a seed's draws are dealt to the
+       devices in netlist order, a change of layout or netlist makes them other dies: the first
+       CI run with merged fingers had two of ten below 4 at every corner, and the CI run of
+       05d3169, after the valid inverters left the stage, three of thirty.
      - serious
-     - Not fixed. Every change that raised the weak samples' boost also raised the falling
-       overshoot at ff_hot past 5%, except less wiring on z, which gave a little (the failure
-       note on the falling boost under mismatch). A wider margin needs a change to the rectifier,
-       such as a faster z node or better-matched sinks and sources.
-     - tail_boost_fall_mismatch row; 40 samples at tt recorded in the failure note
+     - Partly fixed. The replica pair has twice the area (W40 L0.5) and Mty 12 times Mdy. Thirty
+       samples at ss_cold then gave 4.10 to 7.11 with a mean of 5.72 and a standard deviation of
+       0.89, so a few dies in a hundred may still fall short. Every further change that raised
+       the falling boost raised the falling overshoot at ff_hot past 5% (the failure note on the
+       falling boost under mismatch). A wider margin needs a change to the rectifier, such as a
+       faster z node or better-matched sinks and sources.
+     - tail_boost_fall_mismatch row; 40 samples at tt and 30 at ss_cold recorded in the
+       failure note
 
 Found in simulation
 -------------------

@@ -8,7 +8,7 @@ any extraction is kept in the repository.
 
 .. image:: plots/ota_core_layout.png
 
-The cell is 110 um wide and 170 um tall (18,744 um2). The devices sit in rows, each row in its own
+The cell is 110 um wide and 170 um tall (18,751 um2). The devices sit in rows, each row in its own
 guard ring (a p+ ring on vss around NMOS, an n+ ring on the body net around PMOS). A channel of
 vertical met3 trunks, one for each net, runs along the left side, and the MIM capacitors fill a
 column on the right. Every port is labelled on its met3 trunk, at the trunk's lower end, in the
@@ -28,7 +28,7 @@ M1, M2                 Common-centroid cross-quad in two rows: M1a M2a above M2b
                        end of both rows. The well is on tail, the pair's body.
 M3, M4                 One row, dummy M3a M4a M4b M3b dummy, single fingers of
                        3.5 um. Dummies have gate, drain and source on vss.
-Mr1, Mr2               One row of single 4 um fingers alternating Mr1 Mr2 five times,
+Mr1, Mr2               One row of single 4 um fingers alternating Mr1 Mr2 ten times,
                        between dummies, in its own well on rtail.
 Mna, Mmy, Mnz          One row on the ra gate line; Mnb, Mmz and Mny likewise on rb.
 Mgy and Mry,           One row each, the diode beside the devices that mirror it.
@@ -108,10 +108,10 @@ the per-finger extraction that ``signoff extract`` writes, to four digits at tt 
 Extracted wiring
 ----------------
 
-The extraction holds 1,236 fF of wiring capacitance. The signal nets with the most are below (fF,
-to every other net, summed over ``build/layout/ota_core.pex.spice`` as built by the CI run of
-commit cfa00f7, whose layout is that of 6477d93). Of the supplies, vss carries 527 fF, vdd 378 fF
-and vdd_tail 121 fF.
+The extraction holds 1,282 fF of wiring capacitance. The signal nets with the most are below (fF,
+to every other net, summed over ``build/layout/ota_core.pex.spice`` as ``make layout`` builds it
+at commit 12cdbcf, with the replica pair of ten fingers a side). Of the supplies, vss carries
+545 fF, vdd 378 fF and vdd_tail 126 fF.
 
 ======  =====  ========================================================================
 Net     fF     Where most of it lies
@@ -119,17 +119,17 @@ Net     fF     Where most of it lies
 out     322    177 fF to cz across the MIM units of Cc (a review finding), the
                rest on the trunk and the drains of M6, M7 and Msy
 cz      206    the same 177 fF to out, and 17 fF to vss
-tail    189    the input pair's well, about 60 fF to the substrate, and its trunk
+tail    192    the input pair's well, about 60 fF to the substrate, and its trunk
 g7      142    114 fF to vdd across the MIM units of Cg7, counted as for Cc
-inp     108    61 fF to vss across the unit of Cinp, counted as for Cc, and 21 fF to
+inp     115    62 fF to vss across the unit of Cinp, counted as for Cc, and 21 fF to
                tail, whose well lies under the pair's gate strips
 o1      81     trunk from M6 to the pair rows, and the gate strips of M6
-y       65     the gate strips and track of Msy, Mty and Mry, most of it to vdd
-inn     51     gate strips of M2 and Mr2 and the trunk between their rows
+rtail   77     the replica pair's well, 33 fF to the substrate, and 25 fF to ra and rb
+y       67     the gate strips and track of Msy, Mty and Mry, most of it to vdd
+inn     58     gate strips of M2 and Mr2 and the trunk between their rows
 d2      50     14 fF to tail, 13 fF to vss and 11 fF to o1, whose trunk runs beside
                it
 z       45     the same for Mtz and Mrz, 14 fF to vdd and 14 fF to vdd_tail
-rtail   44     the replica pair's well, about 19 fF to the substrate
 ======  =====  ========================================================================
 
 The schematic's wire loads (5 fF to 20 fF on out, o1, tail, y and z) were taken out when the

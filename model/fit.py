@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -42,6 +43,11 @@ POLE_MARGIN = 1.05
 CROSSING = 10e-6
 GRID = 0.1e-9
 MODEL_STEP_NS = 0.1
+# the falling frame that sets the falling knee: the step deck with its stepped frames moving 0.6 V
+# (targets 0.4 V and 1.0 V), so that the 1.0 V frames that the model is judged on stay out of the fit
+FRAME_VIN = "pwl(0 0.9 8.5u 0.9 8.505u 0.65 9.5u 0.65 9.505u 0.95 11.6u 0.95 11.605u 0.65)"
+KNEE_LIMITS = (1e-5, 0.5)
+KNEE_STEPS = 24
 VIN_RESOLUTION = 0.5e-9
 
 
@@ -449,8 +455,8 @@ def transfer_run(folder, header, netlist, reset_level):
     return fitted
 
 
-def step_stimulus(path, vdd):
-    source = bench_source("step")
+def step_stimulus(path, vdd, source=None):
+    source = bench_source("step") if source is None else source
     threshold = 0.5 * vdd
     events = []
     for when, value in logic_events(pwl_points(source, "ven", vdd), threshold):
@@ -494,15 +500,53 @@ def run_model(binary, folder, parameters, arguments):
         raise FitError(f"the model run failed: {(process.stdout + process.stderr).strip()[-400:]}")
 
 
-def model_step(folder, parameters, vdd):
+def model_step(folder, parameters, vdd, source=None):
     binary = compile_model(folder)
-    step_stimulus(os.path.join(folder, "stimulus.txt"), vdd)
+    step_stimulus(os.path.join(folder, "stimulus.txt"), vdd, source)
     run_model(binary, folder, parameters, ["+stimulus=stimulus.txt", "+waveform=waveform.txt",
                                            f"+step={MODEL_STEP_NS}", "+seed=1"])
     table = waveforms.read_table(folder, "waveform.txt", ["time", "clk", "track", "clean", "vin", "vref"],
                                  min_rows=10)
     table["adc"] = table.pop("clean")
     return stepped_settling(table)
+
+
+def frame_source():
+    return replace_element(bench_source("step"), "vvin", [f"vvin vin_src 0 {FRAME_VIN}"])
+
+
+def falling_frame_run(folder, header, netlist):
+    # the transistors' falling settle (ns) in a stage frame of another size than the judged one
+    text = compose(frame_source(), "frame: 0.6 V output steps, for the model's falling knee", header, netlist)
+    simulate(folder, "frame", text, ["step.txt"])
+    table = waveforms.read_table(folder, "step.txt", step.COLUMNS, min_rows=10)
+    return stepped_settling(table)[1]
+
+
+def solve_knee(settle_of, target, limits=KNEE_LIMITS, steps=KNEE_STEPS):
+    # settle_of(knee), in ns, grows with the knee (V); bisection in log steps
+    low, high = limits
+    if settle_of(high) < target:
+        raise FitError(f"no knee up to {1e3 * high:.0f} mV settles as slowly as {target:.1f} ns")
+    if settle_of(low) > target:
+        return low
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if settle_of(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def fit_knee_fall(folder, parameters, vdd, target):
+    source = frame_source()
+
+    def settle_of(knee):
+        trial = dict(parameters, knee_fall=knee)
+        return model_step(folder, trial, vdd, source)[1]
+
+    return solve_knee(settle_of, target)
 
 
 def fit_corner(folder, header, netlist, vdd, noise=None):
@@ -530,12 +574,21 @@ def fit_corner(folder, header, netlist, vdd, noise=None):
     parameters["track_on"] = 1e9 * transfer["track_on"]
     parameters["track_off"] = 1e9 * transfer["track_off"]
     parameters["static_residual"] = transfer["static_residual"]
+
+    # On a falling frame the array's charge sharing sets most of the move, and the slew run's 1 V
+    # step (2 pF directly on out) overshoots by tens of mV where the stage's frame overshoots by a
+    # few. The falling knee is therefore fitted to the stage's own falling frame of 0.6 V.
+    parameters["knee_fall_slew"] = parameters["knee_fall"]
+    frame_settle = falling_frame_run(os.path.join(folder, "frame"), header, netlist)
+    parameters["frame_settle_fall"] = frame_settle
+    parameters["knee_fall"] = fit_knee_fall(os.path.join(folder, "frame_model"), parameters, vdd, frame_settle)
     return parameters
 
 
 # printed names and units of the fitted parameters
 PRINTED = [("sr_rise_vus", "sr_rise", 1), ("sr_fall_vus", "sr_fall", 1), ("dead_rise_ns", "dead_rise", 1),
            ("dead_fall_ns", "dead_fall", 1), ("knee_rise_mv", "knee_rise", 1e3), ("knee_fall_mv", "knee_fall", 1e3),
+           ("knee_fall_slew_mv", "knee_fall_slew", 1e3), ("frame_settle_fall_ns", "frame_settle_fall", 1),
            ("tau_ns", "tau", 1), ("gain", "gain", 1), ("offset_mv", "offset", 1e3),
            ("curve2_per_v", "curve2", 1), ("curve3_per_v2", "curve3", 1), ("static_residual_uv", "static_residual", 1e6),
            ("track_tau_ns", "track_tau", 1), ("track_slope_ns_per_v", "track_slope", 1),

@@ -289,3 +289,24 @@ def test_garbled_parameters_fail(tmp_path):
         fit.read_parameters(path)
     with pytest.raises(FitError):
         fit.read_parameters(tmp_path / "none.txt")
+
+
+def knee_settle(knee):
+    # 10 ns of dead time and slewing, then one pole of 28 ns from the knee to 0.5 mV
+    return 10.0 + (28.0 * math.log(knee / 0.5e-3) if knee > 0.5e-3 else 0.0)
+
+
+@pytest.mark.parametrize("target", [20.0, 50.0, 120.0])
+def test_solve_knee(target):
+    knee = fit.solve_knee(knee_settle, target)
+    assert knee == pytest.approx(0.5e-3 * math.exp((target - 10.0) / 28.0), rel=1e-3)
+
+
+def test_solve_knee_floor():
+    # a frame that settles as soon as it has slewed needs no knee above the band
+    assert fit.solve_knee(knee_settle, 5.0) == fit.KNEE_LIMITS[0]
+
+
+def test_solve_knee_out_of_reach_fails():
+    with pytest.raises(FitError):
+        fit.solve_knee(knee_settle, 400.0)

@@ -49,3 +49,52 @@ gave a falling boost of 3.23 in one sample and 4.62 to 7.30 in the other 39, wit
 and a standard deviation of 0.84. The
 row's ten samples now pass, but the margin is that of the distribution, about one die in forty
 below 4 at tt, not of the ten fixed samples. This remains open in the design review.
+
+Second failure, with the sequencer in the stage
+-----------------------------------------------
+The CI run of commit 05d3169 (a clean clone) failed tail_boost_fall_mismatch again: three of its
+30 values lay below 4, 3.91 at ss_cold (sample 7), 3.98 and 4.00 at ss_hot (samples 2 and 7). The
+adaptive-bias cell had not changed. The four inverters that made valid follow en had left the
+stage's network, so the draws of every seed were dealt to other dies once more. Over the ten
+samples the falling boost had a mean of 5.00, 4.74 and 4.73 at tt, ss_hot and ss_cold and a
+standard deviation of 0.63 to 0.68, so the row had been passing on the draw of its seeds, not on
+margin.
+
+The changes below were tried on copies of the stage (layout and schematic alike, ota_core
+extracted), each with the step bench at one or two corners (``signoff sim
+signoff/baoslew.toml step --corner C --samples 0``). The reference is the CI run of 05d3169.
+
+=========================================  =============  =============  ==============  =====================
+Change                                     boost rise,    boost fall,    boost fall,     falling overshoot,
+                                           ss_cold        ss_cold        ff_hot          ff_hot
+=========================================  =============  =============  ==============  =====================
+none                                       5.01           5.35           5.41            3.53%
+replica pair W40 L0.5                      4.65           5.63           5.67            4.21%
+Mrz 16 fingers, Rz L2.5                    4.89           5.41           5.89            3.95%
+both of the above                          4.43           5.65           6.10            4.55%
+replica W40 L0.5, Mty 12x                  5.30           5.64           5.67            4.21%
+replica W40 L0.5, Mty 11x                  4.91           5.63           5.67            4.21%
+replica W40 L1                             4.37           5.54           6.10            6.08%
+replica W40 L0.5, Mty 12x, Mtz 26x         5.29           6.01           6.01            5.18%
+the same with Rz L2.0                      5.26           5.64           5.62            3.71%
+replica W40 L0.5, Mty 12x, Mrz 17 fingers  5.29           5.95           6.22            5.70%
+the same with Rz L2.0                      5.25           5.62           5.87            4.27%
+=========================================  =============  =============  ==============  =====================
+
+The replica pair's offset leads the spread (the first table), and doubling its area lowers that
+part by the square root of two. The wider pair runs deeper in weak inversion on the same 12.5 uA,
+which raised the falling boost but lowered the rising one, so Mty went from 10 to 12 times Mdy.
+A narrower dead band or a larger Mtz raises the falling boost further, but past 5% of falling
+overshoot at ff_hot, and the larger Rz that pulls the overshoot back also takes the boost back.
+
+Second fix
+----------
+The replica pair is W40 L0.5 (ten 4 um fingers a side) and Mty is 12 times Mdy. With these sizes
+(the tree of commit 12cdbcf), the ten samples at tt, ss_hot and ss_cold (``signoff sim
+signoff/baoslew.toml step --corner tt,ss_hot,ss_cold --samples 10``) gave a falling boost of at
+least 4.33 (ss_cold, sample 7), with means of 5.59, 5.30 and 5.11 and standard deviations of 0.56
+to 0.60, and a rising boost of at least 4.74. Thirty samples at ss_cold (``--samples 30``) gave a
+falling boost of 4.10 to 7.11 (mean 5.72, standard deviation 0.89) and a rising boost of 4.34 to
+5.89. At 0.89 the spread still puts the mean only 1.9 standard deviations above four, so a few
+dies in a hundred at ss_cold may fall short. This stays open in the design review (L7) and in the
+adaptive-bias note.
