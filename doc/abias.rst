@@ -130,21 +130,19 @@ allowed.
 On the extracted core
 ---------------------
 
-The tables above are from the schematic, before ota_core was drawn. With the extracted core (CI
-sign-off of commit 6477d93) the boosts are at least 5.01 rising and 5.35 falling at the five
-corners, and over the thirty mismatch samples at least 4.64 rising (ss_cold, sample 5) and 4.38
-falling (ss_hot, sample 4). Forty further samples at tt (``signoff sim signoff/baoslew.toml step
---corner tt --samples 40``, same layout) gave one falling boost of 3.23, below the specification's
-floor (the failure note on the falling boost under mismatch). The samples of the two netlists are
-not the same dies, because a seed's draws are dealt to the devices in netlist order.
+The tables above are from the schematic, before ota_core was drawn and before the replica pair
+was widened to W40 and Mty raised to 12 times Mdy. With the extracted core and those sizes (CI
+sign-off of commit 02c1e9c) the boosts are at least 5.30 rising and 5.64 falling at the five
+corners (both at ss_cold), and over the thirty mismatch samples at least 4.74 rising (ss_cold,
+sample 10) and 4.33 falling (ss_cold, sample 7). Thirty samples at ss_cold (``signoff sim
+signoff/baoslew.toml step --corner ss_cold --samples 30``, same sizes) gave a falling boost of 4.10
+to 7.11 with a mean of 5.72 and a standard deviation of 0.89. The falling overshoot at ff_hot is
+4.21%. The failure note on the falling boost under mismatch gives the sizes that were tried.
 
 Open items
 ----------
 
-- The falling boost under mismatch has a mean of 5.77 and a standard deviation of 0.84 at tt on
-  the extracted core, so about one die in forty falls short of four. Every change of size in
-  this cell that raised the weak dies also raised the falling overshoot at ff_hot past 5%, which is 3.53%
-  now with Rz of L1.5.
-- A replica pair of W40 L1 was tried for its smaller offset on the previous falling side and
-  gave 6.01 at tt and 6.34 at ff_hot with 4.65% overshoot (Mtz at 66x, step bench,
-  ``--samples 0``), so it was not kept. Its mismatch samples were not run.
+- The falling boost under mismatch keeps a standard deviation near 0.9 at ss_cold, so a few dies
+  in a hundred may fall short of four. Every change in this cell that raised the falling boost
+  further also raised the falling overshoot at ff_hot past 5%, and the larger Rz that pulls the
+  overshoot back takes the boost back too.

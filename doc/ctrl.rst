@@ -20,7 +20,7 @@ vss      ground     on VGND and VNB of every cell
 Operation
 ---------
 
-``en`` low clears every register at once. Its release is seen only through a two-flop synchroniser on the rising edge of ``clk``. Once the synchroniser's second stage is high, a counter counts ``SETTLE_FRAMES`` rising edges (4, about four times the slowest bias start-up at any corner) with ``run`` held low. ``run`` is taken on the falling edge of ``clk``, so it changes only at the start of a sample phase and the clock generator never sees a cut amplify phase. ``valid`` follows ``run`` on the next rising edge, 0.6 us later, so the first amplify phase with ``valid`` high is a whole one.
+``en`` low clears every register at once. Its release is seen only through a two-flop synchroniser on the rising edge of ``clk``. Once the synchroniser's second stage is high, a counter counts ``SETTLE_FRAMES`` rising edges (4) with ``run`` held low. With the synchroniser's two frames, the first amplify phase then starts at least 6 us after ``en``, 4.5 times the slowest start-up of the stage seen at any corner: with the sample phase held, x comes within 0.1 mV of its rest 1.33 us after ``en`` at ss_hot (``make sweep-bias-startup``, ota_core extracted, commit 24eb2ed). ``run`` is taken on the falling edge of ``clk``, so it changes only at the start of a sample phase and the clock generator never sees a cut amplify phase. ``valid`` follows ``run`` on the next rising edge, 0.6 us later, so the first amplify phase with ``valid`` high is a whole one.
 
 =================  ====  =========  ==========================================================
 Register           Bits  Clock      Content
@@ -69,6 +69,11 @@ total                      19     270.26
 =========================  =====  ==========
 
 ``make ctrl-check`` simulates this netlist in ngspice at tt with the PDK's models, ``clk`` at 1 MHz and ``en`` released at 2.3 us, dropped at 12.2 us inside an amplify phase and released again at 14.6 us. ``run`` rose 5.40 frames and ``valid`` 6.00 frames after the first rising edge following each release, and both fell 0.45 ns and 0.47 ns after ``en`` (make ctrl-check, tt, commit 4fe5101).
+
+In the stage
+------------
+
+The function bench of signoff/baoslew.toml runs the gate netlist inside the stage on the kit's transistors at every corner. ``en`` rises at four offsets from the clock (3 ns, 300 ns, 800 ns and 550 ns ahead of a rising edge) and, in the first run, drops for 400 ns between a falling and a rising clock edge. The start-up figure is printed only if every sample from the first one taken with ``valid`` high lies within 0.5 mV of its settled value, ``valid`` is low 20 ns after ``en`` falls and stays low until ``en`` rises again, and one run drops ``en`` for less than a frame. The figures are in the README's table and the datasheet.
 
 Place and route
 ---------------

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work began, and a second review of the plan followed. Each
 finding below gives the failing case, its severity, the fix and the test or run that covers it.
-"Not yet" marks a finding whose cover waits for a part that is not built, and the part is listed in
-signoff/pending.
+Where a cover is not run in CI, the row says so.
 
 First review
 ------------
@@ -69,7 +68,8 @@ First review
      - serious
      - Slew rates come from the slew bench, which holds the amplify-phase network static with
        2 pF on out and steps the bottom plate of Cs.
-     - slew rows at every corner; the planted fault that removes the boost is not yet built
+     - slew rows at every corner; the planted fault abias_mtz_width cuts the falling boost to a
+       tenth and fails tail_boost_fall. No planted fault removes the boost from the slew rows.
    * - 9
      - A plain loop break at the amplifier output leaves the load outside the loop and reads
        about 81 degrees where the loop has 48.
@@ -77,7 +77,7 @@ First review
      - Double injection at the amplifier output with the real switches and source impedances of
        each phase.
      - pm rows at every corner (loop bench); the cross-check against a 10 mV step in each phase
-       is not yet run
+       (loop_step bench) has no row, so CI does not run it
    * - 10
      - S5 and the vin source put a pole and a zero into the reset loop.
      - minor

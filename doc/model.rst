@@ -71,15 +71,18 @@ Parameters
 ----------
 
 Every parameter is a module parameter and can be set by a plusarg of the same name in lower case.
-The defaults are the fit at tt of the run named under Results, with the noise figure of the
-noise bench at ss_hot.
+The defaults are the fit at tt of commit f028f85, before the replica pair of the adaptive-bias
+cell was widened and before the falling knee was fitted to the stage's own frame, with the noise
+figure of the noise bench at ss_hot. A testbench that needs a corner's figures passes them as
+plusargs, as the model bench and ``make model-spectra`` do.
 
 =====================================  ===========  ===========================================
 Plusargs                               Unit         Fitted from
 =====================================  ===========  ===========================================
 sr_rise, sr_fall (SR)                  V/us         slew run, ``benches/slew.py``
 dead_rise, dead_fall (t\ :sub:`d`)     ns           slew run, steepest point
-knee_rise, knee_fall (e\ :sub:`k`)     V            slew run, end of the slew
+knee_rise (e\ :sub:`k`)               V            slew run, end of the slew
+knee_fall (e\ :sub:`k`)               V            frame run, the model matched to its fall
 tau (τ)                                ns           small-step run
 gain, offset                           1, V         transfer run, mean of each ramp pair
 curve2, curve3                         1/V, 1/V²    transfer run, mean of each ramp pair
@@ -112,6 +115,8 @@ small step  the slew deck with 10 mV steps of vref at 3 us   τ, v\ :sub:`r`, st
 transfer    the thd bench's deck with vin ramping at         g, V\ :sub:`os`, c\ :sub:`2`,
             ±1 V/us through 0.6 V to 1.2 V in 0.1 V steps,   c\ :sub:`3`, τ\ :sub:`t`, k,
             one level a frame, each level up then down       T\ :sub:`on`, T\ :sub:`off`
+frame       the step bench's deck with its stepped frames    the falling e\ :sub:`k`
+            moving 0.6 V (targets 0.4 V and 1.0 V)
 step        the step bench's deck as it is                   the transistors' settling times
 ==========  ===============================================  ======================================
 
@@ -120,6 +125,15 @@ step        the step bench's deck as it is                   the transistors' se
   slew ends where the smoothed slope falls within 5% of that of the single pole (the error over τ), and the
   error there is e\ :sub:`k`. A step that passes its final value first ends its slew there, and
   its largest excursion beyond it in the next 100 ns is e\ :sub:`k`.
+- On a falling frame the array's charge sharing sets most of the move, and the amplifier's own
+  output moves far less than in the slew run, whose 1 V step with 2 pF directly on out overshoots
+  by 20 to 160 mV where the stage's frame overshoots by a few. The falling e\ :sub:`k` is
+  therefore found by bisection (24 steps in log scale between 10 uV and 0.5 V) as the knee with
+  which the model, run on the frame run's own clock and inputs, settles its falling 0.6 V frame
+  when the transistors do. The slew run's falling knee is printed beside it (knee_fall_slew_mv).
+  The transistors' falling settle barely depends on the size of the frame (a scratch run of the
+  step deck at tt with falling frames of 0.6, 0.8, 1.0 and 1.2 V gave 42.7, 42.1, 41.6 and
+  41.0 ns at commit 12cdbcf), which is what lets a 0.6 V frame stand for the 1.0 V one.
 - τ is a line through the logarithm of the error of each 10 mV step from 30% to 3% of the step.
   The two halves of that span must give time constants within 25% of each other, and the rising
   and falling steps within 20%. τ is their mean.
@@ -145,51 +159,52 @@ fitted parameters, both pairs of settling times and
     settle_error_pct = 100 × max over rise and fall of abs(model − transistors) / transistors.
 
 It prints nothing and exits non-zero when a simulation or a fit fails. The step run is used for
-the comparison only, and no parameter is taken from it.
+the comparison only, and no parameter is taken from it. The frame run's 0.6 V frames are not
+the 1.0 V frames that the comparison judges.
 
 Results
 -------
 
-Each column is ``signoff sim signoff/baoslew.toml model --corner CORNER --samples 0`` at commit
-f028f85, ota_core extracted and the other cells schematic. The specification holds the model
-within 15% of the transistors at typical, and the row model_settle is judged at tt only. The rows
-model_step_rise and model_step_fall hold the model's own settling to the specification's 400 ns
-at tt.
+Each column is the model bench of the CI sign-off of commit 02c1e9c (``signoff run
+signoff/baoslew.toml`` in a clean clone), ota_core extracted and the other cells schematic. The
+specification holds the model within 15% of the transistors at typical, and the row model_settle
+is judged at tt. The stretch row model_settle_corners prints the same figure at every corner
+against 15% and gates nothing. The rows model_step_rise and model_step_fall hold the model's own
+settling to the specification's 400 ns at tt.
 
 =============================  =======  =======  =======  =======  =======
 Figure                         tt       ss_hot   ss_cold  ff_cold  ff_hot
 =============================  =======  =======  =======  =======  =======
-sr_rise (V/us)                 105.9    96.7     68.5     126.5    79.8
-sr_fall (V/us)                 263.6    242.4    277.4    242.2    209.9
-dead_rise (ns)                 8.22     9.50     7.86     7.12     9.32
-dead_fall (ns)                 5.93     6.40     5.71     4.69     5.49
-knee_rise (mV)                 217.0    507.0    158.9    184.1    623.7
-knee_fall (mV)                 11.7     12.4     29.0     18.8     152.5
-tau (ns)                       28.14    35.73    27.74    21.56    29.48
-gain                           1.9959   1.9963   1.9961   1.9952   1.9941
-offset (mV)                    1.40     1.04     1.07     1.88     1.25
-curve3 (1/V²)                  -0.0017  -0.0020  0.0012   -0.0013  -0.0074
-track_tau (ns)                 2.385    3.273    2.882    1.845    2.295
-track_slope (ns/V)             0.756    0.989    1.279    0.455    0.496
-track_curve (ns/V²)            0.703    -0.291   -3.622   0.479    0.706
-share                          0.669    0.509    0.499    0.767    0.686
+sr_rise (V/us)                 120.0    110.6    61.0     141.1    78.5
+sr_fall (V/us)                 242.5    225.4    251.8    223.5    200.5
+dead_rise (ns)                 8.30     10.24    6.59     6.89     11.03
+dead_fall (ns)                 5.45     6.01     5.15     4.14     5.19
+knee_rise (mV)                 207.8    524.4    99.6     173.9    616.9
+knee_fall (mV)                 1.48     8.45     47.5     24.3     97.9
+knee_fall of the slew run (mV) 23.0     31.3     22.4     26.2     163.1
+tau (ns)                       28.36    36.00    27.90    21.73    29.84
+gain                           1.9959   1.9963   1.9960   1.9952   1.9940
+offset (mV)                    1.37     1.02     1.04     1.86     1.20
+curve3 (1/V²)                  -0.0019  -0.0028  0.0012   -0.0011  -0.0073
+track_tau (ns)                 2.389    3.283    2.885    1.846    2.303
+track_slope (ns/V)             0.753    0.991    1.276    0.451    0.497
+track_curve (ns/V²)            0.705    -0.302   -3.621   0.517    0.718
+share                          0.668    0.507    0.495    0.767    0.684
 reset_level (V)                0.6003   0.5991   0.6006   0.6012   0.5995
-track_on (ns)                  5.24     7.29     6.28     3.84     5.66
-track_off (ns)                 0.48     0.62     0.61     0.39     0.44
+track_on (ns)                  5.24     7.29     6.28     3.85     5.66
+track_off (ns)                 0.48     0.62     0.61     0.39     0.43
 startup (ns)                   977      1208     1033     756      892
-transistors, rise (ns)         198.7    269.6    195.7    149.5    250.2
-model, rise (ns)               190.5    268.2    184.8    143.7    228.2
-transistors, fall (ns)         96.8     146.0    142.8    69.9     163.8
-model, fall (ns)               101.5    130.9    126.7    88.4     181.3
-settle_error_pct               4.85     10.35    11.26    26.34    10.69
+frame run, fall (ns)           42.8     116.8    140.0    93.6     169.5
+transistors, rise (ns)         198.7    276.4    192.3    148.4    251.1
+model, rise (ns)               190.0    271.3    173.8    142.8    232.3
+transistors, fall (ns)         41.6     114.8    139.7    93.5     170.2
+model, fall (ns)               43.3     117.7    140.8    94.1     170.2
+settle_error_pct               4.38     2.54     9.64     3.82     7.52
 =============================  =======  =======  =======  =======  =======
 
-The model holds within 15% at tt, ss_hot, ss_cold and ff_hot. At ff_cold its falling step is 26%
-slower than the transistors' (the failure note on the model's falling step at ff_cold). Each run
-took about 70 s on one core. The largest static residual of the cubic was 55 uV (ss_cold).
-
-The start-up times lie between 0.76 us and 1.21 us, which baoslew_ctrl covers with its four held
-frames.
+The model holds within 15% at every corner, at worst 9.6% at ss_cold, where its rising step is
+fast. Each corner's run took about 2.5 minutes on one core. The start-up times lie between
+0.76 us and 1.21 us, which baoslew_ctrl covers with its four held frames.
 
 Spectra
 -------
@@ -202,42 +217,46 @@ SFDR and ENOB from the samples. The THD sweep uses the noiseless samples. The fi
 to build/model/spectra.txt and build/model/thd_frequency.txt, and ``doc/plots/plot_model.py`` (matplotlib)
 draws the plots below.
 
-The noise bench prints noise_uv only at ss_hot (212.0 uV) and ff_hot (252.9 uV). At tt, ss_cold and
-ff_cold its reset term keeps 1.0% to 1.7% of its power in the top decade of its sweep, so it
-prints no total, and the spectra at those corners carry the ss_hot figure. Note that noise_uv is an
-estimate from .noise and kT/C, and the spectra's SNDR is no more than that.
+The noise bench prints noise_uv at ss_hot (214.7 uV), ss_cold (152.9 uV) and ff_hot (257.4 uV).
+At tt and ff_cold its reset term keeps 1.1% and 1.7% of its power in the top decade of its sweep,
+so it prints no total, and the spectra at those corners carry the ss_hot figure. Note that
+noise_uv is an estimate from .noise and kT/C, and the spectra's SNDR is no more than that. The
+specification holds the noise at slow and 125 C only, and the ff_hot figure lies above its
+250 uV.
 
-The figures below are from ``make model-spectra`` at commit f028f85.
+The figures below are from ``make model-spectra`` at commit 02c1e9c.
 
 =====================================  =======  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold  ff_hot
 =====================================  =======  =======  =======  =======  =======
-noise per sample (uV rms)              212.0    212.0    212.0    212.0    252.9
-SNDR (dB)                              66.0     65.7     65.7     66.0     64.4
-ENOB                                   10.67    10.63    10.62    10.68    10.41
-THD, with noise (dB)                   -83.5    -76.9    -76.5    -84.3    -79.2
-SFDR (dB)                              84.7     77.0     77.1     85.4     81.8
+noise per sample (uV rms)              214.7    214.7    152.9    214.7    257.4
+SNDR (dB)                              65.9     65.6     68.2     65.9     64.3
+ENOB                                   10.66    10.61    11.04    10.66    10.38
+THD, with noise (dB)                   -83.5    -76.4    -76.3    -85.3    -79.3
+SFDR (dB)                              84.7     76.6     76.9     86.6     81.9
 =====================================  =======  =======  =======  =======  =======
 
 THD of the noiseless samples against input frequency, with the thd bench's 64-point figures on
-transistors from the sweep of the switch note's section on THD against input frequency (commit
-52eeb84, ota_core extracted) beside them:
+transistors from the sweep of the switch note's section on THD against input frequency beside
+them. That sweep ran at commit 52eeb84, before the replica pair of the adaptive-bias cell was
+widened, so the comparison is of the sampling switches and the loop, which did not change.
 
 ====================  ===============  ===============  ===============  ===============  ===============
 Input (MHz)           tt               ss_hot           ss_cold          ff_cold          ff_hot
 ====================  ===============  ===============  ===============  ===============  ===============
-65/4096               -92.9            -78.9            -81.6            -85.9            -79.7
-193/4096              -88.2            -78.3            -79.9            -85.3            -79.6
-449/4096 (7/64)       -81.8 / -79.6    -76.3 / -76.5    -75.7 / -72.7    -83.2 / -82.1    -78.8 / -78.4
-705/4096              -78.1            -74.1            -72.4            -81.0            -77.6
-961/4096 (15/64)      -75.4 / -74.1    -72.1 / -70.5    -70.0 / -66.2    -79.0 / -78.6    -76.3 / -75.5
-1217/4096             -73.4            -70.4            -68.0            -77.2            -75.1
-1473/4096 (23/64)     -71.7 / -70.4    -69.0 / -67.1    -66.4 / -62.5    -75.8 / -76.0    -74.0 / -73.0
-1729/4096             -70.4            -67.7            -65.1            -74.5            -72.9
-1985/4096 (31/64)     -69.2 / -67.9    -66.6 / -64.3    -63.9 / -59.9    -73.4 / -73.8    -71.9 / -70.6
+65/4096               -92.2            -78.2            -81.6            -87.4            -79.9
+193/4096              -87.9            -77.7            -79.9            -86.6            -79.7
+449/4096 (7/64)       -81.8 / -79.6    -75.8 / -76.5    -75.7 / -72.7    -84.0 / -82.1    -78.9 / -78.4
+705/4096              -78.1            -73.8            -72.4            -81.4            -77.7
+961/4096 (15/64)      -75.4 / -74.1    -71.9 / -70.5    -70.0 / -66.2    -79.3 / -78.6    -76.4 / -75.5
+1217/4096             -73.4            -70.3            -68.0            -77.5            -75.1
+1473/4096 (23/64)     -71.8 / -70.4    -68.9 / -67.1    -66.4 / -62.5    -75.9 / -76.0    -74.0 / -73.0
+1729/4096             -70.4            -67.6            -65.1            -74.6            -72.9
+1985/4096 (31/64)     -69.2 / -67.9    -66.5 / -64.3    -63.9 / -59.9    -73.5 / -73.8    -71.9 / -70.6
 ====================  ===============  ===============  ===============  ===============  ===============
 
-Where two figures are given, the first is the model's and the second the transistors'.
+Where two figures are given, the first is the model's and the second the transistors'. At 7/64
+MHz the CI sign-off of 02c1e9c gave the transistors -79.8 dB at tt and -72.7 dB at ss_cold.
 
 The model follows the transistors' rise of THD with frequency and lies within 2.3 dB of them at
 every corner but ss_cold, where it is 3 to 4 dB optimistic. The tracking time constant there has
@@ -258,20 +277,18 @@ of a step, the transfer, start-up and enable, a short sample phase, run held low
 noise.
 
 The planted fault ``tests/faults/s6_phase.patch`` drives S6, the switch of the reset-only 8 pF
-across Cc, from phi2. On a copy of commit 0f650c3 with the patch applied, ``signoff sim
-signoff/baoslew.toml model --corner tt --samples 0`` fitted τ = 89.0 ns and gave the model's own
-settling of 542 ns rising and 604 ns falling, so model_step_rise and model_step_fall failed, and
-settle_error_pct of 53% failed model_settle as well (transistors 1153 ns and 442 ns). The fault
-has not been run through ``signoff run``.
+across Cc, from phi2, so that the 8 pF stays across Cc in the amplify phase. The fitted τ grows
+about threefold, and in the CI sign-off of commit 02c1e9c the fault's copy failed model_step_rise
+with 641.6 ns against 400 ns at tt.
 
 What the model leaves out
 -------------------------
 
 - The slow recovery of the second stage after a large rising step, which makes the transistors'
-  rise slower than one pole from the knee. The model's rising step is 1% to 9% fast.
-- Ringing and overshoot. The falling knee is the overshoot of the slew run's 1 V step, in which
-  the amplifier's own output moves by 1 V, while in a sampled frame it moves from the reset level
-  only. At ff_cold and ff_hot the model's falling step is therefore slow.
+  rise slower than one pole from the knee. The model's rising step is 2% to 10% fast.
+- Ringing and overshoot. The falling knee stands for the small overshoot of the stage's falling
+  frame as an equivalent error that settles with one pole, which holds for the 1.0 V step because
+  the falling settle barely depends on the frame's size.
 - Partial bias. A sample is either right or not amplified, with no error that shrinks as the
   bias settles.
 - The reset loop's own settling in a sample phase cut short. Only the plates are modelled there.

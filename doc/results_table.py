@@ -27,6 +27,9 @@ ROWS = [
     ("startup", "start-up, en to first good sample", "at most 10", "us", "low"),
     ("offset", "untrimmed offset at midscale, mean and 3 sigma", "reported", "mV", "low"),
     ("model_settle", "model against transistors, settling", "at most 15", "%", "low"),
+    ("model_settle_corners", "model against transistors, every corner (stretch)", "at most 15", "%", "low"),
+    ("model_step_rise", "model's own settling, rising 1.0 V step", "at most 400", "ns", "low"),
+    ("model_step_fall", "model's own settling, falling 1.0 V step", "at most 400", "ns", "low"),
     ("logic_bench", "sequencer bench around the model, failures", "0", "", "low"),
     ("logic_reset", "sequencer reset test, unknown outputs", "0", "", "low"),
     ("flow_setup", "sequencer setup slack, slow and fast", "at least 0", "ns", "high"),
@@ -42,6 +45,9 @@ GAIN_CENTRE = 2.0
 # rows whose bench is not a transistor simulation name their source here
 SOURCES = {
     "model_settle": "model against extracted ota_core, other cells schematic",
+    "model_settle_corners": "model against extracted ota_core, other cells schematic",
+    "model_step_rise": "model fitted to extracted ota_core, other cells schematic",
+    "model_step_fall": "model fitted to extracted ota_core, other cells schematic",
     "logic_bench": "RTL and model in Icarus",
     "logic_reset": "RTL and synthesised gates in Icarus",
     "flow_setup": "routed gates",

@@ -1,0 +1,266 @@
+baoslew datasheet
+=================
+
+baoslew is a switched-capacitor sample-and-amplify stage with a gain of two for the sky130 process.
+It takes cell-voltage and current-sense samples at 1 MS/s and drives the 2 pF input of a 12-bit SAR
+ADC with 2 vin - vref, settled to 0.5 mV within each 400 ns amplify phase.
+
+Its amplifier is a two-stage Miller OTA that is class A at rest. An adaptive-bias cell senses the
+difference between the currents of a replica of the input pair and raises the first-stage tail and
+the second-stage source together while the pair is unbalanced. A 1.0 V step therefore slews at
+five to six times the rate that the quiescent tail allows, and the linear settling that follows is
+class A again. The stage draws about 250 uA at rest.
+
+Block diagram
+-------------
+
+::
+
+     en -----+--------------------------------+
+     clk ---+|                                |       vdd  vdd_tail  vss  ibias
+            ||                                |        |      |       |     |
+      +-----vv--------+                   +---v--------v------+-------v-----v---+
+      | baoslew_ctrl  |--> valid          |          bias (cascoded)            |
+      +---+-------+---+                   +------------------+------------------+
+          | clk   | run                                      | vbp vbn
+      +---v-------v---+                                      v
+      |    clkgen     | phi1 phi1e phi2 track   +---------------------------+
+      | non-overlap,  |---> gates of S1 to S5   | ota_core: ota + abias     |
+      | switch drivers|     and the ADC switch  |                           |
+      +---------------+                         |                           |
+ vin --[S1]--+-- Cs --+                         |                           |
+ vref --[S3]-+        +---- x ----------------->| inn                   out |--+--> out
+ vin --[S2]--+-- Cf --+                         | inp = vcm                 |  |
+ out --[S4]--+        +---[S5, phi1e]-----------------------------------------+--+
+
+Cs and Cf are 1 pF MIM capacitors. In the sample phase (clk low) both take vin on their bottom
+plates while S5 holds the amplifier in unity gain, so the amplifier's offset is stored on them. S5
+opens first, then S1 and S2. In the amplify phase (clk high) Cs goes to vref and Cf closes around
+the amplifier, and the output settles to 2 vin - vref with the offset cancelled to first order.
+During the sample phase only, 8 pF across Cc and 8 pF on the output are switched in, which lowers
+the noise that S5 leaves on x. The sequencer holds the sample phase and valid low after en rises
+until the bias has settled.
+
+Pins
+----
+
+=========  =========  ===================  ===============================================================
+Pin        Direction  Range                Use
+=========  =========  ===================  ===============================================================
+vdd        supply     1.71 to 1.89 V       everything but the first-stage tail
+vdd_tail   supply     equal to vdd         first-stage tail only, joined to vdd at the chip
+vss        ground     0 V
+ibias      input      10 uA into the pin   bias reference, from a current source
+en         input      CMOS 1.8 V           enable, active high, asynchronous
+clk        input      1 MHz                frame clock, high for the 400 ns amplify phase
+vin        input      0.6 to 1.2 V         signal
+vref       input      0.9 V                output midscale, taken by Cs in the amplify phase
+vcm        input      0.6 V                amplifier input common mode
+out        output     0.3 to 1.5 V         settled while track is high, near vcm in the sample phase
+track      output     CMOS 1.8 V           sampling clock of the ADC's input switch
+valid      output     CMOS 1.8 V           high once the samples are good, low from en's fall
+=========  =========  ===================  ===============================================================
+
+Operating conditions
+--------------------
+
+=================================  ==========================================================
+Condition                          Value
+=================================  ==========================================================
+supply vdd, vdd_tail               1.71 V to 1.89 V, equal
+temperature                        -40 C to 125 C
+bias current into ibias            10 uA
+vcm, vref                          0.6 V through 1 kOhm, 0.9 V through 100 Ohm
+vin                                0.6 V to 1.2 V through 1 kOhm
+clk, en                            0 V to vdd through 500 Ohm, 0.5 ns edges
+load                               2 pF behind the ADC's switch (four tgate units on track)
+=================================  ==========================================================
+
+The source impedances and the load are those of every testbench. Corners are tt (1.8 V, 27 C),
+ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_hot (1.71 V,
+125 C), with the resistors and capacitors moved with the process (high at ss, low at ff).
+
+Timing
+------
+
+=====================================================  ==========================================
+Interval                                               Value
+=====================================================  ==========================================
+frame, amplify phase (clk high)                        1000 ns, 400 ns
+gap between phi1 and phi2, each edge                   2.28 to 4.60 ns over the corners
+phi1e ahead of phi1, track ahead of phi2               1.07 to 2.11 ns with mismatch
+track after the clock's rise, after its fall           3.8 to 7.3 ns, 0.4 to 0.6 ns
+en rise to valid rise                                  the 7th rising clock edge after en is seen,
+                                                       6 to 7 us
+en rise to the first sample taken with valid high      6.40 to 7.20 us over the corners
+                                                       and en offsets
+en fall to valid and run low                           0.47 ns at tt (make ctrl-check, 4fe5101)
+=====================================================  ==========================================
+
+The phase timing is from ``make sweep-clkgen`` (the clock generator note). The track delays are
+the model's fit at the five corners (the model note). valid rises on a rising edge of clk, so the
+first amplify phase with valid high is a whole one, and the sample that the ADC takes at the end
+of it is the first good one.
+
+en must be held low while vdd ramps and until vdd is within its range, and must never be tied
+high. The sequencer is cleared only by en low, so a stage powered up with en high could assert
+valid before its bias has settled. A drop of en of any length clears the sequencer at once, holds
+the stage in its sample phase and restarts the count when en rises again.
+
+Electrical characteristics
+--------------------------
+
+Each row gives the least, typical (tt) and greatest value over the five corners, or over the ten
+mismatch samples at tt, ss_hot and ss_cold where the row says mismatch. Every transistor figure
+simulates ota_core as the extraction of its drawn layout (capacitance only) and the other cells as
+schematic transistors with the kit's junction areas and estimated wire loads. The sequencer runs as
+kit standard cells from the stock flow's synthesis in the function bench. The run of every
+figure is the CI sign-off of commit 02c1e9c (``signoff run signoff/baoslew.toml`` by ``.ci/run``
+in a clean clone, SIGNOFF PASS), named CI 02c1e9c below. The source column says whether a figure
+comes from the transistors, the model, the RTL or the routed gates. The logic and flow rows have
+no process corner. A row marked stretch gates nothing.
+
+=================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
+Parameter                                          Min       Typ             Max      Unit  Limit         Source                                                     Run
+=================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
+settling, rising 1.0 V step, 0.5 mV                148.4     198.7           276.4    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
+settling, falling 1.0 V step, 0.5 mV               41.55     41.55           170.2    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
+settling, rising step, 0.25 mV (stretch)           156.5     210.4           292      ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
+settling, falling step, 0.25 mV (stretch)          53.56     53.56           193.6    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
+slew rate, rising                                  61.02     120             141.1    V/us  at least 40   extracted ota_core, other cells schematic                  CI 02c1e9c
+slew rate, falling                                 200.5     242.5           251.8    V/us  at least 40   extracted ota_core, other cells schematic                  CI 02c1e9c
+overshoot, rising step                             0.01043   0.0129          0.01657  %     at most 5     extracted ota_core, other cells schematic                  CI 02c1e9c
+overshoot, falling step                            0.003387  0.2567          4.207    %     at most 5     extracted ota_core, other cells schematic                  CI 02c1e9c
+peak over quiescent tail, rising step              5.297     6.202           7.016          at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
+peak over quiescent tail, falling step             5.635     6.15            6.2            at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
+quiescent supply current                           250.3     250.3           250.3    uA    at most 280   extracted ota_core, other cells schematic                  CI 02c1e9c
+phase margin, amplify phase                        85.54     88.01           90.87    deg   at least 55   extracted ota_core, other cells schematic                  CI 02c1e9c
+phase margin, reset phase                          85.75     86.99           87.88    deg   at least 55   extracted ota_core, other cells schematic                  CI 02c1e9c
+THD, 1.2 Vpp output, 64 samples                    -82.06    -79.76          -72.68   dB    at most -66   extracted ota_core, other cells schematic                  CI 02c1e9c
+output noise at ss_hot (estimate)                  214.7                     214.7    uV    at most 250   extracted ota_core, other cells schematic                  CI 02c1e9c
+gain from sampled outputs                          1.993     1.995           1.996          1.98 to 2.02  extracted ota_core, other cells schematic                  CI 02c1e9c
+start-up, en to first good sample                  7.2       7.2             7.2      us    at most 10    extracted ota_core, other cells schematic                  CI 02c1e9c
+untrimmed offset at midscale, mean and 3 sigma     1.082     1.082 to 1.411  1.411    mV    reported      extracted ota_core, other cells schematic                  CI 02c1e9c
+model against transistors, settling                4.381     4.381           4.381    %     at most 15    model against extracted ota_core, other cells schematic    CI 02c1e9c
+model against transistors, every corner (stretch)  2.541     4.381           9.641    %     at most 15    model against extracted ota_core, other cells schematic    CI 02c1e9c
+model's own settling, rising 1.0 V step            190       190             190      ns    at most 400   model fitted to extracted ota_core, other cells schematic  CI 02c1e9c
+model's own settling, falling 1.0 V step           43.34     43.34           43.34    ns    at most 400   model fitted to extracted ota_core, other cells schematic  CI 02c1e9c
+sequencer bench around the model, failures         0         0               0              0             RTL and model in Icarus                                    CI 02c1e9c
+sequencer reset test, unknown outputs              0         0               0              0             RTL and synthesised gates in Icarus                        CI 02c1e9c
+sequencer setup slack, slow and fast               297.8     297.8           297.8    ns    at least 0    routed gates                                               CI 02c1e9c
+sequencer hold slack, slow and fast                0.1757    0.1757          0.1757   ns    at least 0    routed gates                                               CI 02c1e9c
+sequencer violations after routing                 0         0               0              0             routed gates                                               CI 02c1e9c
+settling, rising step, mismatch                    184.6     192.1 to 211.5  287.5    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
+settling, falling step, mismatch                   77.93     77.93 to 131.2  174.8    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
+peak over quiescent tail, rising step, mismatch    4.74      5.541 to 6.705  7.608          at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
+peak over quiescent tail, falling step, mismatch   4.328     4.814 to 6.752  6.752          at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
+quiescent supply current, mismatch                 232.6     232.6 to 263.1  263.1    uA    at most 280   extracted ota_core, other cells schematic                  CI 02c1e9c
+=================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
+
+The figures are defined in the project's testbench notes. The settling time runs from the clock's
+rise to the last time the ADC node leaves 0.5 mV of its final value, with the array holding the
+previous sample (0.4 V before a rising step, 1.4 V before a falling one). The slew rate is measured
+in a block bench with 2 pF directly on out, because on a falling step in the stage the array's
+charge sharing sets most of the fall. The tail boost is the peak of a 2 ns running mean of the
+vdd_tail current over its idle mean. The phase margins are found by double injection at the
+amplifier output with the real switches of each phase. THD is of 64 coherent samples of a 1.2 Vpp
+output at 7/64 MHz, harmonics 2 to 9.
+
+The noise row is held at slow and 125 C (ss_hot) only. Outside CI the noise bench printed
+152.9 uV at ss_cold and 257.4 uV at ff_hot for the same commit (``make model-spectra``, which runs
+it at every corner), so the estimate at fast and hot lies above the 250 uV that the specification
+asks at slow and hot. At tt and ff_cold its reset term has not rolled off by the top of its sweep
+(1.1% and 1.7% of its power in the top decade), and the bench prints no total there. The
+quiescent current is specified and simulated at tt. The falling boost under mismatch is the
+weakest statistic: thirty samples at ss_cold outside CI gave 4.10 to 7.11 (mean 5.72, standard
+deviation 0.89), so a few dies in a hundred may fall short of four.
+
+Offset
+------
+
+There is no trim. The output offset at midscale (the sample at vin = vref, less vref) is
+1.08 to 1.41 mV at tt as the mean less and plus three standard deviations of ten mismatch samples
+(CI 02c1e9c). The nominal offset read by the step bench is 0.85 to 1.83 mV over the corners
+(0.85 mV at ss_hot, 1.30 mV at tt, 1.83 mV at ff_cold, CI 02c1e9c). The amplifier's own offset is
+stored on the capacitors, and what remains is mostly the channel charge that S5 leaves on x beyond
+what its half-width dummy takes back (the failure note on the offset from S5). It is the same for
+every sample, so a gain and offset calibration of the ADC path removes it together with the gain
+error of 0.2 to 0.35%.
+
+Model
+-----
+
+``model/baoslew_model.sv`` is a real-number SystemVerilog model of the stage. Per sample it moves
+the ADC node by a dead time, a slew at the rising or falling rate down to a knee, and one pole,
+towards a static transfer of gain, offset and a cubic term, with the bottom plates tracking vin
+through a level-dependent time constant, the array sharing its charge with the output when track
+rises, and seeded Gaussian noise of the noise figure's rms. The model bench fits it at each corner
+from runs of the slew network, 10 mV steps, a slow vin ramp and a 0.6 V falling frame of the stage,
+and compares its settling of the 1.0 V steps with the transistors' step bench. In CI 02c1e9c it
+agreed with the transistors within 4.4% at tt (model 190.0 ns rising and 43.3 ns falling against
+198.7 ns and 41.6 ns) and within 9.6% at every corner. Its parameters per corner and what it
+leaves out are in the model note.
+
+Typical curves
+--------------
+
+.. image:: plots/step_tt.png
+
+Rising and falling 1.0 V steps at tt with the first-stage tail current, from the step run at tt of
+CI 02c1e9c.
+
+.. image:: plots/model_thd_frequency.png
+
+THD against input frequency from the model at every corner (noiseless samples, 4096 points,
+``make model-spectra`` at commit 02c1e9c). The thd bench's 64-point transistor figures from the
+sweep at commit 52eeb84 lie within 2.3 dB of the model at every corner but ss_cold, where the
+transistors are 3 to 4 dB worse (-59.9 dB at 31/64 MHz against the model's -63.9 dB). THD stays
+below the specification's -66 dB at 7/64 MHz at every corner, and rises with frequency because the
+sampling switches track vin with a signal-dependent resistance.
+
+.. image:: plots/model_spectrum_tt.png
+
+4096-point coherent spectrum of a 1.2 Vpp output at 449/4096 MHz from the model at tt, with noise
+(``make model-spectra`` at commit 02c1e9c): SNDR 65.9 dB, THD -83.5 dB, SFDR 84.7 dB, 10.66 ENOB.
+Over the corners SNDR lies between 64.3 dB (ff_hot) and 68.2 dB (ss_cold). The SNDR rests on the
+noise estimate below.
+
+.. image:: plots/noise_ss_hot.png
+
+Output noise densities at ss_hot of the two terms of the noise estimate: the reset term, the noise
+of the charge held on x when S5 opens referred to the output, and the amplify term, on the ADC
+array in the amplify phase. The dotted curves are the share of the bench's own source resistors,
+which is left out of the figure. From the noise run at ss_hot of CI 02c1e9c: 214.7 uV in all,
+162.4 uV reset term and 140.5 uV amplify term, with 78.0 uV from the bench's resistors left out.
+
+.. image:: plots/ota_core_layout.png
+
+ota_core as drawn, 110 um by 170 um (18,751 um2), plotted from the GDS of commit 02c1e9c.
+
+Estimates and runs not made
+---------------------------
+
+- Every noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise
+  analysis and its devices are silent in a transient. The reset term takes the parasitic
+  capacitance on x from the operating point.
+- Only ota_core is drawn and extracted, and its extraction is capacitance only. Bias, clkgen,
+  the switches, Cs, Cf, the reset-only capacitors and the sequencer are simulated from their
+  schematics or netlists, with estimated wire loads on the stage's nodes. The kit's MIM model has
+  no plate parasitic, so 3.5% of each capacitor is put on its bottom plate as an estimate.
+  Magic counts the MIM capacitors' met4 to met3 coupling on top of the device (the layout note),
+  which errs slow.
+- The sequencer in the function bench is the stock flow's synthesised netlist on the kit's
+  standard-cell transistors, without the clock buffers, hold buffers and taps of the routed
+  design, and the kit's cell netlist carries no junction areas.
+- Mismatch is run on the step bench alone, ten samples at each of tt, ss_hot and ss_cold. THD,
+  the loop, noise, start-up and the model were run without mismatch.
+- The crossings of process against passives (ss with low resistors and capacitors, ff with high
+  ones) were run outside CI at commit 52eeb84, before the replica pair was widened (the crossings
+  note), and not since.
+- THD against input frequency on transistors comes from a 64-point sweep at commit 52eeb84; the
+  4096-point spectra and the curves above come from the model only.
+- The loop phase margins are not cross-checked against the overshoot of 10 mV steps in CI (the
+  loop_step bench has no row).
+- A ramp of vdd is not simulated. The rule that en stays low while vdd ramps stands in the pin
+  description, and the reset test starts the sequencer from unknown registers with en low.
+- Start-up is run with en at five offsets from the clock, not swept over the whole frame.

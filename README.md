@@ -39,81 +39,88 @@ model, fitted at each corner to block simulations of the transistors, carries th
 
 ## Results
 
-Every figure below simulates ota_core as the extraction of its drawn layout (capacitance only,
-identical fingers merged, the ota_core layout note) and the other cells as schematic transistors
-with the kit's junction areas and estimated wire loads. The figures are from the sign-off run
-`signoff run signoff/baoslew.toml` that `.ci/run` made in a clean clone of commit 6477d93 (empty
-HOME, plain PATH), whose circuits and benches are those described here. The table was typed out
-from that run's report by `doc/results_table.py`. The whole of `.ci/run` took 354 s of wall time on
-8 cores. The CI run of commit 3ecb52f, in which the extracted netlist's wiring capacitors are
-written in a fixed order (Magic lists them in another order on each build), gave the same table to
-four digits except THD, -79.45 dB at tt and -72.71 dB at ss_cold, and took 312 s.
+Every transistor figure below simulates ota_core as the extraction of its drawn layout
+(capacitance only, identical fingers merged, the ota_core layout note) and the other cells as
+schematic transistors with the kit's junction areas and estimated wire loads. The function bench
+also runs baoslew_ctrl as kit standard cells from the stock flow's synthesis. The model rows
+compare the real-number model, fitted at the corner from block runs of the same netlists, with the
+transistors. The logic and flow benches have no process corner and are listed under tt. The
+figures are from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a
+clean clone of commit 02c1e9c (empty HOME, plain PATH), typed out from that run's report by
+`doc/results_table.py`. The whole of `.ci/run` took 753 s of wall time on 8 cores, and both
+configurations ended SIGNOFF PASS.
 
 | Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| settling, rising 1.0 V step, 0.5 mV | at most 400 | 198.7 | 269.6 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| settling, falling 1.0 V step, 0.5 mV | at most 400 | 96.85 | 163.8 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| settling, rising step, 0.25 mV (stretch) | at most 400 | 210.3 | 284.9 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | not judged |
-| settling, falling step, 0.25 mV (stretch) | at most 400 | 111.8 | 187.2 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | not judged |
-| slew rate, rising | at least 40 | 105.9 | 68.47 (ss_cold) | V/us | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| slew rate, falling | at least 40 | 263.6 | 209.9 (ff_hot) | V/us | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| overshoot, rising step | at most 5 | 0.01293 | 0.01646 (ff_cold) | % | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| overshoot, falling step | at most 5 | 0.005408 | 3.532 (ff_hot) | % | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| peak over quiescent tail, rising step | at least 4 | 5.551 | 5.012 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| peak over quiescent tail, falling step | at least 4 | 5.656 | 5.351 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| quiescent supply current | at most 280 | 249.2 | 249.2 (tt) | uA | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| phase margin, amplify phase | at least 55 | 88.03 | 85.51 (ff_hot) | deg | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| phase margin, reset phase | at least 55 | 87.05 | 85.8 (ff_cold) | deg | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| THD, 1.2 Vpp output, 64 samples | at most -66 | -79.49 | -72.76 (ss_cold) | dB | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| output noise at ss_hot (estimate) | at most 250 | not run at tt | 212 (ss_hot) | uV | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| gain from sampled outputs | 1.98 to 2.02 | 1.996 | 1.993 (ff_hot) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| start-up, en to first good sample | at most 10 | no value | no value | us | | CI sign-off, 6477d93 | missed, pending |
-| settling, rising step, mismatch | at most 400 | 193.9 to 209.4 | 282.8 (ss_hot sample 4) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| settling, falling step, mismatch | at most 400 | 53.92 to 139.9 | 183 (ss_hot sample 4) | ns | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| peak over quiescent tail, rising step, mismatch | at least 4 | 5.211 to 6.168 | 4.64 (ss_cold sample 5) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| peak over quiescent tail, falling step, mismatch | at least 4 | 4.619 to 7.032 | 4.384 (ss_hot sample 4) |  | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
-| quiescent supply current, mismatch | at most 280 | 234.5 to 262.8 | 262.8 (tt sample 6) | uA | extracted ota_core, other cells schematic | CI sign-off, 6477d93 | met |
+| settling, rising 1.0 V step, 0.5 mV | at most 400 | 198.7 | 276.4 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| settling, falling 1.0 V step, 0.5 mV | at most 400 | 41.55 | 170.2 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| settling, rising step, 0.25 mV (stretch) | at most 400 | 210.4 | 292 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
+| settling, falling step, 0.25 mV (stretch) | at most 400 | 53.56 | 193.6 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
+| slew rate, rising | at least 40 | 120 | 61.02 (ss_cold) | V/us | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| slew rate, falling | at least 40 | 242.5 | 200.5 (ff_hot) | V/us | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| overshoot, rising step | at most 5 | 0.0129 | 0.01657 (ff_cold) | % | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| overshoot, falling step | at most 5 | 0.2567 | 4.207 (ff_hot) | % | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| peak over quiescent tail, rising step | at least 4 | 6.202 | 5.297 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| peak over quiescent tail, falling step | at least 4 | 6.15 | 5.635 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| quiescent supply current | at most 280 | 250.3 | 250.3 (tt) | uA | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| phase margin, amplify phase | at least 55 | 88.01 | 85.54 (ff_hot) | deg | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| phase margin, reset phase | at least 55 | 86.99 | 85.75 (ff_cold) | deg | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| THD, 1.2 Vpp output, 64 samples | at most -66 | -79.76 | -72.68 (ss_cold) | dB | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| output noise at ss_hot (estimate) | at most 250 | not run at tt | 214.7 (ss_hot) | uV | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| gain from sampled outputs | 1.98 to 2.02 | 1.995 | 1.993 (ff_hot) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| start-up, en to first good sample | at most 10 | 7.2 | 7.2 (tt) | us | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| untrimmed offset at midscale, mean and 3 sigma | reported | 1.082 to 1.411 | 1.411 (tt, 3sigma of 10 samples) | mV | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
+| model against transistors, settling | at most 15 | 4.381 | 4.381 (tt) | % | model against extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| model against transistors, every corner (stretch) | at most 15 | 4.381 | 9.641 (ss_cold) | % | model against extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
+| model's own settling, rising 1.0 V step | at most 400 | 190 | 190 (tt) | ns | model fitted to extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| model's own settling, falling 1.0 V step | at most 400 | 43.34 | 43.34 (tt) | ns | model fitted to extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| sequencer bench around the model, failures | 0 | 0 | 0 (tt) |  | RTL and model in Icarus | CI sign-off, 02c1e9c | met |
+| sequencer reset test, unknown outputs | 0 | 0 | 0 (tt) |  | RTL and synthesised gates in Icarus | CI sign-off, 02c1e9c | met |
+| sequencer setup slack, slow and fast | at least 0 | 297.8 | 297.8 (tt) | ns | routed gates | CI sign-off, 02c1e9c | met |
+| sequencer hold slack, slow and fast | at least 0 | 0.1757 | 0.1757 (tt) | ns | routed gates | CI sign-off, 02c1e9c | met |
+| sequencer violations after routing | 0 | 0 | 0 (tt) |  | routed gates | CI sign-off, 02c1e9c | met |
+| settling, rising step, mismatch | at most 400 | 192.1 to 211.5 | 287.5 (ss_hot sample 5) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| settling, falling step, mismatch | at most 400 | 77.93 to 131.2 | 174.8 (ss_hot sample 1) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| peak over quiescent tail, rising step, mismatch | at least 4 | 5.541 to 6.705 | 4.74 (ss_cold sample 10) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| peak over quiescent tail, falling step, mismatch | at least 4 | 4.814 to 6.752 | 4.328 (ss_cold sample 7) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| quiescent supply current, mismatch | at most 280 | 232.6 to 263.1 | 263.1 (tt sample 1) | uA | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
 
-Every row that runs on transistors is met at all five corners and in the thirty mismatch samples,
-except the start-up row. Until the control logic exists valid follows en, so with en raised a few
-ns before a clock edge or inside an amplify phase the first sample taken with valid high comes
-before the bias has settled, and no start-up figure is printed (the failure note on start-up with
-en at any point of the frame). The noise figure is an estimate from .noise and kT/C: 212.0 uV in
-all, of which 159.5 uV is the reset term and 139.7 uV the amplify term, with 78.1 uV from the
-bench's own source resistors printed apart and left out.
+Every row is met at all five corners and in the thirty mismatch samples. The noise figure is an
+estimate from .noise and kT/C (212.0 uV before the replica pair was widened, 214.7 uV now), of
+which the reset and amplify terms and the bench's own source resistors, left out, are printed
+apart by the noise bench. The start-up figure is the worst of five start-ups: en raised 3, 150,
+300, 550 and 800 ns ahead of a clock rise, the 150 ns one after a 400 ns drop of en between two
+clock edges. Each took 6.40 to 7.20 us, with every sample from the first one taken with valid
+high within 0.5 mV of its settled value.
 
-The falling boost under mismatch is the weakest statistic of the stage. Forty samples at tt gave
-one die at 3.23 and the rest at 4.62 or more, and the first CI run with the merged netlist, whose
-seeds fell on other dies, failed the row with two of ten (the failure note on the falling boost
-under mismatch). The drawn core cost settling and slew against the schematic: the CI sign-off of
-commit 8b7c388, before the layout, gave 252.9 ns rising at ss_hot and 84.5 V/us rising at
-ss_cold.
+The falling boost under mismatch is the weakest statistic of the stage. Its ten samples at each of
+tt, ss_hot and ss_cold reach down to 4.33, and thirty samples at ss_cold outside CI gave a mean
+of 5.72 with a standard deviation of 0.89, so a few dies in a hundred may fall short of four (the
+failure note on the falling boost under mismatch). The first CI run with the sequencer in the
+stage, commit 05d3169, failed that row with three of thirty samples below four. The replica pair
+of the adaptive-bias cell was then widened to W40, which also made the falling step at tt end
+with a small overshoot and settle in 41.6 ns. The model, which took its falling knee from the
+slew run, then missed model_settle in the CI run of 12cdbcf, and now takes that knee from a 0.6 V
+falling frame of the stage (the failure note on the model's falling step).
 
-In that run signoff/baoslew.toml ended SIGNOFF OPEN, so the stage is not signed off: every item
-that failed is on the pending list. signoff/ota_core.toml checks the drawn core alone. In the same
-CI run it ended SIGNOFF PASS: DRC in the PDK's KLayout deck and Magic's full rules, LVS, the
-extraction, the planted layout fault, and the core's slew rows on the extracted core at tt, ss_cold
-and ff_hot, at worst 67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) against 40 V/us.
+signoff/ota_core.toml checks the drawn core alone. In the same CI run it ended SIGNOFF PASS: DRC
+in the PDK's KLayout deck and Magic's full rules, LVS, the extraction, the planted layout fault,
+and the core's slew rows on the extracted core. The four planted faults (a decimal slip in the
+falling boost device, the reset-only capacitor across Cc switched by the amplify phase, the
+sequencer's synchroniser cleared on the clock, and a gate jumper drawn too close) were each
+caught by their rows.
 
 ![Rising and falling 1.0 V steps at tt, with the tail current](doc/plots/step_tt.png)
 
 ![ota_core as drawn](doc/plots/ota_core_layout.png)
 
 The step plot is drawn by `doc/plots/plot_step.py` from the step run at tt of the same sign-off
-run, and the layout by `doc/plots/plot_layout.py` from the GDS that `make layout` writes at that
-commit (`make plots`).
+run, the noise densities in the datasheet by `doc/plots/plot_noise.py` from its noise run at
+ss_hot, and the layout by `doc/plots/plot_layout.py` from the GDS that `make layout` writes at
+that commit (`make plots STEP_RUN=... NOISE_RUN=...`). The model's spectra and THD against input
+frequency (`make model-spectra`) are in the model note and the datasheet, doc/datasheet.rst.
 
-The real-number model of the stage (`model/baoslew_model.sv`, the model note) is fitted at each
-corner from block runs of the stage by `model/fit.py`, the command of the model bench, which also
-runs the step bench and compares the model's 1.0 V steps with the transistors'. `signoff sim
-signoff/baoslew.toml model --corner CORNER --samples 0` at commit f028f85 gave a settling error of
-4.85% at tt against the specification's 15% (model 190.5 ns rising and 101.5 ns falling against
-198.7 ns and 96.8 ns), 10.3% to 11.3% at ss_hot, ss_cold and ff_hot, and 26.3% at ff_cold, where
-the model's falling step is slow (the failure note on the model's falling step at ff_cold). These
-runs are not from a CI sign-off.
-
-Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`, which
-CI prints. The control logic with its flow, its planted fault and the datasheet follow.
+signoff/pending, which CI prints, is empty.
 
 ## Ports
 
@@ -156,16 +163,19 @@ met so far with their causes and fixes.
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+The project needs ngspice, xschem, Magic, Icarus Verilog, Yosys and OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow when unset), the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the
+project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up themselves:
 
 - `make step` runs the main job, the 1.0 V output step at typical, and prints its figures.
 - `make test` builds the netlists from the schematics, draws and extracts ota_core (`make layout`,
-  into build/layout) and passes the scripts' tests.
+  into build/layout), synthesises baoslew_ctrl with the stock flow and types its gates out as a
+  SPICE netlist of kit cells (`make ctrl`, into build/flow and build/ctrl) and passes the scripts'
+  tests.
 
 Both use the python3 on PATH when it has numpy, scipy and pytest. Otherwise they make a virtual
 environment in build/venv and put it first on PATH, because a clean machine's system python3 has
@@ -174,14 +184,18 @@ they need the same python3 first on PATH when signoff is run by hand.
 
 CI is `.ci/run`, which must pass in a clone with nothing beside it, an empty HOME and a plain
 PATH. It takes the kit from /opt/pdk when PDK_ROOT is unset, as signoff does, installs make and
-python3-venv with apt, makes build/venv with numpy, scipy and pytest and puts it first on PATH,
-runs `make test`, then `signoff run` on every configuration in signoff/, and prints
-signoff/pending.
+python3-venv with apt, checks that the EDA tools are on PATH, makes build/venv with numpy, scipy
+and pytest and puts it first on PATH, runs `make test`, then `signoff run` on every configuration
+in signoff/, and prints signoff/pending. The logic bench (`rtl/logic.sh`) and the flow bench
+(`flow/flow.py`) run inside the sign-off as command benches; `make ctrl-check` simulates the gate
+netlist alone on the kit's transistors at tt.
 
 `make model-spectra` fits the model at every corner and records from it a 4096-point coherent
 spectrum (SNDR, THD, SFDR) and THD against input frequency up to 31/64 MHz under build/model, and
-draws `doc/plots/model_spectrum_tt.png` and `doc/plots/model_thd_frequency.png` (matplotlib). Its
-figures are recorded in the model note.
+draws `doc/plots/model_spectrum_tt.png` and `doc/plots/model_thd_frequency.png` (matplotlib,
+which it installs into build/venv when it is missing). Its figures are recorded in the model note.
+`make sweep-bias-startup` runs the stage from en with the sample phase held at every corner, the
+run behind the sequencer's count (the sequencer note).
 
 `make sweep-pair` and `make sweep-switches` repeat the block sweeps behind the sizing notes. Three
 longer runs sit outside CI and their results are recorded in the notes: `make sweep-clkgen` (the
