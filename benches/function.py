@@ -15,7 +15,7 @@ MIN_LATER_SAMPLES = 3
 # one run must raise en this close ahead of a clock rise, and no two runs share an offset
 NEAR_EDGE = 10e-9
 MIN_SPREAD = 100e-9
-# valid must have fallen this soon after en falls; the reset path is two gate delays
+# valid must have fallen this soon after en falls, which clears its flop directly
 VALID_DROP = 20e-9
 # vin is read on the loaded node at each clock rise, which the bottom plates still pull by a few
 # mV in the first frames after en; the bench's inputs lie at least 80 mV apart

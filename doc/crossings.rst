@@ -37,6 +37,29 @@ rising boost at ss_cold with low passives is 4.84, above the specification's fou
 five that the design aims at. The falling overshoot is at most 2.25% (ss_hot with low passives).
 The crossings were not run under mismatch.
 
+With the wider replica pair
+---------------------------
+
+The replica pair of the adaptive-bias cell was then widened to W40 and Mty raised to 12 times Mdy
+(the failure note on the falling boost under mismatch). The sweep was run again on those circuits
+(``python3 benches/sweeps/sweep.py crossings`` on commit 9836b89, whose circuits are those of
+02c1e9c). Every row of the specification that applies at these corners was met.
+
+====================================  ================  ================  ================  ================
+Figure                                ss_cold_low_rc    ss_hot_low_rc     ff_cold_high_rc   ff_hot_high_rc
+====================================  ================  ================  ================  ================
+settle rise / fall (ns)               147 / 57          214 / 159         194 / 128         323 / 94
+overshoot rise / fall (%)             0.02 / 0.01       0.02 / 3.28       0.01 / 0.00       0.01 / 0.21
+tail boost rise / fall                4.98 / 5.76       6.55 / 6.00       5.90 / 6.00       5.60 / 5.51
+slew rise / fall (V/us)               67 / 213          115 / 199         126 / 253         78 / 220
+core slew rise / fall (V/us)          66 / 193          122 / 187         134 / 245         82 / 214
+phase margin amplify / reset (deg)    86.7 / 85.9       84.3 / 85.1       92.0 / 86.8       88.8 / 89.0
+====================================  ================  ================  ================  ================
+
+The rising step at ff_hot with high passives is still the slowest case, 323 ns against 400 ns, and
+the falling overshoot rose to 3.28% at ss_hot with low passives. The crossings were not run under
+mismatch.
+
 On the schematic
 ----------------
 

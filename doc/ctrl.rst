@@ -127,7 +127,7 @@ The model keeps its own defaults except for these parameters.
 Parameter   Value     Reason
 ==========  ========  ===================================================================
 STARTUP     1330 ns   slowest bias start-up of the transistors at any corner (x within 0.1 mV of its rest after en at ss_hot, ``make sweep-bias-startup``)
-NOISE       212 uV    output noise estimate of the stage at ss_hot, so that the noisy output differs from the checked one
+NOISE       214.7 uV  output noise estimate of the stage at ss_hot, so that the noisy output differs from the checked one
 SEED        11        fixed, as is the seed of ``vin``
 ==========  ========  ===================================================================
 
@@ -160,6 +160,6 @@ clock held high                           3 us with valid high, 2.5 us during th
 clock held low                            4 us with valid high, 3 us during the count
 ========================================  ===============================================================
 
-The clean design printed ``failures = 0`` with 62 samples taken with ``valid`` high (signoff sim signoff/baoslew.toml logic, tt, commit 250841e, with the model of commit 598d9b0). The logic_bench and logic_reset rows were met in that run.
+The clean design printed ``failures = 0`` with 62 samples taken with ``valid`` high (signoff sim signoff/baoslew.toml logic, tt, commit 250841e, with the model of commit 598d9b0). The logic_bench and logic_reset rows were met in that run. In the CI sign-off of commit 02c1e9c the bench again printed ``failures = 0``, and the planted fault below was caught with 18 failures.
 
 The planted fault ``tests/faults/ctrl_sync_clear.patch`` clears the synchroniser on the rising edge of ``clk`` instead of at once. A drop of ``en`` between two clock edges still clears the count, ``run`` and ``valid``, but the synchroniser keeps its ones, so the next count is two frames short. On a copy of commit 250841e with the patch applied, the same command printed ``failures = 18``. After each of the nine drops of ``en`` between two clock edges, ``run`` rose after edge 4 instead of edge 6, and ``valid`` rose at edge 5 after eight of them (the ninth was followed by the next drop first). 78 samples were taken with ``valid`` high against 62 due. Both ``unknown_outputs`` stayed 0, so only the self-checking bench catches this fault. The tests of ``tests/test_logic.py`` run the bench on the design and on further slips, namely ``valid`` cleared on the clock, a count one frame short or long, ``run`` taken on the rising edge and ``run`` never rising, and each of them fails the bench.

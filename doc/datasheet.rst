@@ -255,8 +255,8 @@ Estimates and runs not made
 - Mismatch is run on the step bench alone, ten samples at each of tt, ss_hot and ss_cold. THD,
   the loop, noise, start-up and the model were run without mismatch.
 - The crossings of process against passives (ss with low resistors and capacitors, ff with high
-  ones) were run outside CI at commit 52eeb84, before the replica pair was widened (the crossings
-  note), and not since.
+  ones) were run outside CI on the circuits of 02c1e9c (the crossings note). Every row met, the
+  slowest rising step being 323 ns at ff with high passives. They were not run under mismatch.
 - THD against input frequency on transistors comes from a 64-point sweep at commit 52eeb84; the
   4096-point spectra and the curves above come from the model only.
 - The loop phase margins are not cross-checked against the overshoot of 10 mV steps in CI (the

@@ -261,7 +261,8 @@ margins.
      - serious
      - Rz of L1.5 (about 1.5 kOhm), which gives 3.55% on the extracted core with 211.8 uV of
        noise at ss_hot (the failure note on the falling overshoot on the extracted core), and
-       3.53% and 212.0 uV in the CI sign-off of 6477d93.
+       3.53% and 212.0 uV in the CI sign-off of 6477d93. With the replica pair widened for
+       L7 it is 4.21% and 214.7 uV (CI sign-off of 02c1e9c).
      - overshoot_fall row at ff_hot, noise row
    * - L2
      - The rectifier nodes of the adaptive-bias cell carry a few microamps, and long trunks side

@@ -73,8 +73,10 @@ Compensation
 Cc is 4 pF (cap_mim_m3_1, three units of W25.75 L25.75) with its bottom
 plate on out. Rz is res_high_po_0p69 of L1.5, about 1.5 kohm. At L1 (1.0
 kohm, near 1/gm6) the falling overshoot at ff_hot was 4.74% on the schematic
-and 5.15% on the extracted core, and L1.5 gives 3.55% there (the failure
-note on the falling overshoot on the extracted core). The first cut's
+and 5.15% on the extracted core, and L1.5 gave 3.55% there (the failure
+note on the falling overshoot on the extracted core) and gives 4.21% with
+the wider replica pair (CI sign-off of 02c1e9c). A longer Rz takes back
+falling boost (the failure note on the falling boost under mismatch). The first cut's
 res_high_po_0p35 of 2.9 kohm made noise that did not fall with Cc.
 
 The stage adds compensation that is present only in the sample phase. An
@@ -111,26 +113,28 @@ Results
 The stage's figures at every corner are in the results table of the README, which
 ``doc/results_table.py`` types out from one whole sign-off run and which names that run. The
 table below adds the step and slew benches' other figures from the same run (the CI sign-off of
-commit 6477d93 in a clean clone, extracted ota_core, each bench's post.log).
+commit 02c1e9c in a clean clone, extracted ota_core, each bench's post.log).
 
 ================================  ==============  ==============  ==============  ==============  ==============
 Figure                            tt              ss_hot          ss_cold         ff_cold         ff_hot
 ================================  ==============  ==============  ==============  ==============  ==============
-settle rise / fall (ns)           199 / 97        270 / 146       196 / 143       149 / 70        250 / 164
-fine settle rise / fall (ns)      210 / 112       285 / 166       208 / 159       158 / 94        263 / 187
-overshoot rise / fall (%)         0.01 / 0.01     0.01 / 0.00     0.01 / 0.00     0.02 / 0.34     0.01 / 3.53
-tail boost rise / fall            5.55 / 5.66     6.05 / 5.37     5.01 / 5.35     5.15 / 5.92     5.05 / 5.41
-slew rise / fall (V/us)           106 / 264       97 / 242        68 / 277        127 / 242       80 / 210
-idle tail (uA)                    46.5            46.1            46.0            47.1            47.8
-drift rise / fall (mV)            0.070/0.016     0.116/0.022     0.067/0.016     0.036/0.008     0.086/0.009
-iq (uA)                           249             245             242             255             254
-offset (mV)                       1.33            0.88            0.98            1.85            1.14
+settle rise / fall (ns)           199 / 42        276 / 115       192 / 140       148 / 94        251 / 170
+fine settle rise / fall (ns)      210 / 54        292 / 135       204 / 156       157 / 115       264 / 194
+overshoot rise / fall (%)         0.01 / 0.26     0.01 / 0.00     0.01 / 0.00     0.02 / 0.83     0.01 / 4.21
+tail boost rise / fall            6.20 / 6.15     7.02 / 5.84     5.30 / 5.64     5.55 / 6.20     5.37 / 5.67
+slew rise / fall (V/us)           120 / 243       111 / 225       61 / 252        141 / 223       78 / 200
+idle tail (uA)                    46.5            46.1            46.0            47.1            47.9
+drift rise / fall (mV)            0.070/0.016     0.114/0.022     0.067/0.016     0.036/0.008     0.087/0.009
+iq (uA)                           250             246             243             255             254
+offset (mV)                       1.30            0.85            0.95            1.83            1.10
 ================================  ==============  ==============  ==============  ==============  ==============
 
-At ff_hot the falling overshoot of 3.53% is the smallest step margin of the stage. On the
+At ff_hot the falling overshoot of 4.21% is the smallest step margin of the stage. On the
 schematic, before the core was drawn and Rz lengthened, it was 4.74% (the failure note on the
-falling overshoot on the extracted core). The core's own slew rows of signoff/ota_core.toml gave
-67.1 V/us rising (ss_cold) and 204.4 V/us falling (ff_hot) at worst in the same CI run.
+falling overshoot on the extracted core), and with Rz of L1.5 it was 3.53% (CI sign-off of
+6477d93) until the replica pair of the adaptive-bias cell was widened for the falling boost under
+mismatch, which made the falling boost stronger. The core's own slew rows of signoff/ota_core.toml
+gave 59.9 V/us rising (ss_cold) and 192.8 V/us falling (ff_hot) at worst in the same CI run.
 
 Loop step check
 ---------------
@@ -205,8 +209,8 @@ the longer diode was kept.
 Open items
 ----------
 
-- The falling overshoot at ff_hot is the thinnest step margin of the stage, 3.53% on the
-  extracted core against 5% (CI sign-off of 6477d93).
+- The falling overshoot at ff_hot is the thinnest step margin of the stage, 4.21% on the
+  extracted core against 5% (CI sign-off of 02c1e9c).
 - The slow part of the reset-phase 10 mV step at ss_hot (loop step check above) has no cause
   found.
 - The Attempts table above is from an earlier revision and is kept as the record of those runs.

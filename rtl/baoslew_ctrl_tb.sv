@@ -4,8 +4,9 @@ module baoslew_ctrl_tb;
 
     // slowest start-up of the transistors at any corner (ss_hot, make sweep-bias-startup)
     localparam real STARTUP = 1330.0;
-    // noise estimate of the stage at ss_hot; samples are checked on the noiseless copy
-    localparam real NOISE = 212e-6;
+    // noise estimate of the stage at ss_hot (CI sign-off of 02c1e9c); samples are checked on the
+    // noiseless copy
+    localparam real NOISE = 214.7e-6;
     localparam int SEED = 11;
 
     localparam real HIGH = 400.0;

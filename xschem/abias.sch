@@ -357,5 +357,5 @@ C {lab_pin.sym} 2700 -670 0 1 {name=l69 lab=vdd_tail}
 C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
 C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
-T {23x Mdz: a falling boost of 5.3 to 5.9 on the extracted core; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
+T {23x Mdz: a falling boost of 5.6 to 6.2 on the extracted core; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}

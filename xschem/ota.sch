@@ -209,7 +209,7 @@ mult=1}
 C {lab_pin.sym} 1600 -590 0 1 {name=l42 lab=o1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l43 lab=cz}
 C {lab_pin.sym} 1580 -560 0 0 {name=l44 lab=vss}
-T {about 1.5 kohm: of L1.25, L1.5 and L2 the shortest that keeps the falling overshoot at ff_hot below 4% on the extracted core; the first cut of 2.9 kohm cost noise} 1620 -580 0 0 0.2 0.2 {}
+T {about 1.5 kohm: of L1.25, L1.5 and L2 the shortest that kept the falling overshoot at ff_hot below 4% on the extracted core (4.2% since the replica grew); longer takes back falling boost, and the first cut of 2.9 kohm cost noise} 1620 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -420 0 0 {name=Cc model=cap_mim_m3_1 W=25.75 L=25.75 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1600 -450 0 1 {name=l45 lab=cz}
 C {lab_pin.sym} 1600 -390 0 1 {name=l46 lab=out}

@@ -65,7 +65,7 @@ o.mos("n", "Mc7", 1300, -460, 2, 1, 1, "g7b", "vbn", "vss", "vss", "one vbn unit
 o.res("Rf", 1100, -460, 30, "g7b", "g7", "vss", "about 31 kohm (36 at ss_hot): with Cg7 a corner near 2 MHz, and the gate recovers within the amplify phase")
 o.cap("Cg7", 1300, -300, 22.35, 22.35, 2, "g7", "vdd", "2 pF: puts the noise of Rf and the bias below the reset crossover; two units, as the kit draws 30 um at most; bottom plate (c1) on vdd")
 o.mos("n", "M6", 1000, -300, 120, 1, 30, "out", "o1", "vss", "vss", "W120: gm6 well above gm7, so M7 and M6 add less at out, and the falling step ends with less overshoot at ff_hot")
-o.res("Rz", 1600, -560, 1.5, "o1", "cz", "vss", "about 1.5 kohm: of L1.25, L1.5 and L2 the shortest that keeps the falling overshoot at ff_hot below 4% on the extracted core; the first cut of 2.9 kohm cost noise", "res_high_po_0p69")
+o.res("Rz", 1600, -560, 1.5, "o1", "cz", "vss", "about 1.5 kohm: of L1.25, L1.5 and L2 the shortest that kept the falling overshoot at ff_hot below 4% on the extracted core (4.2% since the replica grew); longer takes back falling boost, and the first cut of 2.9 kohm cost noise", "res_high_po_0p69")
 o.cap("Cc", 1600, -420, 25.75, 25.75, 3, "cz", "out", "4 pF: the mirror and pair noise held on x falls with Cc; three units, as the kit draws 30 um at most; bottom plate (c1) on out")
 o.write(os.path.join(HERE, "ota.sch"))
 
@@ -97,5 +97,5 @@ a.mos("n", "Mmz", 2200, -360, 10, 1, 2, "gz", "rb", "vss", "vss", "2x Mnb: 12.5 
 a.mos("p", "Mgz", 2200, -640, 24, 0.25, 6, "gz", "gz", "vdd", "vdd", "W24 for twice the current of Mgy at the same density near weak inversion")
 a.mos("p", "Mrz", 1960, -640, 72, 0.25, 18, "z", "gz", "vdd", "vdd", "3x Mgz: 37.5 uA at balance, 1.5 times the sink; a narrower dead band raises the weakest mismatch samples but overshoots at ff_hot")
 a.mos("p", "Mdz", 2440, -640, 3, 0.18, 3, "z", "z", "vdd", "vdd", "W3 in three 1 um fingers like Mtz, so the ratio holds; pfet_01v8 because the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd")
-a.mos("p", "Mtz", 2680, -640, 70, 0.18, 70, "tail", "z", "vdd_tail", "vdd_tail", "23x Mdz: a falling boost of 5.3 to 5.9 on the extracted core; more overshoots at ff_hot")
+a.mos("p", "Mtz", 2680, -640, 70, 0.18, 70, "tail", "z", "vdd_tail", "vdd_tail", "23x Mdz: a falling boost of 5.6 to 6.2 on the extracted core; more overshoots at ff_hot")
 a.write(os.path.join(HERE, "abias.sch"))
