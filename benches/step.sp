@@ -21,8 +21,12 @@ vclk clk_src 0 pwl(0 0
 + 12.1000u 0 12.1005u {vdd} 13.6000u {vdd} 13.6005u 0)
 rclk clk_src clk 500
 
-* midscale for eight frames, then 0.4 V, a rising step to 1.4 V and a falling step to 0.4 V
-vvin vin_src 0 pwl(0 0.9 8.5u 0.9 8.505u 0.65 9.5u 0.65 9.505u 1.15 11.6u 1.15 11.605u 0.65)
+* midscale for eight frames, then 0.4 V, a rising step to 1.4 V and a falling step to 0.4 V; vin
+* for an output of v is (v + (gain - 1) vref) / gain
+.param gain = 2
+.param vlow = {(0.4+(gain-1)*0.9)/gain}
+.param vhigh = {(1.4+(gain-1)*0.9)/gain}
+vvin vin_src 0 pwl(0 0.9 8.5u 0.9 8.505u {vlow} 9.5u {vlow} 9.505u {vhigh} 11.6u {vhigh} 11.605u {vlow})
 rvin vin_src vin 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 100
