@@ -1,4 +1,14 @@
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# the kit is found where signoff finds it when PDK_ROOT is unset
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT := $(PDK_ROOT)/sky130A
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(KIT)/libs.tech/xschem/xschemrc $(KIT)/libs.tech/magic/sky130A.magicrc),)
+$(error no sky130A kit at $(KIT); set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CELLS := ota_core bias tgate nswitch clkgen
 PYTHON ?= python3
 

@@ -165,7 +165,8 @@ met so far with their causes and fixes.
 
 The project needs ngspice, xschem, Magic, Icarus Verilog, Yosys and OpenROAD with the
 OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow when unset), the sky130A kit under
-`$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the
+`$PDK_ROOT` (/opt/pdk when unset, as signoff takes it; make stops with a message naming the kit
+path when no sky130A kit is there), Python 3 with numpy, scipy and pytest, and the `signoff` command, which is the
 project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -208,3 +209,7 @@ the netlists that signoff/baoslew.toml gives, ota_core extracted, and their note
 the extracted core beside the earlier runs on the schematic. The pair sweep compares candidate
 devices alone, and the switch and clock-generator sweeps run on the schematics of their cells,
 which are not drawn.
+
+## Licence
+
+baoslew is released under the Apache License, Version 2.0 (the file LICENSE).
