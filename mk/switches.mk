@@ -1,4 +1,5 @@
-.PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency sweep-bias-startup
+.PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency sweep-bias-startup sweep-headroom \
+	sweep-step-hundred
 
 SWEEP := $(PYTHON) benches/sweeps/sweep.py
 
@@ -62,3 +63,13 @@ sweep-thd-frequency: netlists layout
 sweep-bias-startup: netlists layout
 	@mkdir -p build/sweeps
 	$(SWEEP) bias-startup > build/sweeps/bias_startup.txt; status=$$?; cat build/sweeps/bias_startup.txt; exit $$status
+
+# drain-source margin beyond saturation of both input pairs and the tails at rest, at every skew
+sweep-headroom: netlists
+	@mkdir -p build/sweeps
+	$(SWEEP) headroom > build/sweeps/pair_headroom.txt; status=$$?; cat build/sweeps/pair_headroom.txt; exit $$status
+
+# a hundred mismatch samples of the step at ss_cold and fs_hot, ota_core extracted
+sweep-step-hundred: netlists layout
+	@mkdir -p build/sweeps
+	$(SWEEP) step-hundred > build/sweeps/step_hundred.txt; status=$$?; cat build/sweeps/step_hundred.txt; exit $$status

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -18,14 +20,25 @@ CORNERS = {
     "ss_cold": ("ss", "high", -40, 1.71),
     "ff_cold": ("ff", "low", -40, 1.89),
     "ff_hot": ("ff", "low", 125, 1.71),
+    # the kit's fs moves the nmos slow and the pmos fast
+    "fs_hot": ("fs", "nom", 125, 1.71),
+    "fs_cold": ("fs", "nom", -40, 1.71),
+    "sf_hot": ("sf", "nom", 125, 1.71),
+    "sf_cold": ("sf", "nom", -40, 1.71),
+    "ff_hot_high_supply": ("ff", "low", 125, 1.89),
     # passives against transistors, which the signed-off corners leave out
     "ss_cold_low_rc": ("ss", "low", -40, 1.71),
     "ss_hot_low_rc": ("ss", "low", 125, 1.71),
     "ff_cold_high_rc": ("ff", "high", -40, 1.89),
     "ff_hot_high_rc": ("ff", "high", 125, 1.71),
 }
-CROSSINGS = ["ss_cold_low_rc", "ss_hot_low_rc", "ff_cold_high_rc", "ff_hot_high_rc"]
-STAGE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+CROSSINGS = ["ss_cold_low_rc", "ss_hot_low_rc", "ff_cold_high_rc", "ff_hot_high_rc",
+             "ff_cold", "sf_cold", "sf_hot", "fs_cold"]
+STAGE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "fs_hot"]
+SKEW_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "fs_hot", "fs_cold", "sf_hot", "sf_cold"]
+# step figures summed over mismatch samples, with the bound of their rows
+STEP_STATISTICS = [("tail_boost_rise", "min", 4), ("tail_boost_fall", "min", 4),
+                   ("settle_rise_ns", "max", 400), ("settle_fall_ns", "max", 400)]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\nset numdgt=10\n"
 
 
@@ -61,8 +74,10 @@ def inline(path):
     return "".join(text)
 
 
-def cell_netlist(cell):
+def cell_netlist(cell, schematic=False):
     # the netlist that signoff/baoslew.toml simulates for a cell: its extraction where it is drawn
+    if schematic:
+        return os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
     with open(os.path.join(ROOT, "signoff", "baoslew.toml"), "rb") as handle:
         drawn = {entry["name"]: entry["extracted"] for entry in tomllib.load(handle).get("cell", [])
                  if "extracted" in entry}
@@ -72,7 +87,7 @@ def cell_netlist(cell):
     return path
 
 
-def run_deck(name, deck, corner, folder, seed=0, params=None, post=None, cells=None, files=()):
+def run_deck(name, deck, corner, folder, seed=0, params=None, post=None, cells=None, files=(), schematic=False):
     os.makedirs(folder, exist_ok=True)
     for stale in glob.glob(os.path.join(folder, "*")):
         os.remove(stale)
@@ -93,7 +108,7 @@ def run_deck(name, deck, corner, folder, seed=0, params=None, post=None, cells=N
         if cells is not None:
             handle.write(header(corner, seed))
             for cell in cells:
-                handle.write(inline(cell_netlist(cell)))
+                handle.write(inline(cell_netlist(cell, schematic)))
         handle.write(rest)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
@@ -150,6 +165,39 @@ def stage_cells():
         return tomllib.load(handle)["library"]["cells"]
 
 
+def step_samples(jobs, corners, samples, tag):
+    cells = stage_cells()
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for corner in corners:
+            for seed in range(1, samples + 1):
+                folder = os.path.join(ROOT, "build", "sweeps", tag, f"{corner}_{seed}")
+                tasks.append(pool.submit(run_deck, "step", "benches/step.sp", corner, folder, seed=seed,
+                                         post="benches/step.py", cells=cells))
+        results = [task.result() for task in tasks]
+    missed = False
+    for corner in corners:
+        runs = [figures for name, place, seed, figures, notes in results if place == corner]
+        print(f"step at {corner}, {samples} mismatch samples (seeds 1 to {samples})")
+        for _, _, seed, figures, notes in (result for result in results if result[1] == corner):
+            for note in notes:
+                print(f"  note: seed {seed}: {note}")
+        for figure, kind, bound in STEP_STATISTICS:
+            values = np.array([run[figure] for run in runs if figure in run])
+            if len(values) < samples:
+                print(f"  {figure}: {samples - len(values)} of {samples} samples gave no value: MISSED")
+                missed = True
+                continue
+            mean, sigma = values.mean(), values.std(ddof=1)
+            edge = mean - 3 * sigma if kind == "min" else mean + 3 * sigma
+            met = edge >= bound if kind == "min" else edge <= bound
+            missed |= not met
+            print(f"  {figure}: mean {mean:.4g}, sd {sigma:.3g}, least {values.min():.4g}, "
+                  f"greatest {values.max():.4g}, mean {'less' if kind == 'min' else 'plus'} three sigma "
+                  f"{edge:.4g} ({'>=' if kind == 'min' else '<='} {bound}): {'met' if met else 'MISSED'}")
+    return missed
+
+
 def crossings(jobs):
     cells = stage_cells()
     work = [(bench, "benches/{}.sp".format(bench), f"benches/{bench}.py", cells) for bench in ("step", "slew", "loop")]
@@ -170,7 +218,94 @@ def crossings(jobs):
             print(f"  {line}")
             missed |= "MISSED" in line
         missed |= not figures
+    missed |= step_samples(jobs, ["sf_cold", "fs_cold"], 30, "crossings_mismatch")
     return 1 if missed else 0
+
+
+def headroom(jobs):
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for corner in SKEW_CORNERS:
+            folder = os.path.join(ROOT, "build", "sweeps", "pair_headroom", corner)
+            tasks.append(pool.submit(run_deck, "pair_headroom", "benches/sweeps/pair_headroom.sp", corner, folder,
+                                     cells=["bias", "ota_core"], schematic=True))
+        results = [task.result() for task in tasks]
+    wanted = ["pair_margin_v", "pair_other_margin_v", "replica_margin_v", "replica_other_margin_v",
+              "tail_margin_v", "replica_tail_margin_v", "load_margin_v", "tail_current_a"]
+    print("corner    " + " ".join(f"{key[:-2]:>20}" for key in wanted))
+    failed = False
+    for name, corner, seed, figures, notes in results:
+        folder = os.path.join(ROOT, "build", "sweeps", "pair_headroom", corner)
+        with open(os.path.join(folder, "run.log")) as handle:
+            figures = {key: float(value) for key, value in (match.groups() for match in map(FIGURE.match, handle)
+                                                            if match)}
+        print(f"{corner:<10}" + " ".join(f"{figures[key]:>20.4g}" if key in figures else f"{'none':>20}"
+                                          for key in wanted))
+        for note in notes:
+            print(f"  note: {note}")
+        failed |= bool(notes) or any(key not in figures for key in wanted)
+    return 1 if failed else 0
+
+
+def boost_release(jobs, corners, schematic):
+    # the step deck with x written beside the tail current: how far the boost has fallen back by the
+    # time x has come back to its settled value
+    with open(os.path.join(ROOT, "benches", "step.sp")) as handle:
+        deck = handle.read()
+    deck = deck.replace("save v(clk) v(track)", "save v(xdut.x) v(clk) v(track)")
+    deck = deck.replace("wrdata step.txt clk track", "let x = v(xdut.x)\nwrdata release.txt x clk track")
+    if "v(xdut.x)" not in deck or "release.txt" not in deck:
+        raise SystemExit("benches/step.sp: the save and wrdata lines have changed; boost-release needs them")
+    os.makedirs(os.path.join(ROOT, "build", "sweeps"), exist_ok=True)
+    copy = os.path.join("build", "sweeps", "boost_release.sp")
+    with open(os.path.join(ROOT, copy), "w") as handle:
+        handle.write(deck)
+    cells = stage_cells()
+    with ThreadPoolExecutor(jobs) as pool:
+        tasks = [pool.submit(run_deck, "boost_release", copy, corner,
+                             os.path.join(ROOT, "build", "sweeps", "boost_release", corner), cells=cells,
+                             schematic=schematic)
+                 for corner in corners]
+        results = [task.result() for task in tasks]
+    failed = False
+    for name, corner, seed, figures, notes in results:
+        for note in notes:
+            print(f"  note: {note}")
+        path = os.path.join(ROOT, "build", "sweeps", "boost_release", corner, "release.txt")
+        if notes or not os.path.exists(path):
+            print(f"boost_release at {corner}: no run")
+            failed = True
+            continue
+        table = np.loadtxt(path, skiprows=1)
+        time, x, clk, itail = table[:, 0], table[:, 1], table[:, 2], table[:, 7]
+        high = clk > 0.5 * clk.max()
+        rises = time[1:][high[1:] & ~high[:-1]]
+        ends = [rise + 380e-9 for rise in rises]
+        idle = float(np.median([np.interp(end, time, itail) for end in ends]))
+        print(f"boost_release at {corner}: idle tail {1e6 * idle:.1f} uA")
+        for rise, end in zip(rises, ends):
+            inside = (time >= rise) & (time <= end)
+            t, dx, tail = time[inside], x[inside] - np.interp(end, time, x), itail[inside]
+            peak = int(np.argmax(np.abs(dx)))
+            if abs(dx[peak]) < 50e-3:
+                continue
+            sign = np.sign(dx[peak])
+            back = np.nonzero(sign * dx[peak:] <= 0)[0]
+            if not len(back):
+                print(f"  frame at {1e6 * rise:.1f} us: x never comes back to its settled value")
+                failed = True
+                continue
+            when = t[peak + back[0]]
+            top = int(np.argmax(tail))
+            released = np.nonzero(tail[top:] < 1.2 * idle)[0]
+            beyond = max(0.0, float(np.max(-sign * dx[peak + back[0]:])))
+            print(f"  frame at {1e6 * rise:.1f} us, {'falling' if sign > 0 else 'rising'} out, x stepped "
+                  f"{1e3 * abs(dx[peak]):.0f} mV: tail peak {tail[top] / idle:.2f} of idle at "
+                  f"{1e9 * (t[top] - rise):.1f} ns; x back at {1e9 * (when - rise):.1f} ns with the tail at "
+                  f"{np.interp(when, t, tail) / idle:.2f} of idle; tail under 1.2 of idle at "
+                  + (f"{1e9 * (t[top + released[0]] - rise):.1f} ns" if len(released) else "never")
+                  + f"; x then passes its settled value by {1e3 * beyond:.2f} mV")
+    return 1 if failed else 0
 
 
 def thd_frequency(jobs, corners):
@@ -243,8 +378,10 @@ def bias_startup(jobs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", choices=["crossings", "thd-frequency", "clkgen", "bias-startup"])
+    parser.add_argument("sweep", choices=["crossings", "thd-frequency", "clkgen", "bias-startup", "headroom",
+                                          "step-hundred", "boost-release"])
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--schematic", action="store_true", help="ota_core from its schematic, not its extraction")
     parser.add_argument("--seeds", type=int, default=5)
     parser.add_argument("--corners", default=",".join(STAGE_CORNERS))
     arguments = parser.parse_args()
@@ -252,6 +389,12 @@ def main():
         sys.exit(crossings(arguments.jobs))
     if arguments.sweep == "thd-frequency":
         sys.exit(thd_frequency(arguments.jobs, arguments.corners.split(",")))
+    if arguments.sweep == "boost-release":
+        sys.exit(boost_release(arguments.jobs, ["ff_hot_high_supply", "ff_hot", "tt"], arguments.schematic))
+    if arguments.sweep == "headroom":
+        sys.exit(headroom(arguments.jobs))
+    if arguments.sweep == "step-hundred":
+        sys.exit(1 if step_samples(arguments.jobs, ["ss_cold", "fs_hot"], 100, "step_hundred") else 0)
     if arguments.sweep == "bias-startup":
         sys.exit(bias_startup(arguments.jobs))
     sys.exit(clkgen(arguments.jobs, arguments.seeds))
