@@ -52,8 +52,8 @@ spiceprefix=X
 C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=rtail}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=ra}
-C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=rtail}
-T {40/0.5 in weak inversion for the most current per mV; 20 um2, because the replica offset led the spread of the falling boost under mismatch} 260 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=vdd}
+T {40/0.5 in weak inversion for the most current per mV; 20 um2, because the replica offset led the spread of the falling boost under mismatch; well on vdd for the body effect} 260 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -500 0 0 {name=Mr2
 L=0.5
 W=40
@@ -71,12 +71,12 @@ spiceprefix=X
 C {lab_pin.sym} 480 -530 0 1 {name=l9 lab=rtail}
 C {lab_pin.sym} 440 -500 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 480 -470 0 1 {name=l11 lab=rb}
-C {lab_pin.sym} 480 -500 0 1 {name=l12 lab=rtail}
+C {lab_pin.sym} 480 -500 0 1 {name=l12 lab=vdd}
 T {matches Mr1} 520 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=Mna
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -360 0 0 {name=Mna
 L=1
-W=5
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,18 +84,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -390 0 1 {name=l13 lab=ra}
 C {lab_pin.sym} 180 -360 0 0 {name=l14 lab=ra}
 C {lab_pin.sym} 220 -330 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 -360 0 1 {name=l16 lab=vss}
-T {L 1 for matching; ra still settles in about 2 ns} 260 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -360 0 0 {name=Mnb
+T {lvt at W/L 10: a low diode voltage gives the replica pair its drain-source headroom at fs_hot; L 1 for matching} 260 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -360 0 0 {name=Mnb
 L=1
-W=5
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 480 -390 0 1 {name=l17 lab=rb}
@@ -111,10 +111,10 @@ C {lab_pin.sym} 440 -360 0 0 {name=l18 lab=rb}
 C {lab_pin.sym} 480 -330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 480 -360 0 1 {name=l20 lab=vss}
 T {matches Mna} 520 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -360 0 0 {name=Mny
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -360 0 0 {name=Mny
 L=1
-W=20
-nf=4
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,7 +122,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 780 -390 0 1 {name=l21 lab=y}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 740 -360 0 0 {name=l22 lab=rb}
 C {lab_pin.sym} 780 -330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 780 -360 0 1 {name=l24 lab=vss}
 T {4x Mnb: 25 uA at balance, 50 uA fully switched} 820 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -360 0 0 {name=Mmy
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -360 0 0 {name=Mmy
 L=1
-W=5
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +141,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -390 0 1 {name=l25 lab=gy}
@@ -244,7 +244,26 @@ C {lab_pin.sym} 1700 -640 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1740 -610 0 1 {name=l47 lab=out}
 C {lab_pin.sym} 1740 -640 0 1 {name=l48 lab=vdd}
 T {15x Mdy: the rising output must outrun the boosted tail} 1780 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 -360 0 0 {name=Mnz
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -360 0 0 {name=Mnz
+L=1
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 -390 0 1 {name=l49 lab=z}
+C {lab_pin.sym} 1940 -360 0 0 {name=l50 lab=ra}
+C {lab_pin.sym} 1980 -330 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1980 -360 0 1 {name=l52 lab=vss}
+T {4x Mna: 25 uA at balance, 50 uA fully switched} 2020 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -360 0 0 {name=Mmz
 L=1
 W=20
 nf=4
@@ -255,26 +274,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 -390 0 1 {name=l49 lab=z}
-C {lab_pin.sym} 1940 -360 0 0 {name=l50 lab=ra}
-C {lab_pin.sym} 1980 -330 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1980 -360 0 1 {name=l52 lab=vss}
-T {4x Mna: 25 uA at balance, 50 uA fully switched} 2020 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -360 0 0 {name=Mmz
-L=1
-W=10
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 -390 0 1 {name=l53 lab=gz}

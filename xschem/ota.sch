@@ -53,8 +53,8 @@ spiceprefix=X
 C {lab_pin.sym} 320 -530 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 280 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 320 -470 0 1 {name=l7 lab=o1}
-C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=tail}
-T {vsg 0.83 V with the whole boosted tail at ss_cold; L 0.75 for first-stage gain} 360 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=vdd_tail}
+T {vsg 0.83 V with the whole boosted tail at ss_cold; L 0.75 for first-stage gain; well on vdd_tail, so the body effect lifts vsg and the drains keep 0.19 V beyond saturation at fs_hot} 360 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -500 0 0 {name=M2
 L=0.75
 W=120
@@ -72,12 +72,12 @@ spiceprefix=X
 C {lab_pin.sym} 660 -530 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 620 -500 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 660 -470 0 1 {name=l11 lab=d2}
-C {lab_pin.sym} 660 -500 0 1 {name=l12 lab=tail}
+C {lab_pin.sym} 660 -500 0 1 {name=l12 lab=vdd_tail}
 T {matches M1} 700 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=M4
 L=1
-W=7
-nf=2
+W=14
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,8 +95,8 @@ C {lab_pin.sym} 320 -360 0 1 {name=l16 lab=vss}
 T {matches M3} 360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 0 {name=M3
 L=1
-W=7
-nf=2
+W=14
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 660 -390 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 620 -360 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 660 -360 0 1 {name=l20 lab=vss}
-T {W/L 7: less gm than W/L 8 for the amplify noise, yet the whole boosted tail with the pair saturated (W/L 4 latched, W/L 6 slowed rising settling); lvt makes less channel noise per gm than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
+T {W/L 14: lower vgs for the pair's headroom at fs_hot; at W/L 7 the boosted tail pushed M2 into triode there and the stage latched; lvt makes less channel noise per gm than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=M7
 L=1
 W=160
