@@ -32,12 +32,15 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 	cd build/layout && $(MAGIC) ../../layout/ota_core.tcl </dev/null >magic.log 2>&1 || true
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no layout written"; exit 1; }
 
-# the netlist that the benches simulate: Magic's flat extraction with its fingers merged
+# the netlist that the benches simulate: Magic's flat extraction with its fingers merged and the
+# plate overlap that Magic counts in each MIM unit taken off
 build/layout/ota_core.pex.spice: build/layout/ota_core.gds layout/extract.tcl layout/merge_fingers.py build/xschem/ota_core.spice
-	rm -f build/layout/ota_core_flat.spice
+	rm -f build/layout/ota_core_flat.spice build/layout/ota_core_mim_units.spice
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 || true
 	@test -s build/layout/ota_core_flat.spice || { tail -n 20 build/layout/extract.log; echo "no extraction written"; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/layout/ota_core_flat.spice $@ ota_core build/xschem/ota_core.spice
+	@test -s build/layout/ota_core_mim_units.spice || { tail -n 20 build/layout/extract.log; echo "no MIM unit extracted"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/ota_core_flat.spice $@ ota_core build/xschem/ota_core.spice \
+	  --mim-units build/layout/ota_core_mim_units.spice
 
 # numpy, scipy and pytest come from the python3 on PATH if it has them, or else from a virtual
 # environment of the project's own; that one is put first on PATH, so that signoff's post scripts

@@ -235,7 +235,7 @@ which is left out of the figure. From the noise run at ss_hot of CI 02c1e9c: 214
 
 .. image:: plots/ota_core_layout.png
 
-ota_core as drawn, 110 um by 170 um (18,751 um2), plotted from the GDS of commit 02c1e9c.
+ota_core as drawn, 112 um by 172 um (19,320 um2), plotted from its GDS by doc/plots/plot_layout.py.
 
 Estimates and runs not made
 ---------------------------
@@ -247,8 +247,8 @@ Estimates and runs not made
   the switches, Cs, Cf, the reset-only capacitors and the sequencer are simulated from their
   schematics or netlists, with estimated wire loads on the stage's nodes. The kit's MIM model has
   no plate parasitic, so 3.5% of each capacitor is put on its bottom plate as an estimate.
-  Magic counts the MIM capacitors' met4 to met3 coupling on top of the device (the layout note),
-  which errs slow.
+  The met4 to met3 coupling that Magic counts over each MIM unit, which the kit's model already
+  holds, is taken off the extraction (the layout note).
 - The sequencer in the function bench is the stock flow's synthesised netlist on the kit's
   standard-cell transistors, without the clock buffers, hold buffers and taps of the routed
   design, and the kit's cell netlist carries no junction areas.

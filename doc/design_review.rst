@@ -276,10 +276,11 @@ margins.
        of the device, although the top plate lies between them. A lone 20 um unit extracts with
        35.8 fF between its plates besides the device, and Cc with about 180 fF (4.5%).
      - minor
-     - Left in place. It makes Cc, Cg7 and Cinp larger in every extracted bench (177, 114 and
-       61 fF, the ota_core layout note), which slows the settling a little and errs on the safe
-       side.
-     - not covered by a test; the lone unit was extracted by hand in Magic
+     - Taken off (third review, finding 30). The extraction also extracts a lone unit of each
+       size, and the plate capacitance of that unit is subtracted from the wiring between the
+       plates once for every unit (58.60 fF for a unit of Cc, the ota_core layout note).
+     - tests/test_merge_fingers.py on tests/cases/mim_flat.spice; step and loop benches on the
+       corrected extraction
    * - L4
      - Below a gate length of 0.26 um the generator alternates the gate contacts and leaves each
        metal1 pad under the minimum area, so a device drawn without straps fails DRC.
@@ -291,8 +292,9 @@ margins.
        rtail carry 60 fF and 19 fF of well capacitance to the substrate that the schematic never
        had.
      - minor
-     - Kept, as the pair's body on its source keeps the tail below the supply at ss_cold. The
-       extraction carries it into every bench.
+     - Kept at first, as the pair's body on its source kept the tail below the supply at
+       ss_cold. For the headroom at fs_hot the input pair's well moved to vdd_tail and the
+       replica pair's to vdd, so that capacitance now lies on the supplies.
      - every bench of the stage on the extracted core
    * - L6
      - The PDK's corner shift of the threshold has a narrow-width term in w, and reads w as the

@@ -15,12 +15,22 @@ every build.
 Given the schematic's netlist, each merged device and resistor takes the name of the schematic
 device on the same nets (XM6 of xota becomes Xota_m6), so that the noise bench lists devices by
 their schematic names. Dummies are Xdummy0, Xdummy1 and so on.
+
+Magic counts the met4 plate of each MIM unit over its met3 plate as wiring capacitance between
+the two plates, although the kit's model of the unit already holds it. Given the extraction of a
+lone unit of each size (layout/extract.tcl writes them), the plate-to-plate capacitance of that
+lone unit is taken off the wiring capacitor between the plates once for every unit, so that only
+the wiring around the units is left.
 """
+import argparse
 import re
 import sys
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 RESISTORS = ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69")
+MIM = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_[12]$")
+SCALE = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
+VALUE = re.compile(r"^([0-9.]+(?:e[+-]?[0-9]+)?)([afpnum]?)$", re.I)
 
 
 class NetlistError(Exception):
@@ -38,6 +48,92 @@ def parameters(fields):
         except ValueError:
             raise NetlistError(f"parameter {field!r} is not a number")
     return values
+
+
+def femtofarads(text):
+    match = VALUE.match(text)
+    if not match:
+        raise NetlistError(f"unparsed capacitance {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def mim_size(fields):
+    values = parameters(fields[4:])
+    if "w" not in values or "l" not in values:
+        raise NetlistError(f"no w or l on the MIM unit {fields[0]}")
+    return fields[3], values["w"], values["l"]
+
+
+def mim_units(lines):
+    # plate-to-plate capacitance of each lone unit, by model, w and l
+    units, unit, pairs = {}, None, {}
+
+    def close(number):
+        if unit is None:
+            raise NetlistError(f"MIM units, line {number}: no MIM device in the subcircuit")
+        top, bottom, size = unit
+        plates = pairs.get(frozenset((top, bottom)))
+        if plates is None:
+            raise NetlistError(f"MIM units, line {number}: no capacitor between the plates of {size[1]:g} x {size[2]:g}")
+        units[size] = plates
+
+    inside = False
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        fields = text.split("$")[0].split()
+        if fields[0].lower() == ".subckt":
+            inside, unit, pairs = True, None, {}
+        elif fields[0].lower() == ".ends":
+            close(number)
+            inside = False
+        elif not inside:
+            raise NetlistError(f"MIM units, line {number}: {text[:40]!r} outside a subcircuit")
+        elif text[0] in "Xx" and len(fields) >= 4 and MIM.match(fields[3]):
+            if unit is not None:
+                raise NetlistError(f"MIM units, line {number}: a second MIM device in the subcircuit")
+            unit = (fields[1], fields[2], mim_size(fields))
+        elif text[0] in "Cc" and len(fields) == 4:
+            pair = frozenset(fields[1:3])
+            pairs[pair] = pairs.get(pair, 0.0) + femtofarads(fields[3])
+        else:
+            raise NetlistError(f"MIM units, line {number}: unexpected {text[:40]!r}")
+    if inside:
+        raise NetlistError("MIM units: the last subcircuit has no .ends")
+    if not units:
+        raise NetlistError("MIM units: no unit")
+    return units
+
+
+def remove_plates(capacitors, mims, units):
+    # takes each lone unit's plate capacitance off the wiring capacitor between its plates
+    removed = {}
+    for top, bottom, size in mims:
+        if size not in units:
+            raise NetlistError(f"no lone-unit figure for the MIM unit {size[1]:g} x {size[2]:g}")
+        pair = tuple(sorted((top, bottom)))
+        count, total = removed.get(pair, (0, 0.0))
+        removed[pair] = (count + 1, total + units[size])
+    kept, merged = [], {}
+    for first, second, value in capacitors:
+        if (first, second) in removed:
+            merged[(first, second)] = merged.get((first, second), 0.0) + femtofarads(value)
+        else:
+            kept.append((first, second, value))
+    notes = []
+    for pair, (count, total) in sorted(removed.items()):
+        if pair not in merged:
+            raise NetlistError(f"no wiring capacitor between the MIM plates {pair[0]} and {pair[1]}")
+        left = merged[pair] - total
+        if left < 0:
+            raise NetlistError(f"{pair[0]} {pair[1]}: {merged[pair]:.6g} fF between the plates, less than "
+                               f"the {total:.6g} fF of {count} lone units")
+        kept.append((*pair, f"{left:.6g}f"))
+        units_text = "one MIM unit" if count == 1 else f"{count} MIM units"
+        notes.append(f"* {pair[0]} {pair[1]}: {merged[pair]:.6g} fF as extracted, less {total:.6g} fF "
+                     f"counted over the plates of {units_text}")
+    return kept, notes
 
 
 def logical_lines(lines):
@@ -95,8 +191,8 @@ def schematic_names(lines, top):
     return names
 
 
-def merge(lines, name, names=None):
-    header, devices, rest, capacitors = None, {}, [], []
+def merge(lines, name, names=None, units=None):
+    header, devices, rest, capacitors, mims = None, {}, [], [], []
     order = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
@@ -137,6 +233,9 @@ def merge(lines, name, names=None):
             if label is None:
                 raise NetlistError(f"line {number}: no schematic resistor between {fields[1]} and {fields[2]}")
             rest.append(" ".join([label] + fields[1:]))
+        elif text[0] in "Xx" and len(fields) >= 4 and MIM.match(fields[3]):
+            mims.append((fields[1], fields[2], mim_size(fields)))
+            rest.append(text)
         elif text[0] in "Cc" and len(text.split("$")[0].split()) == 4:
             # Magic marks the capacitors to the substrate with an inline comment, "$ **FLOATING"
             capacitors.append((*sorted(fields[1:3]), fields[3]))
@@ -149,7 +248,11 @@ def merge(lines, name, names=None):
     if not devices:
         raise NetlistError("no transistor")
 
-    out = [f"* {name}: Magic's flat extraction, parallel fingers merged by layout/merge_fingers.py", header]
+    notes = []
+    if mims:
+        capacitors, notes = remove_plates(capacitors, mims, units or {})
+
+    out = [f"* {name}: Magic's flat extraction, parallel fingers merged by layout/merge_fingers.py", *notes, header]
     dummies = 0
     for index, key in enumerate(order):
         model, width, length, gate, bulk, first, second = key
@@ -184,18 +287,25 @@ def merge(lines, name, names=None):
 
 
 def main(arguments):
-    if len(arguments) not in (3, 4):
-        print("usage: merge_fingers.py FLAT.spice OUT.spice CELL [SCHEMATIC.spice]", file=sys.stderr)
-        return 2
-    source, target, name = arguments[:3]
+    parser = argparse.ArgumentParser(prog="merge_fingers.py")
+    parser.add_argument("flat")
+    parser.add_argument("target")
+    parser.add_argument("cell")
+    parser.add_argument("schematic", nargs="?")
+    parser.add_argument("--mim-units", help="Magic's extraction of a lone MIM unit of each size")
+    options = parser.parse_args(arguments)
+    source, target, name = options.flat, options.target, options.cell
     try:
-        names = None
-        if len(arguments) == 4:
-            with open(arguments[3]) as handle:
+        names = units = None
+        if options.schematic:
+            with open(options.schematic) as handle:
                 names = schematic_names(handle.readlines(), name)
+        if options.mim_units:
+            with open(options.mim_units) as handle:
+                units = mim_units(handle.readlines())
         with open(source) as handle:
             lines = handle.readlines()
-        out, fingers, merged = merge(lines, name, names)
+        out, fingers, merged = merge(lines, name, names, units)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers.py: {source}: {error}", file=sys.stderr)
         return 1

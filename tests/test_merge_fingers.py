@@ -101,3 +101,73 @@ def test_names_from_the_schematic(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split()[0] for line in target.read_text().splitlines() if line.startswith("X")]
     assert names == ["Xinner_m1", "Xdummy0", "Xinner_r1"]
+
+
+MIM_FLAT = os.path.join(ROOT, "tests", "cases", "mim_flat.spice")
+MIM_UNITS = os.path.join(ROOT, "tests", "cases", "mim_units.spice")
+
+
+def run_units(source, target, units):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(source),
+                           str(target), "cell", "--mim-units", str(units)], capture_output=True, text=True,
+                          timeout=60)
+
+
+def capacitors(path):
+    found = {}
+    for line in open(path):
+        if line.startswith("C"):
+            _, first, second, value = line.split()
+            assert value.endswith("f")
+            found[(first, second)] = float(value[:-1])
+    return found
+
+
+def test_mim_plate_overlap_removed(tmp_path):
+    target = tmp_path / "out.spice"
+    result = run_units(MIM_FLAT, target, MIM_UNITS)
+    assert result.returncode == 0, result.stderr
+    found = capacitors(target)
+    # 20.5 + 2 fF between the plates of two 10 um units, less 9.5 fF for each
+    assert found[("a", "b")] == pytest.approx(3.5)
+    assert found[("c", "vss")] == pytest.approx(2.0)
+    assert found[("a", "c")] == pytest.approx(0.5)
+    assert len(found) == 3
+    text = target.read_text()
+    assert "* a b: 22.5 fF as extracted, less 19 fF counted over the plates of 2 MIM units" in text
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 3
+
+
+def test_mim_without_unit_figure(tmp_path):
+    units = tmp_path / "units.spice"
+    units.write_text("".join(open(MIM_UNITS).readlines()[:8]))
+    result = run_units(MIM_FLAT, tmp_path / "out.spice", units)
+    assert result.returncode == 1
+    assert "no lone-unit figure for the MIM unit 5 x 5" in result.stderr
+    result = run(MIM_FLAT, tmp_path / "out.spice")
+    assert result.returncode == 1
+    assert "no lone-unit figure" in result.stderr
+
+
+def test_mim_overlap_larger_than_extracted(tmp_path):
+    source = tmp_path / "flat.spice"
+    source.write_text(open(MIM_FLAT).read().replace("C0 a b 20.5f", "C0 a b 15.5f"))
+    result = run_units(source, tmp_path / "out.spice", MIM_UNITS)
+    assert result.returncode == 1
+    assert "less than the 19 fF of 2 lone units" in result.stderr
+
+
+def test_mim_plates_without_capacitor(tmp_path):
+    source = tmp_path / "flat.spice"
+    source.write_text(open(MIM_FLAT).read().replace("C2 c vss 4.25f $ **FLOATING\n", ""))
+    result = run_units(source, tmp_path / "out.spice", MIM_UNITS)
+    assert result.returncode == 1
+    assert "no wiring capacitor between the MIM plates c and vss" in result.stderr
+
+
+def test_mim_unit_without_plate_capacitor(tmp_path):
+    units = tmp_path / "units.spice"
+    units.write_text(open(MIM_UNITS).read().replace("C0 c1_40_40# m3_0_0# 2.25f\n", ""))
+    result = run_units(MIM_FLAT, tmp_path / "out.spice", units)
+    assert result.returncode == 1
+    assert "no capacitor between the plates of 5 x 5" in result.stderr
