@@ -149,8 +149,8 @@ Cg7        22.35       2      44.47                116.33        27.39
 Cinp       22.36       1      44.51                68.92         24.41
 =========  ==========  =====  ===================  ============  ============
 
-What is left is wiring beside the units: the straps and, for Cg7 and Cinp, their trunks beside
-vdd and vss. On the step bench at ff_hot (``signoff sim signoff/baoslew.toml step --corner ff_hot
+What is left lies outside the units; a lone column of Cc's three units extracts only 0.74 fF
+beyond the three lone units. On the step bench at ff_hot (``signoff sim signoff/baoslew.toml step --corner ff_hot
 --samples 0 --at gain=2``) the correction moved the falling overshoot from 0.96% to 1.14% at
 1.71 V and from 1.33% to 1.52% at 1.89 V, and the rising settling from 188.2 ns to 178.5 ns. The
 loop deck (``benches/loop.sp``), run in ngspice at ff_hot on the same netlists, gave an
