@@ -17,6 +17,10 @@ rvin vin_src vin 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 100
 
+* stage gain; the network has no split cf yet, so only two is built
+.param gain = 2
+vgain gain_node 0 {gain}
+
 xadc out adc track vdd 0 adc_standin
 
 * x floats in the amplify phase, so two 10 Mohm resistors give it a dc point with out near 0.9 V.
@@ -33,6 +37,10 @@ set wr_vecnames
 
 * amplify phase: clock held high
 op
+if abs(v(gain_node) - 2) > 1e-9
+  echo "loop: the network has no feedback half for a gain other than two"
+  quit 1
+end
 ac dec 20 10 10g
 alter @iinj[acmag] = 1
 alter @vinj[acmag] = 0
