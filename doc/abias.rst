@@ -30,8 +30,10 @@ Replica and rectifiers
 
 The replica tail Mrt is 2.5 vbp units (12.5 uA), scaled with the main tail by about 45/35.
 The replica pair (pfet_01v8_lvt W40 L0.5, twice the first cut's area for a smaller offset) runs in
-weak inversion, and its drains ra and rb feed nfet_01v8 diodes (W5 L1, 6.25 uA each at balance).
-Every mirror below is referred to these diodes.
+weak inversion with its well on vdd, and its drains ra and rb feed nfet_01v8_lvt diodes (W10 L1,
+6.25 uA each at balance). Every mirror below is referred to these diodes and is of the same
+device. The well tie and the low diode voltage give the pair its drain-source voltage at the
+kit's fs corner, where the pmos threshold is 155 mV lower (the input pair headroom note).
 
 Each source is a pfet_01v8 of L 0.25 mirrored from a PMOS diode (gy or gz) that an NMOS of the
 opposite branch feeds. The diode runs near weak inversion, so the source has a small knee, and
@@ -47,14 +49,9 @@ z (fall)   Mnz 4x ra,    Mrz 3x Mgz (Mmz 2x     37.5 uA, 1.5 x      Mdz pfet_01v
            25 uA         rb, 12.5 uA)           sink                W3 L0.18
 =========  ============  =====================  ==================  ==============  ==============
 
-From the operating point of the core bench of signoff/ota_core.toml (x reset to out, so the pair is
-balanced, out near 0.6 V; a scratch op run of that bench's deck at its three corners on the
-schematic of commit 080983c, before the core was drawn), y rests 48 to 57 mV and z 80 mV (ff_hot),
-127 mV (tt) and 294 mV (ss_cold) below vdd, short of the threshold of the standard-threshold boost
-devices, and the vdd_tail current is 43.6 to 45.5 uA. The step bench's idle tail, 46.1 to 47.4 uA
-over the five corners on the schematic (CI sign-off of 8b7c388) and 46.0 to 47.8 uA on the
-extracted core (CI sign-off of 6477d93), against a design value of 45 uA, bounds the boost devices'
-rest current in the stage.
+The step bench's idle tail is 45.8 to 47.6 uA over the five
+corners and at both supplies (schematic, commit 4bce257), against a design value of 45 uA, which
+bounds the boost devices' rest current in the stage.
 
 Both sides use standard-threshold devices of L 0.18 for the diode and the boost mirrors. At
 ff_hot a pfet_01v8_lvt of L 0.5 conducts 0.12 uA per um with its gate at vdd, so no rest point
@@ -74,51 +71,54 @@ overshoot at ff_hot on the falling side (the failure note Adaptive-bias boost li
 Boost
 -----
 
-Figures from the step and slew benches of the CI sign-off of commit 8b7c388 in a clean clone
-(schematic, each bench's post.log). The drift is the peak-to-peak excursion of the ADC node
-between 0.4 and 1.5 us of each stretched amplify phase, and the idle tail the mean vdd_tail
-current over the last 50 ns of an idle amplify phase, both as printed by the step bench.
+Figures from the step bench on the schematic of commit 4bce257 (``signoff sim
+signoff/baoslew.toml step --schematic --samples 0``, one corner a run). The idle tail is the mean
+vdd_tail current over the last 50 ns of an idle amplify phase, as the step bench prints it.
 
 ==============================  ===========  ===========  ===========  ===========  ===========
-Figure                          tt           ss_hot       ss_cold      ff_cold      ff_hot
+Figure, 1.71 V (tt 1.8 V)       tt           ss_hot       ss_cold      ff_hot       fs_hot
 ==============================  ===========  ===========  ===========  ===========  ===========
-tail boost rise / fall          6.32 / 6.69  6.70 / 6.73  5.84 / 6.40  5.82 / 6.56  5.57 / 6.41
-settle rise / fall (ns)         185 / 68     253 / 32     179 / 123    139 / 81     235 / 154
-overshoot fall (%)              0.22         0.01         0.00         0.70         4.74
-slew rise / fall (V/us)         125 / 267    117 / 252    85 / 271     144 / 237    95 / 215
-iq (uA)                         248.8        245.8        243.3        252.3        252.1
-idle tail (uA)                  46.3         46.1         46.1         46.6         47.4
-drift rise (mV)                 0.031        0.062        0.030        0.015        0.047
-drift fall (mV)                 0.006        0.007        0.007        0.003        0.010
+tail boost rise / fall          6.95 / 6.19  7.31 / 6.22  6.38 / 5.64  7.15 / 6.45  7.67 / 6.60
+settle rise / fall (ns)         180 / 122    235 / 158    184 / 139    180 / 93     220 / 89
+overshoot fall (%)              below 0.01   below 0.01   below 0.01   0.61         below 0.01
 ==============================  ===========  ===========  ===========  ===========  ===========
+
+At 1.89 V every corner meets its rows, with boosts of at least 7.08 rising and 6.25 falling and
+a falling overshoot of 0.94% at ff_hot, the largest. The quiescent supply current is at most
+268.7 uA, at ff_hot and 1.89 V.
+
+The falling boost is released as x comes back to vcm. ``make sweep-boost-release`` writes x beside
+the tail current in the step deck and prints, for each step, the tail's peak, the tail when x first
+reaches its settled value and when the tail falls under 1.2 times its rest. On the schematic at
+ff_hot and 1.89 V, the full-scale falling step peaks at 7.1 times the rest 16 ns after the clock
+edge, is at 2.1 times the rest when x reaches its settled value at 27 ns, and under 1.2 times
+5 ns later, and x passes its settled value by 2.8 mV. At 1.71 V the tail is at 1.6 times its rest
+as x comes back. The review of commit 3bbfb18 found 219 uA, 4.6 times the rest, as the output
+passed its target at ff_hot and 1.89 V.
 
 Mismatch
 --------
 
-Ten mismatch samples at tt, ss_hot and ss_cold from the same run. Every sample keeps both boosts
-at 5 or more, the design target (the specification's floor is four).
+Ten mismatch samples a corner, on the schematic of commit 4bce257 (``signoff sim
+signoff/baoslew.toml step --corner tt,ss_hot,ss_cold,fs_hot --schematic --samples 10 --at vdd=1.71
+--at gain=2``, so tt ran at 1.71 V here, and the same at ff_hot with ``--at vdd=1.89``). Mean,
+standard deviation and least value of each boost, and the mean less three standard deviations:
 
-======  ===================  ===================  ===================  =============
-Sample  tt boost rise /      ss_hot boost rise /  ss_cold boost rise /  iq at tt (uA)
-        fall                 fall                 fall
-======  ===================  ===================  ===================  =============
-1       6.65 / 5.91          7.11 / 5.95          6.15 / 5.72          258.7
-2       6.48 / 6.91          6.83 / 7.04          6.01 / 6.46          253.9
-3       6.42 / 7.38          6.75 / 7.40          5.96 / 7.06          251.3
-4       6.53 / 5.25          7.03 / 5.29          6.06 / 5.03          232.9
-5       6.35 / 6.24          6.81 / 6.22          5.82 / 5.95          233.3
-6       6.12 / 6.31          6.54 / 6.39          5.62 / 6.10          258.6
-7       6.14 / 5.90          6.54 / 5.99          5.65 / 5.63          253.8
-8       6.80 / 6.21          7.17 / 6.24          6.34 / 6.02          251.9
-9       6.11 / 6.12          6.50 / 6.17          5.61 / 5.84          251.5
-10      6.33 / 6.38          6.78 / 6.37          5.83 / 6.14          250.6
-======  ===================  ===================  ===================  =============
+=============  ========================  ========================  ===========================
+Corner         boost rise                boost fall                falling overshoot, greatest
+=============  ========================  ========================  ===========================
+tt             6.59, 0.31, 5.86; 5.68    6.14, 0.39, 5.56; 4.98    below 0.01%
+ss_hot         7.24, 0.29, 6.55; 6.38    6.43, 0.39, 5.88; 5.27    below 0.01%
+ss_cold        6.30, 0.31, 5.57; 5.37    5.85, 0.39, 5.25; 4.69    below 0.01%
+fs_hot         7.57, 0.34, 6.74; 6.55    6.81, 0.38, 6.26; 5.68    0.73%
+ff_hot 1.89 V  7.59, 0.34, 6.76; 6.57    7.22, 0.36, 6.68; 6.14    1.92%
+=============  ========================  ========================  ===========================
 
-Over the thirty runs settling is at most 271 ns rising (ss_hot, sample 5) and 160 ns falling
-(ss_hot, sample 4), and iq at most 258.7 uA (tt, sample 1). Sample 4 is the weakest on the
-falling side at every corner, because its replica pair puts less current on ra than on rb at rest
-(5.56 uA against 6.17 uA at tt, read from a rerun of that sample's deck on the previous falling
-side), which widens the falling dead band.
+The standard deviation of the falling boost is 0.36 to 0.39 at every corner. Over these fifty
+runs settling is at most 247.5 ns rising and 167.0 ns falling (both ss_hot, sample 5). The quiescent
+supply current has a standard deviation of 10.4 uA at tt and 1.8 V (ten samples, at most
+273.5 uA), and reaches 282.6 uA in one sample of ten at ff_hot and 1.89 V, where the specification
+does not hold it.
 
 Leakage at ff_hot
 -----------------
@@ -130,19 +130,4 @@ allowed.
 On the extracted core
 ---------------------
 
-The tables above are from the schematic, before ota_core was drawn and before the replica pair
-was widened to W40 and Mty raised to 12 times Mdy. With the extracted core and those sizes (CI
-sign-off of commit 02c1e9c) the boosts are at least 5.30 rising and 5.64 falling at the five
-corners (both at ss_cold), and over the thirty mismatch samples at least 4.74 rising (ss_cold,
-sample 10) and 4.33 falling (ss_cold, sample 7). Thirty samples at ss_cold (``signoff sim
-signoff/baoslew.toml step --corner ss_cold --samples 30``, same sizes) gave a falling boost of 4.10
-to 7.11 with a mean of 5.72 and a standard deviation of 0.89. The falling overshoot at ff_hot is
-4.21%. The failure note on the falling boost under mismatch gives the sizes that were tried.
-
-Open items
-----------
-
-- The falling boost under mismatch keeps a standard deviation near 0.9 at ss_cold, so a few dies
-  in a hundred may fall short of four. Every change in this cell that raised the falling boost
-  further also raised the falling overshoot at ff_hot past 5%, and the larger Rz that pulls the
-  overshoot back takes the boost back too.
+The figures of the extracted core are those of the sign-off run named in the README's table.

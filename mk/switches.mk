@@ -1,5 +1,5 @@
 .PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency sweep-bias-startup sweep-headroom \
-	sweep-step-hundred
+	sweep-step-hundred sweep-boost-release
 
 SWEEP := $(PYTHON) benches/sweeps/sweep.py
 
@@ -73,3 +73,9 @@ sweep-headroom: netlists
 sweep-step-hundred: netlists layout
 	@mkdir -p build/sweeps
 	$(SWEEP) step-hundred > build/sweeps/step_hundred.txt; status=$$?; cat build/sweeps/step_hundred.txt; exit $$status
+
+# the step deck with x written out: the tail current as x comes back after each step, at ff_hot
+# at both supplies and at tt, ota_core extracted
+sweep-boost-release: netlists layout
+	@mkdir -p build/sweeps
+	$(SWEEP) boost-release > build/sweeps/boost_release.txt; status=$$?; cat build/sweeps/boost_release.txt; exit $$status
