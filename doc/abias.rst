@@ -93,7 +93,9 @@ reaches its settled value and when the tail falls under 1.2 times its rest. On t
 ff_hot and 1.89 V, the full-scale falling step peaks at 7.1 times the rest 16 ns after the clock
 edge, is at 2.1 times the rest when x reaches its settled value at 27 ns, and under 1.2 times
 5 ns later, and x passes its settled value by 2.8 mV. At 1.71 V the tail is at 1.6 times its rest
-as x comes back. The review of commit 3bbfb18 found 219 uA, 4.6 times the rest, as the output
+as x comes back. On the extracted core (same target) the tail is at 2.6 times its rest as x
+reaches its settled value at ff_hot and 1.89 V, and under 1.2 times 7 ns later, and x passes by
+4.3 mV. The boost is therefore still being released, not yet off, when x returns. The review of commit 3bbfb18 found 219 uA, 4.6 times the rest, as the output
 passed its target at ff_hot and 1.89 V.
 
 Mismatch
