@@ -9,12 +9,14 @@ import waveforms  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 MIN_TOP_FREQUENCY = 1e9
+# a term has rolled off when its top decade and the tail beyond it, extrapolated at the top
+# decade's own slope, hold less than this share of its power
 TOP_DECADE_SHARE = 0.01
 MIDSCALE = 0.9
 MIDSCALE_BAND = 10e-3
 # a device is listed when it makes at least this share of a term's power
 LISTED_SHARE = 0.02
-PARAMS = ["temp_c", "cs", "cf", "cp", "rdc", "fstart", "vout_amplify"]
+PARAMS = ["temp_c", "ctot", "cp", "cfb", "cint", "rdc", "fstart", "vout_amplify"]
 
 MOS_PART = re.compile(r"^onoise_total\.m\.(.+?)\.msky130_fd_pr__\w+\.(\w+)$")
 MOS_TOTAL = re.compile(r"^onoise_total\.m\.(.+?)\.msky130_fd_pr__\w+$")
@@ -22,9 +24,33 @@ KIT_RESISTOR = re.compile(r"^onoise_total_r\.(.+)\.x0\.r\w+?(?:_(1overf|thermal)
 BENCH_RESISTOR = re.compile(r"^onoise_total_(r[a-z0-9]+)(?:_(1overf|thermal))?$")
 
 
-def integrated(folder, name):
+def top_slope(frequency, power):
+    # exponent of f in the power density over the top decade, or None where it cannot be fitted
+    top = frequency[-1]
+    points, samples = waveforms.window(frequency, power, top / 10, top)
+    if np.any(samples <= 0) or len(samples) < 3:
+        return None
+    return float(np.polyfit(np.log(points), np.log(samples), 1)[0])
+
+
+def tail_beyond(frequency, power):
+    # power beyond the last point, for a density that falls as a power of f over its top decade;
+    # None where it does not fall faster than 1/f, since such a tail has no end
+    top = frequency[-1]
+    samples = waveforms.window(frequency, power, top / 10, top)[1]
+    if np.all(samples <= 0):
+        return 0.0
+    slope = top_slope(frequency, power)
+    if slope is None or slope >= -1:
+        return None
+    return float(samples[-1] * top / (-slope - 1))
+
+
+def integrated(folder, name, scale=1.0):
+    # rms of the stage's own density (V) and of the source resistors', each times scale, the reason
+    # where there is no figure, and a line on how far the density has rolled off
     table = waveforms.read_table(folder, name, ["frequency", "onoise", "sources"], min_rows=3)
-    frequency, total, sources = table["frequency"], table["onoise"], table["sources"]
+    frequency, total, sources = table["frequency"], scale * table["onoise"], scale * table["sources"]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise waveforms.InputError(f"{name}: frequencies are not positive and increasing")
     if np.any(total < 0) or np.any(sources < 0) or np.any(sources > total * (1 + 1e-9)):
@@ -38,15 +64,27 @@ def integrated(folder, name):
     # rounding in the written frequency can put the last point a hair under 1 GHz
     top = frequency[-1]
     if top < MIN_TOP_FREQUENCY * (1 - 1e-6):
-        return None, from_sources, f"{name} stops at {top:.4g} Hz, below 1 GHz"
+        return None, from_sources, f"{name} stops at {top:.4g} Hz, below 1 GHz", None
     if own <= 0:
-        return None, from_sources, f"{name} holds no noise power of the stage's own"
+        return None, from_sources, f"{name} holds no noise power of the stage's own", None
+
+    # the density must have rolled off within the sweep; the little beyond it is added
+    tail = tail_beyond(frequency, power)
+    if tail is None and top_slope(frequency, power) is None:
+        return None, from_sources, (f"{name} has points without power of the stage's own in its top "
+                                    "decade, so its slope there cannot be read"), None
+    if tail is None:
+        return None, from_sources, (f"{name} does not fall faster than 1/f over its top decade, "
+                                    "so it has not rolled off"), None
     points, samples = waveforms.window(frequency, power, top / 10, top)
-    share = waveforms.trapezoid(points, samples) / own
+    share = (waveforms.trapezoid(points, samples) + tail) / (own + tail)
     if share >= TOP_DECADE_SHARE:
-        return None, from_sources, (f"{name} keeps {100 * share:.2f}% of its power in its top decade, "
-                                    "so it has not rolled off")
-    return np.sqrt(own), from_sources, None
+        return None, from_sources, (f"{name} keeps {100 * share:.2f}% of its power in its top decade "
+                                    "and beyond, so it has not rolled off"), None
+    slope = top_slope(frequency, power)
+    rolled = (f"{name} holds {100 * share:.3f}% of its power above {top / 10:.3g} Hz"
+              + ("" if slope is None else f", where it falls as f^{slope:.2f}"))
+    return np.sqrt(own + tail), from_sources, None, rolled
 
 
 def device_parts(folder, name):
@@ -88,7 +126,7 @@ def device_parts(folder, name):
     return parts
 
 
-def list_devices(report, term, parts):
+def list_devices(report, term, parts, scale=1.0):
     total = sum(entry["flicker"] + entry["thermal"] for entry in parts.values())
     ranked = sorted(parts.items(), key=lambda item: -(item[1]["flicker"] + item[1]["thermal"]))
     for device, entry in ranked:
@@ -96,27 +134,32 @@ def list_devices(report, term, parts):
         if power < LISTED_SHARE * total:
             break
         report.remark(f"{term} term, {device}: {100 * power / total:.1f}% of the power "
-                      f"(flicker {1e6 * np.sqrt(entry['flicker']):.4g} uV, "
-                      f"thermal {1e6 * np.sqrt(entry['thermal']):.4g} uV)")
+                      f"(flicker {1e6 * scale * np.sqrt(entry['flicker']):.4g} uV, "
+                      f"thermal {1e6 * scale * np.sqrt(entry['thermal']):.4g} uV)")
 
 
 def measure(folder):
-    reset, reset_sources, reset_reason = integrated(folder, "noise_reset.txt")
-    amplify, amplify_sources, amplify_reason = integrated(folder, "noise_amplify.txt")
-    reset_parts = device_parts(folder, "noise_reset_devices.txt")
-    amplify_parts = device_parts(folder, "noise_amplify_devices.txt")
     params = waveforms.read_table(folder, "noise_params.txt", PARAMS, min_rows=1)
-    if len(params["cs"]) != 1:
-        raise waveforms.InputError(f"noise_params.txt: {len(params['cs'])} rows, one expected")
+    if len(params["ctot"]) != 1:
+        raise waveforms.InputError(f"noise_params.txt: {len(params['ctot'])} rows, one expected")
     value = {name: params[name][0] for name in PARAMS}
     kelvin = value["temp_c"] + 273.15
-    cs, cf, cp = value["cs"], value["cf"], value["cp"]
-    if kelvin <= 0 or cs <= 0 or cf <= 0 or cp < 0 or value["rdc"] <= 0 or value["fstart"] <= 0:
+    ctot, cp, cfb, cint = value["ctot"], value["cp"], value["cfb"], value["cint"]
+    if kelvin <= 0 or cfb <= 0 or cint <= 0 or cp < 0 or ctot <= cfb + cp or value["rdc"] <= 0 \
+            or value["fstart"] <= 0:
         raise waveforms.InputError("noise_params.txt: temperature, capacitance or dc path out of range")
-    floor = np.sqrt(BOLTZMANN * kelvin * (cs + cf + cp)) / cf
+
+    # the reset term is the charge held on x, integrated on cint, and reaches the output through
+    # the feedback capacitance of the amplify phase
+    held = cint / cfb
+    reset, reset_sources, reset_reason, reset_rolled = integrated(folder, "noise_reset.txt", held)
+    amplify, amplify_sources, amplify_reason, amplify_rolled = integrated(folder, "noise_amplify.txt")
+    reset_parts = device_parts(folder, "noise_reset_devices.txt")
+    amplify_parts = device_parts(folder, "noise_amplify_devices.txt")
+    floor = np.sqrt(BOLTZMANN * kelvin * ctot) / cfb
 
     # the amplify term counts only above the dc path's corner, and only at midscale
-    corner = 1 / (2 * np.pi * value["rdc"] * cf)
+    corner = 1 / (2 * np.pi * value["rdc"] * cfb)
     if value["fstart"] < 10 * corner * (1 - 1e-6):
         amplify, amplify_reason = None, (f"amplify sweep starts at {value['fstart']:.4g} Hz, less than "
                                          f"a decade above the dc path's corner of {corner:.4g} Hz")
@@ -144,7 +187,10 @@ def measure(folder):
     else:
         report.figure("noise_uv", 1e6 * np.hypot(reset, amplify))
     report.figure("noise_sources_uv", 1e6 * np.hypot(reset_sources, amplify_sources))
-    list_devices(report, "reset", reset_parts)
+    for rolled in (reset_rolled, amplify_rolled):
+        if rolled is not None:
+            report.remark(rolled)
+    list_devices(report, "reset", reset_parts, held)
     list_devices(report, "amplify", amplify_parts)
     report.remark("noise figures are estimates from .noise and kT/C; noise_sources_uv is the bench's "
                   "source resistors, left out of noise_uv")

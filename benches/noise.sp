@@ -24,7 +24,9 @@ ven en_src 0 {vdd}
 ren en_src en 500
 vclk clk_src 0 {vdd}
 rclk clk_src clk 500
-vvin vin_src 0 dc 0.9 ac 1
+* midscale input, whose output g vin - (g - 1) vref is 0.9 V at either gain
+.param gain = 2
+vvin vin_src 0 dc {(0.9+(gain-1)*0.9)/gain} ac 1
 rvin vin_src vin 1k
 vvref vref_src 0 dc 0.9 ac 1
 rvref vref_src vref 100
@@ -37,14 +39,16 @@ rdc1 out x {rdc} noisy=0
 rdc2 x xdc {rdc} noisy=0
 vxdc xdc 0 0.3
 
-* charge held when s5 opens: the charge that s5 has delivered to x, integrated on a copy of cf so
-* that it reads as output voltage; cf is set from the operating point
-.param cf_value = 1p
+* charge held when s5 opens: the charge that s5 has delivered to x, integrated on 1 pF. The script
+* refers it to the output through the feedback capacitance
+.param cint = 1p
 vsense reset out 0
 fcharge 0 charge vsense 1
-ccharge charge 0 {cf_value}
+ccharge charge 0 {cint}
 rcharge charge 0 1e15 noisy=0
 btemp temp_node 0 v = temper
+vgain gain_node 0 {gain}
+vcint cint_node 0 {cint/1p}
 
 .control
 set wr_singlescale
@@ -61,8 +65,19 @@ let cp_network = cp_network + @m.xnetwork.xs5dummy.msky130_fd_pr__nfet_01v8_lvt[
 let cp_network = cp_network + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbd] + @m.xnetwork.xs5leak.msky130_fd_pr__pfet_01v8[capbs]
 let cp_network = cp_network + @c.xnetwork.cw_x[capacitance]
 let temp_c = v(temp_node)
+let cint = 1p*v(cint_node)
+
+* feedback capacitance of the amplify phase: all of cf at gain two. The network has no split cf
+* yet, so any other gain stops here rather than print a gain-two figure for it
+if abs(v(gain_node) - 2) > 1e-9
+  echo "noise: the network has no feedback half for a gain other than two"
+  quit 1
+end
+let cfb = cf
 set cs = $&cs
 set cf = $&cf
+set cfb = $&cfb
+set cint = $&cint
 set cp_network = $&cp_network
 set temp_c = $&temp_c
 set held_vbp = $&vbp
@@ -71,8 +86,6 @@ set held_vcm = $&vcm
 set held_x = $&x
 set held_out = $&out
 set held_cz = $&cz
-alterparam cf_value = $cf
-reset
 
 * ota_core's share of cp, on the probe at the held state's bias
 alter vprobe_vbp dc = $held_vbp
@@ -85,17 +98,26 @@ ac lin 1 1meg 1meg
 let cp = $cp_network - imag(i(vprobe_inn))/(2*pi*real(frequency))
 set cp = $&cp
 
-* amplify phase on the array, from a decade above the corner of the dc path with cf
+* amplify phase on the array, from a decade above the corner of the dc path with the feedback
+* capacitance. Leakage into x moves out through the dc path (12 mV at fs_hot), so vxdc is moved
+* once by out's error, since out = 2 x - vxdc while the loop holds x
 op
-let cs = $cs
-let cf = $cf
+let vxdc_trim = 0.3 + v(out) - 0.9
+set vxdc_trim = $&vxdc_trim
+alter vxdc dc = $vxdc_trim
+op
 let cp = $cp
+let ctot = $cs + $cf + cp
+let cfb = $cfb
+let cint = $cint
 let temp_c = $temp_c
 let rdc = @rdc1[resistance]
-let fstart = 10/(2*pi*rdc*cf)
+let fstart = 10/(2*pi*rdc*cfb)
 let vout_amplify = v(out)
-wrdata noise_params.txt temp_c cs cf cp rdc fstart vout_amplify
-noise v(adc) vvref dec 20 $&fstart 100g 1
+wrdata noise_params.txt temp_c ctot cp cfb cint rdc fstart vout_amplify
+* both sweeps end at 100 THz, because the drain resistances inside the switch models still fall only
+* as 1/f at 1 THz; the script checks that each density has rolled off
+noise v(adc) vvref dec 20 $&fstart 100t 1
 print all > noise_amplify_devices.txt
 setplot previous
 let onoise = onoise_spectrum
@@ -105,7 +127,7 @@ wrdata noise_amplify.txt onoise sources
 * reset phase: clock low, s1, s2 and s5 on
 alter vclk dc = 0
 op
-noise v(charge) vvin dec 20 10k 100g 1
+noise v(charge) vvin dec 20 10k 100t 1
 print all > noise_reset_devices.txt
 setplot previous
 let onoise = onoise_spectrum

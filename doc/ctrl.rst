@@ -103,25 +103,25 @@ The figures are from signoff sim, flow bench, tt, commit 4fe5101. The routed des
 Reset test
 ----------
 
-``rtl/baoslew_ctrl_reset_tb.sv`` starts ``baoslew_ctrl`` with ``en`` low and the clock running, holds it there for four frames, releases ``en`` 300 ns after a rising edge and runs twelve more frames. ``en`` is declared without an initial value and driven low in an initial block, because only its step from x to 0 is a falling edge that fires the asynchronous reset in Icarus Verilog. Declared as 0, it resets nothing, and the test counts both outputs unknown. ``run`` and ``valid`` are sampled at every clock edge, and the test prints the number of outputs that were ever x or z as ``unknown_outputs``.
+``rtl/baoslew_ctrl_reset_tb.sv`` starts ``baoslew_ctrl`` with ``en`` low and the clock running, holds it there for four frames, releases ``en`` 300 ns after a rising edge and runs twelve more frames. ``en`` is declared without an initial value and driven low in an initial block, because only its step from x to 0 is a falling edge that fires the asynchronous reset in Icarus Verilog. Declared as 0, it resets nothing, and the test counts both outputs unknown. ``run`` and ``valid`` are watched from time zero. The reset is given 10 ns, ten unit delays of the gates, to reach them. Both are read at that time and at the end, and on every change in between, clock edge or not. The test prints the number of outputs that were ever x or z after those 10 ns as ``unknown_outputs``.
 
-``rtl/logic.sh`` is the logic bench. It runs the test with ``iverilog -g2012`` on the RTL, then the self-checking bench below, then the test again on the netlist from the flow's synthesis with the PDK's functional cell models (``sky130_fd_sc_hd.v`` and ``primitives.v``, FUNCTIONAL and UNIT_DELAY defined). Once all three have run, it prints ``unknown_outputs`` for each reset test, RTL first, and then the bench's ``failures``. It exits non-zero when Icarus or the synthesis fails, a simulation stops with an error, or a test prints no figure or more than one line of it.
+``rtl/logic.sh`` is the logic bench. It runs the test with ``iverilog -g2012`` on the RTL and then fits the stage's model at the bench's corner with ``model/fit.py --fit-only`` (the model note), from block runs of the cells that the bench lists. It runs the self-checking bench below with the fitted parameters as plusargs, and then the stock flow through routing in a fresh folder of its own. The reset test runs again on the routed netlist (``6_final.v``) with the PDK's functional cell models (``sky130_fd_sc_hd.v`` and ``primitives.v``, FUNCTIONAL and UNIT_DELAY defined). Where the flow gives no routed netlist, the synthesised one (``1_2_yosys.v``) stands in, and a note in the output says so. Once all three have run, it prints a note naming the netlist of the gate-level test, ``unknown_outputs`` for each reset test, RTL first, and then the bench's ``failures``. It exits non-zero when the fit, Icarus or the synthesis fails, a simulation stops with an error, or a test prints no figure or more than one line of it.
 
 =================  ===============  =====
 Test               unknown_outputs  Limit
 =================  ===============  =====
 reset, RTL         0                0
-reset, gates       0                0
+reset, routed      0                0
 =================  ===============  =====
 
-The figures are from signoff sim, logic bench, tt, commit 4fe5101.
+The figures are from ``signoff sim signoff/baoslew.toml logic --corner tt --schematic --samples 0`` at commit b946f4a with this bench, which took 2 minutes 10 seconds on two cores. The routed netlist held 32 cells with its clock tree and its hold buffers (six dlygate4sd3_1 and three clkdlybuf4s15_1), and no tap or fill cells.
 
 Self-checking bench
 -------------------
 
-``rtl/baoslew_ctrl_tb.sv`` joins ``baoslew_ctrl`` to the stage's real-number model (``model/baoslew_model.sv``) as the stage joins them. ``en`` and ``clk`` drive both, and ``run`` enables the model's clock generator. ``clk`` runs at 1 MHz, high for 400 ns, and the bench can hold it high or low for any time. ``vref`` is 0.9 V. ``vin`` is changed 50 ns into every sample phase, alternately to a level between 0.6 V and 0.75 V and to one between 1.05 V and 1.2 V, drawn from a fixed seed, so that every sample is a step of at least 0.9 V at the output. The bench runs in Icarus Verilog 13 with ``iverilog -g2012`` and prints one line per failed check, then ``failures``. It simulates the RTL only. The synthesised gates are covered by the reset test and, as transistors, by the function bench.
+``rtl/baoslew_ctrl_tb.sv`` joins ``baoslew_ctrl`` to the stage's real-number model (``model/baoslew_model.sv``) as the stage joins them. ``en`` and ``clk`` drive both, and ``run`` enables the model's clock generator. ``clk`` runs at 1 MHz, high for 400 ns, and the bench can hold it high or low for any time. ``vref`` is 0.9 V. ``vin`` is changed 50 ns into every sample phase, alternately to a level between 0.6 V and 0.75 V and to one between 1.05 V and 1.2 V, drawn from a fixed seed, so that every sample is a step of at least 0.9 V at the output. The bench runs in Icarus Verilog 13 with ``iverilog -g2012`` and prints one line per failed check, then ``failures``. It simulates the RTL only. The routed gates are covered by the reset test, and the synthesised gates, as transistors, by the function bench.
 
-The model keeps its own defaults except for these parameters.
+The model runs on the parameters that the logic bench fits at its corner, passed as plusargs, and the bench stops at time zero when any of them is missing. These stay the bench's own.
 
 ==========  ========  ===================================================================
 Parameter   Value     Reason
@@ -131,7 +131,7 @@ NOISE       214.7 uV  output noise estimate of the stage at ss_hot, so that the 
 SEED        11        fixed, as is the seed of ``vin``
 ==========  ========  ===================================================================
 
-The target of a sample is the model's settled value for the ``vin`` and ``vref`` held at the clock's rise, computed from the model's own GAIN, OFFSET, CURVE2 and CURVE3. It is compared with the model's noiseless copy of the output (``clean``) at the fall of ``track``. The expected behaviour is counted in rising edges of ``clk`` since the last rise of ``en`` (edge 1 being the first after it), as in the sequence above. The bench counts a failure for each of these events.
+The target of a sample is the model's settled value for the ``vin`` and ``vref`` held at the clock's rise, computed from the gain, offset, curve2 and curve3 that the model runs on. It is compared with the model's noiseless copy of the output (``clean``) at the fall of ``track``. The expected behaviour is counted in rising edges of ``clk`` since the last rise of ``en`` (edge 1 being the first after it), as in the sequence above. The bench counts a failure for each of these events.
 
 =============================================  ==============================================================
 Check                                          Failure

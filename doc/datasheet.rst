@@ -195,11 +195,12 @@ the ADC node by a dead time, a slew at the rising or falling rate down to a knee
 towards a static transfer of gain, offset and a cubic term, with the bottom plates tracking vin
 through a level-dependent time constant, the array sharing its charge with the output when track
 rises, and seeded Gaussian noise of the noise figure's rms. The model bench fits it at each corner
-from runs of the slew network, 10 mV steps, a slow vin ramp and a 0.6 V falling frame of the stage,
-and compares its settling of the 1.0 V steps with the transistors' step bench. In CI 02c1e9c it
-agreed with the transistors within 4.4% at tt (model 190.0 ns rising and 43.3 ns falling against
-198.7 ns and 41.6 ns) and within 9.6% at every corner. Its parameters per corner and what it
-leaves out are in the model note.
+from block runs of the slew network, 10 mV steps, a slow vin ramp and the ADC array joining the
+static network, and compares its settling of the 1.0 V steps with the transistors' step bench,
+from which no parameter is taken. On the schematic at commit b946f4a (signoff sim) it agreed with
+the transistors within 0.8% at tt (model 179.2 ns rising and 120.5 ns falling against 180.3 ns
+and 121.5 ns) and within 5.7% at every corner. Its parameters per corner, where each comes from,
+and what it leaves out are in the model note.
 
 Typical curves
 --------------

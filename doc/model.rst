@@ -72,68 +72,95 @@ Parameters
 
 Every parameter is a module parameter and can be set by a plusarg of the same name in lower case.
 The defaults are the fit at tt of commit f028f85, before the replica pair of the adaptive-bias
-cell was widened and before the falling knee was fitted to the stage's own frame, with the noise
-figure of the noise bench at ss_hot. A testbench that needs a corner's figures passes them as
-plusargs, as the model bench and ``make model-spectra`` do.
+cell was widened, with the noise figure of the noise bench at ss_hot. A testbench that needs a
+corner's figures passes them as plusargs, as the model bench, the logic bench and ``make
+model-spectra`` do.
 
-=====================================  ===========  ===========================================
-Plusargs                               Unit         Fitted from
-=====================================  ===========  ===========================================
-sr_rise, sr_fall (SR)                  V/us         slew run, ``benches/slew.py``
-dead_rise, dead_fall (t\ :sub:`d`)     ns           slew run, steepest point
-knee_rise (e\ :sub:`k`)               V            slew run, end of the slew
-knee_fall (e\ :sub:`k`)               V            frame run, the model matched to its fall
-tau (τ)                                ns           small-step run
-gain, offset                           1, V         transfer run, mean of each ramp pair
-curve2, curve3                         1/V, 1/V²    transfer run, mean of each ramp pair
-track_tau, track_slope, track_curve    ns, ns/V,    transfer run, difference of each ramp pair
-                                       ns/V²
-track_centre                           V            fixed at 0.9 V
-share (k)                              1            transfer run, 2 ns after track rises
-reset_level (v\ :sub:`r`)              V            small-step run, held sample phase
-track_on, track_off                    ns           transfer run, clock and track edges
-startup                                ns           small-step run, held sample phase
-noise                                  V rms        noise bench, in make model-spectra only
-seed                                   1            set by the testbench
-step                                   ns           set by the testbench (output update while
-                                                    track is high)
-=====================================  ===========  ===========================================
+Each fitted parameter comes from one block run of the stage at the corner, never from the step
+bench's deck, which the model is judged on. The runs are described under Fitting.
+
+=====================================  ===========  ===================  ====================================================
+Plusargs                               Unit         Run                  How
+=====================================  ===========  ===================  ====================================================
+sr_rise, sr_fall (SR)                  V/us         slew                 ``benches/slew.py``: steepest slope over 100 mV
+                                                                         between 20% and 80% of each 1 V step
+dead_rise, dead_fall (t\ :sub:`d`)     ns           slew                 the slew line through the steepest point of each
+                                                                         step meets the step's start t\ :sub:`d` after the edge
+knee_rise (e\ :sub:`k`)                V            slew                 solved from the rising step's settling time
+                                                                         (knee equation below)
+knee_fall (e\ :sub:`k`)                V            array                solved from the array's falling settling time, with
+                                                                         SR and t\ :sub:`d` of the slew run's falling step
+tau (τ)                                ns           small step           line through the log of the error of each 10 mV step
+                                                                         from 30% to 3%, mean of rise and fall
+gain, offset, curve2, curve3           1, V, 1/V,   transfer             least-squares cubic in u through the mean of each
+                                       1/V²                              level's two samples
+track_tau, track_slope, track_curve    ns, ns/V,    transfer             quadratic in v − 0.9 V through each level's lag, the
+                                       ns/V²                             difference of its two samples over g and the rates
+track_centre                           V            none                 fixed at 0.9 V
+share (k)                              1            transfer             median over the frames of the array's move 2 ns
+                                                                         after track rises, over its distance to v\ :sub:`r`
+reset_level (v\ :sub:`r`)              V            small step           mean of out over the last 20 ns of the held sample
+                                                                         phase
+track_on, track_off                    ns           transfer             medians of the delays from the clock's edges to
+                                                                         track's
+startup                                ns           small step           from en's rise to the last time out lies 0.2 mV
+                                                                         from v\ :sub:`r`
+noise                                  V rms        noise bench          noise_uv, in make model-spectra only
+seed, step                             1, ns        none                 set by the testbench (step is the output update
+                                                                         while track is high)
+=====================================  ===========  ===================  ====================================================
 
 Fitting
 -------
 
 ``model/fit.py`` runs at the corner that signoff gives it. It writes its own decks from the
 benches' decks, which include $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the stage composition, and
-simulates each in a folder of its own under $SIGNOFF_DIR.
+simulates each in a folder of its own under $SIGNOFF_DIR. The network has a gain of two only, so
+at any other gain (SIGNOFF_GAIN) the script stops before it simulates anything and prints nothing.
 
-==========  ===============================================  ======================================
-Run         Deck                                             Gives
-==========  ===============================================  ======================================
-slew        the slew bench's deck as it is                   SR, t\ :sub:`d`, e\ :sub:`k`
-small step  the slew deck with 10 mV steps of vref at 3 us   τ, v\ :sub:`r`, start-up
+==========  ==================================================  ===================================
+Run         Deck                                                Gives
+==========  ==================================================  ===================================
+slew        the slew bench's deck as it is                      SR, t\ :sub:`d`, rising e\ :sub:`k`
+small step  the slew deck with 10 mV steps of vref at 3 us      τ, v\ :sub:`r`, start-up
             and 4.5 us, the clock held low until 2 us
-transfer    the thd bench's deck with vin ramping at         g, V\ :sub:`os`, c\ :sub:`2`,
-            ±1 V/us through 0.6 V to 1.2 V in 0.1 V steps,   c\ :sub:`3`, τ\ :sub:`t`, k,
-            one level a frame, each level up then down       T\ :sub:`on`, T\ :sub:`off`
-frame       the step bench's deck with its stepped frames    the falling e\ :sub:`k`
-            moving 0.6 V (targets 0.4 V and 1.0 V)
-step        the step bench's deck as it is                   the transistors' settling times
-==========  ===============================================  ======================================
+transfer    the thd bench's deck with vin ramping at            g, V\ :sub:`os`, c\ :sub:`2`,
+            ±1 V/us through 0.6 V to 1.2 V in 0.1 V steps,      c\ :sub:`3`, τ\ :sub:`t`, k,
+            one level a frame, each level up then down          T\ :sub:`on`, T\ :sub:`off`
+array       the slew deck with the step deck's ADC stand-in     falling e\ :sub:`k`
+            in place of its 2 pF, driven by a track of its
+            own (below)
+step        the step bench's deck as it is                      the transistors' settling times,
+                                                                for the comparison alone
+==========  ==================================================  ===================================
 
-- SR is the slew script's own figure. In each 1 V step of the slew run the slew line through the
-  steepest point of the output (slope smoothed over 2 ns) starts t\ :sub:`d` after the edge. The
-  slew ends where the smoothed slope falls within 5% of that of the single pole (the error over τ), and the
-  error there is e\ :sub:`k`. A step that passes its final value first ends its slew there, and
-  its largest excursion beyond it in the next 100 ns is e\ :sub:`k`.
-- On a falling frame the array's charge sharing sets most of the move, and the amplifier's own
-  output moves far less than in the slew run, whose 1 V step with 2 pF directly on out overshoots
-  by 20 to 160 mV where the stage's frame overshoots by a few. The falling e\ :sub:`k` is
-  therefore found by bisection (24 steps in log scale between 10 uV and 0.5 V) as the knee with
-  which the model, run on the frame run's own clock and inputs, settles its falling 0.6 V frame
-  when the transistors do. The slew run's falling knee is printed beside it (knee_fall_slew_mv).
-  The transistors' falling settle barely depends on the size of the frame (a scratch run of the
-  step deck at tt with falling frames of 0.6, 0.8, 1.0 and 1.2 V gave 42.7, 42.1, 41.6 and
-  41.0 ns at commit 12cdbcf), which is what lets a 0.6 V frame stand for the 1.0 V one.
+The knee of each direction is the one with which the model's own move settles a block run's step
+when the transistors' step does. A move of size S from rest settles in
+
+    T(e\ :sub:`k`) = t\ :sub:`d` + (S − e\ :sub:`k`)/SR + τ ln(e\ :sub:`k`/0.5 mV),
+
+which grows with e\ :sub:`k` for every knee below τ·SR, so e\ :sub:`k` is found by bisection
+between 0.5 mV and the smaller of S and τ·SR. A step that settles sooner than T(0.5 mV) gets the
+0.5 mV knee, and one slower than a single pole from its start stops the fit. The settling time is
+measured as the step bench measures it, to ±0.5 mV of the mean of the window's last 50 ns. The
+knee thereby holds what the slew rate and the single pole leave out: the slow recovery of the
+second stage after a large rising step, the tail current's fall as the boost releases, and any
+overshoot.
+
+- The rising knee comes from the slew run's rising 1 V step, S being that step and the settling
+  time running from the edge of vref.
+- The slew run's falling step, 1 V with 2 pF directly on out, overshoots by up to 28 mV (ff_hot)
+  where the stage's falling frame overshoots by 6 mV, because in a sampled frame the array's
+  charge sets most of the fall. The falling knee is therefore taken from the array run. Its
+  network is held static as in the slew run, with the ADC stand-in of the step deck on out and
+  its switch driven by the bench. The array tracks out at 1.4 V and is released, out is taken to
+  the reset level v\ :sub:`r` (vref at 1.8 V − v\ :sub:`r`), and at 3.5 us vref steps to 1.4 V,
+  which aims out at 0.4 V, as the array's switch closes. Since phi2 and track rise together, this
+  joins the array at the moment the bottom plate of Cs steps, as in a frame. Cs and Cf are equal,
+  so the step of vref by out's own move moves x as the frame's switching of both bottom plates
+  does. S is the move that the model makes in a frame from that array level,
+  v\ :sub:`a` + k(v\ :sub:`r` − v\ :sub:`a`) to the final value, and the settling time runs from
+  the join. The slew run's falling knee is printed beside it (knee_fall_slew_mv).
 - τ is a line through the logarithm of the error of each 10 mV step from 30% to 3% of the step.
   The two halves of that span must give time constants within 25% of each other, and the rising
   and falling steps within 20%. τ is their mean.
@@ -152,59 +179,65 @@ step        the step bench's deck as it is                   the transistors' se
   array's move 2 ns after track rises divided by its distance to v\ :sub:`r`.
 
 The model then runs in Icarus on the step bench's own clock, enable and inputs, which the script
-reads from the PWL sources of ``benches/step.sp``. Its noiseless waveform is measured with the
-step script's own function, so both settling times have one definition. The bench prints the
-fitted parameters, both pairs of settling times and
+reads from the PWL sources of ``benches/step.sp`` (their {...} expressions are evaluated from the
+deck's .param lines). Its noiseless waveform is measured with the step script's own function, so
+both settling times have one definition. The bench prints the fitted parameters, the settling
+times of the block runs, both pairs of settling times and
 
     settle_error_pct = 100 × max over rise and fall of abs(model − transistors) / transistors.
 
 It prints nothing and exits non-zero when a simulation or a fit fails. The step run is used for
-the comparison only, and no parameter is taken from it. The frame run's 0.6 V frames are not
-the 1.0 V frames that the comparison judges.
+the comparison only, and no parameter is taken from it. ``fit.py --fit-only --parameters FILE``
+runs the block runs alone and writes the parameters, which is how the logic bench gets them.
 
 Results
 -------
 
-Each column is the model bench of the CI sign-off of commit 02c1e9c (``signoff run
-signoff/baoslew.toml`` in a clean clone), ota_core extracted and the other cells schematic. The
-specification holds the model within 15% of the transistors at typical, and the row model_settle
-is judged at tt. The stretch row model_settle_corners prints the same figure at every corner
-against 15% and gates nothing. The rows model_step_rise and model_step_fall hold the model's own
-settling to the specification's 400 ns at tt.
+Each column is the model bench on the schematic of every cell, ``signoff sim signoff/baoslew.toml
+model --corner C --schematic --samples 0``, at the commit of this note. The drawn ota_core did
+not yet match the revised first stage, so no column is extracted. The specification holds the
+model within 15% of the transistors at typical, and the row model_settle is judged at tt. The
+stretch row model_settle_corners prints the same figure at every corner against 15% and gates
+nothing. The rows model_step_rise and model_step_fall hold the model's own settling to the
+specification's 400 ns at tt.
 
-=============================  =======  =======  =======  =======  =======
-Figure                         tt       ss_hot   ss_cold  ff_cold  ff_hot
-=============================  =======  =======  =======  =======  =======
-sr_rise (V/us)                 120.0    110.6    61.0     141.1    78.5
-sr_fall (V/us)                 242.5    225.4    251.8    223.5    200.5
-dead_rise (ns)                 8.30     10.24    6.59     6.89     11.03
-dead_fall (ns)                 5.45     6.01     5.15     4.14     5.19
-knee_rise (mV)                 207.8    524.4    99.6     173.9    616.9
-knee_fall (mV)                 1.48     8.45     47.5     24.3     97.9
-knee_fall of the slew run (mV) 23.0     31.3     22.4     26.2     163.1
-tau (ns)                       28.36    36.00    27.90    21.73    29.84
-gain                           1.9959   1.9963   1.9960   1.9952   1.9940
-offset (mV)                    1.37     1.02     1.04     1.86     1.20
-curve3 (1/V²)                  -0.0019  -0.0028  0.0012   -0.0011  -0.0073
-track_tau (ns)                 2.389    3.283    2.885    1.846    2.303
-track_slope (ns/V)             0.753    0.991    1.276    0.451    0.497
-track_curve (ns/V²)            0.705    -0.302   -3.621   0.517    0.718
-share                          0.668    0.507    0.495    0.767    0.684
-reset_level (V)                0.6003   0.5991   0.6006   0.6012   0.5995
-track_on (ns)                  5.24     7.29     6.28     3.85     5.66
-track_off (ns)                 0.48     0.62     0.61     0.39     0.43
-startup (ns)                   977      1208     1033     756      892
-frame run, fall (ns)           42.8     116.8    140.0    93.6     169.5
-transistors, rise (ns)         198.7    276.4    192.3    148.4    251.1
-model, rise (ns)               190.0    271.3    173.8    142.8    232.3
-transistors, fall (ns)         41.6     114.8    139.7    93.5     170.2
-model, fall (ns)               43.3     117.7    140.8    94.1     170.2
-settle_error_pct               4.38     2.54     9.64     3.82     7.52
-=============================  =======  =======  =======  =======  =======
+===============================  =======  =======  =======  =======  =======
+Figure                           tt       ss_hot   ss_cold  ff_hot   fs_hot
+===============================  =======  =======  =======  =======  =======
+sr_rise (V/us)                   98.1     92.6     81.8     108.3    112.3
+sr_fall (V/us)                   277.3    264.8    277.8    225.2    239.7
+dead_rise (ns)                   8.41     9.09     9.21     7.28     8.13
+dead_fall (ns)                   5.01     5.78     4.76     5.01     5.16
+knee_rise (mV)                   242.5    325.1    194.4    356.5    585.7
+knee_fall (mV)                   34.2     37.7     53.8     10.3     6.8
+knee_fall of the slew run (mV)   26.4     31.9     69.1     114.0    38.7
+slew run, rise (ns)              175.4    228.9    174.4    176.8    219.3
+slew run, fall (ns)              110.7    145.8    136.5    144.1    136.9
+array run, fall (ns)             115.3    149.7    128.5    82.2     84.0
+tau (ns)                         25.76    32.80    26.04    24.90    29.37
+gain                             1.9988   1.9989   1.9986   1.9985   1.9983
+offset (mV)                      1.87     1.44     1.44     1.94     1.53
+curve3 (1/V²)                    -0.0020  -0.0024  0.0009   -0.0043  -0.0035
+track_tau (ns)                   2.344    3.204    2.858    2.170    2.743
+track_slope (ns/V)               0.759    0.995    1.279    0.507    0.608
+track_curve (ns/V²)              0.696    -0.285   -3.635   0.709    -0.219
+share                            0.694    0.518    0.528    0.708    0.620
+reset_level (V)                  0.6025   0.6018   0.6024   0.6026   0.6024
+track_on (ns)                    5.23     7.28     6.27     5.66     6.43
+track_off (ns)                   0.48     0.62     0.61     0.43     0.54
+startup (ns)                     916      1147     957      839      1001
+transistors, rise (ns)           180.3    234.7    183.9    180.2    220.4
+model, rise (ns)                 179.2    235.1    179.4    181.2    224.7
+transistors, fall (ns)           121.5    158.3    138.8    93.3     89.3
+model, fall (ns)                 120.5    157.0    134.8    88.0     90.4
+settle_error_pct                 0.77     0.83     2.88     5.71     1.99
+===============================  =======  =======  =======  =======  =======
 
-The model holds within 15% at every corner, at worst 9.6% at ss_cold, where its rising step is
-fast. Each corner's run took about 2.5 minutes on one core. The start-up times lie between
-0.76 us and 1.21 us, which baoslew_ctrl covers with its four held frames.
+The model holds within 1% at tt and within 5.7% at every corner, at worst at ff_hot, where its
+falling step is fast. There the array run settles 5.4 ns sooner after the join than the stage's
+frame does. Each corner's run took about
+1.5 minutes on one core. The start-up times lie between 0.84 us and 1.15 us, which baoslew_ctrl
+covers with its four held frames.
 
 Spectra
 -------
@@ -217,12 +250,11 @@ SFDR and ENOB from the samples. The THD sweep uses the noiseless samples. The fi
 to build/model/spectra.txt and build/model/thd_frequency.txt, and ``doc/plots/plot_model.py`` (matplotlib)
 draws the plots below.
 
-The noise bench prints noise_uv at ss_hot (214.7 uV), ss_cold (152.9 uV) and ff_hot (257.4 uV).
-At tt and ff_cold its reset term keeps 1.1% and 1.7% of its power in the top decade of its sweep,
-so it prints no total, and the spectra at those corners carry the ss_hot figure. Note that
-noise_uv is an estimate from .noise and kT/C, and the spectra's SNDR is no more than that. The
-specification holds the noise at slow and 125 C only, and the ff_hot figure lies above its
-250 uV.
+At commit 02c1e9c the noise bench printed noise_uv at ss_hot (214.7 uV), ss_cold (152.9 uV) and
+ff_hot (257.4 uV) only, because at tt and ff_cold its reset term had not rolled off by 100 GHz, so
+the spectra below carry the ss_hot figure at those two corners. The bench now integrates both
+terms to 100 THz and prints a total at every corner (the failure note on the noise bench). Note
+that noise_uv is an estimate from .noise and kT/C, and the spectra's SNDR is no more than that.
 
 The figures below are from ``make model-spectra`` at commit 02c1e9c.
 
@@ -272,23 +304,28 @@ Verification
 
 ``tests/test_model_fit.py`` and ``tests/test_spectrum.py`` test the fitting functions and the
 spectrum script with known answers, in both orders wherever a worst is picked, and with garbled
-inputs. ``tests/test_model_sv.py`` runs the model in Icarus against its own equations: the settling
+inputs. The knee is solved back from steps of the model's own shape, with and without a swing
+past the final value, and the array run's deck and measurement are checked on a known move.
+The deck expressions, the stop at another gain and ``--fit-only`` have their own cases. ``tests/test_model_sv.py`` runs the model in Icarus against its own equations: the settling
 of a step, the transfer, start-up and enable, a short sample phase, run held low and the seeded
 noise.
 
 The planted fault ``tests/faults/s6_phase.patch`` drives S6, the switch of the reset-only 8 pF
-across Cc, from phi2, so that the 8 pF stays across Cc in the amplify phase. The fitted τ grows
-about threefold, and in the CI sign-off of commit 02c1e9c the fault's copy failed model_step_rise
-with 641.6 ns against 400 ns at tt.
+across Cc, from phi2, so that the 8 pF stays across Cc in the amplify phase. The loop's τ grows
+about threefold (84.0 ns at tt), and the slew run's rising step then settles in 1130.9 ns, more
+slowly than one pole from its start, so the fit stops and model_step_rise prints no figure, which
+fails the row (the fault's copy, ``signoff sim`` on the schematic at tt, commit b946f4a).
 
 What the model leaves out
 -------------------------
 
-- The slow recovery of the second stage after a large rising step, which makes the transistors'
-  rise slower than one pole from the knee. The model's rising step is 2% to 10% fast.
-- Ringing and overshoot. The falling knee stands for the small overshoot of the stage's falling
-  frame as an equivalent error that settles with one pole, which holds for the 1.0 V step because
-  the falling settle barely depends on the frame's size.
+- The shape of the move between the end of the slew and the last 0.5 mV. The slow recovery of
+  the second stage after a large rising step, the release of the tail's boost and any overshoot
+  are held only as a knee that settles with one pole in the same time. The knees come from steps
+  of 1.0 V at the output, so smaller moves are given too large an error. A scratch run of the
+  array network at tt, with the array joining 5.3 ns after the step, fell from 1.2 V to 0.6 V in
+  88.8 ns against 116.1 ns from 1.4 V to 0.4 V.
+- Ringing and overshoot as such. The model's output approaches its target from one side.
 - Partial bias. A sample is either right or not amplified, with no error that shrinks as the
   bias settles.
 - The reset loop's own settling in a sample phase cut short. Only the plates are modelled there.

@@ -49,7 +49,7 @@ SOURCES = {
     "model_step_rise": "model fitted to extracted ota_core, other cells schematic",
     "model_step_fall": "model fitted to extracted ota_core, other cells schematic",
     "logic_bench": "RTL and model in Icarus",
-    "logic_reset": "RTL and synthesised gates in Icarus",
+    "logic_reset": "RTL and routed gates in Icarus",
     "flow_setup": "routed gates",
     "flow_hold": "routed gates",
     "flow_route": "routed gates",

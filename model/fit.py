@@ -1,5 +1,7 @@
 import argparse
+import ast
 import math
+import operator
 import os
 import re
 import subprocess
@@ -31,23 +33,30 @@ RAMP_LEVELS = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 RAMP_FIRST_FRAME = 3
 TRACK_CENTRE = 0.9
 
+# array run: the amplify-phase network held static as in the slew run, with the adc stand-in on out
+# in place of its 2 pF. The array tracks the high output, out is taken to the reset level, and
+# then the bottom plate of cs steps to the low output's level as the array joins, because phi2 and
+# track rise together
+ARRAY_TRACK = (1.2e-6, 2.0e-6)
+ARRAY_RESET = 2.1e-6
+ARRAY_EDGE = 3.5e-6
+ARRAY_STOP = 5.0e-6
+ARRAY_RAMP = 0.5e-9
+RESET_TOLERANCE = 20e-3
+
 # the reset error reaches the output about (cs + cf + cp) / cf, or 2.3, times larger
 STARTUP_BAND = 0.2e-3
 SHARE_DELAY = 2e-9
 FINAL_WINDOW = 50e-9
 SETTLED_WINDOW = 20e-9
 SMOOTHING = 2e-9
-# a slope within 5% of one pole's counts as linear settling; a swing of 10 uV past the final value
-# counts as a crossing
-POLE_MARGIN = 1.05
-CROSSING = 10e-6
 GRID = 0.1e-9
 MODEL_STEP_NS = 0.1
-# the falling frame that sets the falling knee: the step deck with its stepped frames moving 0.6 V
-# (targets 0.4 V and 1.0 V), so that the 1.0 V frames that the model is judged on stay out of the fit
-FRAME_VIN = "pwl(0 0.9 8.5u 0.9 8.505u 0.65 9.5u 0.65 9.505u 0.95 11.6u 0.95 11.605u 0.65)"
-KNEE_LIMITS = (1e-5, 0.5)
-KNEE_STEPS = 24
+# the settling band of the step rows, which the knee is solved against
+SETTLE_BAND = 0.5e-3
+KNEE_STEPS = 60
+# the slew deck's windows end this far ahead of the next edge, whose source ramp moves out at once
+EDGE_GUARD = 2e-9
 VIN_RESOLUTION = 0.5e-9
 
 
@@ -99,8 +108,59 @@ def element_text(text, name):
     return " ".join([lines[first]] + [line[1:] for line in lines[first + 1:last]])
 
 
-def pwl_points(text, name, vdd):
-    line = element_text(text, name).replace("{vdd}", repr(vdd))
+# deck parameters
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, values):
+    # arithmetic on numbers and known parameters, as ngspice reads a {...} expression
+    def value_of(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in values:
+                raise FitError(f"'{expression}' uses {node.id}, which the deck does not define")
+            return values[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value_of(node.left), value_of(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value_of(node.operand))
+        raise FitError(f"'{expression}' is not plain arithmetic")
+
+    try:
+        tree = ast.parse(expression.strip(), mode="eval")
+    except SyntaxError:
+        raise FitError(f"'{expression}' is not an expression")
+    try:
+        return value_of(tree.body)
+    except ZeroDivisionError:
+        raise FitError(f"'{expression}' divides by zero")
+
+
+def deck_parameters(text, given):
+    # .param lines in order, each either a number or a {...} expression; given values (vdd, and
+    # gain where signoff sets it) take the place of the deck's own
+    values = {name.lower(): float(value) for name, value in given.items()}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*(\{[^}]*\}|\S+)\s*", line, flags=re.I)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        if name in given:
+            continue
+        values[name] = evaluate(value[1:-1], values) if value.startswith("{") else spice_number(value)
+    return values
+
+
+def substitute(line, values):
+    return re.sub(r"\{([^}]*)\}", lambda match: repr(evaluate(match.group(1), values)), line)
+
+
+def pwl_points(text, name, vdd, given=None):
+    values = deck_parameters(text, dict(given or {}, vdd=vdd))
+    line = substitute(element_text(text, name), values)
     match = re.search(r"pwl\s*\(([^)]*)\)", line, flags=re.I)
     if not match:
         words = line.split()
@@ -141,6 +201,15 @@ def analog_events(points, resolution):
         for k in range(1, count + 1):
             events.append((t0 + (t1 - t0) * k / count, v0 + (v1 - v0) * k / count))
     return events
+
+
+def replace_control(text, new_lines):
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise FitError("no single .control section")
+    return "\n".join(lines[:starts[0] + 1] + list(new_lines) + lines[ends[0]:]) + "\n"
 
 
 def compose(source, title, header, netlist):
@@ -232,10 +301,12 @@ def time_constant(time, out, edge, stop):
     return -1.0 / slope
 
 
-def large_step(time, out, edge, stop, tau, rate):
+def large_step(time, out, edge, stop, rate):
+    # dead time, size and settling time (s, V, s) of one step of the slew run
     before = waveforms.mean(time, out, edge - SETTLED_WINDOW, edge)
     final = waveforms.mean(time, out, stop - FINAL_WINDOW, stop)
-    if abs(final - before) < 0.5:
+    size = abs(final - before)
+    if size < 0.5:
         raise FitError(f"step at {1e9 * edge:.1f} ns moves out by only {final - before:+.3f} V")
     direction = np.sign(final - before)
     grid = np.arange(edge, stop - FINAL_WINDOW, GRID)
@@ -245,19 +316,43 @@ def large_step(time, out, edge, stop, tau, rate):
 
     # the slew line through the steepest point starts the slewing
     steepest = int(np.argmax(slope))
-    dead = grid[steepest] - edge - (abs(before - final) - abs(error[steepest])) / rate
+    dead = grid[steepest] - edge - (size - abs(error[steepest])) / rate
     if dead < 0:
         raise FitError(f"step at {1e9 * edge:.1f} ns moves faster than its slew rate allows")
 
-    # slewing ends where the slope falls to that of one pole, or where out passes its final value
-    pole = np.convolve(np.abs(error), np.ones(count) / count, mode="same") / tau
-    for k in range(steepest, len(grid) - count):
-        if direction * error[k] > CROSSING:
-            window = (grid >= grid[k]) & (grid <= grid[k] + 100e-9)
-            return dead, float(np.max(np.abs(error[window])))
-        if slope[k] <= POLE_MARGIN * pole[k]:
-            return dead, float(abs(error[k]))
-    raise FitError(f"step at {1e9 * edge:.1f} ns is still slewing at the end of its window")
+    points, samples = waveforms.window(time, out, edge, stop)
+    settle = step.settle_time(points, samples, final, SETTLE_BAND)
+    if settle is None:
+        raise FitError(f"step at {1e9 * edge:.1f} ns never leaves the band about its final value")
+    if settle > stop - FINAL_WINDOW - edge:
+        raise FitError(f"step at {1e9 * edge:.1f} ns is still settling at the end of its window")
+    return dead, size, settle
+
+
+def move_settle(size, dead, rate, knee, tau, band=SETTLE_BAND):
+    # settling time of the model's move of this size from rest: dead time, slew to the knee, one pole
+    linear = min(size, knee)
+    slewing = max(size - knee, 0.0) / rate
+    return dead + slewing + (tau * math.log(linear / band) if linear > band else 0.0)
+
+
+def solve_knee(settle, size, dead, rate, tau, band=SETTLE_BAND, steps=KNEE_STEPS):
+    # the knee with which the model's move settles when the transistors' does; the model's settle
+    # grows with the knee as long as the knee lies below tau times the rate, so bisection in log steps
+    high = min(size, tau * rate)
+    if move_settle(size, dead, rate, high, tau, band) < settle:
+        raise FitError(f"the step settles in {1e9 * settle:.1f} ns, slower than one pole of "
+                       f"{1e9 * tau:.1f} ns from {1e3 * high:.0f} mV")
+    low = band
+    if move_settle(size, dead, rate, low, tau, band) >= settle:
+        return low
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if move_settle(size, dead, rate, middle, tau, band) < settle:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def startup_time(time, out, enabled, clock):
@@ -391,6 +486,66 @@ def slew_run(folder, header, netlist, vdd):
     return rates, table, edges
 
 
+def array_source(vdd, reset_level):
+    # the slew deck's vref levels hold out at their sum less vref, so out's levels follow from them
+    source = bench_source("slew")
+    levels = sorted({value for when, value in pwl_points(source, "vvref", vdd)})
+    if len(levels) != 2:
+        raise FitError(f"the slew deck's vref takes {len(levels)} levels, two expected")
+    low, high = levels
+    reset = low + high - reset_level
+    first, last = ARRAY_TRACK
+    text = replace_element(source, "vvref", [
+        f"vvref vref_src 0 pwl(0 {low:g} {ARRAY_RESET:g} {low:g} {ARRAY_RESET + ARRAY_RAMP:g} {reset:.6g} "
+        f"{ARRAY_EDGE:g} {reset:.6g} {ARRAY_EDGE + ARRAY_RAMP:g} {high:g})"])
+
+    # the stand-in as the step deck places it, its switch driven by the bench, in place of the 2 pF
+    # load and its comment
+    lines = text.splitlines()
+    first_line = element_span(lines, "xload")[0]
+    if first_line and lines[first_line - 1].startswith("*"):
+        text = "\n".join(lines[:first_line - 1] + lines[first_line:]) + "\n"
+    words = element_text(bench_source("step"), "xadc").split()
+    if words.count("track") != 1:
+        raise FitError("the step deck's xadc has no single track node")
+    text = replace_element(text, "xload", [
+        " ".join("track_array" if word == "track" else word for word in words),
+        f"vtrack_array track_array 0 pwl(0 0 {first:g} 0 {first + ARRAY_RAMP:g} {{vdd}} {last:g} {{vdd}} "
+        f"{last + ARRAY_RAMP:g} 0 {ARRAY_EDGE:g} 0 {ARRAY_EDGE + ARRAY_RAMP:g} {{vdd}})"])
+    return replace_control(text, [
+        "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(out) v(adc)",
+        f"tran 0.1n {ARRAY_STOP:g} 0 0.2n", "let out = v(out)", "let adc = v(adc)", "wrdata array.txt out adc"])
+
+
+def array_fall(table, reset_level):
+    # settling (s) from the array's join, and the array's held and final levels (V)
+    time, adc = table["time"], table["adc"]
+    join = ARRAY_EDGE + 0.5 * ARRAY_RAMP
+    before = waveforms.mean(time, table["out"], ARRAY_EDGE - SETTLED_WINDOW, ARRAY_EDGE)
+    if abs(before - reset_level) > RESET_TOLERANCE:
+        raise FitError(f"out sits at {before:.4f} V before the array run's step, not at the reset level "
+                       f"{reset_level:.4f} V")
+    held = waveforms.mean(time, adc, ARRAY_EDGE - SETTLED_WINDOW, ARRAY_EDGE)
+    final = waveforms.mean(time, adc, ARRAY_STOP - FINAL_WINDOW, ARRAY_STOP)
+    if held - final < 0.5:
+        raise FitError(f"the array run falls from {held:.4f} V to {final:.4f} V, less than 0.5 V")
+    points, samples = waveforms.window(time, adc, join, ARRAY_STOP)
+    settle = step.settle_time(points, samples, final, SETTLE_BAND)
+    if settle is None:
+        raise FitError("the array run's output never leaves its band after the join")
+    if settle > ARRAY_STOP - FINAL_WINDOW - join:
+        raise FitError("the array run is still settling at the end of its window")
+    return settle, held, final
+
+
+def array_run(folder, header, netlist, vdd, reset_level):
+    text = array_source(vdd, reset_level)
+    simulate(folder, "array", compose(text, "array: the adc array joining the static network", header, netlist),
+             ["array.txt"])
+    table = waveforms.read_table(folder, "array.txt", ["time", "out", "adc"], min_rows=10)
+    return array_fall(table, reset_level)
+
+
 def small_step_run(folder, header, netlist, vdd):
     source = bench_source("slew")
     first, second = SMALL_EDGES
@@ -511,44 +666,6 @@ def model_step(folder, parameters, vdd, source=None):
     return stepped_settling(table)
 
 
-def frame_source():
-    return replace_element(bench_source("step"), "vvin", [f"vvin vin_src 0 {FRAME_VIN}"])
-
-
-def falling_frame_run(folder, header, netlist):
-    # the transistors' falling settle (ns) in a stage frame of another size than the judged one
-    text = compose(frame_source(), "frame: 0.6 V output steps, for the model's falling knee", header, netlist)
-    simulate(folder, "frame", text, ["step.txt"])
-    table = waveforms.read_table(folder, "step.txt", step.COLUMNS, min_rows=10)
-    return stepped_settling(table)[1]
-
-
-def solve_knee(settle_of, target, limits=KNEE_LIMITS, steps=KNEE_STEPS):
-    # settle_of(knee), in ns, grows with the knee (V); bisection in log steps
-    low, high = limits
-    if settle_of(high) < target:
-        raise FitError(f"no knee up to {1e3 * high:.0f} mV settles as slowly as {target:.1f} ns")
-    if settle_of(low) > target:
-        return low
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if settle_of(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
-def fit_knee_fall(folder, parameters, vdd, target):
-    source = frame_source()
-
-    def settle_of(knee):
-        trial = dict(parameters, knee_fall=knee)
-        return model_step(folder, trial, vdd, source)[1]
-
-    return solve_knee(settle_of, target)
-
-
 def fit_corner(folder, header, netlist, vdd, noise=None):
     rates, slew_table, edges = slew_run(os.path.join(folder, "slew"), header, netlist, vdd)
     tau, startup, reset_level = small_step_run(os.path.join(folder, "small"), header, netlist, vdd)
@@ -557,15 +674,33 @@ def fit_corner(folder, header, netlist, vdd, noise=None):
     parameters = {"sr_rise": rates["sr_rise_vus"], "sr_fall": rates["sr_fall_vus"], "tau": 1e9 * tau,
                   "startup": 1e9 * startup, "reset_level": reset_level, "track_centre": TRACK_CENTRE,
                   "noise": 0.0 if noise is None else noise}
+
+    # each knee is the one with which the model's own move settles a step when the transistors' step
+    # does, so that it holds what the slew rate and one pole leave out
     time, out = slew_table["time"], slew_table["out"]
+    moves = {}
     for k, (edge, bottom_step) in enumerate(edges):
-        stop = edges[k + 1][0] if k + 1 < len(edges) else float(time[-1])
+        stop = edges[k + 1][0] - EDGE_GUARD if k + 1 < len(edges) else float(time[-1])
         direction = "rise" if bottom_step < 0 else "fall"
-        dead, knee = large_step(time, out, edge, stop, tau, 1e6 * parameters[f"sr_{direction}"])
+        rate = 1e6 * parameters[f"sr_{direction}"]
+        dead, size, settle = large_step(time, out, edge, stop, rate)
         parameters[f"dead_{direction}"] = 1e9 * dead
-        parameters[f"knee_{direction}"] = knee
+        parameters[f"slew_settle_{direction}"] = 1e9 * settle
+        parameters[f"knee_{direction}"] = solve_knee(settle, size, dead, rate, tau)
+        moves[direction] = (dead, rate)
     if "dead_rise" not in parameters or "dead_fall" not in parameters:
         raise FitError("the slew deck lacks a rising or a falling step")
+
+    # The slew run's falling step, 1 V with 2 pF directly on out, overshoots where the stage's frame
+    # barely does, because there the array's charge sets most of the fall. The falling knee is taken
+    # from the array run instead, from the move that the model makes in that frame
+    parameters["knee_fall_slew"] = parameters["knee_fall"]
+    settle, held, final = array_run(os.path.join(folder, "array"), header, netlist, vdd, reset_level)
+    start = held + transfer["share"] * (reset_level - held)
+    dead, rate = moves["fall"]
+    parameters["array_settle_fall"] = 1e9 * settle
+    parameters["knee_fall"] = solve_knee(settle, abs(start - final), dead, rate, tau)
+
     for name in ("gain", "offset", "curve2", "curve3", "track_tau", "track_slope", "track_curve", "share"):
         parameters[name] = transfer[name]
     parameters["track_tau"] *= 1e9
@@ -574,21 +709,14 @@ def fit_corner(folder, header, netlist, vdd, noise=None):
     parameters["track_on"] = 1e9 * transfer["track_on"]
     parameters["track_off"] = 1e9 * transfer["track_off"]
     parameters["static_residual"] = transfer["static_residual"]
-
-    # On a falling frame the array's charge sharing sets most of the move, and the slew run's 1 V
-    # step (2 pF directly on out) overshoots by tens of mV where the stage's frame overshoots by a
-    # few. The falling knee is therefore fitted to the stage's own falling frame of 0.6 V.
-    parameters["knee_fall_slew"] = parameters["knee_fall"]
-    frame_settle = falling_frame_run(os.path.join(folder, "frame"), header, netlist)
-    parameters["frame_settle_fall"] = frame_settle
-    parameters["knee_fall"] = fit_knee_fall(os.path.join(folder, "frame_model"), parameters, vdd, frame_settle)
     return parameters
 
 
 # printed names and units of the fitted parameters
 PRINTED = [("sr_rise_vus", "sr_rise", 1), ("sr_fall_vus", "sr_fall", 1), ("dead_rise_ns", "dead_rise", 1),
            ("dead_fall_ns", "dead_fall", 1), ("knee_rise_mv", "knee_rise", 1e3), ("knee_fall_mv", "knee_fall", 1e3),
-           ("knee_fall_slew_mv", "knee_fall_slew", 1e3), ("frame_settle_fall_ns", "frame_settle_fall", 1),
+           ("knee_fall_slew_mv", "knee_fall_slew", 1e3), ("slew_settle_rise_ns", "slew_settle_rise", 1),
+           ("slew_settle_fall_ns", "slew_settle_fall", 1), ("array_settle_fall_ns", "array_settle_fall", 1),
            ("tau_ns", "tau", 1), ("gain", "gain", 1), ("offset_mv", "offset", 1e3),
            ("curve2_per_v", "curve2", 1), ("curve3_per_v2", "curve3", 1), ("static_residual_uv", "static_residual", 1e6),
            ("track_tau_ns", "track_tau", 1), ("track_slope_ns_per_v", "track_slope", 1),
@@ -628,34 +756,59 @@ def environment(name):
     return value
 
 
+def stage_gain():
+    # signoff sets SIGNOFF_GAIN on rows at another gain; the decks' own .param gain holds otherwise
+    given = os.environ.get("SIGNOFF_GAIN")
+    try:
+        overrides = {} if given is None else {"gain": float(given)}
+    except ValueError:
+        raise FitError(f"SIGNOFF_GAIN = {given!r} is not a number")
+    values = deck_parameters(bench_source("step"), overrides)
+    if "gain" not in values:
+        raise FitError("the step deck sets no gain")
+    return values["gain"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--parameters", help="write the fitted parameters to this file")
     parser.add_argument("--noise-uv", type=float, help="noise rms per sample for the parameter file")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="fit and write the parameters, without the comparison with the transistors")
     arguments = parser.parse_args()
+    if arguments.fit_only and not arguments.parameters:
+        parser.error("--fit-only needs --parameters")
+    transistors = model = None
     try:
         folder = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
-        transistors = transistor_step(os.path.join(folder, "step"), header, netlist)
+        gain = stage_gain()
+        if gain != 2:
+            raise FitError(f"the network has a gain of two only, so nothing is fitted at a gain of {gain:g}")
+        if not arguments.fit_only:
+            transistors = transistor_step(os.path.join(folder, "step"), header, netlist)
         parameters = fit_corner(folder, header, netlist, vdd,
                                 None if arguments.noise_uv is None else 1e-6 * arguments.noise_uv)
-        model = model_step(os.path.join(folder, "model"), parameters, vdd)
-        error = settle_error(model, transistors)
+        if not arguments.fit_only:
+            model = model_step(os.path.join(folder, "model"), parameters, vdd)
+            error = settle_error(model, transistors)
+        if arguments.parameters:
+            write_parameters(arguments.parameters, parameters)
     except (FitError, InputError) as error:
         print(f"fit.py: {error}", file=sys.stderr)
         sys.exit(1)
 
     for printed, name, scale in PRINTED:
         print(f"{printed} = {scale * parameters[name]:.6g}")
+    if arguments.fit_only:
+        return
     print(f"transistor_settle_rise_ns = {transistors[0]:.6g}")
     print(f"transistor_settle_fall_ns = {transistors[1]:.6g}")
     print(f"model_settle_rise_ns = {model[0]:.6g}")
     print(f"model_settle_fall_ns = {model[1]:.6g}")
     print(f"settle_error_pct = {error:.6g}")
-    if arguments.parameters:
-        write_parameters(arguments.parameters, parameters)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,17 @@ module baoslew_ctrl_tb;
     localparam real NOISE = 214.7e-6;
     localparam int SEED = 11;
 
+    // the rest of the model comes from the fit of the stage, as plusargs; its defaults are an
+    // older fit, so a run without them stops
+    string fitted[] = '{"sr_rise", "sr_fall", "dead_rise", "dead_fall", "knee_rise", "knee_fall", "tau",
+                        "gain", "offset", "curve2", "curve3", "track_tau", "track_slope", "track_curve",
+                        "track_centre", "share", "reset_level", "track_on", "track_off"};
+
+    initial begin
+        foreach (fitted[k])
+            if (!$test$plusargs({fitted[k], "="})) $fatal(1, "no +%s= from the fit of the stage", fitted[k]);
+    end
+
     localparam real HIGH = 400.0;
     localparam real LOW = 600.0;
     localparam real PERIOD = HIGH + LOW;
@@ -115,8 +126,8 @@ module baoslew_ctrl_tb;
     function automatic real target(input real level, input real reference);
         real swing;
         swing = level - reference;
-        return reference + stage.OFFSET + stage.GAIN * swing + stage.CURVE2 * swing * swing
-               + stage.CURVE3 * swing * swing * swing;
+        return reference + stage.offset + stage.gain * swing + stage.curve2 * swing * swing
+               + stage.curve3 * swing * swing * swing;
     endfunction
 
     int samples = 0;

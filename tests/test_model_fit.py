@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -88,6 +89,76 @@ def test_compose_includes_by_absolute_path():
     assert lines[3] == ".include " + os.path.join(fit.ROOT, "spice/baoslew.spice")
 
 
+# deck parameters
+
+STEP_DECK = """* title
+.param gain = 2
+.param vlow = {(0.4+(gain-1)*0.9)/gain}
+.param vhigh = {(1.4+(gain-1)*0.9)/gain}
+vvin vin_src 0 pwl(0 0.9 8.5u 0.9 8.505u {vlow} 9.5u {vlow}
++ 9.505u {vhigh})
+ven en_src 0 pwl(0 0 0.2u 0 0.2005u {vdd})
+"""
+
+
+def test_pwl_reads_deck_parameters():
+    points = fit.pwl_points(STEP_DECK, "vvin", 1.8)
+    assert [value for when, value in points] == pytest.approx([0.9, 0.9, 0.65, 0.65, 1.15])
+    # a gain given from outside takes the place of the deck's own
+    points = fit.pwl_points(STEP_DECK, "vvin", 1.8, {"gain": 4})
+    assert points[2][1] == pytest.approx((0.4 + 3 * 0.9) / 4)
+    assert fit.pwl_points(STEP_DECK, "ven", 1.71)[-1][1] == pytest.approx(1.71)
+
+
+@pytest.mark.parametrize("expression, value", [
+    ("(0.4+(gain-1)*0.9)/gain", 0.65), ("-vdd/2", -0.9), ("2*3-1", 5.0), ("+1.5", 1.5)])
+def test_evaluate(expression, value):
+    assert fit.evaluate(expression, {"gain": 2.0, "vdd": 1.8}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("expression", ["gain*vcm", "__import__('os')", "abs(gain)", "gain**2", "1/(gain-2)",
+                                        "(1+"])
+def test_evaluate_refuses(expression):
+    with pytest.raises(FitError):
+        fit.evaluate(expression, {"gain": 2.0})
+
+
+def test_deck_parameters_in_order():
+    values = fit.deck_parameters(STEP_DECK, {"vdd": 1.8})
+    assert values["gain"] == 2.0 and values["vhigh"] == pytest.approx(1.15)
+    with pytest.raises(FitError):
+        fit.deck_parameters(".param vlow = {vhigh/2}\n.param vhigh = 1\n", {})
+
+
+def test_stage_gain(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    assert fit.stage_gain() == 2.0
+    monkeypatch.setenv("SIGNOFF_GAIN", "4")
+    assert fit.stage_gain() == 4.0
+    monkeypatch.setenv("SIGNOFF_GAIN", "four")
+    with pytest.raises(FitError):
+        fit.stage_gain()
+
+
+def test_fit_stops_at_once_at_another_gain(tmp_path):
+    # nothing is simulated, and no figure is printed for a gain the network does not have
+    environment = dict(os.environ, SIGNOFF_GAIN="4", SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="/none",
+                       SIGNOFF_NETLIST="/none", SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, os.path.join(fit.ROOT, "model", "fit.py")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "nothing is fitted at a gain of 4" in result.stderr
+    assert os.listdir(tmp_path) == []
+
+
+def test_fit_only_needs_a_parameter_file():
+    result = subprocess.run([sys.executable, os.path.join(fit.ROOT, "model", "fit.py"), "--fit-only"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "--fit-only needs --parameters" in result.stderr
+
+
 # small step
 
 def exponential_table(tau, step, edge=1e-6, stop=2.5e-6):
@@ -133,32 +204,46 @@ def large_step_table(start, target, rate, dead, knee, tau, overshoot=0.0):
 
 @pytest.mark.parametrize("start, target", [(0.4, 1.4), (1.4, 0.4)])
 @pytest.mark.parametrize("dead, knee", [(8e-9, 0.2), (4e-9, 0.4)])
-def test_large_step(start, target, dead, knee):
+def test_large_step_and_its_knee(start, target, dead, knee):
+    # a step of the model's own shape gives back its dead time and knee
     time, out, edge = large_step_table(start, target, 100e6, dead, knee, 25e-9)
-    found_dead, found_knee = fit.large_step(time, out, edge, 3.5e-6, 25e-9, 100e6)
+    found_dead, size, settle = fit.large_step(time, out, edge, 3.5e-6, 100e6)
     assert found_dead == pytest.approx(dead, abs=0.3e-9)
-    assert found_knee == pytest.approx(knee, rel=0.05)
+    assert size == pytest.approx(1.0, abs=1e-6)
+    assert settle == pytest.approx(fit.move_settle(1.0, dead, 100e6, knee, 25e-9), abs=0.2e-9)
+    assert fit.solve_knee(settle, size, found_dead, 100e6, 25e-9) == pytest.approx(knee, rel=0.02)
 
 
 @pytest.mark.parametrize("start, target", [(0.4, 1.4), (1.4, 0.4)])
-def test_large_step_overshoot_sets_knee(start, target):
+def test_large_step_overshoot_lengthens_the_knee(start, target):
+    # a damped swing past the final value settles later than the bare slew and pole, so the
+    # knee grows until the model's move settles when the swing does
     time, out, edge = large_step_table(start, target, 250e6, 6e-9, 1e-3, 25e-9, overshoot=12e-3)
-    dead, knee = fit.large_step(time, out, edge, 3.5e-6, 25e-9, 250e6)
-    beyond = np.sign(target - start) * (out - target)
-    assert knee == pytest.approx(beyond.max(), rel=0.01)
-    assert knee > 4e-3
+    dead, size, settle = fit.large_step(time, out, edge, 3.5e-6, 250e6)
+    points, samples = time[time >= edge], out[time >= edge]
+    outside = points[np.abs(samples - target) > fit.SETTLE_BAND]
+    assert settle == pytest.approx(outside[-1] - edge, abs=0.2e-9)
+    knee = fit.solve_knee(settle, size, dead, 250e6, 25e-9)
+    assert knee > 3e-3
+    assert fit.move_settle(size, dead, 250e6, knee, 25e-9) == pytest.approx(settle, rel=1e-6)
 
 
 def test_large_step_faster_than_its_rate_fails():
     time, out, edge = large_step_table(0.4, 1.4, 200e6, 0.0, 0.2, 25e-9)
     with pytest.raises(FitError):
-        fit.large_step(time, out, edge, 3.5e-6, 25e-9, 100e6)
+        fit.large_step(time, out, edge, 3.5e-6, 100e6)
 
 
 def test_large_step_too_small_fails():
     time, out, edge = large_step_table(0.9, 1.2, 100e6, 8e-9, 0.1, 25e-9)
     with pytest.raises(FitError):
-        fit.large_step(time, out, edge, 3.5e-6, 25e-9, 100e6)
+        fit.large_step(time, out, edge, 3.5e-6, 100e6)
+
+
+def test_large_step_still_settling_fails():
+    time, out, edge = large_step_table(0.4, 1.4, 100e6, 8e-9, 0.2, 2e-6)
+    with pytest.raises(FitError):
+        fit.large_step(time, out, edge, 3.5e-6, 100e6)
 
 
 # start-up
@@ -291,22 +376,66 @@ def test_garbled_parameters_fail(tmp_path):
         fit.read_parameters(tmp_path / "none.txt")
 
 
-def knee_settle(knee):
-    # 10 ns of dead time and slewing, then one pole of 28 ns from the knee to 0.5 mV
-    return 10.0 + (28.0 * math.log(knee / 0.5e-3) if knee > 0.5e-3 else 0.0)
+@pytest.mark.parametrize("knee", [2e-3, 30e-3, 0.3])
+def test_solve_knee(knee):
+    settle = fit.move_settle(0.5, 5e-9, 250e6, knee, 28e-9)
+    assert fit.solve_knee(settle, 0.5, 5e-9, 250e6, 28e-9) == pytest.approx(knee, rel=1e-6)
 
 
-@pytest.mark.parametrize("target", [20.0, 50.0, 120.0])
-def test_solve_knee(target):
-    knee = fit.solve_knee(knee_settle, target)
-    assert knee == pytest.approx(0.5e-3 * math.exp((target - 10.0) / 28.0), rel=1e-3)
+def test_move_settle():
+    # 5 ns dead, 0.47 V at 250 V/us, then one pole of 28 ns from 30 mV to 0.5 mV
+    assert fit.move_settle(0.5, 5e-9, 250e6, 30e-3, 28e-9) == pytest.approx(
+        5e-9 + 0.47 / 250e6 + 28e-9 * math.log(60))
+    # a move smaller than the knee settles with the pole from its start
+    assert fit.move_settle(0.02, 5e-9, 250e6, 30e-3, 28e-9) == pytest.approx(5e-9 + 28e-9 * math.log(40))
 
 
 def test_solve_knee_floor():
-    # a frame that settles as soon as it has slewed needs no knee above the band
-    assert fit.solve_knee(knee_settle, 5.0) == fit.KNEE_LIMITS[0]
+    # a step that settles as soon as it has slewed needs no knee above the band
+    assert fit.solve_knee(5e-9, 0.5, 5e-9, 250e6, 28e-9) == fit.SETTLE_BAND
 
 
 def test_solve_knee_out_of_reach_fails():
+    # slower than one pole from the whole move
     with pytest.raises(FitError):
-        fit.solve_knee(knee_settle, 400.0)
+        fit.solve_knee(400e-9, 0.5, 5e-9, 250e6, 28e-9)
+
+
+# array run
+
+def test_array_source():
+    text = fit.array_source(1.8, 0.6)
+    assert "xload" not in text and "2 pF directly on the output" not in text
+    adc = [line for line in text.splitlines() if line.startswith("xadc")]
+    assert len(adc) == 1 and " track_array " in adc[0] and " track " not in adc[0]
+    # out is held at 1.4 V, taken to the reset level, and stepped to 0.4 V as the array joins
+    vref = fit.pwl_points(text, "vvref", 1.8)
+    assert [value for when, value in vref] == pytest.approx([0.4, 0.4, 1.2, 1.2, 1.4])
+    track = fit.pwl_points(text, "vtrack_array", 1.8)
+    assert [value for when, value in track] == [0, 0, 1.8, 1.8, 0, 0, 1.8]
+    assert track[-2][0] == vref[-2][0] == pytest.approx(fit.ARRAY_EDGE)
+    control = text[text.index(".control"):text.index(".endc")]
+    assert "wrdata array.txt out adc" in control and "slew.txt" not in control
+
+
+def array_table(start, final, knee, reset_level=0.6, before=None):
+    time = np.arange(0.0, fit.ARRAY_STOP + 0.05e-9, 0.1e-9)
+    join = fit.ARRAY_EDGE + 0.5 * fit.ARRAY_RAMP
+    move = model_move(time - join, start, final, 250e6, 5e-9, knee, 28e-9)
+    adc = np.where(time < join, 1.4, move)
+    out = np.where(time < join, reset_level if before is None else before, move)
+    return {"time": time, "out": out, "adc": adc}
+
+
+def test_array_fall():
+    table = array_table(0.86, 0.4, 20e-3)
+    settle, held, final = fit.array_fall(table, 0.6)
+    assert (held, final) == (pytest.approx(1.4), pytest.approx(0.4))
+    assert settle == pytest.approx(fit.move_settle(0.46, 5e-9, 250e6, 20e-3, 28e-9), abs=0.2e-9)
+
+
+@pytest.mark.parametrize("options", [{"before": 0.65}, {"final": 1.0}])
+def test_array_fall_refuses(options):
+    arguments = dict({"start": 0.86, "final": 0.4, "knee": 20e-3}, **options)
+    with pytest.raises(FitError):
+        fit.array_fall(array_table(**arguments), 0.6)

@@ -92,3 +92,54 @@ Once ota_core was extracted its devices were renamed, so the gate capacitance of
 no longer be read by device name. The bench now reads ota_core's share of cp as the input
 admittance of a probe copy of the cell biased at the held state, and the network's junctions and
 the wire from the operating point as before.
+
+Fourth fault: no total at tt and ff_cold
+----------------------------------------
+
+Symptom
+~~~~~~~
+At commit 02c1e9c the bench printed no noise_uv at tt and ff_cold, because the reset term kept
+1.1% and 1.7% of its power in the top decade of its sweep to 100 GHz. On the revised first stage
+(commit b946f4a, schematic) the same bench printed no reset term at ff_hot either (1.02%).
+
+Cause
+~~~~~
+The bench stopped where the densities had not rolled off, and the script only measured the share
+of the top decade. Swept further on a copy of the deck at tt, the reset density still fell only
+as f^-1.4 in power at 1 THz, and the amplify density as f^-1.1. Between 100 GHz and 1 THz the
+amplify term (5.3 uV) is made to 99.7% by the ADC stand-in's switches, mostly by the drain
+resistances inside their models. Both densities fall as f^-1.9 to f^-2.0 in the decade below
+100 THz, and the totals to 100 THz differ from those to 1 THz by less than 0.1%.
+
+Fix
+~~~
+Both sweeps end at 100 THz. The script fits the slope of each power density over its top decade,
+refuses a term that does not fall faster than 1/f there, adds the tail beyond the sweep at that
+slope, and refuses a term whose top decade and tail hold 1% of its power or more. It prints the
+share and the slope of each term. The held charge is integrated on a fixed 1 pF, and the script
+refers it to the output through the feedback capacitance of the amplify phase, which the deck
+reads from the circuit (all of Cf at a gain of two). The floor is kT(Cs + Cf + Cp)/Cf² with the
+same capacitance. The deck stops at any other gain, since the network has no split Cf yet.
+
+Each column is ``signoff sim signoff/baoslew.toml noise --corner C --schematic --samples 0`` with
+this bench on commit b946f4a. Every term holds less than 0.04% of its power above 10 THz, where it
+falls as f^-1.9 to f^-2.0. A run takes about 3 s.
+
+=============================  =======  =======  =======  =======  =======
+Figure (uV)                    tt       ss_hot   ss_cold  ff_hot   fs_hot
+=============================  =======  =======  =======  =======  =======
+reset                          135.5    151.5    107.9    176.6    164.6
+amplify                        131.7    142.8    101.7    164.3    152.7
+noise_uv                       188.9    208.2    148.3    241.2    224.5
+floor kT(Cs+Cf+Cp)/Cf²         96.5     104.6    79.8     119.4    111.5
+bench source resistors         78.3     79.2     64.0     91.7     83.6
+=============================  =======  =======  =======  =======  =======
+
+Every corner lies under the specification's 250 uV, which is held at ss_hot alone. At ff_hot the
+reset term carries 54% of the power. Within it M6 makes 15.6%, M4 14.7%, M3 13.4%, S5 9.5% and
+Rz 8.8%, all thermal, and the amplifier as a whole 81%, the bias cell 3.8%. In the amplify term M4
+makes 22.9%, M3 20.6%, M6 16.5%, M2 9.6%, M1 8.3% and Rz 7.6%, and the ADC stand-in's switches
+32 uV (3.4%). The old bench on the same design and netlists gave 164.05 uV for the amplify term
+at ff_hot and 176.37 uV for its reset term to 100 GHz, so the move from the 257.4 uV of commit
+02c1e9c (ota_core extracted) came with the revised first stage or the schematic core, not with
+the bench.

@@ -7,20 +7,24 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches"))
+import noise  # noqa: E402
 import waveforms  # noqa: E402
 
 COLUMNS = ["frequency", "onoise", "sources"]
-TERMS = [("noise_reset.txt", "reset term, held charge on x over Cf"),
+TERMS = [("noise_reset.txt", "reset term, held charge on x over the feedback capacitance"),
          ("noise_amplify.txt", "amplify term, on the ADC array")]
 
 
 def main(folder, output):
+    # the reset file holds the charge on cint, which reaches the output through the feedback capacitance
+    params = waveforms.read_table(folder, "noise_params.txt", noise.PARAMS, min_rows=1)
+    scales = {"noise_reset.txt": params["cint"][0] / params["cfb"][0], "noise_amplify.txt": 1.0}
     figure, axes = plt.subplots(figsize=(7, 4))
     for name, label in TERMS:
         table = waveforms.read_table(folder, name, COLUMNS)
         frequency = table["frequency"]
-        axes.loglog(frequency, 1e9 * table["onoise"], label=label)
-        axes.loglog(frequency, 1e9 * table["sources"], linestyle=":", linewidth=0.8,
+        axes.loglog(frequency, 1e9 * scales[name] * table["onoise"], label=label)
+        axes.loglog(frequency, 1e9 * scales[name] * table["sources"], linestyle=":", linewidth=0.8,
                     label=f"{label.split(',')[0]}, bench source resistors (left out)")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise density (nV/rtHz)")

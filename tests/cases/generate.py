@@ -299,9 +299,13 @@ def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=6
 # source_share times the term's rms, spread to the top of the sweep
 def noise_case(folder, reset=(150e-6, 50e6), amplify=(90e-6, 20e6), top=10e9,
                params=(125.0, 1e-12, 1e-12, 0.2e-12), rolloff=2, source_share=0.3, rdc=10e6,
-               fstart=None, vout_amplify=0.905, devices=None):
+               fstart=None, vout_amplify=0.905, devices=None, cint=1e-12, cfb=None):
+    # rms figures are output-referred; the reset file holds the density of the charge on cint, as
+    # v(charge) of the deck, so it is written cfb / cint times the output's. rolloff 2 falls as
+    # f^-4 in power above the pole, 1 as f^-2 (one pole) and 0 is flat to the top
     temp, cs, cf, cp = params
-    corner = 1 / (2 * math.pi * rdc * cf)
+    cfb = cf if cfb is None else cfb
+    corner = 1 / (2 * math.pi * rdc * cfb)
     fstart = 10 * corner if fstart is None else fstart
     expected = {}
     sources = {}
@@ -312,22 +316,34 @@ def noise_case(folder, reset=(150e-6, 50e6), amplify=(90e-6, 20e6), top=10e9,
             level = rms ** 2 / (pole * math.pi / 4)
             density = np.sqrt(level / (1 + x ** 2) ** 2)
             primitive = lambda u: u / (2 * (1 + u ** 2)) + np.arctan(u) / 2
+            beyond = math.pi / 4
+        elif rolloff == 1:
+            level = rms ** 2 / (pole * math.pi / 2)
+            density = np.sqrt(level / (1 + x ** 2))
+            primitive = np.arctan
+            beyond = math.pi / 2
         else:
             level = rms ** 2 / top
             density = np.full_like(frequency, math.sqrt(level))
             primitive = lambda u: u
+            beyond = math.inf
         expected[name] = math.sqrt(level * pole * (primitive(x[-1]) - primitive(x[0])))
+        expected[f"{name}_unbounded"] = math.sqrt(level * pole * (beyond - primitive(x[0])))
         source = np.full_like(frequency, source_share * rms / math.sqrt(top - start))
         sources[name] = source_share * rms * math.sqrt((frequency[-1] - frequency[0]) / (top - start))
+        written = cfb / cint if name == "reset" else 1.0
         write(os.path.join(folder, f"noise_{name}.txt"), ["frequency", "onoise", "sources"],
-              {"frequency": frequency, "onoise": np.sqrt(density ** 2 + source ** 2), "sources": source})
+              {"frequency": frequency, "onoise": written * np.sqrt(density ** 2 + source ** 2),
+               "sources": written * source})
+        parts = devices if devices is not None else default_devices(rms, sources[name])
         write_devices(os.path.join(folder, f"noise_{name}_devices.txt"),
-                      devices if devices is not None else default_devices(rms, sources[name]))
+                      [(device, part, written * value) for device, part, value in parts])
     with open(os.path.join(folder, "noise_params.txt"), "w") as handle:
-        handle.write("vdd temp_c cs cf cp rdc fstart vout_amplify\n")
-        handle.write(f"1.71 {temp:.6e} {cs:.6e} {cf:.6e} {cp:.6e} {rdc:.6e} {fstart:.6e} {vout_amplify:.6e}\n")
+        handle.write("temp_c ctot cp cfb cint rdc fstart vout_amplify\n")
+        handle.write(f"{temp:.6e} {cs + cf + cp:.6e} {cp:.6e} {cfb:.6e} {cint:.6e} {rdc:.6e} {fstart:.6e} "
+                     f"{vout_amplify:.6e}\n")
     kelvin = temp + 273.15
-    expected["floor"] = math.sqrt(1.380649e-23 * kelvin * (cs + cf + cp)) / cf
+    expected["floor"] = math.sqrt(1.380649e-23 * kelvin * (cs + cf + cp)) / cfb
     expected["sources"] = math.hypot(sources["reset"], sources["amplify"])
     return expected
 

@@ -44,7 +44,8 @@ Every transistor figure below simulates ota_core as the extraction of its drawn 
 schematic transistors with the kit's junction areas and estimated wire loads. The function bench
 also runs baoslew_ctrl as kit standard cells from the stock flow's synthesis. The model rows
 compare the real-number model, fitted at the corner from block runs of the same netlists, with the
-transistors. The logic and flow benches have no process corner and are listed under tt. The
+transistors. The flow bench has no process corner, and the logic bench runs at tt, where it fits
+the model that its bench runs on; both are listed under tt. The
 figures are from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a
 clean clone of commit 02c1e9c (empty HOME, plain PATH), typed out from that run's report by
 `doc/results_table.py`. The whole of `.ci/run` took 753 s of wall time on 8 cores, and both
@@ -100,8 +101,10 @@ failure note on the falling boost under mismatch). The first CI run with the seq
 stage, commit 05d3169, failed that row with three of thirty samples below four. The replica pair
 of the adaptive-bias cell was then widened to W40, which also made the falling step at tt end
 with a small overshoot and settle in 41.6 ns. The model, which took its falling knee from the
-slew run, then missed model_settle in the CI run of 12cdbcf, and now takes that knee from a 0.6 V
-falling frame of the stage (the failure note on the model's falling step).
+slew run, then missed model_settle in the CI run of 12cdbcf. It took that knee from a 0.6 V
+falling frame of the stage until the third review found it fitted on the deck that judges it, and
+now solves it from a block run in which the ADC array joins the static amplify network (the
+failure note on the model's falling step).
 
 signoff/ota_core.toml checks the drawn core alone. In the same CI run it ended SIGNOFF PASS: DRC
 in the PDK's KLayout deck and Magic's full rules, LVS, the extraction, the planted layout fault,
