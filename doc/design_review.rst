@@ -322,6 +322,136 @@ margins.
      - tail_boost_fall_mismatch row; 40 samples at tt and 30 at ss_cold recorded in the
        failure note
 
+Review of the signed-off stage
+------------------------------
+
+The stage signed off at five corners was run where the corner set did not look (the kit's fs and
+sf corners hot and cold, the top of the supply, three sigma of mismatch, the value that the ADC
+holds), and the revised plan for the gain of four was worked through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The adaptive bias died at the kit's fs corner, hot (nmos slow and pmos fast as the models
+       are loaded), 1.71 V, 125 C: rising boost 1.20, falling 2.49, rising slew 5.7 V/us, rising
+       settle 447 ns. The replica pair had 59 mV across it against 130 mV for saturation, and the
+       main pair was at the edge.
+     - blocks release
+     - Both pairs' wells on a supply, nfet_01v8_lvt loads of low gate-source voltage for both
+       pairs (the input pair headroom note, the failure note on the boost collapse at fs_hot).
+     - fs_hot in the corner set of every row and of the mismatch rows; ``make sweep-headroom``
+       (both pairs 0.19 V or more beyond saturation at nine corners); ``make sweep-crossings`` at
+       sf and fs, hot and cold (outside CI, recorded in the crossings note)
+   * - 28
+     - Falling overshoot of 5.60% at ff, 125 C and 1.89 V: the tail was still 219 uA as the output
+       passed its target.
+     - blocks release
+     - The fs_hot sizes. The tail is at 2.6 times its rest (extracted core) as x reaches its
+       settled value and under 1.2 times 7 ns later, so the boost is released within a few
+       nanoseconds of x's return rather than by it.
+     - step rows at 1.89 V at every corner; overshoot_fall_high_supply_mismatch (ten samples at
+       ff_hot, 1.89 V); ``make sweep-boost-release`` (outside CI, the adaptive-bias note)
+   * - 29
+     - The falling boost's mean less three sigma was 3.4 to 3.8 at tt, ss_hot and ss_cold, and
+       sf_cold gave 3.66 in ten samples.
+     - blocks release
+     - The replica and its loads redrawn for headroom; its offset now moves the boost by a
+       standard deviation of 0.36 to 0.39 on the schematic.
+     - the three-sigma rows at tt, ss_hot, ss_cold and fs_hot; ``make sweep-step-hundred`` at
+       ss_cold and fs_hot and thirty samples at sf_cold and fs_cold in ``make sweep-crossings``
+       (outside CI, recorded in the adaptive-bias note)
+   * - 30
+     - Magic counted the met4 over met3 overlap of each MIM unit on top of the capacitor's own
+       value (36 to 59 fF a unit, Cc 4.4% high), which hid overshoot.
+     - costs margin
+     - Each unit's plate-to-plate capacitance from a lone-unit extraction is taken off the merged
+       netlist (the ota_core layout note).
+     - overshoot and pm rows on the corrected extraction; MIM cases of the finger-merging tests
+   * - 31
+     - THD and gain were read before the ADC switch opened, on the node and not on the held
+       charge.
+     - blocks release
+     - A bottom-plate ADC stand-in whose top plate is released by the clock's fall, ahead of
+       track; gain and THD from the charge held on the floating top plate, with the value at the
+       instant printed beside it.
+     - thd and function rows; waveform tests with a planted charge and a pedestal of known shape
+   * - 32
+     - The model's falling knee was bisected on a frame of the judged step deck.
+     - serious
+     - Both knees are solved from block runs that are not the step deck: the slew run for the
+       rise, a run of the ADC array joining the static amplify network for the fall (the model
+       note lists the source of each parameter).
+     - model_settle at tt, printed at every corner; model fit tests
+   * - 33
+     - The tail's swing kicks vcm through the pair's gate capacitance: 37 mV on inp behind 1 kOhm
+       at ss_hot.
+     - costs margin
+     - The datasheet gives the largest vcm source impedance.
+     - ``make sweep-vcm-source`` (outside CI, the datasheet)
+   * - 34
+     - The flow bench's slack reading could be wrong and still pass.
+     - serious
+     - Setup and hold figures are cross-checked against the report's max and min path slacks, the
+       derate is confirmed in the log, and violators are a figure.
+     - flow rows; flow figure tests on short reports
+   * - 35
+     - Two measurement mutations survived the tests (thd.py on the first 64 frames, step.py
+       dividing by the first idle frame).
+     - serious
+     - A test case with leading frames that differ from the rest, for each.
+     - THD and step script tests
+   * - 36
+     - The logic bench ran an old model, and the reset test looked only at clock edges and at the
+       synthesised netlist.
+     - serious
+     - The bench passes the current fit at tt, the reset test watches outputs from time zero, and
+       the gate-level test runs the routed netlist.
+     - logic rows; logic tests
+   * - 37
+     - With PDK_ROOT unset, make stopped at xschem's rcfile with no message; with a wrong PDK_ROOT
+       every row failed on Magic.
+     - serious
+     - The Makefile takes /opt/pdk when PDK_ROOT is unset, as signoff does, and stops naming the
+       kit path when no sky130A kit is there.
+     - Makefile test with the made-up kit path /nokit
+   * - 38
+     - The core's layout had Cc's out strap over the pair row, unequal inp and inn trunks, an ABAB
+       replica and ports inside the cell.
+     - costs margin
+     - Straps in the gaps between rows, equal neighbouring trunks, an ABBA replica of shared-drain
+       pairs, ports on the edge.
+     - the layout note's coupling table, typed out from the extraction; coupling tests
+   * - 39
+     - The stage cannot be integrated: only ota_core is drawn, with no stage views, no licence and
+       datasheet rows missing.
+     - serious
+     - A licence now; drawn cells, the stage assembly and the datasheet rows follow the gain of
+       four.
+     - not covered yet: later work (the licence is LICENSE)
+   * - 40 to 44
+     - The plan's gain of four: the latch of gain4, scripts that assume a gain of two, rows
+       missing at gain four and under mismatch, the held value of a bottom-plate stand-in, and CI
+       time.
+     - blocks the design
+     - As the plan's gain-of-four section gives them; the held value by charge on the top plate
+       (finding 43) is built now.
+     - finding 43: the waveform test with a planted charge; the rest with the gain of four, whose
+       rows stand in the pending list
+   * - 45
+     - The cause of finding 27: the kit's fs moves pfet_01v8_lvt's threshold 155 mV lower and
+       nfet_01v8's 27 mV higher, so the low-threshold pairs lose their drain-source voltage above
+       nmos loads.
+     - blocks release
+     - As finding 27.
+     - as finding 27
+
 Found in simulation
 -------------------
 

@@ -1,5 +1,5 @@
 .PHONY: sweep-switches sweep-clkgen sweep-crossings sweep-thd-frequency sweep-bias-startup sweep-headroom \
-	sweep-step-hundred sweep-boost-release
+	sweep-step-hundred sweep-boost-release sweep-vcm-source
 
 SWEEP := $(PYTHON) benches/sweeps/sweep.py
 
@@ -79,3 +79,8 @@ sweep-step-hundred: netlists layout
 sweep-boost-release: netlists layout
 	@mkdir -p build/sweeps
 	$(SWEEP) boost-release > build/sweeps/boost_release.txt; status=$$?; cat build/sweeps/boost_release.txt; exit $$status
+
+# settling at ss_hot against the source resistance of vcm, ota_core extracted
+sweep-vcm-source: netlists layout
+	@mkdir -p build/sweeps
+	$(SWEEP) vcm-source > build/sweeps/vcm_source.txt; status=$$?; cat build/sweeps/vcm_source.txt; exit $$status

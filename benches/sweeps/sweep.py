@@ -142,7 +142,8 @@ def limits():
         with open(os.path.join(ROOT, path), "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
                 # rows held at named corners only (typical current, noise at ss_hot) do not apply here
-                if spec.get("stretch") or spec.get("samples") or spec.get("corners"):
+                # and rows at another supply or gain are left to the runs that set them
+                if spec.get("stretch") or spec.get("samples") or spec.get("corners") or spec.get("at"):
                     continue
                 bench, figure = spec["figure"].split(".", 1)
                 rows.setdefault((bench, figure), []).append(spec)
@@ -308,6 +309,38 @@ def boost_release(jobs, corners, schematic):
     return 1 if failed else 0
 
 
+def vcm_source(jobs, corner):
+    # the step deck with vcm's source resistance changed: the tail's swing kicks inp through the
+    # pair's gate capacitance, and the kick must not cost settling
+    deck = inline(os.path.join(ROOT, "benches", "step.sp"))
+    if deck.count("rvcm vcm_src vcm 1k\n") != 1:
+        raise SystemExit("benches/bench_common.spice: no single 'rvcm vcm_src vcm 1k' line to change")
+    cells = stage_cells()
+    tasks = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for resistance in ("1", "1k", "3k", "10k", "30k"):
+            copy = os.path.join("build", "sweeps", f"vcm_source_{resistance}.sp")
+            with open(os.path.join(ROOT, copy), "w") as handle:
+                handle.write(deck.replace("rvcm vcm_src vcm 1k\n", f"rvcm vcm_src vcm {resistance}\n"))
+            folder = os.path.join(ROOT, "build", "sweeps", "vcm_source", resistance)
+            tasks.append((resistance, pool.submit(run_deck, "step", copy, corner, folder, post="benches/step.py",
+                                                  cells=cells)))
+        results = [(resistance, task.result()) for resistance, task in tasks]
+    missed = False
+    print(f"step at {corner} against the source resistance of vcm")
+    for resistance, (name, place, seed, figures, notes) in results:
+        print(f"  {resistance:>4} ohm: " + ", ".join(f"{key}={figures[key]:.5g}" for key in
+                                                  ("settle_rise_ns", "settle_fall_ns", "overshoot_fall_pct")
+                                                  if key in figures))
+        for note in notes:
+            print(f"    note: {note}")
+        for line in verdicts("step", figures):
+            print(f"    {line}")
+            missed |= "MISSED" in line
+        missed |= not figures
+    return 1 if missed else 0
+
+
 def thd_frequency(jobs, corners):
     cells = stage_cells()
     tasks = []
@@ -379,7 +412,7 @@ def bias_startup(jobs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("sweep", choices=["crossings", "thd-frequency", "clkgen", "bias-startup", "headroom",
-                                          "step-hundred", "boost-release"])
+                                          "step-hundred", "boost-release", "vcm-source"])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--schematic", action="store_true", help="ota_core from its schematic, not its extraction")
     parser.add_argument("--seeds", type=int, default=5)
@@ -389,6 +422,8 @@ def main():
         sys.exit(crossings(arguments.jobs))
     if arguments.sweep == "thd-frequency":
         sys.exit(thd_frequency(arguments.jobs, arguments.corners.split(",")))
+    if arguments.sweep == "vcm-source":
+        sys.exit(vcm_source(arguments.jobs, "ss_hot"))
     if arguments.sweep == "boost-release":
         sys.exit(boost_release(arguments.jobs, ["ff_hot_high_supply", "ff_hot", "tt"], arguments.schematic))
     if arguments.sweep == "headroom":
