@@ -18,18 +18,23 @@ ROWS = [
     ("overshoot_fall", "overshoot, falling step", "at most 5", "%", "low"),
     ("tail_boost_rise", "peak over quiescent tail, rising step", "at least 4", "", "high"),
     ("tail_boost_fall", "peak over quiescent tail, falling step", "at least 4", "", "high"),
+    ("settle_rise_high_supply", "settling, rising step, 1.89 V", "at most 400", "ns", "low"),
+    ("settle_fall_high_supply", "settling, falling step, 1.89 V", "at most 400", "ns", "low"),
+    ("overshoot_rise_high_supply", "overshoot, rising step, 1.89 V", "at most 5", "%", "low"),
+    ("overshoot_fall_high_supply", "overshoot, falling step, 1.89 V", "at most 5", "%", "low"),
+    ("tail_boost_rise_high_supply", "peak over quiescent tail, rising step, 1.89 V", "at least 4", "", "high"),
+    ("tail_boost_fall_high_supply", "peak over quiescent tail, falling step, 1.89 V", "at least 4", "", "high"),
     ("iq", "quiescent supply current", "at most 280", "uA", "low"),
     ("pm_amplify", "phase margin, amplify phase", "at least 55", "deg", "high"),
     ("pm_reset", "phase margin, reset phase", "at least 55", "deg", "high"),
-    ("thd", "THD, 1.2 Vpp output, 64 samples", "at most -66", "dB", "low"),
+    ("thd", "THD of the held value, 1.2 Vpp output, 64 samples", "at most -66", "dB", "low"),
+    ("thd_typical_stretch", "THD of the held value at tt (stretch)", "at most -72", "dB", "low"),
     ("noise", "output noise at ss_hot (estimate)", "at most 250", "uV", "low"),
-    ("function", "gain from sampled outputs", "1.98 to 2.02", "", "centre"),
+    ("function", "gain from held samples", "1.98 to 2.02", "", "centre"),
+    ("function_typical", "gain from held samples at tt", "1.98 to 2.02", "", "centre"),
     ("startup", "start-up, en to first good sample", "at most 10", "us", "low"),
     ("offset", "untrimmed offset at midscale, mean and 3 sigma", "reported", "mV", "low"),
     ("model_settle", "model against transistors, settling", "at most 15", "%", "low"),
-    ("model_settle_corners", "model against transistors, every corner (stretch)", "at most 15", "%", "low"),
-    ("model_step_rise", "model's own settling, rising 1.0 V step", "at most 400", "ns", "low"),
-    ("model_step_fall", "model's own settling, falling 1.0 V step", "at most 400", "ns", "low"),
     ("logic_bench", "sequencer bench around the model, failures", "0", "", "low"),
     ("logic_reset", "sequencer reset test, unknown outputs", "0", "", "low"),
     ("flow_setup", "sequencer setup slack, slow and fast", "at least 0", "ns", "high"),
@@ -39,15 +44,17 @@ ROWS = [
     ("settle_fall_mismatch", "settling, falling step, mismatch", "at most 400", "ns", "low"),
     ("tail_boost_rise_mismatch", "peak over quiescent tail, rising step, mismatch", "at least 4", "", "high"),
     ("tail_boost_fall_mismatch", "peak over quiescent tail, falling step, mismatch", "at least 4", "", "high"),
+    ("settle_rise_3sigma", "settling, rising step, mean plus 3 sigma", "at most 400", "ns", "low"),
+    ("settle_fall_3sigma", "settling, falling step, mean plus 3 sigma", "at most 400", "ns", "low"),
+    ("tail_boost_rise_3sigma", "peak over quiescent tail, rising step, mean less 3 sigma", "at least 4", "", "high"),
+    ("tail_boost_fall_3sigma", "peak over quiescent tail, falling step, mean less 3 sigma", "at least 4", "", "high"),
+    ("overshoot_fall_high_supply_mismatch", "overshoot, falling step, 1.89 V, mismatch", "at most 5", "%", "low"),
     ("iq_mismatch", "quiescent supply current, mismatch", "at most 280", "uA", "low"),
 ]
 GAIN_CENTRE = 2.0
 # rows whose bench is not a transistor simulation name their source here
 SOURCES = {
     "model_settle": "model against extracted ota_core, other cells schematic",
-    "model_settle_corners": "model against extracted ota_core, other cells schematic",
-    "model_step_rise": "model fitted to extracted ota_core, other cells schematic",
-    "model_step_fall": "model fitted to extracted ota_core, other cells schematic",
     "logic_bench": "RTL and model in Icarus",
     "logic_reset": "RTL and routed gates in Icarus",
     "flow_setup": "routed gates",
@@ -155,27 +162,29 @@ def corner(where):
     return where.split()[0].rstrip(",")
 
 
+def at_corner(found, name):
+    values = [value for where, value, _ in found if corner(where) == name]
+    if not values:
+        return f"not run at {name}"
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
 def table(values, run, report=None, drawn=()):
-    header = "| Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run |"
+    header = "| Figure | Limit | Typical (tt) | fs_hot | Worst | Unit | Netlist | Run |"
     if report is not None:
         header += " Status |"
     lines = [header, "|---" * header.count(" |") + "|"]
     for row, label, limit, unit, better in ROWS:
         found = values.get(row)
         if not found:
-            line = f"| {label} | {limit} | no value | no value | {unit} | | {run} |"
+            line = f"| {label} | {limit} | no value | no value | no value | {unit} | | {run} |"
         else:
-            typical = [value for where, value, _ in found if corner(where) == "tt"]
-            if not typical:
-                shown = "not run at tt"
-            elif len(typical) == 1:
-                shown = f"{typical[0]:.4g}"
-            else:
-                shown = f"{min(typical):.4g} to {max(typical):.4g}"
             where, value, netlist = worst(found, better)
             source = SOURCES.get(row) or netlist_label(netlist, drawn)
-            line = (f"| {label} | {limit} | {shown} | {value:.4g} ({where}) | {unit} | "
-                    f"{source} | {run} |")
+            line = (f"| {label} | {limit} | {at_corner(found, 'tt')} | {at_corner(found, 'fs_hot')} | "
+                    f"{value:.4g} ({where}) | {unit} | {source} | {run} |")
         if report is not None:
             line += f" {status(report, row)} |"
         lines.append(line)

@@ -10,7 +10,7 @@ from conftest import ROOT
 LABELS = {
     "settle_rise": "settling, rising 1.0 V step, 0.5 mV",
     "slew_fall": "slew rate, falling",
-    "function": "gain from sampled outputs",
+    "function": "gain from held samples",
     "startup": "start-up, en to first good sample",
     "settle_fall_mismatch": "settling, falling step, mismatch",
     "tail_boost_rise_mismatch": "peak over quiescent tail, rising step, mismatch",
@@ -31,7 +31,7 @@ def table(folder, *options):
 
 
 def worst_of(cells, row):
-    return cells[LABELS[row]][2]
+    return cells[LABELS[row]][3]
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -55,6 +55,17 @@ def test_worst_corner(tmp_path, swap):
     assert worst_of(cells, "startup") == f"3.4 ({where})"
     assert worst_of(cells, "function") == f"1.99 ({where})"
     assert cells[LABELS["settle_rise"]][1] == "180"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fs_hot_column(tmp_path, order):
+    found = [("tt", 180.0), ("fs_hot", 221.0), ("ss_hot", 235.0), ("fs_hot sample 1", 212.0)][::order]
+    generate.results_case(tmp_path, {"settle_rise": found, "slew_rise": [("tt", 95.0), ("fs_hot", 71.0)]})
+    process, lines, cells = table(tmp_path)
+    assert process.returncode == 0, process.stderr
+    assert lines[0].startswith("| Figure | Limit | Typical (tt) | fs_hot | Worst |")
+    assert cells[LABELS["settle_rise"]][2:4] == ["212 to 221", "235 (ss_hot)"]
+    assert cells["slew rate, rising"][2:4] == ["71", "71 (fs_hot)"]
 
 
 @pytest.mark.parametrize("values", [(2.012, 1.995), (1.995, 2.012)])
@@ -85,8 +96,8 @@ def test_rows_without_values(tmp_path):
     generate.results_case(tmp_path, {"noise": [("ss_hot", 229.0)]})
     process, lines, cells = table(tmp_path)
     assert process.returncode == 0, process.stderr
-    assert cells[LABELS["noise"]][1:3] == ["not run at tt", "229 (ss_hot)"]
-    assert cells[LABELS["settle_rise"]][1:3] == ["no value", "no value"]
+    assert cells[LABELS["noise"]][1:4] == ["not run at tt", "not run at fs_hot", "229 (ss_hot)"]
+    assert cells[LABELS["settle_rise"]][1:4] == ["no value", "no value", "no value"]
 
 
 def test_run_name_and_status_from_report(tmp_path):
@@ -156,7 +167,7 @@ def test_extracted_cells_named(tmp_path):
     cells_file(tmp_path, "step", "ss_hot", {"ota_core"})
     process, lines, cells = table(tmp_path)
     assert process.returncode == 0, process.stderr
-    assert cells[LABELS["settle_rise"]][4] == "extracted ota_core, other cells schematic"
+    assert cells[LABELS["settle_rise"]][5] == "extracted ota_core, other cells schematic"
 
 
 def test_schematic_run_keeps_its_label(tmp_path):
@@ -164,7 +175,7 @@ def test_schematic_run_keeps_its_label(tmp_path):
     cells_file(tmp_path, "step", "tt", set())
     process, lines, cells = table(tmp_path)
     assert process.returncode == 0, process.stderr
-    assert cells[LABELS["settle_rise"]][4] == "schematic"
+    assert cells[LABELS["settle_rise"]][5] == "schematic"
 
 
 def test_benches_on_other_netlists(tmp_path):
@@ -185,8 +196,8 @@ def test_benches_without_cells_left_out(tmp_path):
     (path / "cells.spice").write_text("* The cells of bench flow\n")
     process, lines, cells = table(tmp_path)
     assert process.returncode == 0, process.stderr
-    assert cells[LABELS["settle_rise"]][4] == "extracted ota_core, other cells schematic"
-    assert cells[LABELS["flow_hold"]][2:5] == ["0.18 (tt)", "ns", "routed gates"]
+    assert cells[LABELS["settle_rise"]][5] == "extracted ota_core, other cells schematic"
+    assert cells[LABELS["flow_hold"]][3:6] == ["0.18 (tt)", "ns", "routed gates"]
 
 
 @pytest.mark.parametrize("order", [False, True])
