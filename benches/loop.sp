@@ -17,7 +17,7 @@ rvin vin_src vin 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 100
 
-xadc out adc track vdd 0 adc_standin
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
 * x floats in the amplify phase, so two 10 Mohm resistors give it a dc point with out near 0.9 V.
 * they must hold x against about 100 pA of leakage at ss_hot, and near the crossover they still

@@ -20,7 +20,7 @@ rvin vin_src vin 1k
 vvref vref_src 0 pwl(0 0.9 3.3u 0.9 3.3005u 0.89)
 rvref vref_src vref 100
 
-xadc out adc track vdd 0 adc_standin
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ rvin vin_src vin 1k
 vvref vref_src 0 dc 0.9 ac 1
 rvref vref_src vref 100
 
-xadc out adc track vdd 0 adc_standin
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
 * noiseless dc path for x in the amplify phase, which puts out at 0.9 V with x at 0.6 V
 .param rdc = 10meg

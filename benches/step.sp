@@ -31,14 +31,35 @@ rvin vin_src vin 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 100
 
-* adc stand-in
-xadc out adc track vdd 0 adc_standin
+* adc stand-in, and an ac current into its top plate for the top plate's own capacitance. the
+* feed puts the floating top plate at vcm_adc for the operating point, as it sits when held, and
+* is opened for the runs; it adds only a real part to the probe's reading
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
+iarray_probe 0 adc_top dc 0 ac 1
+.param feed = 1meg
+rarray_feed adc_top vcm_adc {feed}
+bgain gain_node 0 v = {gain}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(track) v(adc) v(vin) v(vref) i(vtail) i(vsup)
+
+* the array and the top plate's own capacitance at the operating point
+op
+let vcm_value = v(vcm_adc)
+set vcm_value = $&vcm_value
+ac lin 1 10meg 10meg
+let top_re = real(v(adc_top))
+let top_im = imag(v(adc_top))
+let adc_re = real(v(adc))
+let adc_im = imag(v(adc))
+let c_array = @c.xadc.xarray.c1[capacitance]
+let vcm_adc = $vcm_value
+wrdata adc_array.txt top_re top_im adc_re adc_im c_array vcm_adc
+alter rarray_feed = 1e18
+
+save v(clk) v(track) v(adc) v(adc_top) v(adc_hold) v(vin) v(vref) v(gain_node) i(vtail) i(vsup)
 tran 0.2n 13.8u 0 0.5n
 let itail = -i(vtail)
 let isupply = -i(vsup) - i(vtail)
@@ -47,6 +68,10 @@ let track = v(track)
 let adc = v(adc)
 let vin = v(vin)
 let vref = v(vref)
-wrdata step.txt clk track adc vin vref itail isupply
+let top = v(adc_top)
+let hold = v(adc_hold)
+wrdata step.txt clk track adc top hold vin vref itail isupply
+let gain = v(gain_node)[0]
+print gain > step_params.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-* thd: 64 coherent samples of a 1.2 Vpp output, vin of 0.6 Vpp at 7/64 MHz unless cycles is set
+* thd: 64 coherent samples of a 1.2 Vpp output, vin of 1.2/gain Vpp at 7/64 MHz unless cycles is set
 .include spice/baoslew.spice
 .include benches/bench_common.spice
 
@@ -11,22 +11,48 @@ rclk clk_src clk 500
 
 * four frames of warm-up, then 64 frames; the 30 degree phase keeps samples off the zero crossings
 .param cycles = 7
-vvin vin_src 0 sin(0.9 0.3 {cycles * 1e6 / 64} 0 0 30)
+.param gain = 2
+vvin vin_src 0 sin(0.9 {0.6/gain} {cycles*1e6/64} 0 0 30)
 bcycles cycles_node 0 v = {cycles}
+bgain gain_node 0 v = {gain}
 rvin vin_src vin 1k
 vvref vref_src 0 0.9
 rvref vref_src vref 100
 
-xadc out adc track vdd 0 adc_standin
+* adc stand-in, and an ac current into its top plate for the top plate's own capacitance. the
+* feed puts the floating top plate at vcm_adc for the operating point, as it sits when held, and
+* is opened for the runs; it adds only a real part to the probe's reading
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
+iarray_probe 0 adc_top dc 0 ac 1
+.param feed = 1meg
+rarray_feed adc_top vcm_adc {feed}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(track) v(adc) v(vin) v(vref) v(cycles_node)
+
+* the array and the top plate's own capacitance at the operating point
+op
+let vcm_value = v(vcm_adc)
+set vcm_value = $&vcm_value
+ac lin 1 10meg 10meg
+let top_re = real(v(adc_top))
+let top_im = imag(v(adc_top))
+let adc_re = real(v(adc))
+let adc_im = imag(v(adc))
+let c_array = @c.xadc.xarray.c1[capacitance]
+let vcm_adc = $vcm_value
+wrdata adc_array.txt top_re top_im adc_re adc_im c_array vcm_adc
+alter rarray_feed = 1e18
+
+save v(clk) v(track) v(adc) v(adc_top) v(adc_hold) v(vin) v(vref) v(cycles_node) v(gain_node)
 tran 0.2n 68.6u 0 1n
-wrdata thd.txt clk track adc vin vref
+let top = v(adc_top)
+let hold = v(adc_hold)
+wrdata thd.txt clk track adc top hold vin vref
 let cycles = v(cycles_node)[0]
-print cycles > thd_params.txt
+let gain = v(gain_node)[0]
+print cycles gain > thd_params.txt
 .endc
 .end

@@ -87,8 +87,13 @@ Charge injection
 ----------------
 
 S5 opens with x at vcm, so its channel charge lands on x. A half-width nfet dummy with both ends
-on x, driven by ``phi1e_b``, takes it back. The ADC stand-in of the benches carries two such dummy units on its
-array for the same reason. The failure notes give the offsets and pedestals before and after.
+on x, driven by ``phi1e_b``, takes it back. The failure notes give the offsets and pedestals before and after.
+
+The ADC stand-in of the benches samples on its bottom plate. Its top plate switch opens first, a
+two-gate delay after the clock's fall, and its half-width dummy turns on once it has opened, so the
+charge that the top plate holds does not depend on the input. The input switch then opens onto a
+floating array and has no dummies, because dummies sized for an even split put back more charge
+than the floating bottom plate receives.
 
 Verification
 ------------

@@ -15,7 +15,7 @@ vvref vref_src 0 0.9
 rvref vref_src vref 100
 
 * adc stand-in
-xadc out adc track vdd 0 adc_standin
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
 * times after en at which the tail current comes within 1% of its rest, and x and the bottom plate
 * of cs within 0.1 mV of theirs
