@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveforms  # noqa: E402
 
-COLUMNS = ["time", "clk", "track", "adc", "vin", "vref", "en", "valid"]
+COLUMNS = ["time", "clk", "track", "adc", "top", "hold", "vin", "vref", "en", "valid"]
 # the first run also carries the gain frames and a short drop of en; every run starts the stage from en
 RUNS = ["function.txt", "startup_1.txt", "startup_2.txt", "startup_3.txt"]
 GAIN_FRAMES = 8
@@ -27,8 +27,11 @@ def gain_frames(frame_list, before=None):
     if before is not None:
         frame_list = [frame for frame in frame_list if frame.rise < before]
     last = waveforms.complete(frame_list)[-GAIN_FRAMES:]
-    if len(last) < GAIN_FRAMES or any(frame.sample is None for frame in last):
+    if len(last) < GAIN_FRAMES:
         return None, f"fewer than {GAIN_FRAMES} sampled frames at the end of the run"
+    problem = waveforms.unsampled(last)
+    if problem is not None:
+        return None, problem
     inputs = np.array([frame.vin for frame in last])
     samples = np.array([frame.sample for frame in last])
     targets = np.array([frame.target for frame in last])
@@ -59,9 +62,9 @@ def startup_time(table, frame_list, enabled, settled, until=None):
     if until is not None:
         frame_list = [frame for frame in frame_list if frame.rise < until]
     sampled = [frame for frame in frame_list
-               if frame.sample_time is not None and frame.sample_time > enabled]
+               if frame.window_end is not None and frame.window_end > enabled]
     first = next((k for k, frame in enumerate(sampled)
-                  if waveforms.logic_high(time, valid, frame.sample_time)), None)
+                  if waveforms.logic_high(time, valid, frame.window_end)), None)
     if first is None:
         return None, "valid is never high at a sample after en"
 
@@ -77,11 +80,11 @@ def startup_time(table, frame_list, enabled, settled, until=None):
         return None, f"no settled sample at vin = {start.vin:.3f} V among the gain frames"
     for frame in run:
         if frame.sample is None:
-            return None, f"no sample in the frame at {1e6 * frame.rise:.3f} us"
+            return None, waveforms.unsampled([frame])
         if abs(frame.sample - target) > SETTLED_BAND:
-            return None, (f"sample at {1e6 * frame.sample_time:.3f} us lies "
+            return None, (f"sample at {1e6 * frame.window_end:.3f} us lies "
                           f"{1e3 * (frame.sample - target):+.3f} mV from its settled value")
-    return start.sample_time - enabled, None
+    return start.window_end - enabled, None
 
 
 def measure_startup(runs, gain_list, gain_reason, report):
@@ -150,10 +153,12 @@ def measure_startup(runs, gain_list, gain_reason, report):
 
 
 def measure(folder):
+    gain = waveforms.read_gain(folder, "function_params.txt")
+    array = waveforms.read_array(folder)
     runs = {}
     for name in RUNS:
         table = waveforms.read_table(folder, name, COLUMNS, min_rows=10)
-        runs[name] = (table, waveforms.frames(table))
+        runs[name] = (table, waveforms.frames(table, gain, array))
     report = waveforms.Report()
 
     table = runs[RUNS[0]][0]
@@ -161,10 +166,12 @@ def measure(folder):
     gain_list, gain_reason = gain_frames(runs[RUNS[0]][1], float(disables[0]) if len(disables) else None)
     measure_startup(runs, gain_list, gain_reason, report)
     if gain_list is None:
-        report.skip("gain", gain_reason)
+        report.skip(["gain", "gain_instant"], gain_reason)
     else:
-        report.figure("gain", np.polyfit([frame.vin for frame in gain_list],
-                                         [frame.sample for frame in gain_list], 1)[0])
+        inputs = [frame.vin for frame in gain_list]
+        report.figure("gain", np.polyfit(inputs, [frame.sample for frame in gain_list], 1)[0])
+        # out at the sampling instant of the same frames, beside the held value
+        report.figure("gain_instant", np.polyfit(inputs, [frame.instant for frame in gain_list], 1)[0])
     return report
 
 

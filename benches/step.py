@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveforms  # noqa: E402
 from waveforms import InputError  # noqa: E402
 
-COLUMNS = ["time", "clk", "track", "adc", "vin", "vref", "itail", "isupply"]
+COLUMNS = ["time", "clk", "track", "adc", "top", "hold", "vin", "vref", "itail", "isupply"]
 MIDSCALE = 0.9
 STRETCHED = 1.0e-6
 FINAL_WINDOW = 50e-9
@@ -28,7 +28,7 @@ def stepped_figures(direction):
 
 def held_drift(time, adc, frame):
     # peak to peak, so that a held output that wanders and comes back still counts
-    stop = min(frame.rise + DRIFT_STOP, frame.sample_time)
+    stop = min(frame.rise + DRIFT_STOP, frame.window_end)
     if stop < frame.rise + DRIFT_STOP - DRIFT_SLACK:
         return None
     samples = waveforms.window(time, adc, frame.rise + DRIFT_START, stop)[1]
@@ -65,20 +65,23 @@ def peak_running_mean(time, current, start, stop):
 
 def measure_stepped(table, frame, previous, idle_tail):
     time, adc = table["time"], table["adc"]
-    if frame.sample_time is None:
+    if frame.window_end is None:
         return None, "track never falls in the stepped frame"
+    if frame.rejoin is None:
+        return None, "track never rises in the stepped frame"
 
-    start = waveforms.at(time, adc, frame.rise)
+    # the array holds the previous sample until it rejoins out
+    start = waveforms.at(time, adc, frame.rejoin)
     if abs(start - previous.target) > 10e-3:
         return None, (f"adc starts at {start:.4f} V, {1e3 * (start - previous.target):+.1f} mV "
                       f"from the previous target {previous.target:.4f} V")
-    final = waveforms.mean(time, adc, frame.sample_time - FINAL_WINDOW, frame.sample_time)
+    final = waveforms.mean(time, adc, frame.window_end - FINAL_WINDOW, frame.window_end)
     if abs(final - frame.target) > 0.01 * abs(frame.target):
         return None, f"adc ends at {final:.4f} V against a target of {frame.target:.4f} V"
     if abs(final - start) < 0.5 * abs(frame.target - previous.target):
         return None, f"adc moved by only {1e3 * abs(final - start):.1f} mV"
 
-    points, samples = waveforms.window(time, adc, frame.rise, frame.sample_time)
+    points, samples = waveforms.window(time, adc, frame.rise, frame.window_end)
     settle = settle_time(points, samples, final, 0.5e-3)
     settle_fine = settle_time(points, samples, final, 0.25e-3)
     if settle is None or settle_fine is None:
@@ -88,7 +91,7 @@ def measure_stepped(table, frame, previous, idle_tail):
 
     boost = None
     if idle_tail is not None:
-        peak = peak_running_mean(time, table["itail"], frame.rise, frame.sample_time)
+        peak = peak_running_mean(time, table["itail"], frame.rise, frame.window_end)
         boost = None if peak is None else peak / idle_tail
     drift = held_drift(time, adc, frame)
     return {"settle": settle * 1e9, "settle_fine": settle_fine * 1e9,
@@ -101,14 +104,14 @@ def idle_tail_current(table, frame_list, first_stepped):
     for k in range(1, first_stepped):
         frame = frame_list[k]
         high = frame.high_time
-        if high is None or high > STRETCHED or frame.sample_time is None:
+        if high is None or high > STRETCHED or frame.window_end is None:
             continue
         if abs(frame.target - frame_list[k - 1].target) <= 10e-3:
             idle = frame
     if idle is None:
         return None, "no idle frame ahead of the first stepped frame"
     return waveforms.mean(table["time"], table["itail"],
-                          idle.sample_time - FINAL_WINDOW, idle.sample_time), None
+                          idle.window_end - FINAL_WINDOW, idle.window_end), None
 
 
 def boost_base(idle_tail):
@@ -192,26 +195,30 @@ def midscale(frame):
 
 
 def measure_quiescent(table, frame_list, report):
+    names = ["iq_ua", "offset_mv", "offset_instant_mv"]
     first_off = next((k for k, frame in enumerate(frame_list) if not midscale(frame)), None)
     if first_off is None:
-        report.skip(["iq_ua", "offset_mv"], "no frame leaves midscale, so the stage is never seen to follow its input")
+        report.skip(names, "no frame leaves midscale, so the stage is never seen to follow its input")
         return
 
     # the first frame off midscale shows that the stage was biased and amplifying
     leaving = frame_list[first_off]
     settled = frame_list[first_off - 1] if first_off > 0 else None
     change = leaving.target - (settled.target if settled else MIDSCALE)
-    if settled is None or settled.sample is None or leaving.sample is None:
+    problem = waveforms.unsampled([frame for frame in (settled, leaving) if frame is not None])
+    if settled is None:
         reason = "no sample on both sides of the last midscale frame"
+    elif problem is not None:
+        reason = f"no sample on both sides of the last midscale frame: {problem}"
     elif abs(change) < 0.1:
         reason = f"the first frame off midscale changes the target by only {1e3 * abs(change):.1f} mV"
     elif abs(leaving.sample - settled.sample) < 0.5 * abs(change):
-        reason = (f"adc moved by {1e3 * abs(leaving.sample - settled.sample):.1f} mV when the "
+        reason = (f"the held value moved by {1e3 * abs(leaving.sample - settled.sample):.1f} mV when the "
                   f"target moved by {1e3 * abs(change):.1f} mV")
     else:
         reason = None
     if reason is not None:
-        report.skip(["iq_ua", "offset_mv"], reason)
+        report.skip(names, reason)
         return
 
     good = [frame.sample is not None and abs(frame.sample - MIDSCALE) <= 10e-3
@@ -226,18 +233,21 @@ def measure_quiescent(table, frame_list, report):
     offset_frame = next((frame for frame in reversed(frame_list[:first_off])
                          if abs(frame.vin - frame.vref) <= 1e-3 and frame.sample is not None), None)
     if offset_frame is None:
-        report.skip("offset_mv", "no sampled midscale frame")
+        report.skip(names[1:], "no sampled midscale frame")
     else:
         report.figure("offset_mv", 1e3 * (offset_frame.sample - offset_frame.vref))
+        report.figure("offset_instant_mv", 1e3 * (offset_frame.instant - offset_frame.vref))
 
 
 def measure(folder):
     table = waveforms.read_table(folder, "step.txt", COLUMNS, min_rows=10)
-    frame_list = waveforms.frames(table)
+    gain = waveforms.read_gain(folder, "step_params.txt")
+    array = waveforms.read_array(folder)
+    frame_list = waveforms.frames(table, gain, array)
     report = waveforms.Report()
     if not frame_list:
         report.skip(stepped_figures("rise") + stepped_figures("fall")
-                    + ["idle_tail_ua", "iq_ua", "offset_mv"], "clk never rises")
+                    + ["idle_tail_ua", "iq_ua", "offset_mv", "offset_instant_mv"], "clk never rises")
         return report
     measure_steps(table, frame_list, report)
     measure_quiescent(table, frame_list, report)

@@ -297,10 +297,10 @@ def phase_timing(table, frame_list):
 def share_fraction(table, frame_list, reset_level, track_on):
     values = []
     for previous, frame in zip(frame_list, frame_list[1:]):
-        if previous.sample is None or abs(reset_level - previous.sample) < 0.2:
+        if previous.instant is None or abs(reset_level - previous.instant) < 0.2:
             continue
         joined = waveforms.at(table["time"], table["adc"], frame.rise + track_on + SHARE_DELAY)
-        values.append((joined - previous.sample) / (reset_level - previous.sample))
+        values.append((joined - previous.instant) / (reset_level - previous.instant))
     if len(values) < 3:
         raise FitError(f"{len(values)} frames whose array starts 0.2 V from the reset level, 3 needed")
     share = float(np.median(values))
@@ -442,11 +442,11 @@ def transfer_run(folder, header, netlist, reset_level):
     levels, rates, samples, references = [], [], [], []
     for number, rate in schedule:
         frame = frame_list[number - 1]
-        if frame.sample is None:
+        if frame.instant is None:
             raise FitError(f"frame {number} of the transfer run has no sample")
         levels.append(pwl_value(points, frame.rise))
         rates.append(rate)
-        samples.append(frame.sample)
+        samples.append(frame.instant)
         references.append(frame.vref)
     fitted = transfer_fit(levels, rates, samples, references)
     track_on, track_off = phase_timing(table, frame_list)

@@ -3,11 +3,10 @@ import pytest
 import generate
 from conftest import assert_failed, corrupt
 
-# samples 398 ns after each clock rise, valid 1.5 us after en; en at 1.997, 1.7, 2.2 and 2.45 us
-# gives its first valid sample at 4.398, 3.398, 4.398 and 4.398 us. The first run drops en from
-# 15.448 to 15.848 us, after its last gain sample, and its first valid sample after that is at
-# 17.398 us
-STARTUP_US = 4.398 - 1.997
+# samples at each clock fall, 400 ns after its rise, valid 1.5 us after en; en at 1.997, 1.7, 2.2
+# and 2.45 us gives its first valid sample at 4.4, 3.4, 4.4 and 4.4 us. The first run drops en from
+# 15.45 to 15.85 us, after its last gain sample, and its first valid sample after that is at 17.4 us
+STARTUP_US = 4.4 - 1.997
 ENABLES = (1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6)
 
 
@@ -31,11 +30,11 @@ def test_startup_is_the_worst_run(bench, tmp_path, enables):
 
 @pytest.mark.parametrize("delays", [(1.5e-6, 2.1e-6, 1.5e-6, 1.5e-6), (1.5e-6, 1.5e-6, 1.5e-6, 2.1e-6)])
 def test_startup_worst_of_unequal_valid(bench, tmp_path, delays):
-    # valid 2.1 us after en at 1.7 us gives its first sample at 4.398 us, after en at 2.45 us at 5.398 us
+    # valid 2.1 us after en at 1.7 us gives its first sample at 4.4 us, after en at 2.45 us at 5.4 us
     generate.function_case(tmp_path, valid_delay=delays, startup_frames=8)
     result = bench("function", tmp_path)
     assert result.status == 0, result.stderr
-    expected = 4.398 - 1.7 if delays[1] > 1.5e-6 else 5.398 - 2.45
+    expected = 4.4 - 1.7 if delays[1] > 1.5e-6 else 5.4 - 2.45
     assert result.figures["startup_us"] == pytest.approx(max(expected, STARTUP_US), abs=1e-3)
 
 
@@ -69,17 +68,17 @@ def test_startup_not_settled(bench, tmp_path, options):
     generate.function_case(tmp_path, **options)
     result = bench("function", tmp_path)
     assert result.status == 0
-    assert set(result.figures) == {"gain"}
+    assert set(result.figures) == {"gain", "gain_instant"}
     assert result.skipped("startup_us")
 
 
 def test_restart_after_the_pulse_is_a_startup(bench, tmp_path):
-    # valid 2.6 us after en's second rise at 15.848 us: first valid sample at 19.398 us
+    # valid 2.6 us after en's second rise at 15.85 us: first valid sample at 19.4 us
     generate.function_case(tmp_path, restart_delay=2.6e-6, restart_frames=8)
     result = bench("function", tmp_path)
     assert result.status == 0, result.stderr
-    assert result.figures["startup_us"] == pytest.approx(19.398 - 15.848, abs=1e-3)
-    assert "function.txt, en 152 ns ahead of a clock rise: start-up 3.550 us" in result.notes
+    assert result.figures["startup_us"] == pytest.approx(19.4 - 15.85, abs=1e-3)
+    assert "function.txt, en 150 ns ahead of a clock rise: start-up 3.550 us" in result.notes
 
 
 @pytest.mark.parametrize("options", [
@@ -95,7 +94,7 @@ def test_pulse_not_caught(bench, tmp_path, options):
     generate.function_case(tmp_path, **options)
     result = bench("function", tmp_path)
     assert result.status == 0, result.stderr
-    assert set(result.figures) == {"gain"}
+    assert set(result.figures) == {"gain", "gain_instant"}
     assert result.skipped("startup_us")
 
 
@@ -107,10 +106,10 @@ def test_startup_within_band(bench, tmp_path, glitch):
 
 
 def test_early_valid_names_the_sample(bench, tmp_path):
-    # en at 1.7 us with valid at 2.0 us gives its first valid sample at 2.398 us, 3.1 mV off
+    # en at 1.7 us with valid at 2.0 us gives its first valid sample at 2.4 us, 3.0 mV off
     generate.function_case(tmp_path, valid_delay=(1.5e-6, 0.3e-6, 1.5e-6, 1.5e-6))
     result = bench("function", tmp_path)
-    assert "startup_1.txt, en 300 ns ahead of a clock rise: sample at 2.398 us lies +3.0" in result.stdout
+    assert "startup_1.txt, en 300 ns ahead of a clock rise: sample at 2.400 us lies +3.0" in result.stdout
 
 
 @pytest.mark.parametrize("enables", [
@@ -124,7 +123,7 @@ def test_en_offsets_must_cover_the_frame(bench, tmp_path, enables):
     generate.function_case(tmp_path, enables=enables, startup_frames=8)
     result = bench("function", tmp_path)
     assert result.status == 0
-    assert set(result.figures) == {"gain"}
+    assert set(result.figures) == {"gain", "gain_instant"}
     assert result.skipped("startup_us")
 
 
@@ -143,7 +142,7 @@ def test_gain_not_computed(bench, tmp_path, options):
 def test_no_settled_sample_at_the_startup_input(bench, tmp_path):
     generate.function_case(tmp_path, inputs=(0.94, 0.66, 1.18, 0.70, 1.14, 0.78, 1.02, 0.86))
     result = bench("function", tmp_path)
-    assert set(result.figures) == {"gain"}
+    assert set(result.figures) == {"gain", "gain_instant"}
     assert result.skipped("startup_us")
 
 
@@ -162,3 +161,34 @@ def test_garbled_file(bench, tmp_path, name, row, text):
     generate.function_case(tmp_path)
     corrupt(tmp_path / name, row, text)
     assert_failed(bench("function", tmp_path))
+
+
+@pytest.mark.parametrize("step, slope", [(0.3e-3, 0.005), (-0.4e-3, 0.002)])
+def test_gain_from_the_held_value(bench, tmp_path, step, slope):
+    # the top plate's charge moves the held value by step and by slope times the output less 0.9 V
+    generate.function_case(tmp_path, pedestal=(step, slope))
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["gain"] == pytest.approx(1.994 * (1 + slope), abs=1e-4)
+    assert result.figures["gain_instant"] == pytest.approx(1.994, abs=1e-4)
+    assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)
+
+
+@pytest.mark.parametrize("hold_delay, reason", [
+    (1.6e-9, "released 1.00 ns after track starts to fall"), (None, "never released")])
+def test_top_plate_released_late_or_never(bench, tmp_path, hold_delay, reason):
+    generate.function_case(tmp_path, hold_delay=hold_delay)
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures == {}
+    assert result.skipped("gain") and result.skipped("gain_instant") and result.skipped("startup_us")
+    assert all(reason in note for note in result.notes)
+
+
+def test_gain_of_four(bench, tmp_path):
+    generate.function_case(tmp_path, gain=3.99, deck_gain=4.0, startup_vin=1.0,
+                           inputs=(0.92, 0.78, 1.05, 0.81, 1.0, 0.86, 0.97, 0.75))
+    result = bench("function", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["gain"] == pytest.approx(3.99, abs=1e-4)
+    assert result.figures["startup_us"] == pytest.approx(STARTUP_US, abs=1e-3)

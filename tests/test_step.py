@@ -9,8 +9,8 @@ STEP_FIGURES = ["settle_rise_ns", "settle_fine_rise_ns", "overshoot_rise_pct", "
                 "drift_rise_mv", "settle_fall_ns", "settle_fine_fall_ns", "overshoot_fall_pct",
                 "tail_boost_fall", "drift_fall_mv", "idle_tail_ua"]
 DELAY = 10.0
-# track falls 2 ns ahead of the clock, so the drift window of a 1.5 us phase is 1.098 us long
-DRIFT_US = 1.5 - 0.4 - 0.002
+# the window closes at the clock's fall, so the drift window of a 1.5 us phase is 1.1 us long
+DRIFT_US = 1.5 - 0.4
 
 
 def exponential_settle(tau_ns, band):
@@ -39,14 +39,41 @@ def test_exponential_steps(bench, tmp_path, tau, boost):
     assert figures["offset_mv"] == pytest.approx(1.7, abs=0.01)
 
 
-def test_window_closes_at_clock_fall(bench, tmp_path):
-    # track falls 0.6 ns after the clock and its switch kicks the array by 3 mV on the way
-    generate.step_case(tmp_path, track_lag=0.6e-9, kick=3e-3)
+@pytest.mark.parametrize("track_lag, hold_delay", [(1e-9, 0.2e-9), (-2e-9, -3e-9)])
+def test_window_closes_at_the_first_fall(bench, tmp_path, track_lag, hold_delay):
+    # track falls after the clock or ahead of it, and its switch kicks the floating array by 0.25 V
+    generate.step_case(tmp_path, track_lag=track_lag, hold_delay=hold_delay, kick=-0.25)
     result = bench("step", tmp_path)
     assert result.status == 0, result.stderr
+    assert result.notes == []
     for direction, tau_ns in (("rise", 15.0), ("fall", 20.0)):
         assert result.figures[f"settle_{direction}_ns"] == pytest.approx(exponential_settle(tau_ns, 0.5e-3), abs=0.3)
     assert result.figures["offset_mv"] == pytest.approx(1.7, abs=0.01)
+
+
+@pytest.mark.parametrize("pedestal", [0.4e-3, -1.1e-3])
+def test_offset_is_the_held_value(bench, tmp_path, pedestal):
+    # the top plate takes a charge as it is released, which moves the held value and not out
+    generate.step_case(tmp_path, pedestal=pedestal, kick=-0.25)
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["offset_mv"] == pytest.approx(1.7 + 1e3 * pedestal, abs=0.01)
+    assert result.figures["offset_instant_mv"] == pytest.approx(1.7, abs=0.01)
+    assert result.figures["settle_rise_ns"] == pytest.approx(exponential_settle(15.0, 0.5e-3), abs=0.3)
+
+
+@pytest.mark.parametrize("hold_delay, reason", [
+    (1.6e-9, "released 1.00 ns after track starts to fall"), (None, "never released")])
+def test_top_plate_released_late_or_never(bench, tmp_path, hold_delay, reason):
+    generate.step_case(tmp_path, hold_delay=hold_delay)
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    for name in ("iq_ua", "offset_mv", "offset_instant_mv"):
+        assert result.skipped(name)
+        assert name not in result.figures
+    assert all(reason in note for note in result.notes)
+    # settling is judged on out before the adc samples, so it does not depend on the top plate
+    assert result.figures["settle_rise_ns"] == pytest.approx(exponential_settle(15.0, 0.5e-3), abs=0.3)
 
 
 def test_negative_offset(bench, tmp_path):
@@ -176,7 +203,7 @@ def test_no_step_figures_from_a_dead_stage(bench, tmp_path, fault):
     result = bench("step", tmp_path)
     assert result.status == 0, result.stderr
     assert result.figures == {}
-    for name in STEP_FIGURES + ["iq_ua", "offset_mv"]:
+    for name in STEP_FIGURES + ["iq_ua", "offset_mv", "offset_instant_mv"]:
         assert result.skipped(name)
 
 

@@ -21,11 +21,12 @@ def test_known_harmonics(bench, tmp_path, harmonics, counted):
     assert result.status == 0, result.stderr
     assert result.figures["thd_db"] == pytest.approx(expected_thd(counted), abs=0.02)
     assert result.figures["amplitude_v"] == pytest.approx(0.6, abs=1e-5)
+    assert result.figures["thd_instant_db"] == pytest.approx(expected_thd(counted), abs=0.02)
 
 
 @pytest.mark.parametrize("options", [
     {"error": (40, 25e-3)},
-    {"amplitude": 0.2},
+    {"swing": 0.8},
     {"cycles": 6, "claimed": 7},
     {"cycles": 7, "claimed": 15},
     {"frames": 40}])
@@ -34,7 +35,41 @@ def test_record_not_usable(bench, tmp_path, options):
     result = bench("thd", tmp_path)
     assert result.status == 0
     assert result.figures == {}
-    assert result.skipped("thd_db") and result.skipped("amplitude_v")
+    assert result.skipped("thd_db") and result.skipped("amplitude_v") and result.skipped("thd_instant_db")
+
+
+def test_gain_of_four(bench, tmp_path):
+    # 0.3 Vpp at vin for the same 1.2 Vpp output
+    generate.thd_case(tmp_path, harmonics={3: 0.5e-3}, gain=4.0)
+    result = bench("thd", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["thd_db"] == pytest.approx(expected_thd([0.5e-3]), abs=0.02)
+
+
+def test_held_value_with_a_pedestal(bench, tmp_path):
+    # the held value is the sample plus 0.2 mV + 1% of x + 5e-3 x^2 per volt, x the sample less
+    # 0.9 V, so the pedestal adds 0.18 * 5e-3 V of second harmonic and scales the rest by 1.01;
+    # out at the instant keeps its own third harmonic only
+    slope, curve = 0.01, 5e-3
+    generate.thd_case(tmp_path, harmonics={3: 0.3e-3}, pedestal=(0.2e-3, slope, curve))
+    result = bench("thd", tmp_path)
+    assert result.status == 0, result.stderr
+    held = 10 * math.log10(((0.18 * curve) ** 2 + (0.3e-3 * (1 + slope)) ** 2) / (0.6 * (1 + slope)) ** 2)
+    assert result.figures["thd_db"] == pytest.approx(held, abs=0.02)
+    assert result.figures["amplitude_v"] == pytest.approx(0.6 * (1 + slope), abs=1e-5)
+    assert result.figures["thd_instant_db"] == pytest.approx(expected_thd([0.3e-3]), abs=0.02)
+
+
+@pytest.mark.parametrize("hold_delay, reason", [
+    (1.6e-9, "released 1.00 ns after track starts to fall"), (None, "never released")])
+def test_top_plate_released_late_or_never(bench, tmp_path, hold_delay, reason):
+    generate.thd_case(tmp_path, harmonics={2: 1e-3}, hold_delay=hold_delay)
+    result = bench("thd", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures == {}
+    for name in ("thd_db", "amplitude_v", "thd_instant_db"):
+        assert result.skipped(name)
+    assert all(reason in note for note in result.notes)
 
 
 @pytest.mark.parametrize("cycles, harmonic, position", [(15, 2, 30), (31, 3, 29), (23, 5, 13)])

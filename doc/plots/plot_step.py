@@ -23,7 +23,7 @@ def main(folder, output):
     for column, (frame, label) in enumerate(zip(frames, ("rising", "falling"))):
         inside = (time >= frame.rise - 20e-9) & (time <= frame.rise + 400e-9)
         elapsed = 1e9 * (time[inside] - frame.rise)
-        final = waveforms.mean(time, table["adc"], frame.sample_time - 50e-9, frame.sample_time)
+        final = waveforms.mean(time, table["adc"], frame.window_end - 50e-9, frame.window_end)
         error = 1e3 * (table["adc"][inside] - final)
         axes[0, column].plot(elapsed, table["adc"][inside])
         axes[0, column].set_title(f"{label} 1.0 V step")

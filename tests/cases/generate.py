@@ -7,14 +7,40 @@ import numpy as np
 VDD = 1.8
 EDGE = 0.5e-9
 TRACK_DELAY = 3e-9
-TRACK_LEAD = 2e-9
+# track falls this long after the clock, the top plate's hold this long after either clock edge
+TRACK_LAG = 1e-9
+HOLD_DELAY = 0.2e-9
 LOW_TIME = 600e-9
 TAIL = 35e-6
+
+# the adc array, its top plate's own capacitance and the input side's capacitance to ground
+ARRAY = 2e-12
+TOP = 20e-15
+BOTTOM = 100e-15
+VCM = 0.6
+PROBE = 10e6
 
 
 def write(path, columns, table):
     data = np.column_stack([table[name] for name in columns])
     np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
+
+
+def write_params(path, **values):
+    with open(path, "w") as handle:
+        handle.writelines(f"{name} = {value if isinstance(value, str) else format(value, '.10e')}\n"
+                          for name, value in values.items())
+
+
+def write_array(folder, top=TOP, bottom=BOTTOM):
+    # 1 A into the top plate at PROBE with both plates floating, as the decks measure it
+    omega = 2 * math.pi * PROBE
+    share = ARRAY / (ARRAY + bottom)
+    voltage = 1 / (1j * omega * (top + ARRAY * (1 - share)))
+    table = {"frequency": [PROBE], "top_re": [voltage.real], "top_im": [voltage.imag],
+             "adc_re": [(share * voltage).real], "adc_im": [(share * voltage).imag],
+             "c_array": [ARRAY], "vcm_adc": [VCM]}
+    write(os.path.join(folder, "adc_array.txt"), list(table), table)
 
 
 def pwl(grid, breaks):
@@ -33,7 +59,9 @@ def ramp_breaks(events, initial, ramp):
 
 
 class Clocked:
-    def __init__(self, highs, first_rise=1e-6, tail=100e-9, dense=0.25e-9, coarse=1e-9, track_lag=None):
+    # hold_delay None never releases the top plate; hold_low holds it again that long after release
+    def __init__(self, highs, first_rise=1e-6, tail=100e-9, dense=0.25e-9, coarse=1e-9, track_lag=TRACK_LAG,
+                 hold_delay=HOLD_DELAY, hold_low=None):
         self.rises, self.falls = [], []
         now = first_rise
         for high in highs:
@@ -42,15 +70,20 @@ class Clocked:
             now += high + LOW_TIME
         self.end = self.falls[-1] + tail
         self.track_rises = [rise + TRACK_DELAY for rise in self.rises]
-        # track_lag: track falls that long after the clock, as the clock generator drives it
-        lag = -TRACK_LEAD if track_lag is None else track_lag
-        self.track_falls = [fall + lag for fall in self.falls]
+        self.track_falls = [fall + track_lag for fall in self.falls]
+        if hold_delay is None:
+            self.releases, self.reholds = [], []
+        else:
+            self.releases = [fall + hold_delay for fall in self.falls]
+            self.reholds = [rise + hold_delay for rise in self.rises[1:]] + [self.end + 1]
+            if hold_low is not None:
+                self.reholds = [release + hold_low for release in self.releases]
 
         pieces = [np.arange(0.0, self.end, coarse), [self.end]]
         for rise, fall in zip(self.rises, self.falls):
             pieces.append(np.arange(rise, fall + 5e-9, dense))
         self.extra = []
-        for edge in self.rises + self.falls + self.track_rises + self.track_falls:
+        for edge in self.rises + self.falls + self.track_rises + self.track_falls + self.releases + self.reholds:
             self.extra += [edge - EDGE / 2, edge, edge + EDGE / 2]
         self.pieces = pieces
 
@@ -61,6 +94,8 @@ class Clocked:
         self.clk = pwl(self.grid, ramp_breaks(edges, 0.0, EDGE))
         edges = sorted([(t, VDD) for t in self.track_rises] + [(t, 0.0) for t in self.track_falls])
         self.track = pwl(self.grid, ramp_breaks(edges, 0.0, EDGE))
+        edges = sorted([(t, VDD) for t in self.reholds] + [(t, 0.0) for t in self.releases])
+        self.hold = pwl(self.grid, ramp_breaks(edges, VDD, EDGE))
         return self.grid
 
     def inputs(self, values, initial):
@@ -81,6 +116,29 @@ class Clocked:
             adc[self.grid > off] = held
         return adc
 
+    def array(self, adc, charge=lambda k, level: 0.0, kick=0.0):
+        # the top plate and the input side once the top plate floats. charge(k, level) is what
+        # the top plate takes as it is released with the input side at level, and kick is the
+        # input switch's step on the floating input side. Returns the input side, the top plate
+        # and the held value of each released frame.
+        grid = self.grid
+        adc = adc.copy()
+        top = np.full_like(grid, VCM)
+        held = []
+        for k, (release, rehold) in enumerate(zip(self.releases, self.reholds)):
+            off = self.track_falls[k]
+            level = float(np.interp(release, grid, adc))
+            charge_k = charge(k, level)
+            total = ARRAY * (VCM - level) + TOP * VCM + charge_k
+            held.append(level - charge_k / ARRAY)
+            floating = (grid > release) & (grid < rehold)
+            adc[floating & (grid > off)] += kick * np.clip((grid[floating & (grid > off)] - off) / 0.3e-9, 0, 1)
+            top[floating] = (total + ARRAY * adc[floating]) / (ARRAY + TOP)
+            # once held again the input side sits at the held value until track rises
+            following = self.track_rises[k + 1] if k + 1 < len(self.track_rises) else self.end + 1
+            adc[(grid >= rehold) & (grid < following)] = held[-1]
+        return adc, top, held
+
 
 def settling(final, delay, tau, bumps=()):
     # bumps are (seconds after the clock edge, height in the direction of the step, sigma)
@@ -97,21 +155,23 @@ def settling(final, delay, tau, bumps=()):
 # midscale frames, a frame to 0.4 V, then stretched frames that step to 1.4 V and back to 0.4 V in
 # turn, the first a rise. tau, boost, bumps and drift (a ramp in V/s from the clock edge) hold one
 # entry per stretched frame. Spikes are (start, width, height in units of the design tail current)
-# added to itail.
+# added to itail. idle_tails gives the tail current of the first frames, one entry each. pedestal
+# is the top plate's own step as it is released, kick the input switch's step on the array.
 def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=None, drift=None,
-              offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6, track_lag=None,
-              kick=0.0, stretch=1.5e-6):
+              offset=1.7e-3, spikes=(), fault=None, tail=TAIL, midscale_frames=6, track_lag=TRACK_LAG,
+              hold_delay=HOLD_DELAY, kick=0.0, pedestal=0.0, stretch=1.5e-6, gain=2.0, idle_tails=()):
     count = len(tau)
     bumps = bumps or ((),) * count
     drift = drift or (0.0,) * count
-    vins = [0.9] * midscale_frames + [0.65] + [(1.15, 0.65)[j % 2] for j in range(count)]
+    outputs = [0.9] * midscale_frames + [0.4] + [(1.4, 0.4)[j % 2] for j in range(count)]
+    vins = [(output + (gain - 1) * 0.9) / gain for output in outputs]
     highs = [400e-9] * (midscale_frames + 1) + [stretch] * count
-    clocked = Clocked(highs, track_lag=track_lag)
+    clocked = Clocked(highs, track_lag=track_lag, hold_delay=hold_delay)
     stepped = {midscale_frames + 1 + j: j for j in range(count)}
     spike_breaks = [t for when, width, height in spikes for t in (when, when + 0.05e-9,
                                                                     when + width - 0.05e-9, when + width)]
     grid = clocked.build(spike_breaks)
-    targets = [2 * vin - 0.9 for vin in vins]
+    targets = [gain * vin - (gain - 1) * 0.9 for vin in vins]
 
     def response(k, elapsed, start):
         if fault in ("track_low", "adc_hold"):
@@ -127,17 +187,15 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=N
         return settling(targets[k] + offset, delay, tau[which])(elapsed, start)
 
     initial = {"track_low": 0.4, "adc_hold": 0.4, "bias_off": 0.9}.get(fault, 0.9 + offset)
-    adc = clocked.adc(response, initial)
-
-    # the adc switch's own charge, kicked onto the array over the fall of track and then held
-    reconnects = clocked.track_rises[1:] + [grid[-1] + 1]
-    for off, on in zip(clocked.track_falls, reconnects):
-        adc += pwl(grid, [(0, 0), (off - 0.3e-9, 0), (off + 0.3e-9, kick), (on, kick),
-                          (on + 0.1e-9, 0), (grid[-1] + 2, 0)])
+    adc, top, _ = clocked.array(clocked.adc(response, initial), lambda k, level: -ARRAY * pedestal, kick)
 
     if fault == "bias_off":
         tail = 1e-9
     itail = np.full_like(grid, tail)
+    # the tail settles through the first frames after en
+    for k, level in enumerate(idle_tails):
+        stop = clocked.rises[k + 1] if k + 1 < len(clocked.rises) else grid[-1] + 1
+        itail[(grid >= clocked.rises[k]) & (grid < stop)] = level
     for k, rise in enumerate(clocked.rises):
         change = abs(targets[k] - (targets[k - 1] if k else 0.9))
         if change < 0.1 or fault == "bias_off":
@@ -155,10 +213,12 @@ def step_case(folder, tau=(15e-9, 20e-9), delay=10e-9, boost=(5.5, 4.5), bumps=N
     isupply = base + itail + clock_supply * clocked.clk / VDD
 
     track = np.zeros_like(grid) if fault == "track_low" else clocked.track
-    table = {"time": grid, "clk": clocked.clk, "track": track, "adc": adc,
+    table = {"time": grid, "clk": clocked.clk, "track": track, "adc": adc, "top": top, "hold": clocked.hold,
              "vin": clocked.inputs(vins, 0.9), "vref": np.full_like(grid, 0.9),
              "itail": itail, "isupply": isupply}
     write(os.path.join(folder, "step.txt"), list(table), table)
+    write_params(os.path.join(folder, "step_params.txt"), gain=gain)
+    write_array(folder)
     return clocked
 
 
@@ -260,38 +320,46 @@ def two_pole_margin(gain, poles):
     return unity / (2 * math.pi), margin
 
 
-def sampled_case(folder, name, vins, samples, extra=None, breaks=(), initial=0.0):
-    clocked = Clocked([400e-9] * len(vins), coarse=2e-9, dense=1e-9)
+def sampled_case(folder, name, vins, samples, extra=None, breaks=(), initial=0.0, charge=lambda k, level: 0.0,
+                 kick=-0.25, hold_delay=HOLD_DELAY):
+    clocked = Clocked([400e-9] * len(vins), coarse=2e-9, dense=1e-9, hold_delay=hold_delay)
     grid = clocked.build([t + shift for t in breaks for shift in (-EDGE / 2, 0, EDGE / 2)])
     values = list(samples)
 
     def response(k, elapsed, start):
         return values[k] + (start - values[k]) * np.exp(-np.clip(elapsed - 5e-9, 0, None) / 10e-9)
 
-    table = {"time": grid, "clk": clocked.clk, "track": clocked.track,
-             "adc": clocked.adc(response, initial), "vin": clocked.inputs(vins, vins[0]),
-             "vref": np.full_like(grid, 0.9)}
+    adc, top, held = clocked.array(clocked.adc(response, initial), charge, kick)
+    table = {"time": grid, "clk": clocked.clk, "track": clocked.track, "adc": adc, "top": top,
+             "hold": clocked.hold, "vin": clocked.inputs(vins, vins[0]), "vref": np.full_like(grid, 0.9)}
     if extra:
         table.update({key: function(grid) for key, function in extra.items()})
     write(os.path.join(folder, f"{name}.txt"), list(table), table)
-    return clocked
+    return held
 
 
-# cosine input, and each sample carries the given amplitude of each harmonic order of the output
-# cycles is what the input does and claimed what the deck says it did
-def thd_case(folder, harmonics=None, amplitude=0.3, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None,
-             claimed=None):
+def pedestal_charge(coefficients):
+    # the charge that moves the held value by sum(c_i x^i), x the level less 0.9 V
+    return lambda k, level: -ARRAY * sum(c * (level - 0.9) ** i for i, c in enumerate(coefficients))
+
+
+# cosine input, and each sample carries the given amplitude of each harmonic order of the output.
+# cycles is what the input does and claimed what the deck says it did. lead_error is added to the
+# warm-up frames, pedestal gives the held value's step as a polynomial of the level less 0.9 V.
+def thd_case(folder, harmonics=None, cycles=7, warmup=6, frames=64, dc=0.5e-3, error=None, claimed=None,
+             gain=2.0, swing=1.2, lead_error=0.0, pedestal=(), hold_delay=HOLD_DELAY):
     harmonics = harmonics or {}
-    with open(os.path.join(folder, "thd_params.txt"), "w") as handle:
-        handle.write(f"cycles = {cycles if claimed is None else claimed}\n")
+    write_params(os.path.join(folder, "thd_params.txt"), cycles=cycles if claimed is None else claimed, gain=gain)
+    write_array(folder)
     theta = 2 * np.pi * cycles * np.arange(warmup + frames) / 64
-    vins = 0.9 + amplitude * np.cos(theta)
-    samples = 2 * vins - 0.9 + dc
+    vins = 0.9 + swing / 2 / gain * np.cos(theta)
+    samples = gain * vins - (gain - 1) * 0.9 + dc
     for order, height in harmonics.items():
         samples = samples + height * np.cos(order * theta)
+    samples[:warmup] += lead_error
     if error is not None:
         samples[error[0]] += error[1]
-    return sampled_case(folder, "thd", vins, samples)
+    return sampled_case(folder, "thd", vins, samples, charge=pedestal_charge(pedestal), hold_delay=hold_delay)
 
 
 # each density is given as (rms over all frequencies, corner frequency)
@@ -355,22 +423,25 @@ def write_devices(path, devices):
         handle.write("\n".join(lines) + "\n")
 
 
-# one run per entry of enables, clock from 1 us with samples 2 ns before each clock fall. The first
+# one run per entry of enables, clock from 1 us with samples at each clock fall. The first
 # run, function.txt, goes on to the eight gain inputs, then drops en for pulse = (low, high) seconds
 # after the last gain sample and holds the start-up input for restart_frames more. valid rises
 # valid_delay after each rise of en (one entry per run, or None for never; restart_delay
 # after the pulse, if given) and falls valid_drop
 # after en falls (None for never). Each sample after en misses its settled value by error0 decaying
 # with decay_time from en's last rise, and reads 0.6 V while en is low. settled_shift moves the
-# start-up runs' settled value away from the gain frames' own. glitch is (run, frame, height).
+# start-up runs' settled value away from the gain frames' own. glitch is (run, frame, height). gain
+# is the stage's own, deck_gain the deck's; pedestal and hold_delay are as for thd_case.
 def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 2.2e-6, 2.45e-6),
                   valid_delay=(1.5e-6,) * 4, error0=50e-3, decay_time=0.25e-6, startup_frames=6,
                   glitch=None, settled_shift=0.0, inputs=(0.94, 0.66, 1.18, 0.70, 1.10, 0.78, 1.02, 0.86),
                   startup_vin=1.1, names=("function", "startup_1", "startup_2", "startup_3"),
                   vin_kick=None, pulse=(50e-9, 400e-9), valid_drop=1e-9, restart_frames=5,
-                  restart_delay=None):
+                  restart_delay=None, deck_gain=2.0, pedestal=(), hold_delay=HOLD_DELAY):
     # vin_kick is (run, frame, volts) added to the vin node alone, as a source loaded by the
     # bottom plates still charging after en reads at the clock's rise
+    write_params(os.path.join(folder, "function_params.txt"), gain=deck_gain)
+    write_array(folder)
     settled = lambda vin: gain * vin - (gain - 1) * 0.9 + offset
     for run, (name, enable, delay) in enumerate(zip(names, enables, valid_delay)):
         vins = [startup_vin] * (1 + startup_frames)
@@ -378,14 +449,14 @@ def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 
         if run == 0:
             vins += list(inputs)
             if pulse is not None:
-                last_sample = 1e-6 * len(vins) + 400e-9 - TRACK_LEAD
+                last_sample = 1e-6 * len(vins) + 400e-9
                 falls.append(last_sample + pulse[0])
                 rises.append(last_sample + pulse[0] + pulse[1])
                 vins += [startup_vin] * restart_frames
 
         samples = []
         for k, vin in enumerate(vins):
-            when = 1e-6 * (k + 1) + 400e-9 - TRACK_LEAD
+            when = 1e-6 * (k + 1) + 400e-9
             since = [rise for rise in rises if rise < when]
             if not since or any(since[-1] < fall < when for fall in falls):
                 samples.append(0.0 if not since else 0.6)
@@ -409,8 +480,8 @@ def function_case(folder, gain=1.994, offset=1.2e-3, enables=(1.997e-6, 1.7e-6, 
         valid_events.sort()
         extra = {"en": lambda grid, events=en_events: pwl(grid, ramp_breaks(events, 0.0, EDGE)),
                  "valid": lambda grid, events=valid_events: pwl(grid, ramp_breaks(events, 0.0, EDGE))}
-        sampled_case(folder, name, vins, samples, extra=extra,
-                     breaks=[when for when, _ in en_events + valid_events])
+        sampled_case(folder, name, vins, samples, extra=extra, breaks=[when for when, _ in en_events + valid_events],
+                     charge=pedestal_charge(pedestal), hold_delay=hold_delay)
 
 
 # a signoff run folder with spec/values.csv; rows maps a row to its (where, value) pairs, and
