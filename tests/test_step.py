@@ -187,6 +187,16 @@ def test_idle_tail(bench, tmp_path, tail):
     assert result.figures["tail_boost_fall"] == pytest.approx(4.5, abs=0.01)
 
 
+def test_idle_tail_from_the_last_idle_frame(bench, tmp_path):
+    # the tail is still settling through the first three frames after en
+    generate.step_case(tmp_path, idle_tails=(70e-6,) * 3)
+    result = bench("step", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["idle_tail_ua"] == pytest.approx(35.0, abs=0.01)
+    assert result.figures["tail_boost_rise"] == pytest.approx(5.5, abs=0.01)
+    assert result.figures["tail_boost_fall"] == pytest.approx(4.5, abs=0.01)
+
+
 def test_idle_tail_from_the_end_of_the_phase(bench, tmp_path):
     # a 200 ns pulse early in the last idle amplify phase lies outside its final 50 ns
     clocked = generate.Clocked([400e-9] * 7 + [1.5e-6, 1.5e-6])

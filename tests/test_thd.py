@@ -38,6 +38,14 @@ def test_record_not_usable(bench, tmp_path, options):
     assert result.skipped("thd_db") and result.skipped("amplitude_v") and result.skipped("thd_instant_db")
 
 
+def test_record_is_the_last_64_frames(bench, tmp_path):
+    # the warm-up frames ahead of the record sit 5 mV high, as a stage still settling would
+    generate.thd_case(tmp_path, harmonics={2: 1e-3}, lead_error=5e-3)
+    result = bench("thd", tmp_path)
+    assert result.status == 0, result.stderr
+    assert result.figures["thd_db"] == pytest.approx(expected_thd([1e-3]), abs=0.02)
+
+
 def test_gain_of_four(bench, tmp_path):
     # 0.3 Vpp at vin for the same 1.2 Vpp output
     generate.thd_case(tmp_path, harmonics={3: 0.5e-3}, gain=4.0)
