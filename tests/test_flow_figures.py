@@ -82,3 +82,84 @@ def test_failed_flow_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "status 2" in result.stderr
+
+
+def short_report():
+    # both corners' reports have this form: the worst max and min paths with the derate, the
+    # violators, the figures, and the same two paths without the derate
+    with open(os.path.join(ROOT, "tests", "cases", "sta_short.log")) as handle:
+        return handle.read()
+
+
+def test_short_report():
+    assert flow.read_corner(short_report(), "sta_short.log") == {
+        "setup_slack_ns": 299.1067, "hold_slack_ns": 0.1757, "max_slew": 2, "max_capacitance": 1, "max_fanout": 0}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("hold_slack_ns = 0.1757", "hold_slack_ns = 299.1067"),
+    ("setup_slack_ns = 299.1067", "setup_slack_ns = 0.1757"),
+    ("setup_slack_ns = 299.1067", "setup_slack_ns = 299.1367"),
+    ("0.176   slack (MET)", "0.176   slack (MET)\n          0.180   slack (MET)"),
+])
+def test_figures_against_the_reported_paths(old, new):
+    # the hold figure read from the setup path, and the reverse, pass the slacks alone
+    text = short_report().replace(old, new, 1)
+    flow.slacks(text)
+    with pytest.raises(flow.FlowError):
+        flow.read_corner(text, "sta_short.log")
+
+
+def without_derate(text):
+    # the paths without the derate replaced by the derated ones, as a report without the
+    # derate would give
+    derated, _ = text.split(flow.UNDERATED)
+    paths = derated[:derated.index("max slew")]
+    return derated + flow.UNDERATED + "\n" + paths
+
+
+def underated(old, new):
+    # one change to the paths without the derate
+    def change(text):
+        derated, plain = text.split(flow.UNDERATED)
+        return derated + flow.UNDERATED + plain.replace(old, new, 1)
+    return change
+
+
+@pytest.mark.parametrize("change", [
+    without_derate,
+    lambda text: text.replace(flow.UNDERATED, ""),
+    lambda text: text.replace(flow.UNDERATED, flow.UNDERATED + "\n" + flow.UNDERATED),
+    lambda text: text[:text.rindex("Startpoint: frames[2]")],
+    underated("Endpoint: valid", "Endpoint: run"),
+    underated("  0.612   data arrival time", "  0.643   data arrival time"),
+])
+def test_derate_confirmed(change):
+    # no derate, no marker or two, a path missing without the derate, another endpoint, and a
+    # max path that the derate does not lengthen
+    with pytest.raises(flow.FlowError):
+        flow.read_corner(change(short_report()), "sta_short.log")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("max_slew_violations = 2\n", ""),
+    ("max_slew_violations = 2", "max_slew_violations = 0"),
+    ("max_fanout_violations = 0", "max_fanout_violations = 1"),
+    ("max_capacitance_violations = 1", "max_capacitance_violations = 1.0"),
+    ("max_capacitance_violations = 1", "max_capacitance_violations = -1"),
+    ("max_fanout_violations = 0", "max_fanout_violations = 0\nmax_fanout_violations = 0"),
+    ("max capacitance\n", ""),
+])
+def test_violators_read_and_listed(old, new):
+    # a count missing, disagreeing with the violators listed, not a count, or printed twice,
+    # and violators listed under no heading
+    with pytest.raises(flow.FlowError):
+        flow.read_corner(short_report().replace(old, new, 1), "sta_short.log")
+
+
+def test_violators_add_over_corners():
+    clean = {name: 0 for name in flow.VIOLATOR_KINDS}
+    assert flow.drv_violations({"slow": clean, "fast": clean}) == 0
+    assert flow.drv_violations({"slow": clean, "fast": dict(clean, max_slew=2, max_fanout=1)}) == 3
+    with pytest.raises(flow.FlowError):
+        flow.drv_violations({})
