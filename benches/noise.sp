@@ -85,7 +85,9 @@ ac lin 1 1meg 1meg
 let cp = $cp_network - imag(i(vprobe_inn))/(2*pi*real(frequency))
 set cp = $&cp
 
-* amplify phase on the array, from a decade above the corner of the dc path with cf
+* amplify phase on the array, from a decade above the corner of the dc path with cf. the array
+* holds the charge across its plates, so the noise is read across them, where the top plate
+* switch's own noise rolls off with the array
 op
 let cs = $cs
 let cf = $cf
@@ -95,7 +97,7 @@ let rdc = @rdc1[resistance]
 let fstart = 10/(2*pi*rdc*cf)
 let vout_amplify = v(out)
 wrdata noise_params.txt temp_c cs cf cp rdc fstart vout_amplify
-noise v(adc) vvref dec 20 $&fstart 100g 1
+noise v(adc,adc_top) vvref dec 20 $&fstart 100g 1
 print all > noise_amplify_devices.txt
 setplot previous
 let onoise = onoise_spectrum
