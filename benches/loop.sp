@@ -21,7 +21,7 @@ rvref vref_src vref 100
 .param gain = 2
 vgain gain_node 0 {gain}
 
-xadc out adc track vdd 0 adc_standin
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
 * x floats in the amplify phase, so two 10 Mohm resistors give it a dc point with out near 0.9 V.
 * they must hold x against about 100 pA of leakage at ss_hot, and near the crossover they still

@@ -31,7 +31,7 @@ rvin vin_src vin 1k
 vvref vref_src 0 dc 0.9 ac 1
 rvref vref_src vref 100
 
-xadc out adc track vdd 0 adc_standin
+xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
 * noiseless dc path for x in the amplify phase, which puts out at 0.9 V with x at 0.6 V
 .param rdc = 10meg
@@ -100,7 +100,9 @@ set cp = $&cp
 
 * amplify phase on the array, from a decade above the corner of the dc path with the feedback
 * capacitance. Leakage into x moves out through the dc path (12 mV at fs_hot), so vxdc is moved
-* once by out's error, since out = 2 x - vxdc while the loop holds x
+* once by out's error, since out = 2 x - vxdc while the loop holds x. The array holds the charge
+* across its plates, so the noise is read across them, where the top plate switch's own noise
+* rolls off with the array
 op
 let vxdc_trim = 0.3 + v(out) - 0.9
 set vxdc_trim = $&vxdc_trim
@@ -117,7 +119,7 @@ let vout_amplify = v(out)
 wrdata noise_params.txt temp_c ctot cp cfb cint rdc fstart vout_amplify
 * both sweeps end at 100 THz, because the drain resistances inside the switch models still fall only
 * as 1/f at 1 THz; the script checks that each density has rolled off
-noise v(adc) vvref dec 20 $&fstart 100t 1
+noise v(adc,adc_top) vvref dec 20 $&fstart 100t 1
 print all > noise_amplify_devices.txt
 setplot previous
 let onoise = onoise_spectrum
