@@ -18,7 +18,7 @@ def test_missing_kit_is_named():
 
 def test_unset_kit_takes_the_default_location():
     environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-    result = make("netlists", environment=environment)
+    result = make("-B", "netlists", environment=environment)
     if not os.path.isdir("/opt/pdk/sky130A"):
         assert "no sky130A kit at /opt/pdk/sky130A" in result.stderr
         return
