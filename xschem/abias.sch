@@ -303,8 +303,8 @@ C {lab_pin.sym} 2220 -640 0 1 {name=l60 lab=vdd}
 T {W24 for twice the current of Mgy at the same density near weak inversion} 2260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -640 0 0 {name=Mrz
 L=0.25
-W=72
-nf=18
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1980 -670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1940 -640 0 0 {name=l62 lab=gz}
 C {lab_pin.sym} 1980 -610 0 1 {name=l63 lab=z}
 C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
-T {3x Mgz: 37.5 uA at balance, 1.5 times the sink; a narrower dead band raises the weakest mismatch samples but overshoots at ff_hot} 2020 -600 0 0 0.2 0.2 {}
+T {8/3 x Mgz: 33 uA at balance, 1.33 times the sink, a dead band narrow enough for the weakest mismatch samples; narrower overshoots at ff_hot} 2020 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
 L=0.18
 W=3

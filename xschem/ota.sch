@@ -75,8 +75,8 @@ C {lab_pin.sym} 660 -470 0 1 {name=l11 lab=d2}
 C {lab_pin.sym} 660 -500 0 1 {name=l12 lab=vdd_tail}
 T {matches M1} 700 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=M4
-L=1
-W=14
+L=2
+W=28
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,8 +94,8 @@ C {lab_pin.sym} 320 -330 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -360 0 1 {name=l16 lab=vss}
 T {matches M3} 360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 0 {name=M3
-L=1
-W=14
+L=2
+W=28
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 660 -390 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 620 -360 0 0 {name=l18 lab=d2}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 660 -360 0 1 {name=l20 lab=vss}
-T {W/L 14: lower vgs for the pair's headroom at fs_hot; at W/L 7 the boosted tail pushed M2 into triode there and the stage latched; lvt makes less channel noise per gm than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
+T {W/L 14: lower vgs for the pair's headroom at fs_hot; at W/L 7 the boosted tail pushed M2 into triode there and the stage latched; L 2 for the offset that the replica reads as imbalance, which moved the falling boost; lvt makes less channel noise per gm than nfet_01v8} 700 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=M7
 L=1
 W=160
