@@ -35,11 +35,15 @@ ROWS = [
     ("startup", "start-up, en to first good sample", "at most 10", "us", "low"),
     ("offset", "untrimmed offset at midscale, mean and 3 sigma", "reported", "mV", "low"),
     ("model_settle", "model against transistors, settling", "at most 15", "%", "low"),
+    ("model_settle_corners", "model against transistors, every corner (stretch)", "at most 15", "%", "low"),
+    ("model_step_rise", "model's own settling, rising 1.0 V step", "at most 400", "ns", "low"),
+    ("model_step_fall", "model's own settling, falling 1.0 V step", "at most 400", "ns", "low"),
     ("logic_bench", "sequencer bench around the model, failures", "0", "", "low"),
     ("logic_reset", "sequencer reset test, unknown outputs", "0", "", "low"),
     ("flow_setup", "sequencer setup slack, slow and fast", "at least 0", "ns", "high"),
     ("flow_hold", "sequencer hold slack, slow and fast", "at least 0", "ns", "high"),
     ("flow_route", "sequencer violations after routing", "0", "", "low"),
+    ("flow_drv", "sequencer slew, capacitance and fanout violations", "0", "", "low"),
     ("settle_rise_mismatch", "settling, rising step, mismatch", "at most 400", "ns", "low"),
     ("settle_fall_mismatch", "settling, falling step, mismatch", "at most 400", "ns", "low"),
     ("tail_boost_rise_mismatch", "peak over quiescent tail, rising step, mismatch", "at least 4", "", "high"),
@@ -60,6 +64,10 @@ SOURCES = {
     "flow_setup": "routed gates",
     "flow_hold": "routed gates",
     "flow_route": "routed gates",
+    "flow_drv": "routed gates",
+    "model_settle_corners": "model against extracted ota_core, other cells schematic",
+    "model_step_rise": "model fitted to extracted ota_core, other cells schematic",
+    "model_step_fall": "model fitted to extracted ota_core, other cells schematic",
 }
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 
