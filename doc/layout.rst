@@ -8,7 +8,7 @@ any extraction is kept in the repository.
 
 .. image:: plots/ota_core_layout.png
 
-The cell is 112 um wide and 172 um tall (19,320 um2). The devices sit in rows, each row in its own
+The cell is 112 um wide and 176 um tall (19,713 um2). The devices sit in rows, each row in its own
 guard ring (a p+ ring on vss around NMOS, an n+ ring on the body net around PMOS). A channel of
 vertical met3 trunks, one for each net, runs along the left side, and the MIM capacitors fill a
 column on the right. The nine ports run down to the cell's lower edge, where each is labelled on
@@ -30,8 +30,8 @@ M1, M2                 Common-centroid cross-quad in two rows: M1a M2a above M2b
                        end of both rows. The well is on vdd_tail, the pair's body, and
                        the dummies are tied to it.
 M3, M4                 One row, dummy M3a M4a M4b M3b dummy, each half two fingers of
-                       3.5 um on a shared drain. The dummies are single fingers with
-                       gate, drain and source on vss.
+                       7 um at a length of 2 um on a shared drain. The dummies are
+                       single fingers with gate, drain and source on vss.
 Mr1, Mr2               One row of 4 um fingers in its own well on vdd, in the order
                        ABBA five times (A for Mr1), between dummies on vdd. Each inner
                        pair of fingers is one device on a shared drain, and the last
@@ -108,7 +108,7 @@ Simulated netlist
 -----------------
 
 ``make layout`` also extracts the cell. ``layout/extract.tcl`` reads the GDS back, flattens it
-and extracts capacitance only, with every finger as a device of its own (426 transistors). That
+and extracts capacitance only, with every finger as a device of its own (424 transistors). That
 netlist made each bench three to four times slower than the schematic, so
 ``layout/merge_fingers.py`` types out ``build/layout/ota_core.pex.spice`` from it, in which the
 identical fingers of one device (same model, width, length and nets) become one instance with
@@ -146,7 +146,7 @@ Capacitor  Unit (um)   Units  Taken off a unit     Extracted     Left
 =========  ==========  =====  ===================  ============  ============
 Cc         25.75       3      58.60                176.83        1.03
 Cg7        22.35       2      44.47                116.33        27.39
-Cinp       22.36       1      44.51                68.92         24.41
+Cinp       22.36       1      44.51                69.16         24.65
 =========  ==========  =====  ===================  ============  ============
 
 What is left lies outside the units; a lone column of Cc's three units extracts only 0.74 fF
@@ -159,9 +159,9 @@ amplify-phase margin of 84.7 degrees against 85.1 degrees with the overlap left 
 Extracted wiring
 ----------------
 
-The extraction holds 1,067 fF of wiring capacitance once the plate overlap is taken off (1,376 fF
+The extraction holds 1,075 fF of wiring capacitance once the plate overlap is taken off (1,385 fF
 as Magic counts it). The signal nets with the most are below (fF, to every other net, summed over
-``build/layout/ota_core.pex.spice``). Of the supplies, vss carries 550 fF, vdd 352 fF and
+``build/layout/ota_core.pex.spice``). Of the supplies, vss carries 559 fF, vdd 350 fF and
 vdd_tail 249 fF.
 
 ======  =====  ========================================================================
@@ -170,13 +170,13 @@ Net     fF     Largest parts
 out     148    68 fF to vss, 37 fF to vdd and 12 fF to g7
 tail    127    57 fF to vdd_tail, whose wells lie under the tail's tracks in the rows
                of the pair, Mt, Mty and Mtz, and 13 fF each to o1 and d2
-o1      83     31 fF to vss, 13 fF to tail and 12 fF to d2
-inp     77     24 fF to vss, 13 fF to vdd_tail and 10 fF to inn
-y       71     32 fF to vdd, 10 fF to vdd_tail and 10 fF to vss
-inn     68     16 fF to vss, 13 fF to vdd_tail and 10 fF to inp
-d2      55     16 fF to vss, 13 fF to tail and 12 fF to o1
+o1      84     31 fF to vss, 13 fF each to tail and d2
+inp     77     25 fF to vss, 12 fF to vdd_tail and 10 fF to inn
+y       70     32 fF to vdd, 10 fF to vdd_tail and 10 fF to vss
+inn     69     17 fF to vss, 13 fF to vdd_tail and 10 fF to inp
+d2      63     23 fF to vss, 13 fF to o1 and 12 fF to tail
 g7      54     27 fF to vdd, 13 fF to vss and 12 fF to out
-z       49     14 fF each to vdd and vdd_tail, and 7 fF to vss
+z       47     14 fF to vdd_tail, 13 fF to vdd and 7 fF to vss
 ======  =====  ========================================================================
 
 The schematic's wire loads (5 fF to 20 fF on out, o1, tail, y and z) were taken out when the
@@ -195,16 +195,16 @@ not edited by hand.
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 fF      inp     inn     o1      d2      ra      rb      tail    rtail   out     cz      all
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-inp             10.08   8.37    0.80    4.38    0.40    7.04    2.04    0.17    0.34    76.7
-inn     10.08           0.48    7.95    0.28    1.76    6.97    2.05    0.16    0.21    68.2
-o1      8.37    0.48            12.39   0.00    0.00    12.55   0.00    9.23    0.48    82.8
-d2      0.80    7.95    12.39           0.00    0.00    12.47   0.00    0.10    0.11    55.1
+inp             10.26   8.37    0.83    4.38    0.40    7.04    2.04    0.17    0.34    77.2
+inn     10.26           0.48    7.95    0.28    1.76    6.97    2.05    0.16    0.21    68.6
+o1      8.37    0.48            13.19   0.00    0.00    12.55   0.00    9.23    0.48    84.2
+d2      0.83    7.95    13.19           0.00    0.00    12.47   0.00    0.13    0.11    63.3
 ra      4.38    0.28    0.00    0.00            0.80    0.00    8.13    0.00    0.00    37.5
 rb      0.40    1.76    0.00    0.00    0.80            0.00    7.05    0.00    0.00    36.9
 tail    7.04    6.97    12.55   12.47   0.00    0.00            0.00    5.02    0.55    126.9
 rtail   2.04    2.05    0.00    0.00    8.13    7.05    0.00            0.00    0.00    31.9
-out     0.17    0.16    9.23    0.10    0.00    0.00    5.02    0.00            1.03    147.8
-cz      0.34    0.21    0.48    0.11    0.00    0.00    0.55    0.00    1.03            29.7
+out     0.17    0.16    9.23    0.13    0.00    0.00    5.02    0.00            1.03    148.1
+cz      0.34    0.21    0.48    0.11    0.00    0.00    0.55    0.00    1.03            30.1
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 .. end of coupling table

@@ -218,12 +218,12 @@ proc resistors {list} {
 
 # second stage, mirror and the gate filter of M7
 row {{xm6 sky130_fd_pr__nfet_01v8 4 1 30 out o1 vss}}
-row {{xm3d1 sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 vss vss vss}
-     {xm3a sky130_fd_pr__nfet_01v8_lvt 3.5 1 2 d2 d2 vss}
-     {xm4a sky130_fd_pr__nfet_01v8_lvt 3.5 1 2 o1 d2 vss}
-     {xm4b sky130_fd_pr__nfet_01v8_lvt 3.5 1 2 o1 d2 vss}
-     {xm3b sky130_fd_pr__nfet_01v8_lvt 3.5 1 2 d2 d2 vss}
-     {xm3d2 sky130_fd_pr__nfet_01v8_lvt 3.5 1 1 vss vss vss}}
+row {{xm3d1 sky130_fd_pr__nfet_01v8_lvt 7 2 1 vss vss vss}
+     {xm3a sky130_fd_pr__nfet_01v8_lvt 7 2 2 d2 d2 vss}
+     {xm4a sky130_fd_pr__nfet_01v8_lvt 7 2 2 o1 d2 vss}
+     {xm4b sky130_fd_pr__nfet_01v8_lvt 7 2 2 o1 d2 vss}
+     {xm3b sky130_fd_pr__nfet_01v8_lvt 7 2 2 d2 d2 vss}
+     {xm3d2 sky130_fd_pr__nfet_01v8_lvt 7 2 1 vss vss vss}}
 row {{xmc7 sky130_fd_pr__nfet_01v8 2 1 1 g7b vbn vss}}
 resistors {{xrf sky130_fd_pr__res_high_po_0p35 30 g7 g7b 0}
            {xrz sky130_fd_pr__res_high_po_0p69 1.5 cz o1 8}}
@@ -248,7 +248,7 @@ set pair_y1 [expr {$row_y - 2.0}]
 # replica pair lies between the two sinks.
 row {{xmtz sky130_fd_pr__pfet_01v8 1 0.18 70 tail z vdd_tail}}
 row {{xmdz sky130_fd_pr__pfet_01v8 1 0.18 3 z z vdd}}
-row {{xmrz sky130_fd_pr__pfet_01v8 4 0.25 18 z gz vdd}
+row {{xmrz sky130_fd_pr__pfet_01v8 4 0.25 16 z gz vdd}
      {xmgz sky130_fd_pr__pfet_01v8 4 0.25 6 gz gz vdd}}
 row {{xmnz sky130_fd_pr__nfet_01v8_lvt 5 1 8 z ra vss}
      {xmna sky130_fd_pr__nfet_01v8_lvt 5 1 2 ra ra vss}
