@@ -77,8 +77,16 @@ load                               2 pF behind the ADC's switch (four tgate unit
 =================================  ==========================================================
 
 The source impedances and the load are those of every testbench. Corners are tt (1.8 V, 27 C),
-ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_hot (1.71 V,
-125 C), with the resistors and capacitors moved with the process (high at ss, low at ff).
+ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C), ff_hot (1.71 V, 125 C) and fs_hot (1.71 V,
+125 C, the kit's fs models, which move the nmos slow and the pmos fast), with the resistors and
+capacitors moved with the process (high at ss, low at ff, nominal at fs). The step rows also run at
+1.89 V at every corner.
+
+The tail's swing kicks vcm through the input pair's gate capacitance, so vcm's source resistance
+bears on settling. ``make sweep-vcm-source`` runs the step at ss_hot with vcm behind 1 Ohm to
+30 kOhm (commit b3ec16c, extracted core of 4bce257): settling stays within 234 ns rising and
+160 ns falling up to 10 kOhm, and at 30 kOhm the falling step takes 236 ns. vcm should be driven
+from 10 kOhm or less, or decoupled to that impedance at the frame rate.
 
 Timing
 ------

@@ -53,7 +53,30 @@ not the lever. A narrower falling dead band raises every die, and four times the
 M4 at the same W/L takes away most of the main amplifier's offset, which also shortened the rising
 settle at ss_cold from 185 to 179 ns.
 
+The three combinations of the larger mirror with 16, 17 and 18 fingers of Mrz were then run over
+the same hundred dies at ss_cold (``benches/sweeps/sweep.py`` with seeds 1 to 100). The row of 16
+fingers ran on the earlier extraction with M3, M4 and Mrz set in its merged netlist, the other two
+on the redrawn core's extraction with Mrz set. The draws fall on the devices in netlist order, so a
+seed is not the same die in both extractions, and only the populations compare:
+
+=============  ===========================  ============  ===========  ======================
+Mrz fingers    falling boost mean, sd, min   mean less 3   dies under   dies with an idle tail
+                                             sigma         four         above 55 uA
+=============  ===========================  ============  ===========  ======================
+16             5.58, 0.50, 4.31             4.07          0 of 99      3 (60, 58 and 98 uA)
+17             5.33, 0.64, 3.32             3.42          3            2 (at most 71 uA)
+18             5.11, 0.69, 3.00             3.04          8            1 (59 uA)
+=============  ===========================  ============  ===========  ======================
+
+With 16 fingers one die rests with 98 uA in the tail, twice its design value, because its falling
+boost device conducts at rest. The step script refuses to read a boost against that idle tail, so
+that die has no boost figure, although its steps settle. The larger mirror alone (18 fingers)
+moves the spread little, so the main amplifier's offset was not the whole of it.
+
 Fix
 ---
-Mrz goes to 16 fingers and M3 and M4 to W28 L2, in the commit that follows this note's first
-version. The hundred-die figures of the result are in the adaptive-bias note.
+Mrz goes to 16 fingers and M3 and M4 to W28 L2 (commits 4a1b578 and df9429a). This meets the
+specification's four at three sigma at ss_cold on a hundred dies, but not the 4.5 that the plan
+aims at, and it leaves a few dies in a hundred with the falling boost device partly on at rest.
+Both stand as open items of the adaptive-bias note. A rectifier whose boost does not hang on the
+difference of two nearly equal currents is the way to a smaller spread.
