@@ -34,22 +34,25 @@ own.
 Amplifier
 ---------
 
-The first stage is a pfet_01v8_lvt pair (W120 L0.75, 24 fingers) with each
-body on the common source node, an NMOS current-mirror load and a fixed tail
+The first stage is a pfet_01v8_lvt pair (W120 L0.75, 24 fingers) with its
+well on vdd_tail, an NMOS current-mirror load and a fixed tail
 of nine vbp units (45 uA). The tail and Cc are sized together from the
 settling budget. The drain of the pair on the inn side is the diode of the
 mirror, so the first-stage output o1 rises when inn rises and out falls.
 
-The mirror devices are nfet_01v8_lvt W7 L1 (W/L of 7), in moderate
-inversion. A mirror with less gm per ampere makes less noise, but it must
-also take the whole boosted tail with the pair still saturated. A W4 L1
-mirror (gm3 of 0.54 times gm1) has a second operating point in which the
-boost holds itself on with the pair in triode, and a W6 L1 mirror slowed the
-rising step at ss_hot to 275 ns. On the schematic W7 took the amplify noise
-term under 140 uV with the rising step at ss_hot at 253 ns (CI sign-off of
-8b7c388); on the extracted core they are 139.7 uV and 269.6 ns (CI sign-off
-of 6477d93). The failure notes on the mirror at half the pair's gm and on
-the adaptive-bias boost limits give the runs.
+The mirror devices are nfet_01v8_lvt W28 L2 (W/L of 14), in moderate
+inversion. The W/L is set by headroom: at the kit's fs corner, hot, the
+pair's sources fall toward its drains, and a mirror of W/L 7 let the boosted
+tail push M2 into triode there, where the stage latched (the failure note on
+the boost collapse at fs_hot). The well tie on vdd_tail lifts the pair's
+sources by the body effect for the same reason (the input pair headroom
+note). The length of 2 quarters the mirror's offset against L 1 at the same
+W/L. The replica of the adaptive-bias cell reads the amplifier's offset as
+an imbalance, because x rests at vcm plus that offset, and the mirror had
+the largest share of the falling boost's spread under mismatch (the failure
+note on the falling boost over a hundred dies). A mirror of low W/L has a
+second operating point in which the boost holds itself on with the pair in
+triode (the failure note on the mirror at half the pair's gm).
 
 The second stage is an NMOS common-source device M6 (nfet_01v8 W120 L1)
 driven from o1. Its width puts gm6 well above gm7, so the channel noise of

@@ -54,22 +54,22 @@ failure note on the boost collapse at fs_hot gives the case that led to this.
 
 ``make sweep-headroom`` runs ``benches/sweeps/pair_headroom.sp``, the bias cell and ota_core in
 unity gain at vcm on the schematic, at nine corners of 1.71 V (ff_cold at 1.89 V), and prints the
-drain-source voltage beyond saturation of each device. The run of commit 4bce257 gave:
+drain-source voltage beyond saturation of each device. The run of commit 33b0308 gave:
 
 =========  ==========  ==========  ===========  ============
 Corner     Main pair   Replica     Main tail    Replica tail
 =========  ==========  ==========  ===========  ============
-tt         0.477 V     0.526 V     0.419 V      0.510 V
+tt         0.477 V     0.525 V     0.418 V      0.510 V
 ss_hot     0.405 V     0.450 V     0.384 V      0.473 V
 ss_cold    0.604 V     0.657 V     0.188 V      0.267 V
-ff_hot     0.283 V     0.331 V     0.530 V      0.632 V
-ff_cold    0.511 V     0.565 V     0.488 V      0.581 V
-fs_hot     0.190 V     0.230 V     0.576 V      0.675 V
-fs_cold    0.392 V     0.440 V     0.381 V      0.469 V
-sf_hot     0.492 V     0.546 V     0.342 V      0.434 V
-sf_cold    0.690 V     0.753 V     0.146 V      0.227 V
+ff_hot     0.284 V     0.331 V     0.527 V      0.632 V
+ff_cold    0.512 V     0.565 V     0.486 V      0.581 V
+fs_hot     0.191 V     0.230 V     0.574 V      0.674 V
+fs_cold    0.392 V     0.440 V     0.380 V      0.469 V
+sf_hot     0.493 V     0.546 V     0.341 V      0.434 V
+sf_cold    0.690 V     0.753 V     0.145 V      0.227 V
 =========  ==========  ==========  ===========  ============
 
 The pair columns give the inp-side device, the lower of the two. Both pairs keep more than 0.15 V
-at every corner. The main tail keeps 0.188 V at ss_cold, and its least is 0.146 V at sf_cold, where the
+at every corner. The main tail keeps 0.188 V at ss_cold, and its least is 0.145 V at sf_cold, where the
 pmos threshold is highest.

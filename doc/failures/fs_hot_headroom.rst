@@ -35,7 +35,7 @@ pushed M2 into triode at fs_hot and the stage latched, as the mirror of an earli
 done at ss_hot (the failure note on the first-stage mirror). W/L 14 ended that.
 
 ``make sweep-headroom`` prints the margin beyond saturation at rest, in unity gain on the
-schematic. The least over the nine skew corners is 0.190 V for the main pair (fs_hot), 0.230 V for
-the replica pair (fs_hot) and 0.146 V for the main tail (sf_cold, 0.188 V at ss_cold). The step
+schematic. The least over the nine skew corners is 0.191 V for the main pair (fs_hot), 0.230 V for
+the replica pair (fs_hot) and 0.145 V for the main tail (sf_cold, 0.188 V at ss_cold), on commit 33b0308. The step
 bench (``signoff sim signoff/baoslew.toml step --corner fs_hot --samples 0 --schematic``) then gave
 boosts of 7.67 rising and 6.60 falling at fs_hot, and settles of 220.4 and 89.3 ns.
