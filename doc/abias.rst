@@ -89,14 +89,14 @@ a falling overshoot of 0.94% at ff_hot, the largest. The quiescent supply curren
 
 The falling boost is released as x comes back to vcm. ``make sweep-boost-release`` writes x beside
 the tail current in the step deck and prints, for each step, the tail's peak, the tail when x first
-reaches its settled value and when the tail falls under 1.2 times its rest. On the schematic at
-ff_hot and 1.89 V, the full-scale falling step peaks at 7.1 times the rest 16 ns after the clock
-edge, is at 2.1 times the rest when x reaches its settled value at 27 ns, and under 1.2 times
-5 ns later, and x passes its settled value by 2.8 mV. At 1.71 V the tail is at 1.6 times its rest
-as x comes back. On the extracted core (same target) the tail is at 2.6 times its rest as x
-reaches its settled value at ff_hot and 1.89 V, and under 1.2 times 7 ns later, and x passes by
-4.3 mV. The boost is therefore still being released, not yet off, when x returns. The review of commit 3bbfb18 found 219 uA, 4.6 times the rest, as the output
-passed its target at ff_hot and 1.89 V.
+reaches its settled value and when the tail falls under 1.2 times its rest. On the extracted core
+of commit 33b0308 at ff_hot and 1.89 V, the full-scale falling step peaks at 7.3 times the rest
+16 ns after the clock edge, is at 3.1 times the rest when x reaches its settled value at 27 ns,
+and under 1.2 times at 41 ns, and x passes its settled value by 1.8 mV. At 1.71 V the tail is at
+2.4 times its rest as x comes back, and x passes by 1.1 mV. The boost is therefore still being
+released, not yet off, when x returns, and the overshoot that this leaves is the falling overshoot
+of the step rows. The review of commit 3bbfb18 found 219 uA, 4.6 times the rest, as the output
+passed its target at ff_hot and 1.89 V, where the overshoot was 5.60%.
 
 Mismatch
 --------

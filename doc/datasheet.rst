@@ -84,8 +84,8 @@ capacitors moved with the process (high at ss, low at ff, nominal at fs). The st
 
 The tail's swing kicks vcm through the input pair's gate capacitance, so vcm's source resistance
 bears on settling. ``make sweep-vcm-source`` runs the step at ss_hot with vcm behind 1 Ohm to
-30 kOhm (commit b3ec16c, extracted core of 4bce257): settling stays within 234 ns rising and
-160 ns falling up to 10 kOhm, and at 30 kOhm the falling step takes 236 ns. vcm should be driven
+30 kOhm (commit 33b0308, extracted core): settling stays within 225 ns rising and 155 ns falling
+up to 10 kOhm, and at 30 kOhm the falling step takes 254 ns. vcm should be driven
 from 10 kOhm or less, or decoupled to that impedance at the frame rate.
 
 Timing

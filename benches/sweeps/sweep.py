@@ -277,8 +277,13 @@ def boost_release(jobs, corners, schematic):
             print(f"boost_release at {corner}: no run")
             failed = True
             continue
+        with open(path) as handle:
+            names = handle.readline().split()
         table = np.loadtxt(path, skiprows=1)
-        time, x, clk, itail = table[:, 0], table[:, 1], table[:, 2], table[:, 7]
+        if len(names) != table.shape[1] or not {"time", "x", "clk", "itail"} <= set(names):
+            raise SystemExit(f"{path}: columns {names} do not hold time, x, clk and itail")
+        column = {name: table[:, k] for k, name in enumerate(names)}
+        time, x, clk, itail = column["time"], column["x"], column["clk"], column["itail"]
         high = clk > 0.5 * clk.max()
         rises = time[1:][high[1:] & ~high[:-1]]
         ends = [rise + 380e-9 for rise in rises]
