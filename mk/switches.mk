@@ -34,6 +34,12 @@ sed -n '/^$(1) /,/^Note: Simulation/p' $$dir/$(1).log | grep -v '^Note:'; \
 if [ $$status -ne 0 ] || grep -q 'failed!' $$dir/$(1).log; then echo "$(1) at $(2) failed, see $$dir/$(1).log"; touch $$dir/failed; fi
 endef
 
+# a sweep of sweep.py, its report kept in build/sweeps: $(1) sweep, $(2) report name
+define sweep_record
+@mkdir -p build/sweeps
+$(SWEEP) $(1) > build/sweeps/$(2).txt; status=$$?; cat build/sweeps/$(2).txt; exit $$status
+endef
+
 # every corner runs before a failure stops make
 sweep_verdict = if ls build/sweeps/$(1)/*/failed >/dev/null 2>&1; then exit 1; fi
 
@@ -51,36 +57,29 @@ sweep-clkgen: netlists
 # passives against transistors: each block's shortest bench at the crossings, on the netlists
 # that signoff/baoslew.toml simulates (ota_core extracted)
 sweep-crossings: netlists layout
-	@mkdir -p build/sweeps
-	$(SWEEP) crossings > build/sweeps/crossings.txt; status=$$?; cat build/sweeps/crossings.txt; exit $$status
+	$(call sweep_record,crossings,crossings)
 
 # THD against input frequency up to 31/64 MHz at every corner, ota_core extracted
 sweep-thd-frequency: netlists layout
-	@mkdir -p build/sweeps
-	$(SWEEP) thd-frequency > build/sweeps/thd_frequency.txt; status=$$?; cat build/sweeps/thd_frequency.txt; exit $$status
+	$(call sweep_record,thd-frequency,thd_frequency)
 
 # bias and reset loop from en with the sample phase held, at every corner: the sequencer's count
 sweep-bias-startup: netlists layout
-	@mkdir -p build/sweeps
-	$(SWEEP) bias-startup > build/sweeps/bias_startup.txt; status=$$?; cat build/sweeps/bias_startup.txt; exit $$status
+	$(call sweep_record,bias-startup,bias_startup)
 
 # drain-source margin beyond saturation of both input pairs and the tails at rest, at every skew
 sweep-headroom: netlists
-	@mkdir -p build/sweeps
-	$(SWEEP) headroom > build/sweeps/pair_headroom.txt; status=$$?; cat build/sweeps/pair_headroom.txt; exit $$status
+	$(call sweep_record,headroom,pair_headroom)
 
 # a hundred mismatch samples of the step at ss_cold and fs_hot, ota_core extracted
 sweep-step-hundred: netlists layout
-	@mkdir -p build/sweeps
-	$(SWEEP) step-hundred > build/sweeps/step_hundred.txt; status=$$?; cat build/sweeps/step_hundred.txt; exit $$status
+	$(call sweep_record,step-hundred,step_hundred)
 
 # the step deck with x written out: the tail current as x comes back after each step, at ff_hot
 # at both supplies and at tt, ota_core extracted
 sweep-boost-release: netlists layout
-	@mkdir -p build/sweeps
-	$(SWEEP) boost-release > build/sweeps/boost_release.txt; status=$$?; cat build/sweeps/boost_release.txt; exit $$status
+	$(call sweep_record,boost-release,boost_release)
 
 # settling at ss_hot against the source resistance of vcm, ota_core extracted
 sweep-vcm-source: netlists layout
-	@mkdir -p build/sweeps
-	$(SWEEP) vcm-source > build/sweeps/vcm_source.txt; status=$$?; cat build/sweeps/vcm_source.txt; exit $$status
+	$(call sweep_record,vcm-source,vcm_source)
