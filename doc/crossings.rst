@@ -9,8 +9,66 @@ corners in plain ngspice through ``benches/sweeps/sweep.py``: the stage's step, 
 benches, which hold every block of the stage, and the core bench of ota_core. The clock generator
 and the switches have their own sweeps (the clock generator and switch notes).
 
+The kit's skews, nmos against pmos (sf and fs at both ends of the temperature range, 1.71 V), and
+ff at -40 C and 1.89 V, which left the signed-off set when fs_hot joined it, run in the same sweep,
+and so do thirty mismatch samples of the step at sf_cold and fs_cold.
+
+With the first stage designed for headroom over skew
+----------------------------------------------------
+
+``make sweep-crossings`` on commit 33b0308 (build/sweeps/crossings.txt), extracted ota_core, other
+cells schematic. Every row of the specification that applies at these corners was met on the
+nominal runs.
+
+==============================  ===============  ===============  ===============  ===============
+Figure                          ss_cold_low_rc   ss_hot_low_rc    ff_cold_high_rc  ff_hot_high_rc
+==============================  ===============  ===============  ===============  ===============
+settle rise / fall (ns)         135 / 97         169 / 106        170 / 114        217 / 122
+overshoot rise / fall (%)       0.02 / 0.01      0.02 / 0.66      0.01 / 0.00      0.01 / 0.00
+tail boost rise / fall          5.24 / 5.95      6.06 / 6.62      5.50 / 5.86      6.31 / 6.56
+idle tail (uA)                  45.9             46.2             48.3             50.0
+slew rise / fall (V/us)         74 / 198         79 / 203         81 / 247         79 / 224
+core slew rise / fall (V/us)    73 / 182         77 / 194         80 / 235         80 / 222
+phase margin amp / reset (deg)  84.7 / 82.3      82.1 / 80.7      91.2 / 80.7      87.3 / 81.2
+==============================  ===============  ===============  ===============  ===============
+
+==============================  ===============  ===============  ===============  ===============
+Figure                          ff_cold          sf_cold          sf_hot           fs_cold
+==============================  ===============  ===============  ===============  ===============
+settle rise / fall (ns)         126 / 82         159 / 118        194 / 130        152 / 99
+overshoot rise / fall (%)       0.02 / 0.01      0.02 / 0.00      0.02 / 0.00      0.02 / 0.00
+tail boost rise / fall          5.27 / 6.06      4.57 / 4.93      5.82 / 6.15      5.81 / 6.35
+idle tail (uA)                  48.3             45.2             46.1             48.2
+slew rise / fall (V/us)         91 / 214         68 / 168         72 / 201         74 / 250
+core slew rise / fall (V/us)    90 / 201         66 / 155         70 / 197         73 / 230
+phase margin amp / reset (deg)  85.8 / 79.2      88.1 / 83.5      85.0 / 82.4      87.2 / 81.8
+==============================  ===============  ===============  ===============  ===============
+
+The least nominal boost is at sf_cold, 4.57 rising and 4.93 falling, where the pmos threshold is
+highest and the tail has least headroom (0.145 V at rest, the input pair headroom note). The
+slowest step is the rising one at ff_hot with high passives, 217 ns.
+
+Thirty mismatch samples (seeds 1 to 30) miss the boost rows at two of these corners:
+
+==========  =================================  =================================  ======================
+Corner      boost rise mean, sd, least          boost fall mean, sd, least          idle tail above 55 uA
+==========  =================================  =================================  ======================
+sf_cold     4.48, 0.46, 2.93 (3 under four)     4.65, 0.60, 3.39 (5 under four)     2, at most 77.4 uA
+fs_cold     5.64, 0.62, 4.14 (29 read)          5.90, 0.64, 4.57 (29 read)          6, at most 105.9 uA
+==========  =================================  =================================  ======================
+
+At fs_cold one die rests with 105.9 uA in the tail, more than twice its design value, because a
+boost device conducts at rest, and the step script refuses to read its boost. Settling met its
+rows in every sample (at most 170 ns rising, 137 ns falling). Both misses stand in signoff/pending.
+They are the spread of the rectifier's dead band (the failure note on the falling boost over a
+hundred dies), which the corners of CI hold to four at three sigma at tt, ss_hot, ss_cold and
+fs_hot on ten samples.
+
+Before the first stage was designed for headroom over skew
+----------------------------------------------------------
+
 On the extracted core
----------------------
+.....................
 
 The sweep simulates the netlists that signoff/baoslew.toml gives, so ota_core is its extraction
 (the ota_core layout note) and the other cells are schematic. The figures below are from
@@ -38,7 +96,7 @@ five that the design aims at. The falling overshoot is at most 2.25% (ss_hot wit
 The crossings were not run under mismatch.
 
 With the wider replica pair
----------------------------
+...........................
 
 The replica pair of the adaptive-bias cell was then widened to W40 and Mty raised to 12 times Mdy
 (the failure note on the falling boost under mismatch). The sweep was run again on those circuits
@@ -61,7 +119,7 @@ the falling overshoot rose to 3.28% at ss_hot with low passives. The crossings w
 mismatch.
 
 On the schematic
-----------------
+................
 
 The figures below are from the same sweep on commit 76260cc, before the core was drawn, when it
 simulated every cell's schematic. Every row of the specification that applies at these corners
