@@ -336,13 +336,21 @@ def move_settle(size, dead, rate, knee, tau, band=SETTLE_BAND):
     return dead + slewing + (tau * math.log(linear / band) if linear > band else 0.0)
 
 
+# what the fit could not match, printed on stderr beside the figures
+NOTES = []
+
+
 def solve_knee(settle, size, dead, rate, tau, band=SETTLE_BAND, steps=KNEE_STEPS):
     # the knee with which the model's move settles when the transistors' does; the model's settle
     # grows with the knee as long as the knee lies below tau times the rate, so bisection in log steps
     high = min(size, tau * rate)
     if move_settle(size, dead, rate, high, tau, band) < settle:
-        raise FitError(f"the step settles in {1e9 * settle:.1f} ns, slower than one pole of "
-                       f"{1e9 * tau:.1f} ns from {1e3 * high:.0f} mV")
+        # the model's slowest move is kept, so that its own settling and its error against the
+        # transistors show the miss instead of hiding it behind a failed fit
+        NOTES.append(f"the step settles in {1e9 * settle:.1f} ns, slower than one pole of "
+                     f"{1e9 * tau:.1f} ns from {1e3 * high:.0f} mV; the knee is taken at "
+                     f"{1e3 * high:.0f} mV and the model settles faster than the transistors")
+        return high
     low = band
     if move_settle(size, dead, rate, low, tau, band) >= settle:
         return low
@@ -809,6 +817,8 @@ def main():
     print(f"model_settle_rise_ns = {model[0]:.6g}")
     print(f"model_settle_fall_ns = {model[1]:.6g}")
     print(f"settle_error_pct = {error:.6g}")
+    for note in NOTES:
+        print(f"fit.py: note: {note}", file=sys.stderr)
 
 
 if __name__ == "__main__":

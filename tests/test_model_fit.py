@@ -395,10 +395,14 @@ def test_solve_knee_floor():
     assert fit.solve_knee(5e-9, 0.5, 5e-9, 250e6, 28e-9) == fit.SETTLE_BAND
 
 
-def test_solve_knee_out_of_reach_fails():
-    # slower than one pole from the whole move
-    with pytest.raises(FitError):
-        fit.solve_knee(400e-9, 0.5, 5e-9, 250e6, 28e-9)
+def test_solve_knee_out_of_reach_keeps_the_slowest_move():
+    # slower than one pole from the whole move: the largest knee, and a note
+    fit.NOTES.clear()
+    knee = fit.solve_knee(400e-9, 0.5, 5e-9, 250e6, 28e-9)
+    assert knee == pytest.approx(min(0.5, 28e-9 * 250e6))
+    assert fit.move_settle(0.5, 5e-9, 250e6, knee, 28e-9) < 400e-9
+    assert len(fit.NOTES) == 1 and "slower than one pole" in fit.NOTES[0]
+    fit.NOTES.clear()
 
 
 # array run

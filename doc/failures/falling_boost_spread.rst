@@ -75,8 +75,12 @@ moves the spread little, so the main amplifier's offset was not the whole of it.
 
 Fix
 ---
-Mrz goes to 16 fingers and M3 and M4 to W28 L2 (commits 4a1b578 and df9429a). This meets the
-specification's four at three sigma at ss_cold on a hundred dies, but not the 4.5 that the plan
-aims at, and it leaves a few dies in a hundred with the falling boost device partly on at rest.
-Both stand as open items of the adaptive-bias note. A rectifier whose boost does not hang on the
+Mrz goes to 16 fingers and M3 and M4 to W28 L2 (commits 4a1b578 and df9429a). On the redrawn core
+(``make sweep-step-hundred`` on commit 33b0308) the falling boost at ss_cold has a mean of 5.47, a
+standard deviation of 0.58 and a least value of 3.64 (mean less three sigma 3.71, two dies under
+four), against 5.06, 0.74, 3.33 and 2.85 before. At fs_hot it is 6.71, 0.49, 4.94 and 5.25. The
+specification's four at three sigma is therefore still missed at ss_cold on a hundred dies, as is
+the plan's 4.5, and five dies in a hundred at ss_cold rest with more than 55 uA in the tail (at
+most 86.8 uA), because their falling boost device conducts at rest. This stands in signoff/pending
+and in the open items of the adaptive-bias note. A rectifier whose boost does not hang on the
 difference of two nearly equal currents is the way to a smaller spread.
