@@ -45,13 +45,14 @@ Node       Sink          Source (reference)     Source at balance   Diode       
 =========  ============  =====================  ==================  ==============  ==============
 y (rise)   Mny 4x rb,    Mry 8x Mgy (Mmy 1x     50 uA, 2 x sink     Mdy pfet_01v8   Mty 12x,
            25 uA         ra, 6.25 uA)                               W4 L0.18        Msy 15x
-z (fall)   Mnz 4x ra,    Mrz 3x Mgz (Mmz 2x     37.5 uA, 1.5 x      Mdz pfet_01v8   Mtz 23x
-           25 uA         rb, 12.5 uA)           sink                W3 L0.18
+z (fall)   Mnz 4x ra,    Mrz 8/3 x Mgz (Mmz     33 uA, 1.33 x       Mdz pfet_01v8   Mtz 23x
+           25 uA         2x rb, 12.5 uA)        sink                W3 L0.18
 =========  ============  =====================  ==================  ==============  ==============
 
-The step bench's idle tail is 45.8 to 47.6 uA over the five
-corners and at both supplies (schematic, commit 4bce257), against a design value of 45 uA, which
-bounds the boost devices' rest current in the stage.
+In the CI sign-off of commit CIRUN (extracted core), the step bench's idle tail is 45.9 to
+50.7 uA over the five corners and both supplies, against a design value of 45 uA, which bounds the
+boost devices' rest current in the stage. A few dies in a hundred rest with far more (Mismatch,
+below).
 
 Both sides use standard-threshold devices of L 0.18 for the diode and the boost mirrors. At
 ff_hot a pfet_01v8_lvt of L 0.5 conducts 0.12 uA per um with its gate at vdd, so no rest point
@@ -71,21 +72,20 @@ overshoot at ff_hot on the falling side (the failure note Adaptive-bias boost li
 Boost
 -----
 
-Figures from the step bench on the schematic of commit 4bce257 (``signoff sim
-signoff/baoslew.toml step --schematic --samples 0``, one corner a run). The idle tail is the mean
-vdd_tail current over the last 50 ns of an idle amplify phase, as the step bench prints it.
+Figures from the step bench in the CI sign-off of commit CIRUN, extracted core, each run's
+post.log. The idle tail is the mean vdd_tail current over the last 50 ns of an idle amplify phase.
 
 ==============================  ===========  ===========  ===========  ===========  ===========
-Figure, 1.71 V (tt 1.8 V)       tt           ss_hot       ss_cold      ff_hot       fs_hot
+Figure                          tt           ss_hot       ss_cold      ff_hot       fs_hot
 ==============================  ===========  ===========  ===========  ===========  ===========
-tail boost rise / fall          6.95 / 6.19  7.31 / 6.22  6.38 / 5.64  7.15 / 6.45  7.67 / 6.60
-settle rise / fall (ns)         180 / 122    235 / 158    184 / 139    180 / 93     220 / 89
-overshoot fall (%)              below 0.01   below 0.01   below 0.01   0.61         below 0.01
+tail boost rise / fall          5.96 / 6.51  6.32 / 6.59  5.49 / 5.81  6.06 / 6.66  6.58 / 7.05
+the same at 1.89 V              6.17 / 6.77  6.64 / 6.92  6.02 / 6.44  6.44 / 7.18  6.89 / 7.37
+settle rise / fall (ns)         172 / 115    224 / 150    179 / 131    163 / 74     200 / 88
+overshoot fall (%), 1.71/1.89 V  0.01 / 0.00  0.00 / 0.00  0.00 / 0.00  1.41 / 1.74  0.82 / 0.92
+idle tail (uA)                  46.9         46.2         45.9         50.0         49.7
 ==============================  ===========  ===========  ===========  ===========  ===========
 
-At 1.89 V every corner meets its rows, with boosts of at least 7.08 rising and 6.25 falling and
-a falling overshoot of 0.94% at ff_hot, the largest. The quiescent supply current is at most
-268.7 uA, at ff_hot and 1.89 V.
+tt runs at 1.8 V and the others at 1.71 V, except where a row says 1.89 V.
 
 The falling boost is released as x comes back to vcm. ``make sweep-boost-release`` writes x beside
 the tail current in the step deck and prints, for each step, the tail's peak, the tail when x first
@@ -101,26 +101,35 @@ passed its target at ff_hot and 1.89 V, where the overshoot was 5.60%.
 Mismatch
 --------
 
-Ten mismatch samples a corner, on the schematic of commit 4bce257 (``signoff sim
-signoff/baoslew.toml step --corner tt,ss_hot,ss_cold,fs_hot --schematic --samples 10 --at vdd=1.71
---at gain=2``, so tt ran at 1.71 V here, and the same at ff_hot with ``--at vdd=1.89``). Mean,
-standard deviation and least value of each boost, and the mean less three standard deviations:
+Ten mismatch samples a corner from the same sign-off run, and a hundred at ss_cold and fs_hot from
+``make sweep-step-hundred`` on commit 33b0308, whose circuits are those of the sign-off. Each cell
+gives the mean, the standard deviation and the least value of the boost, then the mean less three
+standard deviations.
 
-=============  ========================  ========================  ===========================
-Corner         boost rise                boost fall                falling overshoot, greatest
-=============  ========================  ========================  ===========================
-tt             6.59, 0.31, 5.86; 5.68    6.14, 0.39, 5.56; 4.98    below 0.01%
-ss_hot         7.24, 0.29, 6.55; 6.38    6.43, 0.39, 5.88; 5.27    below 0.01%
-ss_cold        6.30, 0.31, 5.57; 5.37    5.85, 0.39, 5.25; 4.69    below 0.01%
-fs_hot         7.57, 0.34, 6.74; 6.55    6.81, 0.38, 6.26; 5.68    0.73%
-ff_hot 1.89 V  7.59, 0.34, 6.76; 6.57    7.22, 0.36, 6.68; 6.14    1.92%
-=============  ========================  ========================  ===========================
+===================  ==========================  ==========================
+Samples              boost rise                  boost fall
+===================  ==========================  ==========================
+tt, 10               5.63, 0.83, 3.50; 3.14      5.92, 0.77, 4.53; 3.60
+ss_hot, 10           6.08, 0.62, 4.48; 4.21      6.20, 0.63, 4.96; 4.30
+ss_cold, 10          5.19, 0.77, 3.18; 2.88      5.21, 0.79, 3.88; 2.83
+fs_hot, 10           6.22, 0.90, 4.05; 3.53      6.47, 0.72, 4.94; 4.30
+ff_hot 1.89 V, 9     6.31, 0.59, 5.12; 4.55      6.74, 0.51, 5.76; 5.21
+ss_cold, 100         5.36, 0.54, 2.83; 3.76      5.47, 0.58, 3.64; 3.71
+fs_hot, 100          6.41, 0.68, 3.58; 4.39      6.71, 0.49, 4.94; 5.25
+===================  ==========================  ==========================
 
-The standard deviation of the falling boost is 0.36 to 0.39 at every corner. Over these fifty
-runs settling is at most 247.5 ns rising and 167.0 ns falling (both ss_hot, sample 5). The quiescent
-supply current has a standard deviation of 10.4 uA at tt and 1.8 V (ten samples, at most
-273.5 uA), and reaches 282.6 uA in one sample of ten at ff_hot and 1.89 V, where the specification
-does not hold it.
+Sample 1 of the sign-off is a die whose falling boost device conducts at rest: its idle tail is
+69 to 97 uA at every corner, its quiescent current 301.3 uA at tt, and its boosts are read against
+that rest, which makes it the least value at tt, ss_cold and fs_hot and carries the three-sigma
+figures there. At ff_hot and 1.89 V its idle tail is more than twice the design value, so the step
+script reads no boost for it. Five of the hundred dies at ss_cold rest with more than 55 uA in the
+tail. The falling overshoot over the ten samples at ff_hot and 1.89 V is at most 2.64%.
+
+The cause is the spread of the falling rectifier's dead band, which the mismatch of Mgz, the
+replica pair and the replica diodes moves by tens of per cent (the failure note on the falling
+boost over a hundred dies). A narrower band raises the weakest dies' boost and lets more dies
+conduct at rest; a wider one does the reverse. The rows of boost under mismatch, three sigma and
+quiescent current under mismatch stand unmet in signoff/pending.
 
 Leakage at ff_hot
 -----------------
@@ -129,7 +138,12 @@ S5 is an nmos switch with a half-width nmos dummy and a p+ leakage balance on x,
 in the stage netlist. Net current into x is 10 to 12 pA at ff_hot, against about 90 pA
 allowed.
 
-On the extracted core
----------------------
+Open items
+----------
 
-The figures of the extracted core are those of the sign-off run named in the README's table.
+- The boost under mismatch misses its rows at tt, ss_cold and fs_hot, and a few dies in a hundred
+  rest with the falling boost device on. The rectifier needs a dead band that mismatch cannot
+  close, with a boost that does not hang on the difference of two nearly equal currents.
+- The falling boost is still being released when x comes back to vcm (Boost, above).
+- At sf_cold the nominal boost is 4.57 rising and 4.93 falling, and its thirty mismatch samples
+  miss four (the crossings note).

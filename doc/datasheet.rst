@@ -174,14 +174,16 @@ vdd_tail current over its idle mean. The phase margins are found by double injec
 amplifier output with the real switches of each phase. THD is of 64 coherent samples of a 1.2 Vpp
 output at 7/64 MHz, harmonics 2 to 9.
 
-The noise row is held at slow and 125 C (ss_hot) only. Outside CI the noise bench printed
-152.9 uV at ss_cold and 257.4 uV at ff_hot for the same commit (``make model-spectra``, which runs
-it at every corner), so the estimate at fast and hot lies above the 250 uV that the specification
-asks at slow and hot. At tt and ff_cold its reset term has not rolled off by the top of its sweep
-(1.1% and 1.7% of its power in the top decade), and the bench prints no total there. The
-quiescent current is specified and simulated at tt. The falling boost under mismatch is the
-weakest statistic: thirty samples at ss_cold outside CI gave 4.10 to 7.11 (mean 5.72, standard
-deviation 0.89), so a few dies in a hundred may fall short of four.
+The noise row is held at slow and 125 C (ss_hot) only. The noise bench run at every corner on the
+circuits of the sign-off (``signoff sim signoff/baoslew.toml noise --corner
+tt,ss_hot,ss_cold,ff_hot,fs_hot --samples 0`` on commit 2e0fee4, extracted core) gives 192.8 uV at
+tt, 211.8 uV at ss_hot, 153.1 uV at ss_cold, 246.9 uV at ff_hot and 227.7 uV at fs_hot, so the
+estimate stays under the 250 uV of the specification at every corner, with the least margin at
+fast and hot. The bench checks that each density has rolled off by the top of its sweep. The
+quiescent current is specified and simulated at tt.
+
+The boost under mismatch misses its rows (the README and the adaptive-bias note): a few dies in a
+hundred rest with the falling boost device on, and draw 40 to 50 uA more than the others.
 
 Offset
 ------
@@ -261,11 +263,12 @@ Estimates and runs not made
 - The sequencer in the function bench is the stock flow's synthesised netlist on the kit's
   standard-cell transistors, without the clock buffers, hold buffers and taps of the routed
   design, and the kit's cell netlist carries no junction areas.
-- Mismatch is run on the step bench alone, ten samples at each of tt, ss_hot and ss_cold. THD,
-  the loop, noise, start-up and the model were run without mismatch.
-- The crossings of process against passives (ss with low resistors and capacitors, ff with high
-  ones) were run outside CI on the circuits of 02c1e9c (the crossings note). Every row met, the
-  slowest rising step being 323 ns at ff with high passives. They were not run under mismatch.
+- Mismatch is run on the step bench alone, ten samples at each of tt, ss_hot, ss_cold and fs_hot
+  and at ff_hot with 1.89 V. THD, the loop, noise, start-up and the model were run without
+  mismatch. A hundred samples at ss_cold and fs_hot were run outside CI (the adaptive-bias note).
+- The crossings of process against passives, the kit's sf and fs skews at both temperatures and
+  ff at -40 C were run outside CI on commit 33b0308 (the crossings note), with thirty mismatch
+  samples at sf_cold and fs_cold, which miss the boost rows.
 - THD against input frequency on transistors comes from a 64-point sweep at commit 52eeb84; the
   4096-point spectra and the curves above come from the model only.
 - The loop phase margins are not cross-checked against the overshoot of 10 mV steps in CI (the

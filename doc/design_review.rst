@@ -353,20 +353,23 @@ holds), and the revised plan for the gain of four was worked through by hand.
      - Falling overshoot of 5.60% at ff, 125 C and 1.89 V: the tail was still 219 uA as the output
        passed its target.
      - blocks release
-     - The fs_hot sizes. The tail is at 2.6 times its rest (extracted core) as x reaches its
-       settled value and under 1.2 times 7 ns later, so the boost is released within a few
-       nanoseconds of x's return rather than by it.
+     - The fs_hot sizes: the falling overshoot is 1.74% at ff_hot and 1.89 V, at most 2.64% over
+       ten samples. The tail is still at 3.1 times its rest (extracted core) as x reaches its
+       settled value and under 1.2 times 14 ns later, so the boost is released after x's
+       return, not by it; that part stays open.
      - step rows at 1.89 V at every corner; overshoot_fall_high_supply_mismatch (ten samples at
        ff_hot, 1.89 V); ``make sweep-boost-release`` (outside CI, the adaptive-bias note)
    * - 29
      - The falling boost's mean less three sigma was 3.4 to 3.8 at tt, ss_hot and ss_cold, and
        sf_cold gave 3.66 in ten samples.
      - blocks release
-     - The replica and its loads redrawn for headroom; its offset now moves the boost by a
-       standard deviation of 0.36 to 0.39 on the schematic.
-     - the three-sigma rows at tt, ss_hot, ss_cold and fs_hot; ``make sweep-step-hundred`` at
-       ss_cold and fs_hot and thirty samples at sf_cold and fs_cold in ``make sweep-crossings``
-       (outside CI, recorded in the adaptive-bias note)
+     - Not fixed. The first-stage mirror at W28 L2 and a narrower falling dead band raised a
+       hundred dies at ss_cold from 2.85 to 3.71 (mean less three sigma), but some dies now
+       rest with the falling boost device on. The rectifier's dead band must be redesigned
+       (the failure note on the falling boost over a hundred dies).
+     - the three-sigma and mismatch rows, unmet and listed in signoff/pending; ``make
+       sweep-step-hundred`` and thirty samples at sf_cold and fs_cold in ``make sweep-crossings``
+       (outside CI, the adaptive-bias and crossings notes)
    * - 30
      - Magic counted the met4 over met3 overlap of each MIM unit on top of the capacitor's own
        value (36 to 59 fF a unit, Cc 4.4% high), which hid overshoot.

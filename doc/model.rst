@@ -141,7 +141,9 @@ when the transistors' step does. A move of size S from rest settles in
 
 which grows with e\ :sub:`k` for every knee below τ·SR, so e\ :sub:`k` is found by bisection
 between 0.5 mV and the smaller of S and τ·SR. A step that settles sooner than T(0.5 mV) gets the
-0.5 mV knee, and one slower than a single pole from its start stops the fit. The settling time is
+0.5 mV knee, and one slower than a single pole from its start gets the largest knee, the model's
+slowest move, with a note on stderr, so that the model's own settling and its error against the
+transistors show the miss. The settling time is
 measured as the step bench measures it, to ±0.5 mV of the mean of the window's last 50 ns. The
 knee thereby holds what the slew rate and the single pole leave out: the slow recovery of the
 second stage after a large rising step, the tail current's fall as the boost releases, and any
@@ -313,8 +315,9 @@ noise.
 The planted fault ``tests/faults/s6_phase.patch`` drives S6, the switch of the reset-only 8 pF
 across Cc, from phi2, so that the 8 pF stays across Cc in the amplify phase. The loop's τ grows
 about threefold (84.0 ns at tt), and the slew run's rising step then settles in 1130.9 ns, more
-slowly than one pole from its start, so the fit stops and model_step_rise prints no figure, which
-fails the row (the fault's copy, ``signoff sim`` on the schematic at tt, commit b946f4a).
+slowly than one pole from its start. The fit then takes the largest knee, and the model's own
+rising step, a single pole of that τ from nearly the whole step, settles in far more than 400 ns,
+which fails model_step_rise (the faults check of signoff, FAULTRUN).
 
 What the model leaves out
 -------------------------

@@ -47,9 +47,12 @@ compare the real-number model, fitted at the corner from block runs of the same 
 transistors. The flow bench has no process corner, and the logic bench runs at tt, where it fits
 the model that its bench runs on; both are listed under tt. The
 figures are from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a
-clean clone of commit 02c1e9c (empty HOME, plain PATH), typed out from that run's report by
-`doc/results_table.py`. The whole of `.ci/run` took 753 s of wall time on 8 cores, and both
-configurations ended SIGNOFF PASS.
+clean clone of commit CIRUN (empty HOME, plain PATH), typed out from that run's report by
+`doc/results_table.py`. The whole of `.ci/run` took CIWALL s of wall time on 8 cores;
+signoff/baoslew.toml ended SIGNOFF OPEN, with every failing item on the pending list, and
+signoff/ota_core.toml SIGNOFF PASS. The fs_hot column is the kit's fs corner (nmos slow, pmos
+fast) at 1.71 V and 125 C. The gain and THD rows read the value that the ADC holds, by the charge
+on its array's floating top plate after its switch opens.
 
 | Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,25 +89,23 @@ configurations ended SIGNOFF PASS.
 | peak over quiescent tail, falling step, mismatch | at least 4 | 4.814 to 6.752 | 4.328 (ss_cold sample 7) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
 | quiescent supply current, mismatch | at most 280 | 232.6 to 263.1 | 263.1 (tt sample 1) | uA | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
 
-Every row is met at all five corners and in the thirty mismatch samples. The noise figure is an
-estimate from .noise and kT/C (212.0 uV before the replica pair was widened, 214.7 uV now), of
-which the reset and amplify terms and the bench's own source resistors, left out, are printed
-apart by the noise bench. The start-up figure is the worst of five start-ups: en raised 3, 150,
-300, 550 and 800 ns ahead of a clock rise, the 150 ns one after a 400 ns drop of en between two
-clock edges. Each took 6.40 to 7.20 us, with every sample from the first one taken with valid
-high within 0.5 mV of its settled value.
+Every nominal row is met at the five corners and at 1.89 V. The boost under mismatch is not:
+sample 1 of the sign-off is a die whose falling boost device conducts at rest (an idle tail of
+69 to 97 uA against 45), which draws 301.3 uA at tt and lowers its boosts to 3.18 to 4.48, and
+the mean less three sigma of the boost misses four at tt, ss_cold and fs_hot. A hundred dies at
+ss_cold outside CI give a falling boost of mean 5.47, standard deviation 0.58 and least 3.64, and
+five of them rest with more than 55 uA in the tail. These rows stand unmet in signoff/pending; the
+adaptive-bias note and the failure note on the falling boost over a hundred dies give the cause,
+the attempts and their figures. The noise figure is an estimate from .noise and kT/C, of which the
+reset and amplify terms and the bench's own source resistors, left out, are printed apart by the
+noise bench. The start-up figure is the worst of five start-ups with en raised at different
+offsets from the clock.
 
-The falling boost under mismatch is the weakest statistic of the stage. Its ten samples at each of
-tt, ss_hot and ss_cold reach down to 4.33, and thirty samples at ss_cold outside CI gave a mean
-of 5.72 with a standard deviation of 0.89, so a few dies in a hundred may fall short of four (the
-failure note on the falling boost under mismatch). The first CI run with the sequencer in the
-stage, commit 05d3169, failed that row with three of thirty samples below four. The replica pair
-of the adaptive-bias cell was then widened to W40, which also made the falling step at tt end
-with a small overshoot and settle in 41.6 ns. The model, which took its falling knee from the
-slew run, then missed model_settle in the CI run of 12cdbcf. It took that knee from a 0.6 V
-falling frame of the stage until the third review found it fitted on the deck that judges it, and
-now solves it from a block run in which the ADC array joins the static amplify network (the
-failure note on the model's falling step).
+The first stage was designed for the kit's fs corner after the third review found the boost
+collapsing there (the failure note on the boost collapse at fs_hot): both input pairs have their
+wells on a supply and low-threshold nmos loads, and keep 0.19 V or more beyond saturation at nine
+corners of process skew and temperature (the input pair headroom note). `make sweep-crossings`
+runs the skews sf and fs at both temperatures and ff cold outside CI (the crossings note).
 
 signoff/ota_core.toml checks the drawn core alone. In the same CI run it ended SIGNOFF PASS: DRC
 in the PDK's KLayout deck and Magic's full rules, LVS, the extraction, the planted layout fault,
@@ -123,7 +124,9 @@ ss_hot, and the layout by `doc/plots/plot_layout.py` from the GDS that `make lay
 that commit (`make plots STEP_RUN=... NOISE_RUN=...`). The model's spectra and THD against input
 frequency (`make model-spectra`) are in the model note and the datasheet, doc/datasheet.rst.
 
-signoff/pending, which CI prints, is empty.
+signoff/pending, which CI prints, holds the rows of the gain of four, which is not built yet, the
+boost and quiescent-current rows under mismatch that the design misses, and the misses of the
+runs outside CI (thirty samples at sf_cold and fs_cold, a hundred at ss_cold).
 
 ## Ports
 
