@@ -49,7 +49,7 @@ z (fall)   Mnz 4x ra,    Mrz 8/3 x Mgz (Mmz     33 uA, 1.33 x       Mdz pfet_01v
            25 uA         2x rb, 12.5 uA)        sink                W3 L0.18
 =========  ============  =====================  ==================  ==============  ==============
 
-In the CI sign-off of commit CIRUN (extracted core), the step bench's idle tail is 45.9 to
+In the CI sign-off of commit e7ad059 (extracted core), the step bench's idle tail is 45.9 to
 50.7 uA over the five corners and both supplies, against a design value of 45 uA, which bounds the
 boost devices' rest current in the stage. A few dies in a hundred rest with far more (Mismatch,
 below).
@@ -72,7 +72,7 @@ overshoot at ff_hot on the falling side (the failure note Adaptive-bias boost li
 Boost
 -----
 
-Figures from the step bench in the CI sign-off of commit CIRUN, extracted core, each run's
+Figures from the step bench in the CI sign-off of commit e7ad059, extracted core, each run's
 post.log. The idle tail is the mean vdd_tail current over the last 50 ns of an idle amplify phase.
 
 ==============================  ===========  ===========  ===========  ===========  ===========

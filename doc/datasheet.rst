@@ -118,52 +118,67 @@ the stage in its sample phase and restarts the count when en rises again.
 Electrical characteristics
 --------------------------
 
-Each row gives the least, typical (tt) and greatest value over the five corners, or over the ten
-mismatch samples at tt, ss_hot and ss_cold where the row says mismatch. Every transistor figure
-simulates ota_core as the extraction of its drawn layout (capacitance only) and the other cells as
-schematic transistors with the kit's junction areas and estimated wire loads. The sequencer runs as
-kit standard cells from the stock flow's synthesis in the function bench. The run of every
-figure is the CI sign-off of commit 02c1e9c (``signoff run signoff/baoslew.toml`` by ``.ci/run``
-in a clean clone, SIGNOFF PASS), named CI 02c1e9c below. The source column says whether a figure
-comes from the transistors, the model, the RTL or the routed gates. The logic and flow rows have
-no process corner. A row marked stretch gates nothing.
+Each row gives the least, typical (tt) and greatest value over the five corners, at 1.71 V and at
+1.89 V where the row says so, or over the ten mismatch samples at tt, ss_hot, ss_cold and fs_hot
+where the row says mismatch (the three-sigma rows give the mean less and plus three standard
+deviations). Every transistor figure simulates ota_core as the extraction of its drawn layout
+(capacitance only) and the other cells as schematic transistors with the kit's junction areas and
+estimated wire loads. The sequencer runs as kit standard cells from the stock flow's synthesis in
+the function bench. The run of every figure is the CI sign-off of commit e7ad059 (``signoff run
+signoff/baoslew.toml`` by ``.ci/run`` in a clean clone, SIGNOFF OPEN), named CI e7ad059 below.
+The rows of boost and quiescent current under mismatch are missed (the README). The logic and flow
+rows have no process corner. A row marked stretch gates nothing.
 
-=================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
-Parameter                                          Min       Typ             Max      Unit  Limit         Source                                                     Run
-=================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
-settling, rising 1.0 V step, 0.5 mV                148.4     198.7           276.4    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
-settling, falling 1.0 V step, 0.5 mV               41.55     41.55           170.2    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
-settling, rising step, 0.25 mV (stretch)           156.5     210.4           292      ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
-settling, falling step, 0.25 mV (stretch)          53.56     53.56           193.6    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
-slew rate, rising                                  61.02     120             141.1    V/us  at least 40   extracted ota_core, other cells schematic                  CI 02c1e9c
-slew rate, falling                                 200.5     242.5           251.8    V/us  at least 40   extracted ota_core, other cells schematic                  CI 02c1e9c
-overshoot, rising step                             0.01043   0.0129          0.01657  %     at most 5     extracted ota_core, other cells schematic                  CI 02c1e9c
-overshoot, falling step                            0.003387  0.2567          4.207    %     at most 5     extracted ota_core, other cells schematic                  CI 02c1e9c
-peak over quiescent tail, rising step              5.297     6.202           7.016          at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
-peak over quiescent tail, falling step             5.635     6.15            6.2            at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
-quiescent supply current                           250.3     250.3           250.3    uA    at most 280   extracted ota_core, other cells schematic                  CI 02c1e9c
-phase margin, amplify phase                        85.54     88.01           90.87    deg   at least 55   extracted ota_core, other cells schematic                  CI 02c1e9c
-phase margin, reset phase                          85.75     86.99           87.88    deg   at least 55   extracted ota_core, other cells schematic                  CI 02c1e9c
-THD, 1.2 Vpp output, 64 samples                    -82.06    -79.76          -72.68   dB    at most -66   extracted ota_core, other cells schematic                  CI 02c1e9c
-output noise at ss_hot (estimate)                  214.7                     214.7    uV    at most 250   extracted ota_core, other cells schematic                  CI 02c1e9c
-gain from sampled outputs                          1.993     1.995           1.996          1.98 to 2.02  extracted ota_core, other cells schematic                  CI 02c1e9c
-start-up, en to first good sample                  7.2       7.2             7.2      us    at most 10    extracted ota_core, other cells schematic                  CI 02c1e9c
-untrimmed offset at midscale, mean and 3 sigma     1.082     1.082 to 1.411  1.411    mV    reported      extracted ota_core, other cells schematic                  CI 02c1e9c
-model against transistors, settling                4.381     4.381           4.381    %     at most 15    model against extracted ota_core, other cells schematic    CI 02c1e9c
-model against transistors, every corner (stretch)  2.541     4.381           9.641    %     at most 15    model against extracted ota_core, other cells schematic    CI 02c1e9c
-model's own settling, rising 1.0 V step            190       190             190      ns    at most 400   model fitted to extracted ota_core, other cells schematic  CI 02c1e9c
-model's own settling, falling 1.0 V step           43.34     43.34           43.34    ns    at most 400   model fitted to extracted ota_core, other cells schematic  CI 02c1e9c
-sequencer bench around the model, failures         0         0               0              0             RTL and model in Icarus                                    CI 02c1e9c
-sequencer reset test, unknown outputs              0         0               0              0             RTL and synthesised gates in Icarus                        CI 02c1e9c
-sequencer setup slack, slow and fast               297.8     297.8           297.8    ns    at least 0    routed gates                                               CI 02c1e9c
-sequencer hold slack, slow and fast                0.1757    0.1757          0.1757   ns    at least 0    routed gates                                               CI 02c1e9c
-sequencer violations after routing                 0         0               0              0             routed gates                                               CI 02c1e9c
-settling, rising step, mismatch                    184.6     192.1 to 211.5  287.5    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
-settling, falling step, mismatch                   77.93     77.93 to 131.2  174.8    ns    at most 400   extracted ota_core, other cells schematic                  CI 02c1e9c
-peak over quiescent tail, rising step, mismatch    4.74      5.541 to 6.705  7.608          at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
-peak over quiescent tail, falling step, mismatch   4.328     4.814 to 6.752  6.752          at least 4    extracted ota_core, other cells schematic                  CI 02c1e9c
-quiescent supply current, mismatch                 232.6     232.6 to 263.1  263.1    uA    at most 280   extracted ota_core, other cells schematic                  CI 02c1e9c
-=================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
+=========================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
+Parameter                                                  Min       Typ             Max      Unit  Limit         Source                                                     Run
+=========================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
+settling, rising 1.0 V step, 0.5 mV                        162.8     171.5           223.7    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+settling, falling 1.0 V step, 0.5 mV                       73.73     114.9           149.6    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+settling, rising step, 0.25 mV (stretch)                   171.7     181.4           236.6    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+settling, falling step, 0.25 mV (stretch)                  86.88     129             168.1    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+slew rate, rising                                          65.71     76.94           91.23    V/us  at least 40   extracted ota_core, other cells schematic                  CI e7ad059
+slew rate, falling                                         201.3     235.7           235.7    V/us  at least 40   extracted ota_core, other cells schematic                  CI e7ad059
+overshoot, rising step                                     0.01246   0.01514         0.02267  %     at most 5     extracted ota_core, other cells schematic                  CI e7ad059
+overshoot, falling step                                    0.003183  0.004683        1.406    %     at most 5     extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, rising step                      5.494     5.961           6.575          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, falling step                     5.814     6.509           7.046          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+settling, rising step, 1.89 V                              158.5     169.5           218.5    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+settling, falling step, 1.89 V                             69.35     112.8           146.1    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+overshoot, rising step, 1.89 V                             0.01245   0.01501         0.02051  %     at most 5     extracted ota_core, other cells schematic                  CI e7ad059
+overshoot, falling step, 1.89 V                            0.003434  0.004439        1.741    %     at most 5     extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, rising step, 1.89 V              6.019     6.166           6.89           at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, falling step, 1.89 V             6.439     6.772           7.369          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+quiescent supply current                                   259.5     259.5           259.5    uA    at most 280   extracted ota_core, other cells schematic                  CI e7ad059
+phase margin, amplify phase                                82.31     86.38           89.36    deg   at least 55   extracted ota_core, other cells schematic                  CI e7ad059
+phase margin, reset phase                                  78.01     82.58           84.49    deg   at least 55   extracted ota_core, other cells schematic                  CI e7ad059
+THD of the held value, 1.2 Vpp output, 64 samples          -78.75    -78.75          -72.46   dB    at most -66   extracted ota_core, other cells schematic                  CI e7ad059
+THD of the held value at tt (stretch)                      -78.75    -78.75          -78.75   dB    at most -72   extracted ota_core, other cells schematic                  CI e7ad059
+output noise at ss_hot (estimate)                          211.8                     211.8    uV    at most 250   extracted ota_core, other cells schematic                  CI e7ad059
+gain from held samples                                     1.997     1.998           1.998          1.98 to 2.02  extracted ota_core, other cells schematic                  CI e7ad059
+gain from held samples at tt                               1.998     1.998           1.998          1.98 to 2.02  extracted ota_core, other cells schematic                  CI e7ad059
+start-up, en to first good sample                          7.2       7.2             7.2      us    at most 10    extracted ota_core, other cells schematic                  CI e7ad059
+untrimmed offset at midscale, mean and 3 sigma             1.062     1.062 to 1.375  1.375    mV    reported      extracted ota_core, other cells schematic                  CI e7ad059
+model against transistors, settling                        1.655     1.655           1.655    %     at most 15    model against extracted ota_core, other cells schematic    CI e7ad059
+model against transistors, every corner (stretch)          0.7597    1.655           3.67     %     at most 15    model against extracted ota_core, other cells schematic    CI e7ad059
+model's own settling, rising 1.0 V step                    168.8     168.8           168.8    ns    at most 400   model fitted to extracted ota_core, other cells schematic  CI e7ad059
+model's own settling, falling 1.0 V step                   113       113             113      ns    at most 400   model fitted to extracted ota_core, other cells schematic  CI e7ad059
+sequencer bench around the model, failures                 0         0               0              0             RTL and model in Icarus                                    CI e7ad059
+sequencer reset test, unknown outputs                      0         0               0              0             RTL and routed gates in Icarus                             CI e7ad059
+sequencer setup slack, slow and fast                       297.8     297.8           297.8    ns    at least 0    routed gates                                               CI e7ad059
+sequencer hold slack, slow and fast                        0.1757    0.1757          0.1757   ns    at least 0    routed gates                                               CI e7ad059
+sequencer violations after routing                         0         0               0              0             routed gates                                               CI e7ad059
+sequencer slew, capacitance and fanout violations          0         0               0              0             routed gates                                               CI e7ad059
+settling, rising step, mismatch                            116.3     116.3 to 176.8  232      ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+settling, falling step, mismatch                           29.72     29.72 to 140.5  178      ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, rising step, mismatch            3.182     3.499 to 6.454  7.289          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, falling step, mismatch           3.883     4.53 to 7.164   7.379          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+settling, rising step, mean plus 3 sigma                   111.2     111.2 to 217.1  269.7    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+settling, falling step, mean plus 3 sigma                  12.53     14.11 to 195.5  242.2    ns    at most 400   extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, rising step, mean less 3 sigma   2.876     3.14 to 8.114   8.917          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+peak over quiescent tail, falling step, mean less 3 sigma  2.833     3.604 to 8.232  8.634          at least 4    extracted ota_core, other cells schematic                  CI e7ad059
+overshoot, falling step, 1.89 V, mismatch                  0.004348                  2.635    %     at most 5     extracted ota_core, other cells schematic                  CI e7ad059
+quiescent supply current, mismatch                         252.2     252.2 to 301.3  301.3    uA    at most 280   extracted ota_core, other cells schematic                  CI e7ad059
+=========================================================  ========  ==============  =======  ====  ============  =========================================================  ==========
 
 The figures are defined in the project's testbench notes. The settling time runs from the clock's
 rise to the last time the ADC node leaves 0.5 mV of its final value, with the array holding the
@@ -172,7 +187,11 @@ in a block bench with 2 pF directly on out, because on a falling step in the sta
 charge sharing sets most of the fall. The tail boost is the peak of a 2 ns running mean of the
 vdd_tail current over its idle mean. The phase margins are found by double injection at the
 amplifier output with the real switches of each phase. THD is of 64 coherent samples of a 1.2 Vpp
-output at 7/64 MHz, harmonics 2 to 9.
+output at 7/64 MHz, harmonics 2 to 9. Gain, THD and offset read the value that the ADC holds: the
+stand-in samples on the bottom plate of its 2 pF array, its top plate released by the clock's fall
+ahead of track's, and the held value is the charge on the floating top plate 10 ns after track
+falls, referred back to the array's input. The value on the node at the instant is printed beside
+it (thd_instant_db, gain_instant, offset_instant_mv).
 
 The noise row is held at slow and 125 C (ss_hot) only. The noise bench run at every corner on the
 circuits of the sign-off (``signoff sim signoff/baoslew.toml noise --corner
@@ -188,14 +207,15 @@ hundred rest with the falling boost device on, and draw 40 to 50 uA more than th
 Offset
 ------
 
-There is no trim. The output offset at midscale (the sample at vin = vref, less vref) is
-1.08 to 1.41 mV at tt as the mean less and plus three standard deviations of ten mismatch samples
-(CI 02c1e9c). The nominal offset read by the step bench is 0.85 to 1.83 mV over the corners
-(0.85 mV at ss_hot, 1.30 mV at tt, 1.83 mV at ff_cold, CI 02c1e9c). The amplifier's own offset is
-stored on the capacitors, and what remains is mostly the channel charge that S5 leaves on x beyond
-what its half-width dummy takes back (the failure note on the offset from S5). It is the same for
-every sample, so a gain and offset calibration of the ADC path removes it together with the gain
-error of 0.2 to 0.35%.
+There is no trim. The output offset at midscale (the held sample at vin = vref, less vref) is
+1.06 to 1.38 mV at tt as the mean less and plus three standard deviations of ten mismatch samples
+(CI e7ad059). The nominal held offset read by the step bench is 0.93 to 1.37 mV over the corners
+(0.93 mV at ss_cold, 1.24 mV at tt, 1.37 mV at ff_hot, CI e7ad059), and the value on the node at
+the sampling instant is 0.2 to 0.4 mV higher, the pedestal of the array's own switch. The
+amplifier's own offset is stored on the capacitors, and what remains is mostly the channel charge
+that S5 leaves on x beyond what its half-width dummy takes back (the failure note on the offset
+from S5). It is the same for every sample, so a gain and offset calibration of the ADC path
+removes it together with the gain error of 0.10 to 0.14% (held gain 1.9973 to 1.9981).
 
 Model
 -----
@@ -207,9 +227,9 @@ through a level-dependent time constant, the array sharing its charge with the o
 rises, and seeded Gaussian noise of the noise figure's rms. The model bench fits it at each corner
 from block runs of the slew network, 10 mV steps, a slow vin ramp and the ADC array joining the
 static network, and compares its settling of the 1.0 V steps with the transistors' step bench,
-from which no parameter is taken. On the schematic at commit b946f4a (signoff sim) it agreed with
-the transistors within 0.8% at tt (model 179.2 ns rising and 120.5 ns falling against 180.3 ns
-and 121.5 ns) and within 5.7% at every corner. Its parameters per corner, where each comes from,
+from which no parameter is taken. In CI e7ad059 it agreed with the transistors within 1.7% at tt
+(model 168.8 ns rising and 113.0 ns falling against 171.5 ns and 114.9 ns) and within 3.7% at
+every corner (ss_cold). Its parameters per corner, where each comes from,
 and what it leaves out are in the model note.
 
 Typical curves
@@ -218,12 +238,13 @@ Typical curves
 .. image:: plots/step_tt.png
 
 Rising and falling 1.0 V steps at tt with the first-stage tail current, from the step run at tt of
-CI 02c1e9c.
+CI e7ad059.
 
 .. image:: plots/model_thd_frequency.png
 
 THD against input frequency from the model at every corner (noiseless samples, 4096 points,
-``make model-spectra`` at commit 02c1e9c). The thd bench's 64-point transistor figures from the
+``make model-spectra`` at commit 02c1e9c, before the first stage was designed for fs_hot; not
+rerun since). The thd bench's 64-point transistor figures from the
 sweep at commit 52eeb84 lie within 2.3 dB of the model at every corner but ss_cold, where the
 transistors are 3 to 4 dB worse (-59.9 dB at 31/64 MHz against the model's -63.9 dB). THD stays
 below the specification's -66 dB at 7/64 MHz at every corner, and rises with frequency because the
@@ -241,8 +262,8 @@ noise estimate below.
 Output noise densities at ss_hot of the two terms of the noise estimate: the reset term, the noise
 of the charge held on x when S5 opens referred to the output, and the amplify term, on the ADC
 array in the amplify phase. The dotted curves are the share of the bench's own source resistors,
-which is left out of the figure. From the noise run at ss_hot of CI 02c1e9c: 214.7 uV in all,
-162.4 uV reset term and 140.5 uV amplify term, with 78.0 uV from the bench's resistors left out.
+which is left out of the figure. From the noise run at ss_hot of CI e7ad059: 211.8 uV in all,
+156.8 uV reset term and 142.4 uV amplify term, with 79.1 uV from the bench's resistors left out.
 
 .. image:: plots/ota_core_layout.png
 

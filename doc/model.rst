@@ -317,7 +317,7 @@ across Cc, from phi2, so that the 8 pF stays across Cc in the amplify phase. The
 about threefold (84.0 ns at tt), and the slew run's rising step then settles in 1130.9 ns, more
 slowly than one pole from its start. The fit then takes the largest knee, and the model's own
 rising step, a single pole of that τ from nearly the whole step, settles in far more than 400 ns,
-which fails model_step_rise (the faults check of signoff, FAULTRUN).
+which fails model_step_rise (the faults check of signoff, CI sign-off of commit e7ad059).
 
 What the model leaves out
 -------------------------

@@ -116,28 +116,26 @@ Results
 The stage's figures at every corner are in the results table of the README, which
 ``doc/results_table.py`` types out from one whole sign-off run and which names that run. The
 table below adds the step and slew benches' other figures from the same run (the CI sign-off of
-commit 02c1e9c in a clean clone, extracted ota_core, each bench's post.log).
+commit e7ad059 in a clean clone, extracted ota_core, each bench's post.log). tt runs at 1.8 V and
+the others at 1.71 V.
 
 ================================  ==============  ==============  ==============  ==============  ==============
-Figure                            tt              ss_hot          ss_cold         ff_cold         ff_hot
+Figure                            tt              ss_hot          ss_cold         ff_hot          fs_hot
 ================================  ==============  ==============  ==============  ==============  ==============
-settle rise / fall (ns)           199 / 42        276 / 115       192 / 140       148 / 94        251 / 170
-fine settle rise / fall (ns)      210 / 54        292 / 135       204 / 156       157 / 115       264 / 194
-overshoot rise / fall (%)         0.01 / 0.26     0.01 / 0.00     0.01 / 0.00     0.02 / 0.83     0.01 / 4.21
-tail boost rise / fall            6.20 / 6.15     7.02 / 5.84     5.30 / 5.64     5.55 / 6.20     5.37 / 5.67
-slew rise / fall (V/us)           120 / 243       111 / 225       61 / 252        141 / 223       78 / 200
-idle tail (uA)                    46.5            46.1            46.0            47.1            47.9
-drift rise / fall (mV)            0.070/0.016     0.114/0.022     0.067/0.016     0.036/0.008     0.087/0.009
-iq (uA)                           250             246             243             255             254
-offset (mV)                       1.30            0.85            0.95            1.83            1.10
+settle rise / fall (ns)           172 / 115       224 / 150       179 / 131       163 / 74        200 / 88
+fine settle rise / fall (ns)      181 / 129       237 / 168       191 / 146       172 / 87        211 / 104
+overshoot rise / fall (%)         0.02 / 0.00     0.01 / 0.00     0.01 / 0.00     0.02 / 1.41     0.01 / 0.82
+tail boost rise / fall            5.96 / 6.51     6.31 / 6.59     5.49 / 5.81     6.05 / 6.66     6.57 / 7.05
+slew rise / fall (V/us)           77 / 236        73 / 229        66 / 232        85 / 201        91 / 219
+idle tail (uA)                    46.9            46.2            45.9            50.0            49.7
+drift rise / fall (mV)            0.062/0.018     0.124/0.026     0.063/0.023     0.086/0.014     0.091/0.017
+iq (uA)                           259             255             249             268             263
+offset held / instant (mV)        1.24 / 1.67     0.96 / 1.19     0.93 / 1.25     1.37 / 1.71     1.02 / 1.30
 ================================  ==============  ==============  ==============  ==============  ==============
 
-At ff_hot the falling overshoot of 4.21% is the smallest step margin of the stage. On the
-schematic, before the core was drawn and Rz lengthened, it was 4.74% (the failure note on the
-falling overshoot on the extracted core), and with Rz of L1.5 it was 3.53% (CI sign-off of
-6477d93) until the replica pair of the adaptive-bias cell was widened for the falling boost under
-mismatch, which made the falling boost stronger. The core's own slew rows of signoff/ota_core.toml
-gave 59.9 V/us rising (ss_cold) and 192.8 V/us falling (ff_hot) at worst in the same CI run.
+The falling overshoot at ff_hot, 1.41% (1.74% at 1.89 V), is the smallest step margin of the stage
+after the boost under mismatch, which misses its rows (the adaptive-bias note). The rising slew is
+least at ss_cold, 66 V/us, against 40.
 
 Loop step check
 ---------------

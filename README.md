@@ -40,54 +40,69 @@ model, fitted at each corner to block simulations of the transistors, carries th
 ## Results
 
 Every transistor figure below simulates ota_core as the extraction of its drawn layout
-(capacitance only, identical fingers merged, the ota_core layout note) and the other cells as
+(capacitance only, identical fingers merged, the MIM plate overlap that Magic counts twice taken
+off, the ota_core layout note) and the other cells as
 schematic transistors with the kit's junction areas and estimated wire loads. The function bench
 also runs baoslew_ctrl as kit standard cells from the stock flow's synthesis. The model rows
 compare the real-number model, fitted at the corner from block runs of the same netlists, with the
 transistors. The flow bench has no process corner, and the logic bench runs at tt, where it fits
 the model that its bench runs on; both are listed under tt. The
 figures are from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a
-clean clone of commit CIRUN (empty HOME, plain PATH), typed out from that run's report by
-`doc/results_table.py`. The whole of `.ci/run` took CIWALL s of wall time on 8 cores;
+clean clone of commit e7ad059 (empty HOME, plain PATH), typed out from that run's report by
+`doc/results_table.py`. The whole of `.ci/run` took 1111 s of wall time on 8 cores;
 signoff/baoslew.toml ended SIGNOFF OPEN, with every failing item on the pending list, and
 signoff/ota_core.toml SIGNOFF PASS. The fs_hot column is the kit's fs corner (nmos slow, pmos
 fast) at 1.71 V and 125 C. The gain and THD rows read the value that the ADC holds, by the charge
 on its array's floating top plate after its switch opens.
 
-| Figure | Limit | Typical (tt) | Worst | Unit | Netlist | Run | Status |
-|---|---|---|---|---|---|---|---|
-| settling, rising 1.0 V step, 0.5 mV | at most 400 | 198.7 | 276.4 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| settling, falling 1.0 V step, 0.5 mV | at most 400 | 41.55 | 170.2 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| settling, rising step, 0.25 mV (stretch) | at most 400 | 210.4 | 292 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
-| settling, falling step, 0.25 mV (stretch) | at most 400 | 53.56 | 193.6 (ff_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
-| slew rate, rising | at least 40 | 120 | 61.02 (ss_cold) | V/us | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| slew rate, falling | at least 40 | 242.5 | 200.5 (ff_hot) | V/us | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| overshoot, rising step | at most 5 | 0.0129 | 0.01657 (ff_cold) | % | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| overshoot, falling step | at most 5 | 0.2567 | 4.207 (ff_hot) | % | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| peak over quiescent tail, rising step | at least 4 | 6.202 | 5.297 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| peak over quiescent tail, falling step | at least 4 | 6.15 | 5.635 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| quiescent supply current | at most 280 | 250.3 | 250.3 (tt) | uA | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| phase margin, amplify phase | at least 55 | 88.01 | 85.54 (ff_hot) | deg | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| phase margin, reset phase | at least 55 | 86.99 | 85.75 (ff_cold) | deg | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| THD, 1.2 Vpp output, 64 samples | at most -66 | -79.76 | -72.68 (ss_cold) | dB | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| output noise at ss_hot (estimate) | at most 250 | not run at tt | 214.7 (ss_hot) | uV | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| gain from sampled outputs | 1.98 to 2.02 | 1.995 | 1.993 (ff_hot) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| start-up, en to first good sample | at most 10 | 7.2 | 7.2 (tt) | us | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| untrimmed offset at midscale, mean and 3 sigma | reported | 1.082 to 1.411 | 1.411 (tt, 3sigma of 10 samples) | mV | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
-| model against transistors, settling | at most 15 | 4.381 | 4.381 (tt) | % | model against extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| model against transistors, every corner (stretch) | at most 15 | 4.381 | 9.641 (ss_cold) | % | model against extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | not judged |
-| model's own settling, rising 1.0 V step | at most 400 | 190 | 190 (tt) | ns | model fitted to extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| model's own settling, falling 1.0 V step | at most 400 | 43.34 | 43.34 (tt) | ns | model fitted to extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| sequencer bench around the model, failures | 0 | 0 | 0 (tt) |  | RTL and model in Icarus | CI sign-off, 02c1e9c | met |
-| sequencer reset test, unknown outputs | 0 | 0 | 0 (tt) |  | RTL and synthesised gates in Icarus | CI sign-off, 02c1e9c | met |
-| sequencer setup slack, slow and fast | at least 0 | 297.8 | 297.8 (tt) | ns | routed gates | CI sign-off, 02c1e9c | met |
-| sequencer hold slack, slow and fast | at least 0 | 0.1757 | 0.1757 (tt) | ns | routed gates | CI sign-off, 02c1e9c | met |
-| sequencer violations after routing | 0 | 0 | 0 (tt) |  | routed gates | CI sign-off, 02c1e9c | met |
-| settling, rising step, mismatch | at most 400 | 192.1 to 211.5 | 287.5 (ss_hot sample 5) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| settling, falling step, mismatch | at most 400 | 77.93 to 131.2 | 174.8 (ss_hot sample 1) | ns | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| peak over quiescent tail, rising step, mismatch | at least 4 | 5.541 to 6.705 | 4.74 (ss_cold sample 10) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| peak over quiescent tail, falling step, mismatch | at least 4 | 4.814 to 6.752 | 4.328 (ss_cold sample 7) |  | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
-| quiescent supply current, mismatch | at most 280 | 232.6 to 263.1 | 263.1 (tt sample 1) | uA | extracted ota_core, other cells schematic | CI sign-off, 02c1e9c | met |
+| Figure | Limit | Typical (tt) | fs_hot | Worst | Unit | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| settling, rising 1.0 V step, 0.5 mV | at most 400 | 171.5 | 200.4 | 223.7 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| settling, falling 1.0 V step, 0.5 mV | at most 400 | 114.9 | 87.51 | 149.6 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| settling, rising step, 0.25 mV (stretch) | at most 400 | 181.4 | 211.5 | 236.6 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | not judged |
+| settling, falling step, 0.25 mV (stretch) | at most 400 | 129 | 103.5 | 168.1 (ss_hot) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | not judged |
+| slew rate, rising | at least 40 | 76.94 | 91.23 | 65.71 (ss_cold) | V/us | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| slew rate, falling | at least 40 | 235.7 | 219.3 | 201.3 (ff_hot) | V/us | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| overshoot, rising step | at most 5 | 0.01514 | 0.01482 | 0.02267 (ff_hot) | % | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| overshoot, falling step | at most 5 | 0.004683 | 0.823 | 1.406 (ff_hot) | % | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| peak over quiescent tail, rising step | at least 4 | 5.961 | 6.575 | 5.494 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| peak over quiescent tail, falling step | at least 4 | 6.509 | 7.046 | 5.814 (ss_cold) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| settling, rising step, 1.89 V | at most 400 | 169.5 | 193.1 | 218.5 (ss_hot vdd=1.89) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| settling, falling step, 1.89 V | at most 400 | 112.8 | 88.17 | 146.1 (ss_hot vdd=1.89) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| overshoot, rising step, 1.89 V | at most 5 | 0.01501 | 0.01423 | 0.02051 (ff_hot vdd=1.89) | % | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| overshoot, falling step, 1.89 V | at most 5 | 0.004439 | 0.9187 | 1.741 (ff_hot vdd=1.89) | % | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| peak over quiescent tail, rising step, 1.89 V | at least 4 | 6.166 | 6.89 | 6.019 (ss_cold vdd=1.89) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| peak over quiescent tail, falling step, 1.89 V | at least 4 | 6.772 | 7.369 | 6.439 (ss_cold vdd=1.89) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| quiescent supply current | at most 280 | 259.5 | not run at fs_hot | 259.5 (tt) | uA | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| phase margin, amplify phase | at least 55 | 86.38 | 84.39 | 82.31 (ff_hot) | deg | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| phase margin, reset phase | at least 55 | 82.58 | 80.91 | 78.01 (ff_hot) | deg | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| THD of the held value, 1.2 Vpp output, 64 samples | at most -66 | -78.75 | -78.38 | -72.46 (ss_cold) | dB | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| THD of the held value at tt (stretch) | at most -72 | -78.75 | not run at fs_hot | -78.75 (tt) | dB | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | not judged |
+| output noise at ss_hot (estimate) | at most 250 | not run at tt | not run at fs_hot | 211.8 (ss_hot) | uV | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| gain from held samples | 1.98 to 2.02 | 1.998 | 1.997 | 1.997 (fs_hot) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| gain from held samples at tt | 1.98 to 2.02 | 1.998 | not run at fs_hot | 1.998 (tt) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| start-up, en to first good sample | at most 10 | 7.2 | 7.2 | 7.2 (ss_hot) | us | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| untrimmed offset at midscale, mean and 3 sigma | reported | 1.062 to 1.375 | not run at fs_hot | 1.375 (tt, 3sigma of 10 samples) | mV | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | not judged |
+| model against transistors, settling | at most 15 | 1.655 | not run at fs_hot | 1.655 (tt) | % | model against extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| model against transistors, every corner (stretch) | at most 15 | 1.655 | 0.7809 | 3.67 (ss_cold) | % | model against extracted ota_core, other cells schematic | CI sign-off, e7ad059 | not judged |
+| model's own settling, rising 1.0 V step | at most 400 | 168.8 | not run at fs_hot | 168.8 (tt) | ns | model fitted to extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| model's own settling, falling 1.0 V step | at most 400 | 113 | not run at fs_hot | 113 (tt) | ns | model fitted to extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| sequencer bench around the model, failures | 0 | 0 | not run at fs_hot | 0 (tt) |  | RTL and model in Icarus | CI sign-off, e7ad059 | met |
+| sequencer reset test, unknown outputs | 0 | 0 | not run at fs_hot | 0 (tt) |  | RTL and routed gates in Icarus | CI sign-off, e7ad059 | met |
+| sequencer setup slack, slow and fast | at least 0 | 297.8 | not run at fs_hot | 297.8 (tt) | ns | routed gates | CI sign-off, e7ad059 | met |
+| sequencer hold slack, slow and fast | at least 0 | 0.1757 | not run at fs_hot | 0.1757 (tt) | ns | routed gates | CI sign-off, e7ad059 | met |
+| sequencer violations after routing | 0 | 0 | not run at fs_hot | 0 (tt) |  | routed gates | CI sign-off, e7ad059 | met |
+| sequencer slew, capacitance and fanout violations | 0 | 0 | not run at fs_hot | 0 (tt) |  | routed gates | CI sign-off, e7ad059 | met |
+| settling, rising step, mismatch | at most 400 | 116.3 to 176.8 | 166.5 to 210.5 | 232 (ss_hot sample 5) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| settling, falling step, mismatch | at most 400 | 29.72 to 140.5 | 57.21 to 143.3 | 178 (ss_hot sample 8) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| peak over quiescent tail, rising step, mismatch | at least 4 | 3.499 to 6.454 | 4.046 to 7.289 | 3.182 (ss_cold sample 1) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | missed, pending |
+| peak over quiescent tail, falling step, mismatch | at least 4 | 4.53 to 7.164 | 4.943 to 7.379 | 3.883 (ss_cold sample 1) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | missed, pending |
+| settling, rising step, mean plus 3 sigma | at most 400 | 111.2 to 217.1 | 151.4 to 235.8 | 269.7 (ss_hot, 3sigma of 10 samples) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| settling, falling step, mean plus 3 sigma | at most 400 | 14.11 to 195.5 | 12.53 to 165.9 | 242.2 (ss_hot, 3sigma of 10 samples) | ns | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| peak over quiescent tail, rising step, mean less 3 sigma | at least 4 | 3.14 to 8.114 | 3.527 to 8.917 | 2.876 (ss_cold, 3sigma of 10 samples) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | missed, pending |
+| peak over quiescent tail, falling step, mean less 3 sigma | at least 4 | 3.604 to 8.232 | 4.302 to 8.634 | 2.833 (ss_cold, 3sigma of 10 samples) |  | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | missed, pending |
+| overshoot, falling step, 1.89 V, mismatch | at most 5 | not run at tt | not run at fs_hot | 2.635 (ff_hot vdd=1.89 sample 1) | % | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | met |
+| quiescent supply current, mismatch | at most 280 | 252.2 to 301.3 | not run at fs_hot | 301.3 (tt sample 1) | uA | extracted ota_core, other cells schematic | CI sign-off, e7ad059 | missed, pending |
 
 Every nominal row is met at the five corners and at 1.89 V. The boost under mismatch is not:
 sample 1 of the sign-off is a die whose falling boost device conducts at rest (an idle tail of
