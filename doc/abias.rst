@@ -78,14 +78,15 @@ post.log. The idle tail is the mean vdd_tail current over the last 50 ns of an i
 ==============================  ===========  ===========  ===========  ===========  ===========
 Figure                          tt           ss_hot       ss_cold      ff_hot       fs_hot
 ==============================  ===========  ===========  ===========  ===========  ===========
-tail boost rise / fall          5.96 / 6.51  6.32 / 6.59  5.49 / 5.81  6.06 / 6.66  6.58 / 7.05
+tail boost rise / fall          5.96 / 6.51  6.31 / 6.59  5.49 / 5.81  6.05 / 6.66  6.57 / 7.05
 the same at 1.89 V              6.17 / 6.77  6.64 / 6.92  6.02 / 6.44  6.44 / 7.18  6.89 / 7.37
 settle rise / fall (ns)         172 / 115    224 / 150    179 / 131    163 / 74     200 / 88
-overshoot fall (%), 1.71/1.89 V  0.01 / 0.00  0.00 / 0.00  0.00 / 0.00  1.41 / 1.74  0.82 / 0.92
+overshoot fall (%)              0.01 / 0.00  0.00 / 0.00  0.00 / 0.00  1.41 / 1.74  0.82 / 0.92
 idle tail (uA)                  46.9         46.2         45.9         50.0         49.7
 ==============================  ===========  ===========  ===========  ===========  ===========
 
-tt runs at 1.8 V and the others at 1.71 V, except where a row says 1.89 V.
+tt runs at 1.8 V and the others at 1.71 V, except where a row says 1.89 V. The overshoot row gives
+the nominal supply, then 1.89 V.
 
 The falling boost is released as x comes back to vcm. ``make sweep-boost-release`` writes x beside
 the tail current in the step deck and prints, for each step, the tail's peak, the tail when x first

@@ -179,7 +179,7 @@ bench at ss_hot, both with ``--samples 0``. The design above combines the
 lvt mirror with the last z-side variant.
 
 ============================================  ============  ===========
-Variant                                       falling boost noise (uV)
+Variant                                       boost fall    noise (uV)
 ============================================  ============  ===========
 previous revision                             2.60          370
 Mtz 80 times Mdz                              2.90

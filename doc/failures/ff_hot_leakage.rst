@@ -64,7 +64,7 @@ first-cut sizes, replica tail 12.5 uA                   5.59           4.51     
 source 10 units, z rests 0.12 V below vdd               2.28           1.39          79.6 uA (a)
 pfet_01v8 L 0.18 diode and Mtz (40x), source 10 units   1.21           1.08          47.8 uA (a)
 the same with a 8x sink against 12.5 units              3.51                         48.1 uA (a)
-the same with a 7x sink, Mtz 72x, Mty 48x (b)          2.54           1.35          48.6 uA (a)
+the same with a 7x sink, Mtz 72x, Mty 48x (b)           2.54           1.35          48.6 uA (a)
 ======================================================  =============  ============  ===========
 
 (a) From the quiescent operating point of ota_core at ff_hot with its inputs at vcm and out at
