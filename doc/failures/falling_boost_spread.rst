@@ -73,6 +73,14 @@ boost device conducts at rest. The step script refuses to read a boost against t
 that die has no boost figure, although its steps settle. The larger mirror alone (18 fingers)
 moves the spread little, so the main amplifier's offset was not the whole of it.
 
+A further population on the redrawn core's extraction, with Mgz and Mrz at W8 L0.5 a finger (four
+times their area) and the replica pair at L 1 (twice its area), set in the merged netlist
+(``benches/sweeps/sweep.py``, seeds 1 to 100 at ss_cold, commit 8a7b604): falling boost mean 5.37,
+standard deviation 0.61, least 3.46 (mean less three sigma 3.53, two dies under four), rising
+mean less three sigma 4.14, and two dies with more than 55 uA at rest (at most 75.4 uA). Larger
+devices in the rectifier take some of the dies that rest with the boost on, but the falling boost
+spreads as much as before, so area alone does not close the gap either.
+
 Fix
 ---
 Mrz goes to 16 fingers and M3 and M4 to W28 L2 (commits 4a1b578 and df9429a). On the redrawn core
