@@ -22,10 +22,19 @@ rvref vref_src vref 100
 
 xadc out adc adc_top adc_hold track clk vcm_adc vdd 0 adc_standin
 
+* stage gain; the network has no split cf yet, so only two is built
+.param gain = 2
+vgain gain_node 0 {gain}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+if abs(v(gain_node) - 2) > 1e-9
+  echo "loop_step: the network has no feedback half for a gain other than two"
+  quit 1
+end
 save v(clk) v(inp) v(vcm) v(vref_src) v(out)
 tran 0.1n 3.9u
 * the step sources themselves, since the nodes behind them carry switch kicks

@@ -224,7 +224,7 @@ C {lab_pin.sym} 1500 -670 0 1 {name=l41 lab=vdd_tail}
 C {lab_pin.sym} 1460 -640 0 0 {name=l42 lab=y}
 C {lab_pin.sym} 1500 -610 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1500 -640 0 1 {name=l44 lab=vdd_tail}
-T {12x Mdy: the wider replica lowered the rising boost, and 12x brings it back to 5.3 to 7.0 on the extracted core; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
+T {12x Mdy: a rising boost of 5.5 to 6.6 at the five corners on the extracted core; L 0.18 leaks little at ff_hot} 1540 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -640 0 0 {name=Msy
 L=0.18
 W=60
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1980 -670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1940 -640 0 0 {name=l62 lab=gz}
 C {lab_pin.sym} 1980 -610 0 1 {name=l63 lab=z}
 C {lab_pin.sym} 1980 -640 0 1 {name=l64 lab=vdd}
-T {8/3 x Mgz: 33 uA at balance, 1.33 times the sink, a dead band narrow enough for the weakest mismatch samples; narrower overshoots at ff_hot} 2020 -600 0 0 0.2 0.2 {}
+T {8/3 x Mgz: 33 uA at balance, 1.33 times the sink; 1.5 left more dies short of falling boost, while 1.33 leaves a few dies in a hundred with Mtz on at rest} 2020 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -640 0 0 {name=Mdz
 L=0.18
 W=3
@@ -357,5 +357,5 @@ C {lab_pin.sym} 2700 -670 0 1 {name=l69 lab=vdd_tail}
 C {lab_pin.sym} 2660 -640 0 0 {name=l70 lab=z}
 C {lab_pin.sym} 2700 -610 0 1 {name=l71 lab=tail}
 C {lab_pin.sym} 2700 -640 0 1 {name=l72 lab=vdd_tail}
-T {23x Mdz: a falling boost of 5.6 to 6.2 on the extracted core; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
+T {23x Mdz: a falling boost of 5.8 to 7.0 at the five corners on the extracted core; more overshoots at ff_hot} 2740 -600 0 0 0.2 0.2 {}
 T {typed out by xschem/ota_sheets.py, which is the source to edit} 60 -1120 0 0 0.3 0.3 {}

@@ -88,14 +88,14 @@ a.mos("nl", "Mmy", 1000, -360, 10, 1, 2, "gy", "ra", "vss", "vss", "1x Mna into 
 a.mos("p", "Mgy", 1000, -640, 12, 0.25, 3, "gy", "gy", "vdd", "vdd", "near weak inversion; L 0.25 keeps gy fast")
 a.mos("p", "Mry", 760, -640, 96, 0.25, 24, "y", "gy", "vdd", "vdd", "8x Mgy: 50 uA at balance, twice the sink")
 a.mos("p", "Mdy", 1240, -640, 4, 0.18, 4, "y", "y", "vdd", "vdd", "W4: a diode of W1 let the boosted tail latch the first-stage mirror at ss_hot")
-a.mos("p", "Mty", 1480, -640, 48, 0.18, 48, "tail", "y", "vdd_tail", "vdd_tail", "12x Mdy: the wider replica lowered the rising boost, and 12x brings it back to 5.3 to 7.0 on the extracted core; L 0.18 leaks little at ff_hot")
+a.mos("p", "Mty", 1480, -640, 48, 0.18, 48, "tail", "y", "vdd_tail", "vdd_tail", "12x Mdy: a rising boost of 5.5 to 6.6 at the five corners on the extracted core; L 0.18 leaks little at ff_hot")
 a.mos("p", "Msy", 1720, -640, 60, 0.18, 60, "out", "y", "vdd", "vdd", "15x Mdy: the rising output must outrun the boosted tail")
 
 # falling side
 a.mos("nl", "Mnz", 1960, -360, 40, 1, 8, "z", "ra", "vss", "vss", "4x Mna: 25 uA at balance, 50 uA fully switched")
 a.mos("nl", "Mmz", 2200, -360, 20, 1, 4, "gz", "rb", "vss", "vss", "2x Mnb: 12.5 uA, so that the source follows rb within the short falling imbalance")
 a.mos("p", "Mgz", 2200, -640, 24, 0.25, 6, "gz", "gz", "vdd", "vdd", "W24 for twice the current of Mgy at the same density near weak inversion")
-a.mos("p", "Mrz", 1960, -640, 64, 0.25, 16, "z", "gz", "vdd", "vdd", "8/3 x Mgz: 33 uA at balance, 1.33 times the sink, a dead band narrow enough for the weakest mismatch samples; narrower overshoots at ff_hot")
+a.mos("p", "Mrz", 1960, -640, 64, 0.25, 16, "z", "gz", "vdd", "vdd", "8/3 x Mgz: 33 uA at balance, 1.33 times the sink; 1.5 left more dies short of falling boost, while 1.33 leaves a few dies in a hundred with Mtz on at rest")
 a.mos("p", "Mdz", 2440, -640, 3, 0.18, 3, "z", "z", "vdd", "vdd", "W3 in three 1 um fingers like Mtz, so the ratio holds; pfet_01v8 because the lvt device leaks 0.12 uA per um at ff_hot with its gate at vdd")
-a.mos("p", "Mtz", 2680, -640, 70, 0.18, 70, "tail", "z", "vdd_tail", "vdd_tail", "23x Mdz: a falling boost of 5.6 to 6.2 on the extracted core; more overshoots at ff_hot")
+a.mos("p", "Mtz", 2680, -640, 70, 0.18, 70, "tail", "z", "vdd_tail", "vdd_tail", "23x Mdz: a falling boost of 5.8 to 7.0 at the five corners on the extracted core; more overshoots at ff_hot")
 a.write(os.path.join(HERE, "abias.sch"))

@@ -50,8 +50,8 @@ the model that its bench runs on; both are listed under tt. The
 figures are from the sign-off run `signoff run signoff/baoslew.toml` that `.ci/run` made in a
 clean clone of commit e7ad059 (empty HOME, plain PATH), typed out from that run's report by
 `doc/results_table.py`. The whole of `.ci/run` took 1111 s of wall time on 8 cores;
-signoff/baoslew.toml ended SIGNOFF OPEN, with every failing item on the pending list, and
-signoff/ota_core.toml SIGNOFF PASS. The fs_hot column is the kit's fs corner (nmos slow, pmos
+signoff/baoslew.toml ended SIGNOFF OPEN, with every failing item on the pending list, so the
+stage is not signed off: only SIGNOFF PASS is. signoff/ota_core.toml ended SIGNOFF PASS. The fs_hot column is the kit's fs corner (nmos slow, pmos
 fast) at 1.71 V and 125 C. The gain and THD rows read the value that the ADC holds, by the charge
 on its array's floating top plate after its switch opens.
 
@@ -108,7 +108,8 @@ Every nominal row is met at the five corners and at 1.89 V. The boost under mism
 sample 1 of the sign-off is a die whose falling boost device conducts at rest (an idle tail of
 69 to 97 uA against 45), which draws 301.3 uA at tt and lowers its boosts to 3.18 to 4.48, and
 the mean less three sigma of the boost misses four at tt, ss_cold and fs_hot. A hundred dies at
-ss_cold outside CI give a falling boost of mean 5.47, standard deviation 0.58 and least 3.64, and
+ss_cold outside CI (`make sweep-step-hundred` on commit 33b0308, whose circuits are those of the
+sign-off) give a falling boost of mean 5.47, standard deviation 0.58 and least 3.64, and
 five of them rest with more than 55 uA in the tail. These rows stand unmet in signoff/pending; the
 adaptive-bias note and the failure note on the falling boost over a hundred dies give the cause,
 the attempts and their figures. The noise figure is an estimate from .noise and kT/C, of which the
@@ -119,7 +120,8 @@ offsets from the clock.
 The first stage was designed for the kit's fs corner after the third review found the boost
 collapsing there (the failure note on the boost collapse at fs_hot): both input pairs have their
 wells on a supply and low-threshold nmos loads, and keep 0.19 V or more beyond saturation at nine
-corners of process skew and temperature (the input pair headroom note). `make sweep-crossings`
+corners of process skew and temperature (`make sweep-headroom` on commit 33b0308, the input pair
+headroom note). `make sweep-crossings`
 runs the skews sf and fs at both temperatures and ff cold outside CI (the crossings note).
 
 signoff/ota_core.toml checks the drawn core alone. In the same CI run it ended SIGNOFF PASS: DRC
