@@ -20,7 +20,7 @@ vss      ground     on VGND and VNB of every cell
 Operation
 ---------
 
-``en`` low clears every register at once. Its release is seen only through a two-flop synchroniser on the rising edge of ``clk``. Once the synchroniser's second stage is high, a counter counts ``SETTLE_FRAMES`` rising edges (4) with ``run`` held low. With the synchroniser's two frames, the first amplify phase then starts at least 6 us after ``en``, 4.5 times the slowest start-up of the stage seen at any corner: with the sample phase held, x comes within 0.1 mV of its rest 1.33 us after ``en`` at ss_hot (``make sweep-bias-startup``, ota_core extracted, commit 24eb2ed). ``run`` is taken on the falling edge of ``clk``, so it changes only at the start of a sample phase and the clock generator never sees a cut amplify phase. ``valid`` follows ``run`` on the next rising edge, 0.6 us later, so the first amplify phase with ``valid`` high is a whole one.
+``en`` held low for at least 400 ns clears every register at once, and a shorter drop can clear only some of them (the datasheet, Timing). Its release is seen only through a two-flop synchroniser on the rising edge of ``clk``. Once the synchroniser's second stage is high, a counter counts ``SETTLE_FRAMES`` rising edges (4) with ``run`` held low. With the synchroniser's two frames, the first amplify phase then starts at least 6 us after ``en``, 4.5 times the slowest start-up of the stage seen at any corner: with the sample phase held, x comes within 0.1 mV of its rest 1.33 us after ``en`` at ss_hot (``make sweep-bias-startup``, ota_core extracted, commit 24eb2ed). ``run`` is taken on the falling edge of ``clk``, so it changes only at the start of a sample phase and the clock generator never sees a cut amplify phase. ``valid`` follows ``run`` on the next rising edge, 0.6 us later, so the first amplify phase with ``valid`` high is a whole one.
 
 =================  ====  =========  ==========================================================
 Register           Bits  Clock      Content
@@ -43,7 +43,7 @@ falling edge of frame 6    run rises, 5.4 us after edge 1
 rising edge 7              valid rises, 6.0 us after edge 1
 =========================  ===============================================
 
-``valid`` therefore rises 6 to 7 frames after ``en``. If ``en`` rises within the first flop's recovery window of edge 1, that flop can resolve either way, and the sequence may start from edge 2 instead. When ``en`` falls, ``run`` and ``valid`` fall at once, even inside an amplify phase, and the clock generator returns to the sample state.
+``valid`` therefore rises 6 to 7 frames after ``en``. If ``en`` rises within the first flop's recovery window of edge 1, that flop can resolve either way, and the sequence may start from edge 2 instead. When ``en`` drops for at least 400 ns, ``run`` and ``valid`` fall at once, even inside an amplify phase, and the clock generator returns to the sample state.
 
 Gate netlist
 ------------

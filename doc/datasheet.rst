@@ -44,9 +44,9 @@ until the bias has settled.
 Pins
 ----
 
-=========  =========  ===================  ===============================================================
+=========  =========  ===================  =========================================================================
 Pin        Direction  Range                Use
-=========  =========  ===================  ===============================================================
+=========  =========  ===================  =========================================================================
 vdd        supply     1.71 to 1.89 V       everything but the first-stage tail
 vdd_tail   supply     equal to vdd         first-stage tail only, joined to vdd at the chip
 vss        ground     0 V
@@ -58,8 +58,8 @@ vref       input      0.9 V                output midscale, taken by Cs in the a
 vcm        input      0.6 V                amplifier input common mode
 out        output     0.3 to 1.5 V         settled while track is high, near vcm in the sample phase
 track      output     CMOS 1.8 V           sampling clock of the ADC's input switch
-valid      output     CMOS 1.8 V           high once the samples are good, low from en's fall
-=========  =========  ===================  ===============================================================
+valid      output     CMOS 1.8 V           high once the samples are good, low from the fall of a drop of en of at least 400 ns
+=========  =========  ===================  =========================================================================
 
 Operating conditions
 --------------------
@@ -112,8 +112,13 @@ of it is the first good one.
 
 en must be held low while vdd ramps and until vdd is within its range, and must never be tied
 high. The sequencer is cleared only by en low, so a stage powered up with en high could assert
-valid before its bias has settled. A drop of en of any length clears the sequencer at once, holds
-the stage in its sample phase and restarts the count when en rises again.
+valid before its bias has settled. A drop of en that holds it low for at least 400 ns clears the
+sequencer at once, holds the stage in its sample phase and restarts the count when en rises again
+(the function bench's drop in a sample phase, at every corner, CI e7ad059). A shorter drop can
+clear only part of the sequencer. A 1 ns drop at ss_cold has been seen to fail this way: it cleared
+run but not valid, so valid stayed high over a cut amplify phase. That run, a triangle of en 50 ns
+into an amplify phase on the whole stage with the sequencer's kit-cell netlist, was made outside
+the benches and CI.
 
 Electrical characteristics
 --------------------------
@@ -184,13 +189,14 @@ The figures are defined in the project's testbench notes. The settling time runs
 rise to the last time the ADC node leaves 0.5 mV of its final value, with the array holding the
 previous sample (0.4 V before a rising step, 1.4 V before a falling one). The slew rate is measured
 in a block bench with 2 pF directly on out, because on a falling step in the stage the array's
-charge sharing sets most of the fall. The tail boost is the peak of a 2 ns running mean of the
-vdd_tail current over its idle mean. The phase margins are found by double injection at the
-amplifier output with the real switches of each phase. THD is of 64 coherent samples of a 1.2 Vpp
-output at 7/64 MHz, harmonics 2 to 9. Gain, THD and offset read the value that the ADC holds: the
-stand-in samples on the bottom plate of its 2 pF array, its top plate released by the clock's fall
-ahead of track's, and the held value is the charge on the floating top plate 10 ns after track
-falls, referred back to the array's input. The value on the node at the instant is printed beside
+charge sharing sets most of the fall. It is read as the steepest slope over any 100 mV between 20%
+and 80% of the step, which is the peak rate; the mean slope from 20% to 80% is lower. The tail
+boost is the peak of a 2 ns running mean of the vdd_tail current over its idle mean. The phase
+margins are found by double injection at the amplifier output with the real switches of each
+phase. THD is of 64 coherent samples of a 1.2 Vpp output at 7/64 MHz, harmonics 2 to 9. Gain,
+THD and offset read the value that the ADC holds: the stand-in samples on the bottom plate of its
+2 pF array, its top plate released by the clock's fall ahead of track's, and the held value is the
+charge on the floating top plate 10 ns after track falls, referred back to the array's input. The value on the node at the instant is printed beside
 it (thd_instant_db, gain_instant, offset_instant_mv).
 
 The noise row is held at slow and 125 C (ss_hot) only. The noise bench run at every corner on the
@@ -297,3 +303,5 @@ Estimates and runs not made
 - A ramp of vdd is not simulated. The rule that en stays low while vdd ramps stands in the pin
   description, and the reset test starts the sequencer from unknown registers with en low.
 - Start-up is run with en at five offsets from the clock, not swept over the whole frame.
+- No drop of en shorter than 400 ns is run on transistors in the benches. The self-checking
+  bench's drops down to 1 ns run on the RTL, where any drop clears every register.

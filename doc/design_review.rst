@@ -454,6 +454,12 @@ holds), and the revised plan for the gain of four was worked through by hand.
      - blocks release
      - As finding 27.
      - as finding 27
+   * - 46
+     - A 1 ns drop of en at ss_cold left valid high. The slew rate's reading was stated only in
+       the model note.
+     - serious
+     - The datasheet bounds the drop at 400 ns and states the reading.
+     - no run: documents only
 
 Found in simulation
 -------------------
