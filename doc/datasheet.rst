@@ -44,9 +44,9 @@ until the bias has settled.
 Pins
 ----
 
-=========  =========  ===================  =========================================================================
+=========  =========  ===================  =============================================================================================
 Pin        Direction  Range                Use
-=========  =========  ===================  =========================================================================
+=========  =========  ===================  =============================================================================================
 vdd        supply     1.71 to 1.89 V       everything but the first-stage tail
 vdd_tail   supply     equal to vdd         first-stage tail only, joined to vdd at the chip
 vss        ground     0 V
@@ -58,8 +58,8 @@ vref       input      0.9 V                output midscale, taken by Cs in the a
 vcm        input      0.6 V                amplifier input common mode
 out        output     0.3 to 1.5 V         settled while track is high, near vcm in the sample phase
 track      output     CMOS 1.8 V           sampling clock of the ADC's input switch
-valid      output     CMOS 1.8 V           high once the samples are good, low from the fall of a drop of en of at least 400 ns
-=========  =========  ===================  =========================================================================
+valid      output     CMOS 1.8 V           high once the samples are good, low from the fall of a drop of en of at least 400 ns (Timing)
+=========  =========  ===================  =============================================================================================
 
 Operating conditions
 --------------------
@@ -196,8 +196,9 @@ margins are found by double injection at the amplifier output with the real swit
 phase. THD is of 64 coherent samples of a 1.2 Vpp output at 7/64 MHz, harmonics 2 to 9. Gain,
 THD and offset read the value that the ADC holds: the stand-in samples on the bottom plate of its
 2 pF array, its top plate released by the clock's fall ahead of track's, and the held value is the
-charge on the floating top plate 10 ns after track falls, referred back to the array's input. The value on the node at the instant is printed beside
-it (thd_instant_db, gain_instant, offset_instant_mv).
+charge on the floating top plate 10 ns after track falls, referred back to the array's input. The
+value on the node at the instant is printed beside it (thd_instant_db, gain_instant,
+offset_instant_mv).
 
 The noise row is held at slow and 125 C (ss_hot) only. The noise bench run at every corner on the
 circuits of the sign-off (``signoff sim signoff/baoslew.toml noise --corner

@@ -160,7 +160,7 @@ runs outside CI (thirty samples at sf_cold and fs_cold, a hundred at ss_cold).
 | vcm | input | 0.6 V | amplifier input common mode |
 | out | output | 0.3 to 1.5 V | valid while track is high, near vcm in the sample phase |
 | track | output | CMOS 1.8 V | sampling clock for the ADC's input switch |
-| valid | output | CMOS 1.8 V | high once the samples are good; low from the fall of a drop of en of at least 400 ns until the bias has settled again |
+| valid | output | CMOS 1.8 V | high once the samples are good; low from the fall of a drop of en of at least 400 ns (function bench, CI sign-off of e7ad059) until the bias has settled again |
 
 en must be held low while vdd ramps and until vdd is within its range, and must not be tied
 high. The sequencer is reset only by en low, so a stage powered up with en high could assert
